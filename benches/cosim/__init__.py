@@ -1,0 +1,1 @@
+"""The logic in ngspice through d_cosim (see build.py)."""

@@ -1,0 +1,1 @@
+"""Epicycle-Tx reference models."""

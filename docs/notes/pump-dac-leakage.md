@@ -1,0 +1,13 @@
+# pump: up current 4 % high at 125 C from the DAC's off units
+
+Failure: the pump bench at tt printed Icp x R2 of 1.1099 V at -40 C, 1.1178 V at 27 C and
+1.1634 V at 125 C: +4 % at 125 C, while the bias block alone holds within 0.3 %.
+
+Cause: with the code switched on the gate lines, an off unit sits at Vgs = 0 under a
+cascode whose gate stayed on. The units (W/L 12u/4u, Vgs 0.30 V at 125 C) each leaked
+0.14 uA at 125 C; 49 off units at code 14 added 6.6 uA to the 187.5 uA of the PMOS diode.
+
+Fix: the cascode gate of each DAC A bit follows its bit, and the unit is W/L 5u/6u, so an on
+unit runs at Vgs near 0.45 V and an off one leaks about a thousandth of it. In an ngspice deck
+of the pump alone (ideal 50 uA reference), Iup / ((code+1) x 12.5 uA) went from 0.989..1.041
+over -40..125 C at tt to 0.988..1.009.
