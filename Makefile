@@ -1,5 +1,7 @@
 # Epicycle-Tx: fractional-N transmit clock PLL, IHP SG13G2.
-#   make        the main job: the whole transistor loop at the typical corner (lock, power)
+#   make        the main job: the whole transistor loop at the typical corner (lock, power);
+#               several hours with the first-cut blocks (docs/notes/loop-simulation-cost.md)
+#   make vco    the oscillator bench at the typical corner (about an hour)
 #   make test   unit tests of the reference model and the benches' measurements, then the
 #               project's sign-off run (signoff run signoff/epicycle.toml)
 # signoff, ngspice, Icarus Verilog and the kit are tools of this machine (see README).
@@ -7,12 +9,15 @@
 PYTHON ?= python3
 CONFIG := signoff/epicycle.toml
 
-.PHONY: all loop test unit signoff lock clean
+.PHONY: all loop vco test unit signoff lock clean
 
 all: loop
 
 loop:
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop_full --corner tt
+
+vco:
+	signoff sim $(CONFIG) vco_full --corner tt
 
 test: unit signoff
 

@@ -10,7 +10,7 @@ seconds:
   duty_error_pct        |high time / period - 0.5| x 100 of the differential output, from its
                         interpolated crossings (a magnitude)
   buf_npn_vce_max_v     largest Vce of the buffer's npn13G2 over the whole run
-  buf_npn_veb_max_v     largest reverse Veb of the same
+  buf_npn_veb_max_v     largest reverse Veb of the same (0 when never reversed)
   buf_power_mw          the buffer's supply power over the window
 """
 
@@ -64,7 +64,7 @@ def body():
     spicerun.figure("swing_vppd", swing)
     spicerun.figure("duty_error_pct", duty)
     spicerun.figure("buf_npn_vce_max_v", vce)
-    spicerun.figure("buf_npn_veb_max_v", veb)
+    spicerun.figure("buf_npn_veb_max_v", max(0.0, veb))   # 0 when never reversed
     spicerun.figure("buf_power_mw", -float(np.mean(d["i(vbuf)"][read])) * c["vdd33"] * 1e3)
 
 

@@ -256,26 +256,30 @@ def body():
     if not vce or len(vce) != len(veb) or len(vce) != len(npn_nodes()):
         raise sr.BenchError("the npn measures are missing from the log")
 
-    late = (t > T_SETTLE) & (t < t[-1] - 1e-9)      # every mo edge with room for its answer
-    after = t > T_SETTLE
-    rise = measure.edge_delays(measure.crossings(t[late], mo3[late], c["vdd"] / 2),
-                               measure.crossings(t[after], mi2[after], 0.0), 1e-9)
-    fall = measure.edge_delays(measure.crossings(t[late], mo3[late], c["vdd"] / 2, rising=False),
-                               measure.crossings(t[after], mi2[after], 0.0, rising=False), 1e-9)
-    start = e0 if e0 is not None else T_SETTLE
-    high = measure.high_times(t[t >= start], fdiv[t >= start], c["vdd"] / 2)
-
     if "i33" not in found or "i12" not in found:
         raise sr.BenchError("the supply currents are missing from the log")
     power = (c["vdd33"] * abs(found["i33"]) + c["vdd"] * abs(found["i12"])) * 1e3
 
+    # the row figures first: a divider that stopped still prints its miscounts
     sr.figure("moduli_failed", len(failed))
     sr.figure("moduli_checked", len(checked))
     sr.figure("npn_vce_max_v", max(vce))
     sr.figure("npn_veb_max_v", max(veb))
+    sr.figure("power_mw", power)
+
+    late = (t > T_SETTLE) & (t < t[-1] - 1e-9)      # every mo edge with room for its answer
+    after = t > T_SETTLE
+    start = e0 if e0 is not None else T_SETTLE
+    try:
+        rise = measure.edge_delays(measure.crossings(t[late], mo3[late], c["vdd"] / 2),
+                                   measure.crossings(t[after], mi2[after], 0.0), 1e-9)
+        fall = measure.edge_delays(measure.crossings(t[late], mo3[late], c["vdd"] / 2, rising=False),
+                                   measure.crossings(t[after], mi2[after], 0.0, rising=False), 1e-9)
+        high = measure.high_times(t[t >= start], fdiv[t >= start], c["vdd"] / 2)
+    except measure.MeasureError as error:
+        raise sr.BenchError(f"mod path or fdiv pulse not measurable: {error}") from None
     sr.figure("mod_delay_ps", max(rise.max(), fall.max()) * 1e12)
     sr.figure("fdiv_high_ns", high.min() * 1e9)
-    sr.figure("power_mw", power)
     for m in failed:
         print(f"bench: modulus {m} miscounted in {bad[m]} of {bad[m] + good[m]} output cycles",
               file=sys.stderr)

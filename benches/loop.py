@@ -53,14 +53,15 @@ WORD = 3172232            # the specification's test word: x = 0.18908
 NINT = 25
 RATIO = NINT + WORD / 2**24
 STEPS = 50                # time steps a VCO cycle
-T_STOP = float(os.environ.get("EPICYCLE_LOOP_US", "5")) * 1e-6   # at most 6 us
+T_STOP = float(os.environ.get("EPICYCLE_LOOP_US", "2.6")) * 1e-6  # at most 6 us
 WINDOW = 250              # reference cycles in the frequency window: 2 us
 OFFSET = TREF / 4         # the bleed's phase offset: ref leads by Tref/4 = 2 ns
+T_OPEN = 0.3e-6           # the filter is released here, after bias and oscillator start-up
 BEHAVIOURAL = ("vco", "pfd", "cp", "lpf", "bias", "buf")
 ICP_NOMINAL = 190e-6      # Epicycle-Tx architecture, "Loop, nominal": at Kvco 100 MHz/V, N 25
 KVCO_NOMINAL = 100e6
 PLL_PORTS = ("ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4 icp5 "
-             "bleed_en force_en en cnt_en q0 q1 q2 clkp clkn vdd33 vdd 0")
+             "bleed_en force_en en cnt_en q0 q1 q2 clkp clkn vdd33 vdd33d vdd vddd 0")
 LEVELS = ("spice/divider.sp", "spice/pll.sp")
 
 
@@ -103,18 +104,25 @@ vc vctrl 0 {vctrl:.6f}
 ven en 0 {vdd}
 {sources("b", band, 5, vdd)}
 ib vdd33 ibias 50u
-ib1 vdd33 ibias1 50u
 ibb vdd33 ibiasb 50u
-ikick 0 outp pulse(0 1m 0.1n 10p 10p 50p 1)
 xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias ibias vdd33 0 vco
-xc1 outp outn mi_p mi_n p_p p_n mo_p mo_n o_p o_n ibias1 vdd33 0 cml23
-vmip mi_p 0 {vdd33 - 0.3}
-vmin mi_n 0 {vdd33}
-vpp p_p 0 {vdd33 - 0.3}
-vpn p_n 0 {vdd33}
 xbuf outp outn bp bn ibiasb vdd33 0 buf
 cb1 bp 0 150f
 cb2 bn 0 150f
+* cell 1 of the divider, dividing by 2: powered up over 0.5 ns (its latches leave the
+* operating point without a solution), its clock switched onto the oscillator at 0.6 ns
+vs33c vdd33c 0 pwl(0 0 0.5n {vdd33})
+ib1 vdd33c ibias1 pwl(0 0 0.5n 50u)
+bmip mi_p 0 v = v(vdd33c) - 0.3
+bmin mi_n 0 v = v(vdd33c)
+bpp p_p 0 v = v(vdd33c) - 0.3
+bpn p_n 0 v = v(vdd33c)
+vsw sw 0 pwl(0 0 0.6n 0 0.65n 1)
+.model swck sw vt=0.5 vh=0.1 ron=1 roff=1e12
+sckp outp ckp1 sw 0 swck
+sckn outn ckn1 sw 0 swck
+xc1 ckp1 ckn1 mi_p mi_n p_p p_n mo_p mo_n o_p o_n ibias1 vdd33c 0 cml23
+ikick 0 xvco.tp pulse(0 1m 0.1n 10p 10p 50p 1)
 .control
 save v(outp) v(outn)
 tran {step:.4g} {tstop} 0 {step:.4g}
@@ -163,17 +171,20 @@ def choose_band(chosen, c, where):
 
 # ---- the whole loop ---------------------------------------------------------------------
 
-def loop_deck(chosen, c, band, vlock, code, vvp, t_stop, ref_delay, release, measures="", saves=""):
+def loop_deck(chosen, c, band, vlock, code, vvp, t_stop, ref_delay, measures="", saves=""):
     vdd, vdd33 = c["vdd"], c["vdd33"]
     step = 1 / (RATIO * FREF) / STEPS
-    if ref_delay is None:
-        ref = "vref ref 0 0"
-    else:
-        ref = f"vref ref 0 pulse(0 {vdd} {ref_delay - 25e-12:.6g} 50p 50p {TREF / 2 - 50e-12:.6g} {TREF:.6g})"
+    ref = f"vref ref 0 pulse(0 {vdd} {ref_delay - 25e-12:.6g} 50p 50p {TREF / 2 - 50e-12:.6g} {TREF:.6g})"
+    release = T_OPEN - 4 * TREF
     return f"""* Epicycle-Tx whole loop, corner {c['name']}: band {band}, code {code}, start at {vlock:.5f} V
 {head(chosen)}
-vs33 vdd33 0 {vdd33}
-vs vdd 0 {vdd}
+* every supply rises over 0.5 ns from 0, as at power-up (the divider's latches leave
+* ngspice's operating point without a solution, and a divider powered after the oscillator
+* forward-biases its clock followers)
+vs33 vdd33 0 pwl(0 0 0.5n {vdd33})
+vs33d vdd33d 0 pwl(0 0 0.5n {vdd33})
+vsd vddd 0 pwl(0 0 0.5n {vdd})
+vs vdd 0 pwl(0 0 0.5n {vdd})
 {ref}
 {sources("b", band, 5, vdd)}
 {sources("icp", code, 6, vdd)}
@@ -182,7 +193,7 @@ vfo force_en 0 0
 ven en 0 {vdd}
 vce cnt_en 0 0
 vrst rstn 0 pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {vdd})
-ikick 0 xpll.vcop pulse(0 1m 0.1n 10p 10p 50p 1)
+ikick 0 xpll.xvco.tp pulse(0 1m 1n 10p 10p 50p 1)
 xpll {PLL_PORTS} pll
 cl1 clkp 0 150f
 cl2 clkn 0 150f
@@ -193,9 +204,16 @@ alg [fdivd rstnd] [n5 n4 n3 n2 n1 n0] null lg_mash
 .model lg_mash d_cosim simulation="ivlng" sim_args=["./{vvp}"] delay=0.5e-9
 alg_out [n0 n1 n2 n3 n4 n5] [m0 m1 m2 m3 m4 m5] lg_d2a
 .model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
-.ic v(xpll.vctrl)={vlock:.6f} v(xpll.vc2)={vlock:.6f} v(xpll.vc3)={vlock:.6f}
+* the filter is held at the lock voltage through switches until the bias and the oscillator
+* have started (an .ic on these nodes leaves ngspice's operating point without a solution)
+vpre pre 0 {vlock:.6f}
+vpc pc 0 pwl(0 1 {T_OPEN:.6g} 1 {T_OPEN + 50e-12:.6g} 0)
+.model swpre sw vt=0.5 vh=0.1 ron=10 roff=1e13
+spre1 pre xpll.vctrl pc 0 swpre
+spre2 pre xpll.vc2 pc 0 swpre
+spre3 pre xpll.vc3 pc 0 swpre
 .control
-save v(xpll.vcop) v(xpll.vcon) v(ref) v(fdiv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(xpll.vc3) i(vs33) i(vs) {saves}
+save v(xpll.vcop) v(xpll.vcon) v(ref) v(fdiv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(xpll.vc3) i(vs33) i(vs33d) i(vs) i(vsd) {saves}
 tran {step:.4g} {t_stop:.6g} 0 {step:.4g}
 set filetype=binary
 write loop.raw v(xpll.vcop) v(xpll.vcon) v(ref) v(fdiv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(xpll.vc3)
@@ -225,24 +243,27 @@ def main():
     vvp = cosim.build(where, "loop_mash", {"WORD": WORD, "NINT": NINT}).name
     checks, saves, count = npn_checks(chosen, PLL_PORTS)
 
-    # the divider's first edge, the reference held low
+    # a first run to the release finds the divider's edges; the filter is held until then, so
+    # the reference's phase does not move them
     tvco = 1 / (RATIO * FREF)
-    sr.run(loop_deck(chosen, c, band, vlock, code, vvp, 40e-9, None, 1.0), where, "first_edge")
+    sr.run(loop_deck(chosen, c, band, vlock, code, vvp, T_OPEN, 2e-9), where, "first_edges")
     w = sr.raw(where / "loop.raw")
-    first = measure.crossings(w["time"], w["v(fdiv)"], vdd / 2)
-    if first.size == 0:
-        raise sr.BenchError("the divider gave no edge in 40 ns")
-    div1 = first[0]
-    ref_delay = div1 - OFFSET
-    if ref_delay < 0.2e-9:
-        ref_delay += TREF
-    release = div1 + 1.5 * NINT * tvco
+    edges = measure.crossings(w["time"], w["v(fdiv)"], vdd / 2)
+    edges = edges[edges > T_OPEN - 4 * TREF - 0.1 * TREF]
+    if edges.size < 3:
+        raise sr.BenchError(f"the divider gave {edges.size} edges in the 32 ns before the release")
+    # the MASH leaves reset 4 reference cycles before the release; after it the divider's mean
+    # period is r Tvco = Tref: the reference leads the grid through its last reset edge by 2 ns
+    grid = edges[-1] + NINT * tvco
+    ref_delay = (grid - OFFSET) % TREF
 
     # the locked run
-    avg = (f"meas tran i33 avg i(vs33) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n"
+    avg = (f"meas tran i33d avg i(vs33d) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n"
+           f"meas tran i33 avg i(vs33) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n"
+           f"meas tran i12d avg i(vsd) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n"
            f"meas tran i12 avg i(vs) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n")
-    deck = loop_deck(chosen, c, band, vlock, code, vvp, T_STOP, ref_delay, release, avg + checks, saves)
-    found = sr.measures(sr.run(deck, where, "loop", minutes=75))
+    deck = loop_deck(chosen, c, band, vlock, code, vvp, T_STOP, ref_delay, avg + checks, saves)
+    found = sr.measures(sr.run(deck, where, "loop", minutes=240))
     vce_run, veb_run = sr.npn_peaks(found, count) if count else (None, None)
     w = sr.raw(where / "loop.raw")
 
@@ -261,7 +282,7 @@ def main():
     div_miscounts = int(np.sum(np.abs(counts - want) > 0.5))
 
     late = [np.min(np.abs(div_edges - r)) for r in ref_edges[-WINDOW:]]
-    power_mw = (abs(found["i33"]) * c["vdd33"] + abs(found["i12"]) * vdd) * 1e3
+    power_mw = ((abs(found["i33"]) + abs(found["i33d"])) * c["vdd33"] + (abs(found["i12"]) + abs(found["i12d"])) * vdd) * 1e3
 
     sr.figure("freq_err_ppm", freq_err_ppm)
     sr.figure("div_miscounts", div_miscounts)

@@ -4,8 +4,8 @@ the transistor oscillator's measured gain.
 Decks, each at the corner signoff hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
 
 kvco   the transistor oscillator (spice/vco.sp with its coil, fed by the bias block, band 16 of
-       32, outputs into 20 fF each) at vctrl 0.30, 0.40, 0.55, 0.65, 0.80 and 0.90 V: 9 ns each,
-       frequency from the interpolated zero crossings of the last 6 ns, 50 steps a cycle (the
+       32, outputs into 20 fF each) at vctrl 0.30, 0.40, 0.55, 0.65, 0.80 and 0.90 V: 7 ns each,
+       frequency from the interpolated zero crossings of the last 4 ns, 50 steps a cycle (the
        0.13 % that trap reads low cancels in a slope). The local gain at 0.35, 0.6 and 0.85 V is
        the slope of each pair, as the calibration takes it from counts (Epicycle-Tx
        architecture, "Loop, nominal").
@@ -70,8 +70,8 @@ LOCK_V = (0.6, 0.35, 0.85)   # the window's middle first, then its ends (R7)
 KVCO_STEP = 0.05             # the gain at v is the slope between v - 0.05 and v + 0.05 V
 BAND = 16                    # a middle band of 32
 VCO_STEP = 1 / (3.2e9 * 50)  # 50 steps a cycle
-PERIODS = 24                 # reference cycles simulated per lock
-MEASURED = 16                # the last whole periods: within 0.3 dB of later windows (R2 C1 is 30 ns)
+PERIODS = 20                 # reference cycles simulated per lock
+MEASURED = 12                # the last whole periods: within 0.2 dB of later windows at tt, slow, fast
 T_MAX = 100e-12              # largest time step of a lock: the spur is within 0.2 dB of 20 ps steps
 T_REF0 = 1e-9                # the reference's first rising edge starts here (20 ps ramp)
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
@@ -135,7 +135,7 @@ def kvco_deck(vdd33):
              f".ic v(xvco.tp)={vdd33 + 0.05:g} v(xvco.tn)={vdd33 - 0.05:g}",
              ".control"]
     for k, v in enumerate(kvco_points()):
-        lines += [f"alter vc dc={v:g}", f"tran {VCO_STEP:.4g} 9n 0 {VCO_STEP:.4g}",
+        lines += [f"alter vc dc={v:g}", f"tran {VCO_STEP:.4g} 7n 0 {VCO_STEP:.4g}",
                   f"wrdata vco{k}.txt v(op)-v(on)", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines)
@@ -145,7 +145,7 @@ def kvco_figures(where):
     freq = {}
     for k, v in enumerate(kvco_points()):
         t, (vd,) = sr.wrdata(where / f"vco{k}.txt", 1)
-        freq[v] = measure.frequency(t, vd, 3e-9, 9e-9)
+        freq[v] = measure.frequency(t, vd, 3e-9, 7e-9)
     return {v: (freq[round(v + KVCO_STEP, 3)] - freq[round(v - KVCO_STEP, 3)]) / (2 * KVCO_STEP)
             for v in LOCK_V}, freq
 

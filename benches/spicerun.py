@@ -216,3 +216,24 @@ def npn_saves(terminals):
     """The vectors that npn_measures reads, for a .control `save` line."""
     nodes = sorted({n for t in terminals for n in t if n != "0"})
     return " ".join(f"v({n})" for n in nodes)
+
+
+def raw(path):
+    """Read an ngspice binary raw file of a real transient: {vector name (lower case): array}."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    blob = path.read_bytes()
+    head_end = blob.find(b"Binary:\n")
+    if head_end < 0:
+        raise BenchError(f"{path.name} is not a binary raw file")
+    head = blob[:head_end].decode(errors="replace").splitlines()
+    nvars = int(next(ln.split(":")[1] for ln in head if ln.startswith("No. Variables")))
+    npoints = int(next(ln.split(":")[1] for ln in head if ln.startswith("No. Points")))
+    start = next(k for k, ln in enumerate(head) if ln.startswith("Variables:")) + 1
+    names = [head[start + k].split()[1].lower() for k in range(nvars)]
+    data = np.frombuffer(blob[head_end + 8:], dtype="<f8")
+    if data.size < nvars * npoints:
+        raise BenchError(f"{path.name} holds {data.size} numbers, not {nvars * npoints}")
+    data = data[:nvars * npoints].reshape(npoints, nvars)
+    return {name: data[:, k].copy() for k, name in enumerate(names)}

@@ -11,10 +11,10 @@ from the interpolated rising zero crossings of the differential tank voltage ove
 cycles of the level's last MEASURE seconds. Trap, 200 time steps a cycle of the band's
 highest expected frequency.
 
-The varactor gates settle through their bias resistors (10 kOhm with about 0.35 pF, 3.5 ns)
-after each 25 mV step: the sweep reads the control voltage a few mV late, the same lag at
-every level and band, which cancels in spans, overlaps and local slopes and moves f_low and
-f_high by well under 0.1 % (docs/notes/vco-sweep-lag.md).
+The varactor gates settle through their bias resistors (10 kOhm into stiff ladder taps,
+about 3.5 ns) after each 25 mV step: at tt, band 15, the staircase read within 0.3 MHz of
+a run held 6 ns a level on the earlier netlist, whose taps were within 7 mV of these
+(docs/notes/vco-sweep-lag.md).
 
 Figures:
   f_low_ghz, f_high_ghz   band 0 at 0.35 V, band 31 at 0.85 V
@@ -24,7 +24,7 @@ Figures:
   kvco_mhz_v              secant over 0.35 to 0.85 V of band 16 (the model reads its own sweep)
   bank_step_max_lsb       largest bank step in capacitance (1/f^2 at 0.6 V) over the mean step
   npn_vce_max_v           largest Vce of every npn13G2 of the oscillator, whole run, every band
-  npn_veb_max_v           largest reverse Veb of the same
+  npn_veb_max_v           largest reverse Veb of the same (0 when the junction is never reversed)
   cm_cell1_v, cm_buf_v    input common mode (mean of both inputs) at cell 1 and at the buffer:
                           both hang on the VCO's outputs, so the two figures are one net's
   vbc_fwd_max_v           largest forward base-collector voltage of the oscillator's own pair
@@ -165,6 +165,11 @@ def body():
     c = spicerun.corner()
     where = spicerun.folder("vco")
     data, core, driven = sweep(c, where, range(BANDS))
+    figures(c, where, data, core, driven)
+
+
+def figures(c, where, data, core, driven):
+    """Print the bench's figures from each band's vectors."""
     table = np.zeros((BANDS, len(LEVELS)))
     vce = veb = vbc = 0.0
     cm, power = [], []
@@ -200,7 +205,7 @@ def body():
     spicerun.figure("kvco_mhz_v", (table[16, i85] - table[16, i35]) / 0.5 / 1e6)
     spicerun.figure("bank_step_max_lsb", got["step_max_lsb"])
     spicerun.figure("npn_vce_max_v", vce)
-    spicerun.figure("npn_veb_max_v", veb)
+    spicerun.figure("npn_veb_max_v", max(0.0, veb))   # a reverse voltage: 0 when never reversed
     spicerun.figure("cm_cell1_v", float(np.mean(cm)))
     spicerun.figure("cm_buf_v", float(np.mean(cm)))
     spicerun.figure("vbc_fwd_max_v", vbc)

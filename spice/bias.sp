@@ -26,34 +26,37 @@ xmp2 ng pg vdd33 vdd33 sg13_hv_pmos w=40u l=4u ng=4 $ copy 1:1 into branch 1
 * hv NMOS pair: large area (80 um2) so Vgs mismatch stays near 0.5 mV against dVbe 54 mV
 xmn1 ng ng e1 vss sg13_hv_nmos w=20u l=4u ng=2 $ diode, source at Vbe(Q1)
 xmn2 pg ng e2 vss sg13_hv_nmos w=20u l=4u ng=2 $ same size: forces e2 = e1
+* selft=0 on every npn here: each carries 2 to 8 uA (a few uW); with the kit's self-heating
+* network on, the operating point of the pump bench's DC deck at -40 C went through NaN and
+* settled 2 % off the true one.
 * Q1: eight separate one-emitter devices and Q2: sixteen four-emitter devices (density 8:1).
 * The kit draws each device's mismatch on its own whatever its size, so splitting averages it:
 * the output's mismatch spread fell from 2.0 to 2.8 % (one Q1, one Q2 of Nx=8) to 0.9 to 1.2 %
 * (eight instances of the block at tt with the kit's mismatch, two seeds).
-xq1a e1 e1 vss vss npn13G2 Nx=1 $ Q1, one of eight: 2 uA each
-xq1b e1 e1 vss vss npn13G2 Nx=1 $ Q1, one of eight: 2 uA each
-xq1c e1 e1 vss vss npn13G2 Nx=1 $ Q1, one of eight: 2 uA each
-xq1d e1 e1 vss vss npn13G2 Nx=1 $ Q1, one of eight: 2 uA each
-xq1e e1 e1 vss vss npn13G2 Nx=1 $ Q1, one of eight: 2 uA each
-xq1f e1 e1 vss vss npn13G2 Nx=1 $ Q1, one of eight: 2 uA each
-xq1g e1 e1 vss vss npn13G2 Nx=1 $ Q1, one of eight: 2 uA each
-xq1h e1 e1 vss vss npn13G2 Nx=1 $ Q1, one of eight: 2 uA each
-xq2a q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2b q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2c q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2d q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2e q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2f q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2g q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2h q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2i q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2j q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2k q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2l q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2m q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2n q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2o q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
-xq2p q2 q2 vss vss npn13G2 Nx=4 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq1a e1 e1 vss vss npn13G2 Nx=1 selft=0 $ Q1, one of eight: 2 uA each
+xq1b e1 e1 vss vss npn13G2 Nx=1 selft=0 $ Q1, one of eight: 2 uA each
+xq1c e1 e1 vss vss npn13G2 Nx=1 selft=0 $ Q1, one of eight: 2 uA each
+xq1d e1 e1 vss vss npn13G2 Nx=1 selft=0 $ Q1, one of eight: 2 uA each
+xq1e e1 e1 vss vss npn13G2 Nx=1 selft=0 $ Q1, one of eight: 2 uA each
+xq1f e1 e1 vss vss npn13G2 Nx=1 selft=0 $ Q1, one of eight: 2 uA each
+xq1g e1 e1 vss vss npn13G2 Nx=1 selft=0 $ Q1, one of eight: 2 uA each
+xq1h e1 e1 vss vss npn13G2 Nx=1 selft=0 $ Q1, one of eight: 2 uA each
+xq2a q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2b q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2c q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2d q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2e q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2f q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2g q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2h q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2i q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2j q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2k q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2l q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2m q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2n q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2o q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
+xq2p q2 q2 vss vss npn13G2 Nx=4 selft=0 $ Q2, one of sixteen: 64 emitters in all, dVbe = VT ln 8
 xrp e2 q2 vss rppd w=2u l=25.3u $ Rp about 3.3 kOhm: PTAT part 16 uA (length set for zero TC of the sum)
 xr3a e1 vss vss rppd w=2u l=162u $ R3 about 21 kOhm: Vbe part 34 uA; with Rp, zero TC of the sum
 xr3b e2 vss vss rppd w=2u l=162u $ same as R3a: equal npn currents
@@ -73,7 +76,7 @@ xrf vforce vss vss rppd w=2u l=93u $ 12 kOhm: 0.6 V = Vref x Rf/R3
 * npn current tells the two states apart at every temperature.
 xmsp su vss vdd33 vdd33 sg13_hv_pmos w=0.5u l=20u $ weak pull-up, about 1 uA
 xmsc su vdd sx vss sg13_hv_nmos w=2u l=0.5u $ cascode from vdd: xq3's collector stays under 0.9 V (Vce under 1.4 V)
-xq3 sx e1 vss vss npn13G2 Nx=4 $ half of Q1's current: 8 uA running against the 1 uA pull-up, nA in the low state
+xq3 sx e1 vss vss npn13G2 Nx=4 selft=0 $ half of Q1's current: 8 uA running against the 1 uA pull-up, nA in the low state
 xmst pg su e1 vss sg13_hv_nmos w=1u l=1u $ pulls pg down (PMOS on) while su is high
 * ---- enable: level shift of en to vdd33 ------------------------------------------
 xmen enb en vss vss sg13_hv_nmos w=4u l=0.5u $ en high pulls enb low against the weak load

@@ -3,15 +3,16 @@
 *
 *   ckp/ckn (cell 2's output clock, CML)   -> ck_cmos (clock of cell 3 and the prescaler)
 *   fdp/fdn (cell 1's mod out, CML)        -> fdiv (divider output: PFD and clk_div, R6),
-*                                             its high time stretched to about 1 ns or more
+*                                             its high time stretched to at least 1 ns
 *   mo_cmos (cell 3's mod out, CMOS)       -> mop/mon (cell 2's mod in, CML; delay budget
 *                                             0.3 ns, R17)
 *   m0, m1 (M[1:0], CMOS)                  -> m0p/m0n, m1p/m1n (program inputs of cells 1, 2)
 *
 * CML to CMOS: an npn follower on each side, then a divider of rppd compensated by cap_cmim
-* (R1 C1 = R2 C2, so flat in frequency) to about 0.75 V common mode and a third of the swing;
+* (R1 C1 = R2 C2, so flat in frequency) to about 0.9 V common mode and 0.42 of the swing;
 * then an lv NMOS pair with a PMOS mirror load and inverters. The divider tracks vdd33 - Vbe:
-* its output common mode moves about 0.1 V over the corners.
+* its output common mode moves about 0.15 V over the corners and temperatures; a first
+* ratio of 0.32 (0.63 V at ss, -40 C) starved the pair's tail there (a design note).
 * CMOS to CML: an lv NMOS pair steered by the CMOS signal and its complement, its drains
 * shielded by sg13_hv_nmos cascodes (the lv devices never see more than about 1 V), into rppd
 * loads on vdd33. The tails mirror one reference made inside (ports fixed): 100 uA from
@@ -19,7 +20,7 @@
 * (vdd33 - 0.5 V) x R_load / R_ref and tracks the resistor corner. A tap on that resistor
 * gives the cascodes' gate bias (about 1.9 V).
 * fdiv stretch: the fdiv pulse (one VCO period, about 0.3 ns) pulls a node low at once; a weak
-* PMOS and a MIM capacitor let it rise again only after about 1 ns; three inverters follow,
+* PMOS and a MIM capacitor let it rise again only after 1 to 2 ns; three inverters follow,
 * so fdiv's rising (active) edge keeps its timing and its high time grows (second review).
 .subckt lvlshift ckp ckn ck_cmos fdp fdn fdiv mo_cmos mop mon m0 m1 m0p m0n m1p m1n vdd33 vdd vss
 
@@ -31,16 +32,16 @@ xmnb nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 $ reference diode, 100 uA at abou
 * ================= CML to CMOS: ck channel =================
 xqck1 vdd33 ckp cke1 vss npn13G2 Nx=1 $ follower, 60 uA set by the divider below
 xqck2 vdd33 ckn cke2 vss npn13G2 Nx=1 $ follower
-xrc11 cke1 ckd1 vss rppd w=0.5u l=50u $ R1 25.6 kOhm
-xrc12 ckd1 vss vss rppd w=0.5u l=23u $ R2 12 kOhm: ratio 0.32, about 0.75 V common mode
-xcc11 cke1 ckd1 cap_cmim w=4.5u l=4.5u $ C1 30 fF: R1 C1 = R2 C2 (flat divider)
-xcc12 ckd1 vss cap_cmim w=6.2u l=6.2u $ C2 57 fF + 3 fF of gate
-xrc21 cke2 ckd2 vss rppd w=0.5u l=50u $ as xrc11
-xrc22 ckd2 vss vss rppd w=0.5u l=23u $ as xrc12
-xcc21 cke2 ckd2 cap_cmim w=4.5u l=4.5u $ as xcc11
-xcc22 ckd2 vss cap_cmim w=6.2u l=6.2u $ as xcc12
-xnc1 cka ckd1 ckcs vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input pair, 50 uA each side
-xnc2 ckb ckd2 ckcs vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input pair
+xrc11 cke1 ckd1 vss rppd w=0.5u l=41u $ R1 21 kOhm (about 508 Ohm/um at w = 0.5 um, plus heads)
+xrc12 ckd1 vss vss rppd w=0.5u l=29.6u $ R2 15.2 kOhm: ratio 0.42, about 0.9 V common mode
+xcc11 cke1 ckd1 cap_cmim w=4.9u l=4.9u $ C1 36 fF: R1 C1 = R2 C2 (flat divider)
+xcc12 ckd1 vss cap_cmim w=5.5u l=5.5u $ C2 45 fF + 5 fF of gate
+xrc21 cke2 ckd2 vss rppd w=0.5u l=41u $ as xrc11
+xrc22 ckd2 vss vss rppd w=0.5u l=29.6u $ as xrc12
+xcc21 cke2 ckd2 cap_cmim w=4.9u l=4.9u $ as xcc11
+xcc22 ckd2 vss cap_cmim w=5.5u l=5.5u $ as xcc12
+xnc1 cka ckd1 ckcs vss sg13_lv_nmos w=4u l=0.13u ng=1 $ input pair, 50 uA each side; wide for headroom at ss -40 C
+xnc2 ckb ckd2 ckcs vss sg13_lv_nmos w=4u l=0.13u ng=1 $ input pair
 xnct ckcs nb vss vss sg13_lv_nmos w=2u l=1u ng=1 $ tail 100 uA (mirror of nb)
 xpc1 cka cka vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ mirror load, diode side
 xpc2 ckb cka vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ mirror load, output side: ckb high when ckp > ckn
@@ -52,16 +53,16 @@ xic4 ck_cmos ckc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ inverter
 * ================= CML to CMOS: fdiv channel =================
 xqfd1 vdd33 fdp fde1 vss npn13G2 Nx=1 $ follower, 60 uA
 xqfd2 vdd33 fdn fde2 vss npn13G2 Nx=1 $ follower
-xrf11 fde1 fdd1 vss rppd w=0.5u l=50u $ R1
-xrf12 fdd1 vss vss rppd w=0.5u l=23u $ R2
-xcf11 fde1 fdd1 cap_cmim w=4.5u l=4.5u $ C1
-xcf12 fdd1 vss cap_cmim w=6.2u l=6.2u $ C2
-xrf21 fde2 fdd2 vss rppd w=0.5u l=50u $ R1
-xrf22 fdd2 vss vss rppd w=0.5u l=23u $ R2
-xcf21 fde2 fdd2 cap_cmim w=4.5u l=4.5u $ C1
-xcf22 fdd2 vss cap_cmim w=6.2u l=6.2u $ C2
-xnf1 fda fdd1 fdcs vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input pair
-xnf2 fdb fdd2 fdcs vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input pair
+xrf11 fde1 fdd1 vss rppd w=0.5u l=41u $ R1
+xrf12 fdd1 vss vss rppd w=0.5u l=29.6u $ R2
+xcf11 fde1 fdd1 cap_cmim w=4.9u l=4.9u $ C1
+xcf12 fdd1 vss cap_cmim w=5.5u l=5.5u $ C2
+xrf21 fde2 fdd2 vss rppd w=0.5u l=41u $ R1
+xrf22 fdd2 vss vss rppd w=0.5u l=29.6u $ R2
+xcf21 fde2 fdd2 cap_cmim w=4.9u l=4.9u $ C1
+xcf22 fdd2 vss cap_cmim w=5.5u l=5.5u $ C2
+xnf1 fda fdd1 fdcs vss sg13_lv_nmos w=4u l=0.13u ng=1 $ input pair
+xnf2 fdb fdd2 fdcs vss sg13_lv_nmos w=4u l=0.13u ng=1 $ input pair
 xnft fdcs nb vss vss sg13_lv_nmos w=2u l=1u ng=1 $ tail 100 uA
 xpf1 fda fda vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ mirror load, diode side
 xpf2 fdb fda vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ mirror load: fdb high while fd is high
@@ -69,10 +70,10 @@ xif1 fdc fdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ inverter
 xif2 fdc fdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ inverter
 xif3 fdr fdc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ inverter: fdr = raw pulse, high with fd
 xif4 fdr fdc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ inverter
-* stretch: fdr high pulls fx low at once; fdr low lets the weak PMOS charge fx for about 1 ns
+* stretch: fdr high pulls fx low at once; fdr low lets the weak PMOS charge fx for 1 to 2 ns
 xsf1 fx fdr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ strong pull-down: keeps the rising edge fast
 xsf2 fx fdr vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ weak pull-up: sets the stretch with xsf3
-xsf3 fx vss cap_cmim w=3.2u l=3.2u $ 15 fF: with xsf2, about 1.2 ns (tt) to the next inverter's threshold
+xsf3 fx vss cap_cmim w=3.2u l=3.2u $ 15 fF: with xsf2, fdiv high about 1.85 ns at tt, 1.3 to 2.5 ns over the corners
 xif5 fy fx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ inverter
 xif6 fy fx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ inverter
 xif7 fz fy vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ inverter

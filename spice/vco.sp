@@ -65,14 +65,14 @@ xro2 outn vrep vss rppd w=0.5u l=3.8u                     $ same, other side
 * slice's capacitance falls over about 0.3 V of vctrl centred near (tap - 0.75 V) at tt; the
 * centres, 0.15 to 1.05 V in 0.18 V steps, reach past both ends of the 0.35 to 0.85 V window
 * so that a shift of the curve over corners and temperature keeps the window's slope flat.
-xmvd nv0 nv0 vss vss sg13_hv_nmos w=10u l=1u              $ Vth reference for the slices' gate bias, near threshold at 25 uA
-xrl1 nv1 nv0 vss rppd w=1u l=9.9u                         $ 2.6 kOhm: tap 1 at 0.90 V, slice 1 centred near vctrl 0.15 V
-xrl2 nv2 nv1 vss rppd w=1u l=27.8u                        $ 7.3 kOhm: 0.18 V step to the next slice
-xrl3 nv3 nv2 vss rppd w=1u l=27.8u                        $ 0.18 V step
-xrl4 nv4 nv3 vss rppd w=1u l=27.8u                        $ 0.18 V step
-xrl5 nv5 nv4 vss rppd w=1u l=27.8u                        $ 0.18 V step
-xrl6 nv6 nv5 vss rppd w=1u l=27.8u                        $ 0.18 V step: tap 6 at 1.80 V, slice 6 centred near 1.05 V
-xrlf vdd33 nv6 vss rppd w=0.5u l=116u                     $ 60 kOhm feed from vdd33: about 25 uA down the ladder
+xmvd nv0 nv0 vss vss sg13_hv_nmos w=10u l=1u m=10         $ Vth reference for the slices' gate bias, near threshold at 250 uA (10 units of 25 uA)
+xrl1 nv1 nv0 vss rppd w=2u l=1.9u                         $ 260 Ohm: tap 1 at 0.90 V, slice 1 centred near vctrl 0.15 V
+xrl2 nv2 nv1 vss rppd w=2u l=5.5u                         $ 730 Ohm: 0.18 V step to the next slice
+xrl3 nv3 nv2 vss rppd w=2u l=5.5u                         $ 0.18 V step
+xrl4 nv4 nv3 vss rppd w=2u l=5.5u                         $ 0.18 V step
+xrl5 nv5 nv4 vss rppd w=2u l=5.5u                         $ 0.18 V step
+xrl6 nv6 nv5 vss rppd w=2u l=5.5u                         $ 0.18 V step: tap 6 at 1.80 V, slice 6 centred near 1.05 V
+xrlf vdd33 nv6 vss rppd w=1u l=23u                        $ 6 kOhm feed from vdd33: 250 uA down the ladder, taps stiff (under 1.5 kOhm) against the gates' charge
 xcl nv6 vss cap_cmim w=20u l=20u                          $ 0.6 pF decoupling of the ladder top
 xccp1 tp gp1 cap_cmim w=14u l=14u                        $ 0.3 pF coupling, about 3.5 x the slice's largest capacitance
 xvp1 vctrl gp1 vctrl vss sg13_hv_nmos w=18u l=1u ng=4 rfmode=1 $ slice 1: 55 fF swing of its C-V; L = 1 um for the Cmax/Cmin ratio

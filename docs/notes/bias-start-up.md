@@ -13,3 +13,7 @@ cascode that holds its collector below 0.9 V) against a 1 uA pull-up, so it stay
 Q1 carries more than about 1 uA of its 14 uA. Then en rising reaches the final current in
 0.29 us at tt and 0.12 us at fast; at slow the output was already at its 44.4 uA; with en high
 during a 1 us vdd33 ramp the core reaches its current by 0.6 to 1.0 us at the three corners.
+
+After the npn split (bias-mismatch.md) the copy is Nx=4 against a Q1 of eight one-emitter
+devices (about 8 uA running); the same two transients gave 0.28 us at tt and 0.11 us at fast
+after en, the slow corner already at its 44.2 uA, and Q3's Vce at most 0.99 V (fast).

@@ -12,10 +12,12 @@ Attempts (decks of the pump alone, +-20 or +-100 uA into each node at vforce 0.6
    (vc2) it rang between 0.52 and 0.85 V and had not settled after 400 ns: the load is 150 pF
    behind a switch, so the output pole is not where the Miller design puts it.
 3. One stage at 1 mA, wide pair in weak inversion, sensing vctrl (its switch inside the
-   loop), vc2's switch twice as wide: 86 Ohm at vctrl and 130 Ohm at vc2 at tt, 111 and
-   178 Ohm at slow, 70 and 94 Ohm at fast; released as in 2 it settles to within 1 mV of
-   0.6 V by 300 ns at all three corners, since the filter's capacitance is its dominant pole.
+   loop), vc2's switch twice as wide (+-100 uA into each node): 86 Ohm at vctrl and 130 Ohm at
+   vc2 at tt, 111 and 178 Ohm at slow, 70 and 94 Ohm at fast; released as in 2 it settles to
+   within 1 mV of 0.6 V by 300 ns at all three corners, since the filter's capacitance is its
+   dominant pole.
 
-State: attempt 3 is in spice/cp.sp. The figures force_rout_vctrl_ohm and force_rout_vc2_ohm
-of the pump bench print it; at 1 mA it also brings the pump's supply current to about
-1.5 mA while forcing. Still open: vc2 and the slow corner.
+State: attempt 3 is in spice/cp.sp. The pump bench prints force_rout_vctrl_ohm and
+force_rout_vc2_ohm (+-20 uA): 92 and 112 Ohm at tt (signoff sim, pump, tt); the pump then
+draws 1.48 mA from vdd while forcing (pump_idd_force_ma), at the edge of its 1.5 mA budget.
+Still open: both nodes at tt and slow.

@@ -13,5 +13,6 @@ diode that sets the taps tracks the varactors' threshold only in part).
 
 **Fix.** Six slices a side (w=18u l=1u), taps 0.18 V apart, centres near 0.15 to 1.05 V, past
 both ends of the window. Local slope deviation: 3.2 % at tt band 15, 5.4 % at fast band 0,
-10.2 % at slow band 31 (same scratch runs). The varactors' capacitance at vctrl stays under
+10.2 % at slow band 31 (same scratch runs, before the ladder was made stiff, see
+vco-sweep-lag.md). The varactors' capacitance at vctrl stays under
 about 1 pF (half the slices near their largest value at any vctrl, each in series with 0.3 pF).
