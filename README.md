@@ -30,7 +30,39 @@ met yet, stands in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the first cut. Each names the run that made it; "CI" is the `signoff run` of
+`make test` on 2026-12-20 (CI_RUN_NOTE). A row not met, or not run, stands in
+`signoff/pending` with its reason.
+
+| row (specification) | limit | figure | run |
+|---|---|---|---|
+| MASH RTL against the NumPy reference (mash_bit_exact) | 0 mismatches | 0 of 1,179,644 outputs | logic bench, CI |
+| outputs compared (mash_compared) | >= 1,048,576 | 1,179,644 | logic bench, CI |
+| noise-shaping slope, word 3172232 (mash_slope) | 77 to 83 dB/decade | 80.27 | logic bench, CI |
+| output mean against the word (mash_mean) | <= 8 | 0.875 | logic bench, CI |
+| divider counts 17 to 33 at 3.5 GHz (divider_moduli) | 0 failed | 0 at each of the nine points | divider bench, CI, every corner, -40 and 125 C |
+| moduli checked (divider_coverage) | >= 17 | 17 | divider bench, CI |
+| divider npn Vce / reverse Veb (npn_vce_divider, npn_veb_divider) | 1.4 V / 1.0 V | at most 1.335 V (slow, -40 C) / at most 0.0003 V | divider bench, CI |
+| reference spur (ref_spur) | <= -45 dBc | -57.8 dBc worst (fast), -63.0 best | pump bench, CI, tt, slow, fast |
+| reference spur, 20 mismatch samples (ref_spur_mismatch) | <= -45 dBc | -57.8 dBc worst (fast), -63.0 best_MM | pump bench, CI, tt |
+| buffer swing (buffer_swing) | >= 0.5 Vppd | 0.80 to 0.94 Vppd | buffer bench, CI |
+| buffer duty error (buffer_duty) | <= 2 % | at most 0.0014 % (no mismatch in this bench) | buffer bench, CI |
+| power-up and disable npn Vce / reverse Veb (project rows npn_vce_powerup, npn_veb_powerup) | 1.4 V / 1.0 V | at most 1.24 V (fast) / at most 0.30 V (slow) | powerup bench, `signoff sim ... powerup --corner tt,slow,fast`, 2026-12-20 |
+| range low / high (range_low, range_high) | <= 3.0625 / >= 3.1875 GHz | 2.830 / 3.552 GHz at tt 27 C; end bands only elsewhere, worst fast -40 C 2.969 / 3.702 GHz | oscillator bench's own sweep code outside signoff, 2026-12-20 (not in CI: pending) |
+| band overlap (band_overlap) | >= 0.3334 | 0.605 at tt 27 C (all pairs); 0.54 worst of pairs 0-1 and 30-31 elsewhere | same (pending) |
+| oscillator npn Vce / reverse Veb (npn_vce_vco, npn_veb_vco) | 1.4 V / 1.0 V | 1.18 V / 0 V at tt 27 C; at most 1.21 V elsewhere | same (pending) |
+| whole loop: frequency error (lock_tt, lock), power, npn | 1 ppm, 90 mW | not run to the end: several hours a corner (docs/notes/loop-simulation-cost.md) | pending |
+| bandwidth, phase margin, lock time, jitter, model agreement | - | the model is not built yet | pending |
+| flow setup, hold, DRC | - | the flow is not built yet | pending |
+
+Block figures beside the rows (same runs): the pump's Icp x R2 a code step holds within +-2 % over
+the three corners at -40, 27 and 125 C, and Iup and Idn stay within 10 % over vctrl 0.35 to
+0.85 V everywhere (pump helper's runs of the pump bench, 2026-12-20); the oscillator's local
+Kvco is 105.7 MHz/V, within 5.6 % of its secant, 32 bands with a span of 2.48 steps at tt; the
+divider's mod path into cell 2 is 59 to 110 ps against its 0.3 ns budget and fdiv's high time
+1.3 to 2.6 ns; the oscillator draws 13.4 mW, the buffer 19 to 22 mW, the two CML cells 17.2 mW
+and the level shifter 2.9 mW at tt (block benches, 2026-12-20). The oscillator has no amplitude
+loop yet (docs/notes/vco-amplitude.md).
 
 ## Set-up
 
