@@ -14,11 +14,11 @@ yet names the part that will build it; its rows stand in `signoff/pending`.
 | R2 | binary search ends on the bracketing band; fvco/4 only at M[1:0] = 00 | band search with nearest-band step, windows of 64 reference cycles, out-of-range from band 31 at 0.85 V and band 0 at 0.35 V | band_search RTL and the model bench | not built yet (band_search, model); the loop bench does the same arithmetic on transistor counts to start near lock |
 | R3 | Icp x R2 of a beta multiplier moves x0.68 to x1.53 | pump bench prints icp_r2_v and the per-step Icp x R2 at every corner and temperature; planted pump fed from the multiplier | `benches/pump.py`, `spice/bias.sp`; `tests/faults/pump_from_multiplier.patch` | bias built with Vbe + dVbe over rppd; the fault's row (bandwidth_max, model) is not built yet, so the fault is listed, not configured |
 | R4 | clk_div cycle 5.0 ns, not 8 ns | flow at 5.0 ns; gate-level simulation with M_k x Tvco clock; planted ripple adder | the logic's OpenROAD flow | MASH RTL pipelined for 5.0 ns; the flow is not built yet (row flow_setup pending) |
-| R5 | "modulus - 16" divides 32, 33 as 48, 49 | divider bench: every modulus 17 to 33 held, 31 to 32, 31 to 33, 17 to 33, 33 to 17 after odd and even runs; planted "modulus - 16" encoder | `benches/divider.py`, `rtl/modulus.sv`; `tests/faults/modulus_minus_16.patch` | encoder is plain binary M[5:0]; fault configured on divider_moduli |
-| R6 | clk_div from cell 3 or 4 applies bits late | divider bench with M from the RTL encoder through kit flip-flops on fdiv from cell 1; planted clk_div from cell 3 | `benches/divider.py`, `spice/divider.sp`, `benches/decks/mreg.sp`; `tests/faults/clkdiv_from_cell3.patch` | fdiv from cell 1's mod out; fault configured on divider_moduli |
-| R7 | 1.2 V pump in triode at vctrl 0.9 V | pump bench DC sweep 0.25 to 0.95 V, cp_window_err_pct at every corner and temperature; locks at 0.35, 0.6, 0.85 V | `benches/pump.py` | window 0.35 to 0.85 V held within 10 % (README) |
+| R5 | "modulus - 16" divides 32, 33 as 48, 49 | divider bench: every modulus 17 to 33 held, 31 to 32, 31 to 33, 17 to 33, 33 to 17 after odd and even runs; planted "modulus - 16" encoder | `benches/divider.py`, `rtl/modulus.sv`; `tests/faults/modulus_minus_16.patch` | encoder is plain binary M[5:0]; divider_moduli met at every corner, -40 and 125 C; the fault fails divider_moduli on a copy at tt (moduli_failed 2) but is not in CI: it would rerun the 17-minute bench at nine points (pending) |
+| R6 | clk_div from cell 3 or 4 applies bits late | divider bench with M from the RTL encoder through kit flip-flops on fdiv from cell 1; planted clk_div from cell 3 | `benches/divider.py`, `spice/divider.sp`, `benches/decks/mreg.sp`; `tests/faults/clkdiv_from_cell3.patch` | fdiv from cell 1's mod out; the fault fails divider_moduli on a copy at tt (moduli_failed 16) but is not in CI for the same run time (pending) |
+| R7 | 1.2 V pump in triode at vctrl 0.9 V | pump bench DC sweep 0.25 to 0.95 V, cp_window_err_pct at every corner and temperature; locks at 0.35, 0.6, 0.85 V | `benches/pump.py` | window 0.35 to 0.85 V held within 10 % at every corner and temperature (pump bench, cp_window_err_pct at most 5.75 %); ref_spur met at every corner (worst -57.8 dBc) and over 20 mismatch samples (worst -60.5 dBc) |
 | R8 | calibration on the secant, loop on the local slope | vco bench kvco_local_dev_pct; model at channels locking at 0.35, 0.6, 0.85 V; planted varactor bias shift | `benches/vco.py`; model bench | local Kvco printed by the vco bench; the model rows are not built yet |
-| R9 | follower stacks put 2 Vbe across the off device | divider bench npn_vce_max_v, npn_veb_max_v at every corner, -40 and 125 C | `benches/divider.py`, `spice/cml23.sp` | collector-driven latches; rows npn_vce_divider, npn_veb_divider (README); the planted follower stack is not built yet (listed) |
+| R9 | follower stacks put 2 Vbe across the off device | divider bench npn_vce_max_v, npn_veb_max_v at every corner, -40 and 125 C | `benches/divider.py`, `spice/cml23.sp` | collector-driven latches; npn_vce_divider at most 1.335 V (slow, -40 C), npn_veb_divider at most 0.0003 V: met; the planted follower stack is not built yet (listed) |
 | R10 | frequency error that reads zero whatever the divider counts | loop bench freq_err_ppm from the VCO's own zero crossings; div_miscounts | `benches/loop.py`, `benches/measure.py` (unit-tested on edges with known offsets) | definition built; the planted extra count for M >= 30 is not built yet (listed) |
 | R11 | step comparison on raw vctrl | loop bench step_error_pct against the model | model bench | not built yet (row model_agreement pending) |
 | R12 | VCO swing beyond the Vce window; tails off at 3.465 V | vco bench npn rows over every band, -40 and 125 C; powerup bench (supply ramp, enable, disable) | `benches/vco.py`, `benches/powerup.py` | amplitude loop not built (note vco-amplitude: 0.35 to 0.58 V differential peak without it); oscillator npn Vce at most 1.21 V, no reverse Veb; powerup bench in CI |
