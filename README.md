@@ -101,8 +101,9 @@ The locked limits are an equal copy of the specification's file:
 `.ci/run` installs what it uses (apt's make, patch and rsync where missing; the Python packages
 of `requirements.txt`), checks that signoff, ngspice, Icarus Verilog, Verilator and the kit are
 there, and calls `make test`. Its run time on this machine's 8 cores: the local run of
-2026-12-20 started at 11:28 UTC on a clean clone with an empty HOME; its sign-off part took
-about 35 minutes (the divider bench, about 17 minutes a point at nine points, is most of it).
+2026-12-20 started at 11:28 UTC on a clean clone with an empty HOME and took 2227 s (37
+minutes), ending SIGNOFF OPEN with exit 0 (the divider bench, about 17 minutes a point at nine
+points, is most of it).
 An earlier run that also held the divider's two planted faults (each reruns the divider bench
 at nine points) was on its way past 110 minutes and was stopped; those faults are listed in
 `signoff/pending` until the bench is shorter. The oscillator bench (about an hour a point) and
