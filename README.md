@@ -57,7 +57,7 @@ Figures of the first cut. Each names the run that made it; "CI" is the `signoff 
 
 Block figures beside the rows (same runs): the pump's Icp x R2 a code step holds within +-2 % over
 the three corners at -40, 27 and 125 C, and Iup and Idn stay within 10 % over vctrl 0.35 to
-0.85 V everywhere (pump helper's runs of the pump bench, 2026-12-20); the oscillator's local
+0.85 V everywhere (runs of the pump bench by signoff sim at tt, slow and fast, 2026-12-20); the oscillator's local
 Kvco is 105.7 MHz/V, within 5.6 % of its secant, 32 bands with a span of 2.48 steps at tt; the
 divider's mod path into cell 2 is 59 to 110 ps against its 0.3 ns budget and fdiv's high time
 1.3 to 2.6 ns; the oscillator draws 13.4 mW, the buffer 19 to 22 mW, the two CML cells 17.2 mW

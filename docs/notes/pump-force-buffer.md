@@ -21,3 +21,8 @@ State: attempt 3 is in spice/cp.sp. The pump bench prints force_rout_vctrl_ohm a
 force_rout_vc2_ohm (+-20 uA): 92 and 112 Ohm at tt (signoff sim, pump, tt); the pump then
 draws 1.48 mA from vdd while forcing (pump_idd_force_ma), at the edge of its 1.5 mA budget.
 Still open: both nodes at tt and slow.
+
+Later runs of the pump bench on 2026-12-20 (`signoff sim` at tt, slow and fast) read the
+forcing current as 1.48 mA at tt, 1.34 mA at slow and 1.66 mA at fast: over the 1.5 mA budget
+at the fast corner. The one-stage buffer needs about 1 mA for its gain; the locked pump draws
+about 0.55 mA. Still open, with the output resistance above.
