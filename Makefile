@@ -1,6 +1,6 @@
 # Epicycle-Tx: fractional-N transmit clock PLL, IHP SG13G2.
 #   make        the main job: the whole transistor loop at the typical corner (lock, power);
-#               several hours with the first-cut blocks (docs/notes/loop-simulation-cost.md)
+#               several hours with the first-cut blocks (doc/notes/loop-simulation-cost.md)
 #   make vco    the oscillator bench at the typical corner (about an hour)
 #   make test   unit tests of the reference model and the benches' measurements, then the
 #               project's sign-off run (signoff run signoff/epicycle.toml)

@@ -14,7 +14,7 @@ highest expected frequency.
 The varactor gates settle through their bias resistors (10 kOhm into stiff ladder taps,
 about 3.5 ns) after each 25 mV step: at tt, band 15, the staircase read within 0.3 MHz of
 a run held 6 ns a level on the earlier netlist, whose taps were within 7 mV of these
-(docs/notes/vco-sweep-lag.md).
+(doc/notes/vco-sweep-lag.md).
 
 Figures:
   f_low_ghz, f_high_ghz   band 0 at 0.35 V, band 31 at 0.85 V
@@ -72,7 +72,7 @@ def circuit(c, vctrl_source, bits_on):
     """The VCO, cell 1 and the buffer on the corner's supplies; the VCO and the buffer each have
     a supply source of their own, so their power is read alone.
 
-    ngspice finds no operating point of a deck that holds a powered cell 1 (docs/notes/
+    ngspice finds no operating point of a deck that holds a powered cell 1 (doc/notes/
     vco-bench-op.md), so cell 1 is powered up at the start of the transient instead: its
     supply, its reference current and its held inputs ramp from 0 V over the first 0.5 ns, and
     two switches close at 0.6 ns to connect its clock inputs to the VCO's outputs. It is

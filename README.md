@@ -51,7 +51,7 @@ Figures of the first cut. Each names the run that made it; "CI" is the `signoff 
 | range low / high (range_low, range_high) | <= 3.0625 / >= 3.1875 GHz | 2.830 / 3.552 GHz at tt 27 C; end bands only elsewhere, worst fast -40 C 2.969 / 3.702 GHz | oscillator bench's own sweep code outside signoff, 2026-12-20 (not in CI: pending) |
 | band overlap (band_overlap) | >= 0.3334 | 0.605 at tt 27 C (all pairs); 0.54 worst of pairs 0-1 and 30-31 elsewhere | same (pending) |
 | oscillator npn Vce / reverse Veb (npn_vce_vco, npn_veb_vco) | 1.4 V / 1.0 V | 1.18 V / 0 V at tt 27 C; at most 1.21 V elsewhere | same (pending) |
-| whole loop: frequency error (lock_tt, lock), power, npn | 1 ppm, 90 mW | not run to the end: several hours a corner (docs/notes/loop-simulation-cost.md) | pending |
+| whole loop: frequency error (lock_tt, lock), power, npn | 1 ppm, 90 mW | not run to the end: several hours a corner (doc/notes/loop-simulation-cost.md) | pending |
 | bandwidth, phase margin, lock time, jitter, model agreement | - | the model is not built yet | pending |
 | flow setup, hold, DRC | - | the flow is not built yet | pending |
 
@@ -62,7 +62,7 @@ Kvco is 105.7 MHz/V, within 5.6 % of its secant, 32 bands with a span of 2.48 st
 divider's mod path into cell 2 is 59 to 110 ps against its 0.3 ns budget and fdiv's high time
 1.3 to 2.6 ns; the oscillator draws 13.4 mW, the buffer 19 to 22 mW, the two CML cells 17.2 mW
 and the level shifter 2.9 mW at tt (block benches, 2026-12-20). The oscillator has no amplitude
-loop yet (docs/notes/vco-amplitude.md).
+loop yet (doc/notes/vco-amplitude.md).
 
 ## Set-up
 
@@ -94,7 +94,7 @@ The locked limits are an equal copy of the specification's file:
 | `benches/` | the command benches of `signoff/epicycle.toml` (vco, divider, pump, buffer, powerup, logic, loop), shared run and measurement code, the d_cosim tops in `cosim/`, the behavioural models used only by benches in `behavioural/` |
 | `tests/` | unit tests; `faults/` holds the planted faults (deliberate test bugs, applied to a copy) |
 | `signoff/` | the configuration, the locked limits' copy and the pending list |
-| `docs/` | `review.md` (each review finding and its test), `notes/` (one note a design failure, cause and fix) |
+| `doc/` | `review.md` (each review finding and its test), `notes/` (one note a design failure, cause and fix) |
 
 ## CI
 
