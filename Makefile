@@ -1,34 +1,49 @@
-# Epicycle-Tx: fractional-N transmit clock PLL, IHP SG13G2.
-#   make        the main job: the whole transistor loop at the typical corner (lock, power);
-#               several hours with the first-cut blocks (doc/notes/loop-simulation-cost.md)
-#   make vco    the oscillator bench at the typical corner (about an hour)
-#   make test   unit tests of the reference model and the benches' measurements, then the
-#               project's sign-off run (signoff run signoff/epicycle.toml)
-# signoff, ngspice, Icarus Verilog and the kit are tools of this machine (see README).
+# ==============================================================================
+# Makefile: Epicycle-Tx main job, tests and long sweeps
+# ==============================================================================
 
-PYTHON ?= python3
-CONFIG := signoff/epicycle.toml
+PYTHON  ?= python3
+CONFIG  := signoff/epicycle.toml
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop vco test unit signoff lock clean
+.PHONY: all loop test unit signoff lock tuning loop-full divider-mash crossings clean
 
+# ---- main job: the loop bench at tt -------------------------------------------
 all: loop
 
 loop:
-	signoff sim $(CONFIG) loop_full --corner tt
+	signoff sim $(CONFIG) loop --corner tt --out build/loop
 
-vco:
-	signoff sim $(CONFIG) vco_full --corner tt
-
+# ---- tests: unit tests, then every sign-off configuration -----------------------
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(RUNS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	exit $$status
 
 lock:
 	signoff lock
+
+# ---- long runs outside CI -----------------------------------------------------
+tuning:
+	signoff sim $(CONFIG) tuning --corner tt --out build/tuning
+
+loop-full:
+	signoff sim $(CONFIG) loop_full --corner tt --out build/loop-full
+
+divider-mash:
+	signoff sim $(CONFIG) divider_mash --corner tt --out build/divider-mash
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
