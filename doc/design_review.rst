@@ -1,0 +1,338 @@
+.. =============================================================================
+.. design_review.rst: Epicycle-Tx review findings and their tests
+.. =============================================================================
+
+=============================
+Epicycle-Tx design review
+=============================
+
+1. Review rounds
+================
+
+The plan was reviewed twice by reviewers who had no part in it. The first round read the
+requirements and the plan before any circuit existed and worked each case by hand. The
+second round read the first landed netlists and benches, ran short decks at the corners and
+two crossings, measured each block's simulation cost, and then tried to break the revised
+verification plan by hand calculation. Each finding below was checked before the plan was
+changed, and no limit was eased.
+
+Severity is *high* where the failing case breaks a binding row or the loop's lock, *medium*
+where it hides a failure from a bench or costs margin, and *low* where it costs run time or
+clarity only.
+
+2. Findings of the first round
+==============================
+
+The table gives each finding of the review of the plan with its fix and the test or run that
+covers it. A test that is not built yet names the part that will carry it, and its row or
+fault stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - Bands of 1.3 % against a span of 48 MHz overlap by 0.15 of a band at tt, and at
+       60 MHz/V they leave holes of 4.6 MHz.
+     - high
+     - 32 bands of about 0.65 %, a span of at least 2 steps at tt and 1.7 at every corner,
+       a secant Kvco near 100 MHz/V, replicated bank units.
+     - vco bench, rows range_low, range_high and band_overlap at nine points; the planted
+       20 % narrower varactor did not fail band_overlap on the first bench (listed miss).
+   * - R2
+     - A binary search at 0.6 V ends on the bracketing band, the fvco/4 tap runs slow when
+       M[1:0] is not 00, and the out-of-range flag misjudges targets near the ends.
+     - high
+     - MASH in reset and M = 24 while counting, a nearest-band decision, windows of at least
+       64 reference cycles, out of range judged at 0.35 V and 0.85 V, release at the
+       predicted lock voltage.
+     - band_search logic and the model bench (not built yet); the loop bench makes the same
+       decision on the transistor oscillator's counts before run A.
+   * - R3
+     - Icp x R2 of a plain beta multiplier moves by x0.68 to x1.53 over temperature, and a
+       coarse 4-bit code adds 14.5 %.
+     - high
+     - Pump reference from Vbe plus PTAT dVbe over an rppd of R2's kind, a 6-bit code of
+       12.5 uA steps, bleed from the same DAC at a quarter of Icp.
+     - pumpdc bench, Icp x R2 a code step at three temperatures of every corner; the planted
+       pump fed from the multiplier waits for the model's bandwidth_max row.
+   * - R4
+     - clk_div lasts M VCO periods (5.44 ns locked, 4.86 ns open loop at 3.5 GHz), while an
+       8 ns constraint would pass accumulators that miss setup.
+     - high
+     - clk_div constrained at 5.0 ns, MASH held in reset while the loop is open, an output
+       delay on M[5:0] from the divider's read window.
+     - the logic's flow and its gate-level simulation (not built yet); MASH pipelined for it.
+   * - R5
+     - A "modulus - 16" code makes cell 5 divide 32 and 33 as 48 and 49, and a bypassed
+       cell 5 free-runs.
+     - high
+     - Plain binary M[5:0] from one encoder shared by RTL, benches and the NumPy reference,
+       cell 5 held while bypassed.
+     - divider bench (moduli 17 to 33 and the transitions at nine points); the planted
+       "modulus - 16" encoder must fail the divider's transition row in CI.
+   * - R6
+     - clk_div taken from cell 3 or 4 updates M just before cells 1 and 2 read it, so late
+       bits apply a cycle late.
+     - high
+     - fdiv and clk_div from cell 1's mod out, M registered there.
+     - divider bench with M from the logic on clk_div; the planted clk_div from cell 3 must
+       fail the divider's transition row in CI; the 4096-long MASH sequence is
+       ``make divider-mash``.
+   * - R7
+     - A 1.2 V pump at the slow corner has 0.24 V left at vctrl 0.9 V, so its current drops
+       to about 64 %.
+     - high
+     - vctrl window 0.35 to 0.85 V, Kvco sized for it.
+     - pumpdc bench, Iup and Idn within 10 % over the window at three temperatures (project
+       row); pump bench locks at 0.35, 0.6 and 0.85 V.
+   * - R8
+     - Calibrating on the secant while the loop runs on the local slope gives a loop gain
+       of x0.59 where the local Kvco is 60 MHz/V.
+     - high
+     - Kvco as the local slope at the predicted lock voltage from counts at 0.35, 0.6 and
+       0.85 V, staggered varactor slices.
+     - loop bench (its calibration arithmetic on transistor counts); model bench over
+       channels locking at 0.35, 0.6 and 0.85 V (not built yet).
+   * - R9
+     - ECL-style latches hold 2 Vbe across the off device, 1.70 V at tt and 1.86 V at fast.
+     - high
+     - Latches driven straight from the collectors, one follower for the clock only,
+       sg13_hv_nmos tails.
+     - divider bench, rows npn_vce_divider and npn_veb_divider at nine points; the planted
+       follower stack is not written yet (listed).
+   * - R10
+     - A frequency error taken from divider minus reference reads zero whatever the divider
+       counts.
+     - high
+     - Count VCO cycles from the VCO's own zero crossings against the commanded moduli.
+     - run B's count_errors (row lock_count); run A's phase-based frequency error; a divider
+       that counts one extra for M >= 30 is listed, not run in CI.
+   * - R11
+     - A step comparison on raw vctrl is swamped by the model's table error and by MASH
+       steps, and a step that shrinks the offset lets the PFD change sides.
+     - medium
+     - Compare the MASH-removed phase error, each from its own pre-step mean, on the same
+       MASH sequence, with a step that widens the offset.
+     - model_agreement with the model (not built yet).
+   * - R12
+     - 4 mA into the tank swings past the 1.4 V Vce window, reverse Veb reaches 0.85 V, and
+       with tails off the collectors sit at 3.465 V over grounded emitters.
+     - high
+     - Tail about 2.5 mA with amplitude regulation, base tap 0.6 to 0.7, off-state bias from
+       vdd33.
+     - vco bench rows npn_vce_vco and npn_veb_vco; powerup rows npn_vce_powerup and
+       npn_veb_powerup at nine points. The amplitude loop is not built yet.
+   * - R13
+     - The tank's level saturates cell 1's clock pair when driven directly.
+     - high
+     - MIM coupling with bias from a replica of the cell's input level.
+     - vco and divider benches drive cell 1 through that network; the planted direct
+       connection is not written yet (listed).
+   * - R14
+     - Phase margin is 53 to 55 degrees once R3-C3 and 4 ns of loop delay count.
+     - high
+     - C1 5 pF, R2 6 kOhm, C2 150 pF, R3 8 kOhm, C3 1.2 pF with the varactors, Icp 190 uA.
+     - model bench, phase_margin over channels (not built yet).
+   * - R15
+     - vctrl forced through a switch leaves C2 settling for 3.4 us, and "within 1 ppm" has no
+       definition under the MASH.
+     - medium
+     - A force buffer of at most 100 Ohm on vctrl and C2's top plate, release at the
+       predicted lock voltage, lock time on the MASH-removed error averaged over 1 us.
+     - pumpdc bench, the force path's output resistance and settling onto C2; presets of
+       run A and run B go through it.
+   * - R16
+     - Breakdown rows taken from one channel of the loop may never see the highest band, and
+       the buffer rows never met 3.135 V at -40 C.
+     - medium
+     - Breakdown rows on the vco bench (every band) and the divider bench, with temperatures.
+     - rows npn_vce_vco, npn_veb_vco, npn_vce_divider, npn_veb_divider; buffer rows at nine
+       points.
+   * - R17
+     - The mod path back into cell 2 crosses two level shifters (0.35 to 0.55 ns) against
+       cell 2's 0.57 ns input period.
+     - high
+     - Differential program inputs and a 0.3 ns budget on that path.
+     - divider bench (mod_delay_ps); lvlshift configuration, row lvlshift_mod_delay on the
+       schematic until drawn.
+   * - R18
+     - Trap at 50 steps a cycle reads an LC oscillator 0.13 % low, and a whole loop at 200
+       steps a cycle exceeds CI's time.
+     - low
+     - Range at 100 steps a cycle (0.03 %), the loop by the two runs.
+     - vco bench; CI run time recorded in the README.
+
+3. Cases of the second round on the plan
+========================================
+
+The table gives the six cases found by reading the plan again against the first logic and
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 1
+     - N_int and the word written apart can be misaligned across r = 25.
+     - high
+     - mash211 carries N_int through the word's pipeline; one 25-bit channel value handed to
+       clk_div in one handshake.
+     - logic bench, mash_bit_exact with the planted ``nint_one_early`` fault in CI; the
+       register handshake waits for regs (pending).
+   * - 2
+     - clk_div is a pulse of about one VCO period, while the flow times a 5 ns clock.
+     - medium
+     - fdiv's high time measured by the divider bench and given to the flow as a minimum
+       pulse width.
+     - divider bench (fdiv_high_ns); the flow is not built yet (pending).
+   * - 3
+     - A channel write while locked keeps the old band and pump code.
+     - medium
+     - Predict the lock voltage from the stored counts; inside the window update the pump
+       code, outside rerun search and calibration.
+     - seq, pump_cal and the model (pending).
+   * - 4
+     - A reused 0.6 V count of 64 cycles is too coarse for the 10 % Kvco budget.
+     - medium
+     - Count 0.6 V again for 2.2 us in the chosen band.
+     - band_search, pump_cal and the model (pending).
+   * - 5
+     - The extracted divider is never required at 3.5 GHz.
+     - high
+     - Drawn cells get their layout keys, so the divider bench runs on them extracted.
+     - divider bench on the extracted cells (the layout is not drawn yet: pending).
+   * - 6
+     - No bench sees power-up or disable, where the npn stress is largest.
+     - high
+     - A powerup bench with supplies from 0, enable and disable.
+     - rows npn_vce_powerup and npn_veb_powerup at nine points.
+
+4. Findings of the second round on the landed design
+====================================================
+
+The table gives the findings against the first landed design and its verification plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - L1
+     - The whole transistor loop costs 40 to 79 minutes a simulated microsecond, so its
+       settling cannot run at every corner in CI and the loop rows never ran.
+     - high
+     - Run A (settling, oscillator and divider behavioural and fitted at the corner) and
+       run B (ten reference cycles on transistors, started in lock); the whole loop's own
+       settling is ``make loop-full``.
+     - loop bench, rows lock_tt, lock, lock_count, lock_correction and power.
+   * - L2
+     - The oscillator bench took about an hour a point, so its rows ran at none of their
+       nine points.
+     - high
+     - Every band at 0.35 and 0.85 V in one transient at 100 steps a cycle; the 25 mV sweep
+       is ``make tuning``.
+     - vco bench rows at nine points.
+   * - L3
+     - The divider bench took 17 to 24 minutes a point, so its planted faults could not run.
+     - medium
+     - A shorter divider bench, the long MASH sequence as a make target, and the faults aimed
+       at a short transition bench.
+     - divider and divtrans benches; the R5 and R6 faults in CI.
+   * - L4
+     - The frequency window opened 0.3 us after release, where 1 mV of preset error left
+       2.6 ppm.
+     - high
+     - At least 4 us of settling before the 2 us window.
+     - run A, rows lock_tt and lock.
+   * - L5
+     - Whole cycles against the commanded moduli leave the MASH residue (290 ppm rms).
+     - high
+     - The oscillator's fractional phase at two reference edges against 250 x (N_int + x).
+     - unit tests on synthetic edges (exact, 2 ppm off, truncated).
+   * - L6
+     - Run B cannot start in lock, because the CML latches resolve at random.
+     - medium
+     - Two passes, then checks on the first cycle's offset and on the span of the ten cycles.
+     - run B's own checks.
+   * - L7
+     - A correction ratio taken against the same pump's measured current cannot see a 2:1
+       mirror.
+     - medium
+     - Divide by (code + 1) x iref / 4 with iref measured at the bias output.
+     - row lock_correction and its unit tests (a sign flip and a factor of 2 fail).
+   * - L8
+     - A symmetric buffer bench without mismatch reads a duty error of 0.002 % at most and
+       can never fail.
+     - medium
+     - 20 mismatch samples.
+     - row buffer_duty_mismatch.
+   * - L9
+     - The spur bench loaded the filter with 1 pF, while the oscillator's input is 0.43 pF at
+       0.85 V, so the spur there is about 6 dB worse.
+     - high
+     - The filter loaded by the oscillator's own tuning network at each lock voltage.
+     - pump bench, rows ref_spur and ref_spur_mismatch.
+   * - L10
+     - No schematic carried estimated wire loads.
+     - medium
+     - A capacitor to vss on every internal net, 2 fF plus 0.2 fF/um, 5 to 10 fF on clock and
+       inter-block nets.
+     - every block bench rerun with them (notes in ``doc/notes``).
+   * - L11
+     - Ideal switches joined the oscillator to cell 1 and preset the filter from an ideal
+       source.
+     - high
+     - Cell 1 wired directly with its own supply ramp; presets through the pump's force path
+       driven by the bias block's vforce DAC.
+     - vco, powerup and loop benches.
+   * - L12
+     - Bench stimuli came from 0 Ohm, with the divider driven at a level the oscillator never
+       gives.
+     - medium
+     - The divider driven through the oscillator's coupling network at its lowest amplitude,
+       the reference through 50 Ohm with 100 ps edges.
+     - divider rows, run A and run B.
+   * - L13
+     - No locked row saw power-up or disable.
+     - high
+     - Rows npn_vce_powerup and npn_veb_powerup at every corner and temperature.
+     - powerup bench.
+   * - L14
+     - The plan's bench columns added up to about 650 CPU-minutes.
+     - low
+     - The pump bench holds only the spur, the DC sweeps move to pumpdc, CI stays under
+       60 minutes on 8 cores.
+     - CI run time in the README.
+   * - L15
+     - A static oscillator in the model and in run A would hide a slow varactor bias path.
+     - medium
+     - The tuning path's transfer from an .ac at the corner; run A loads vc3 with the real
+       tuning network.
+     - model rows (not built yet); run A.
+   * - L16
+     - The reviewed copy of the requirements left out the paragraphs on CI, the review table,
+       style and scope.
+     - low
+     - The reviews now read the whole text.
+     - none needed.
+   * - L17
+     - Rows with temperatures listed only -40 and 125 C, so no oscillator, divider, buffer or
+       power-up row was ever judged at 27 C.
+     - medium
+     - Every such row lists -40, 27 and 125 C.
+     - those rows, at nine points.
