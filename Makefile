@@ -15,16 +15,23 @@ all: loop
 loop:
 	signoff sim $(CONFIG) loop --corner tt --out build/loop
 
-# ---- tests: unit tests, then every sign-off configuration -----------------------
+# ---- tests: unit tests, then every sign-off configuration at once -------------
+# The drawn cells' short runs take the cores that the loop bench leaves idle.
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; for config in $(RUNS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/ci; status=0; pids=""; \
+	for config in $(RUNS); do \
+	  name=$$(basename $$config .toml); jobs=""; \
+	  [ "$$config" = "$(CONFIG)" ] || jobs="-j 2"; \
+	  signoff run $$config $$jobs > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUNS); do \
+	  echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status

@@ -1,47 +1,6 @@
-"""The divider bench: five 2/3 cells and the level shifter at 3.5 GHz, M from the logic.
-
-Deck: spice/divider.sp (cells cml23 x2, lvlshift, tspc23 x3, prescaler, all in transistors
-at the corner), driven by a 3.5 GHz differential sine at CML level (common mode
-vdd33 - 0.15 V, 0.6 V peak-to-peak differential) and an ideal 50 uA into each ibias. The
-modulus comes from the logic's encoder, rtl/modulus.sv, run by d_cosim (Icarus) inside
-benches/cosim/divider_seq.sv, which plays a sequence of channel values (nint, y) from a file
-this bench writes; it is clocked by fdiv through an adc_bridge, and its m goes through a
-dac_bridge with 0.7 ns of delay (the logic's clock-to-output plus the encoder) into the M
-register, benches/decks/mreg.sp (six kit flip-flops sg13g2_dfrbp_1 on fdiv, on a supply of
-their own), whose outputs drive M[5:0]. The supplies ramp up from 0 in 1 ns, so the run
-includes the divider's power-up.
-
-Sequence (49 output cycles, kept short for run time): every modulus 17 to 33 held for two
-output cycles (18 to 30 in rising order, steps of +1), the transitions of the plan (31 to
-32, 32 to 31, 31 to 33, 33 to 17 after a run of two, 17 to 33, 33 to 17 after a run of one),
-then stretches of the MASH's own moduli from the NumPy reference (model/mash.py) for two
-channels (Epicycle-Tx architecture, section Rows; findings R5, R6).
-
-Latency: divider_seq loads entry k into the encoder's register at fdiv edge E_k (E_0 is the
-edge at which its `run` output rises), the M register takes it at E_{k+1}, and the cells read
-it for the output cycle from E_{k+2} to E_{k+3}: cells 3 to 5 read their bits just before
-E_{k+2}, cells 1 and 2 just after it (cell 1 one input period after its mod out rises), so
-an M register whose outputs change later than that (here about 0.7 ns after fdiv's edge, and
-fdiv itself comes about 0.5 ns after cell 1's mod out) leaves the cycle intact. The count of
-each output cycle is checked against the modulus of the entry loaded two edges before it:
-the number of input cycles between consecutive fdiv rising edges, from the interpolated
-zero crossings of the differential input (measure.cycle_counts). An output cycle whose count
-is off, is not a whole number of input cycles within a quarter cycle, or never came (the
-divider stopped) is a miscount of its modulus.
-
-Figures:
-  moduli_failed    distinct moduli 17..33 miscounted in any output cycle, held or switched
-  moduli_checked   distinct moduli 17..33 exercised and never miscounted
-  npn_vce_max_v    largest Vce of every npn13G2 of the divider over the whole run (power-up
-                   included)
-  npn_veb_max_v    largest reverse Veb of the same
-  mod_delay_ps     largest delay of the mod path back into cell 2 (R17): cell 3's CMOS mod
-                   out crossing vdd/2 to cell 2's differential mod in crossing 0, rising and
-                   falling, through the level shifter
-  fdiv_high_ns     shortest high time of fdiv (the stretched pulse) after start-up
-  power_mw         both supplies of the divider (not the M register), averaged from the end
-                   of start-up (25 ns) to the end of the run
-"""
+# ==============================================================================
+# divider.py: divider bench at 3.5 GHz, moduli from the logic
+# ==============================================================================
 
 import re
 import sys
@@ -57,27 +16,47 @@ from benches.cosim import build as cosim  # noqa: E402
 from model import mash  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-FIN = 3.5e9               # input frequency
-TIN = 1 / FIN
-STEPS = 25                # largest time step: a 25th of an input cycle (the count is of
-                          # whole cycles; the fastest edges are refined by the step control)
-NRST = 3                  # reset edges of divider_seq.sv (its NRST)
-LATENCY = 2               # entry k loaded at E_k counts in the cycle E_{k+2} .. E_{k+3}
-T_SETTLE = 25e-9          # bias mirrors and cells settle (ideal 50 uA into the gates)
-LOGIC_DELAY = 0.7e-9      # the logic's clock-to-output plus the encoder, on m
-MODULI = range(17, 34)
+
+# ==============================================================================
+# Stimulus
+# ==============================================================================
+
+FIN       = 3.5e9         # input frequency, above the band's top at every corner
+TIN       = 1 / FIN
+STEPS     = 25            # largest time step a 25th of an input cycle: the count is of whole cycles
+RS_TANK   = 150.0         # source resistance a side: half the tank's 300 Ohm at resonance
+NRST      = 3             # reset edges of divider_seq.sv
+LATENCY   = 1             # entry k loaded at fdiv edge E_k counts in the cycle E_{k+1} .. E_{k+2}
+T_RAMP    = 1e-9          # supply ramp from 0
+T_SETTLE  = 25e-9         # replica and cells settled: npn stress, input and power after it
+C_M_WIRE  = 8e-15         # estimated wire load of each M bit, logic to divider
+C_FF_LOAD = 12e-15        # the flip-flop's load in its own deck: wire and one cell's inputs
+INPUT_RUN = 6e-9          # the input network's own run: settled after 3 ns
+MODULI    = range(17, 34)
+
+# The oscillator's smallest output: 0.26 V differential peak at cell 1's input, at the slow
+# corner in band 0. The bench drives cell 1 at exactly that floor through the oscillator's
+# own coupling network, whatever the corner.
+VIN_FLOOR = 0.26
+
+# ==============================================================================
+# Sequences
+# ==============================================================================
+
+# 31 to 32, 31 to 33, 17 to 33, and 33 to 17 after runs of one and two; the divider bench
+# plays 18 to 30 in rising order ahead of them, so every modulus is switched into
+TRANSITIONS = [31, 32, 31, 33, 17, 33, 33, 17, 33, 17]
+
+MASH_WORD, MASH_NINT, MASH_LENGTH = 3172232, 25, 4096
 
 
-def plan():
+def plan(mode):
     """The moduli in the order the bench plays them."""
-    rising = [m for m in range(18, 31) for _ in range(2)]          # 18..30 held, +1 steps
-    # 31 and 32 held, 31 to 32, 32 to 31, 31 to 33, 33 held, 33 to 17 after a run of two,
-    # 17 held, 17 to 33, 33 to 17 after a run of one
-    plan_ends = [31, 31, 32, 32, 31, 33, 33, 17, 17, 33, 17]
-    stretch = []
-    for word, nint, first, n in [(3172232, 25, 200, 8), (8388608 + 12345, 24, 300, 6)]:
-        stretch += [int(m) for m in mash.m_sequence(word, nint, first + n)[first:]]
-    return rising + plan_ends + stretch
+    if mode == "divtrans":
+        return list(TRANSITIONS)
+    if mode == "divider_mash":
+        return [int(m) for m in mash.m_sequence(MASH_WORD, MASH_NINT, MASH_LENGTH + 1)[1:]]
+    return list(range(18, 31)) + TRANSITIONS
 
 
 def entry(m):
@@ -87,6 +66,13 @@ def entry(m):
     if not -7 <= y <= 8:
         raise sr.BenchError(f"modulus {m} is outside what the encoder can send")
     return nint, y & 0xF
+
+
+# ==============================================================================
+# Netlist helpers
+# ==============================================================================
+
+DIVIDER_NETS = "inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ib1 ib2 vdd33 vdd 0"
 
 
 def subckt(text, name):
@@ -116,24 +102,19 @@ def port_net(cell, port):
 def npn_nodes():
     """(c, b, e) of every npn13G2 of the divider as ngspice names them in this deck."""
     _, div_body = subckt((ROOT / "spice/divider.sp").read_text(), "divider")
-
     nodes = []
     for cell in ("cml23", "lvlshift"):
         ports, body = subckt((ROOT / f"spice/{cell}.sp").read_text(), cell)
         npn = [ln.split()[1:4] for ln in body.splitlines()
                if re.match(r"^x\S+\s", ln, re.I) and re.search(r"\bnpn13G2\b", ln)]
         for inst in re.finditer(rf"^(x\S+)\s+(.*?)\s+{cell}\s*$", div_body, re.M | re.I):
-            conns = inst.group(2).split()
-            pmap = dict(zip(ports, conns))
+            pmap = dict(zip(ports, inst.group(2).split()))
             for c, b, e in npn:
                 nodes.append(tuple(div_net(pmap[n]) if n in pmap else f"xd.{inst.group(1)}.{n}"
                                    for n in (c, b, e)))
     if len(nodes) < 10:
         raise sr.BenchError(f"only {len(nodes)} npn13G2 found in the divider")
     return nodes
-
-
-DIVIDER_NETS = "inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ib1 ib2 vdd33 vdd 0"
 
 
 def vdiff(a, b):
@@ -144,8 +125,8 @@ def vdiff(a, b):
 
 
 def kit_cells(where, names):
-    """Deck lines defining the kit stdcells the bench's own decks use (the M register's
-    flip-flops) unless signoff's netlist of the listed cells defines them already."""
+    """Deck lines defining the kit stdcells the bench's decks use, unless signoff's netlist
+    of the listed cells defines them already."""
     import os
     netlist = Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text()
     want = [n for n in names if not re.search(rf"^\.subckt\s+{n}\s", netlist, re.M | re.I)]
@@ -164,42 +145,118 @@ def kit_cells(where, names):
     return '.include "kit_cells.spice"'
 
 
-def deck(c, moduli, tstop, kit=""):
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def coupling(vsup):
+    """The oscillator's output network up to cell 1's input: tank sides tp, tn, 0.15 pF of
+    cap_cmim to inp, inn, and 2 kOhm rppd bias feeds from a replica at about vdd33 - 0.15 V."""
+    return f"""* replica of cell 1's input level, as the oscillator makes it
+iosc {vsup} ibo 50u
+xmbo ibo ibo 0 0 sg13_hv_nmos w=2u l=1u
+xmr vrep ibo 0 0 sg13_hv_nmos w=2u l=1u
+xrr {vsup} vrep 0 rppd w=1u l=9.5u
+xcr vrep 0 cap_cmim w=20u l=20u
+* coupling to cell 1
+xco1 tp inp cap_cmim w=10u l=10u
+xco2 tn inn cap_cmim w=10u l=10u
+xro1 inp vrep 0 rppd w=0.5u l=3.8u
+xro2 inn vrep 0 rppd w=0.5u l=3.8u
+cwi1 inp 0 8f
+cwi2 inn 0 8f"""
+
+
+def flipflop_deck(c):
+    """One kit flip-flop clocked as the M register is, its output loaded as an M bit."""
+    vdd = c["vdd"]
+    return f"""* M register flip-flop: clock to output at the corner
+{sr.includes()}
+.include "kit_cells.spice"
+vs vdd 0 {vdd}
+vck ckr 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+rck ckr ck 100
+vd d 0 pulse(0 {vdd} 3.5n 50p 50p 4.95n 10n)
+xf q qn ck d vdd vdd 0 sg13g2_dfrbp_1
+cq q 0 {C_FF_LOAD:.4g}
+.control
+tran 2p 21n
+wrdata ff.txt v(ck) v(q)
+.endc
+.end
+"""
+
+
+def input_deck(c, amp):
+    """Cell 1 behind the coupling network, driven at a trial amplitude, for the tank
+    amplitude that gives the floor (the cell's latches have no operating point for an .ac)."""
+    vdd33 = c["vdd33"]
+    return f"""* divider input network: tank to cell 1's input
+{sr.includes()}
+vs33 vdd33 0 pwl(0 0 {T_RAMP:.4g} {vdd33})
+ib1 vdd33 ib1 50u
+btp tps 0 v = v(vdd33) + {amp:g} * sin(2 * pi * {FIN:g} * time)
+btn tns 0 v = v(vdd33) - {amp:g} * sin(2 * pi * {FIN:g} * time)
+rsp tps tp {RS_TANK:g}
+rsn tns tn {RS_TANK:g}
+{coupling("vdd33")}
+xc1 inp inn vdd33 mn vdd33 pn op1 on1 o1p o1n ib1 vdd33 0 cml23
+bmn mn 0 v = v(vdd33) - 0.3
+bpn pn 0 v = v(vdd33) - 0.3
+.control
+tran {TIN / 50:.4g} {INPUT_RUN:.4g} 0 {TIN / 50:.4g} uic
+wrdata input.txt v(inp) - v(inn)
+.endc
+.end
+"""
+
+
+def main_deck(c, moduli, tstop, kit, source_amp, ff):
     vdd, vdd33 = c["vdd"], c["vdd33"]
     step = TIN / STEPS
     meas = []
     for k, (col, base, emit) in enumerate(npn_nodes()):
-        meas.append(f"let dvce{k} = {vdiff(col, emit)}")
-        meas.append(f"meas tran vce{k} max dvce{k}")
-        meas.append(f"let dveb{k} = {vdiff(emit, base)}")
-        meas.append(f"meas tran veb{k} max dveb{k}")
-    return f"""* Epicycle-Tx divider bench: {len(moduli)} moduli at {FIN / 1e9:g} GHz, M from the logic
-{sr.includes("spice/divider.sp", "benches/decks/mreg.sp")}
+        meas += [f"let dvce{k} = {vdiff(col, emit)}", f"meas tran vce{k} max dvce{k} from={T_SETTLE:.4g}",
+                 f"let dveb{k} = {vdiff(emit, base)}", f"meas tran veb{k} max dveb{k} from={T_SETTLE:.4g}"]
+    mbits = "\n".join(f"rm{k} md{k} m{k} {ff['rout']:.4g}\ncwm{k} m{k} 0 {C_M_WIRE:.4g}" for k in range(6))
+    return f"""* divider bench: {len(moduli)} moduli at {FIN / 1e9:g} GHz, M from the logic
+{sr.includes("spice/divider.sp")}
 {kit}
-vs33 vdd33 0 pwl(0 0 1n {vdd33})
-vs vdd 0 pwl(0 0 1n {vdd})
-vsl vddl 0 pwl(0 0 1n {vdd})
+
+* supplies; the oscillator's network has its own, so the divider's power is its own
+vs33 vdd33 0 pwl(0 0 {T_RAMP:.4g} {vdd33})
+vs vdd 0 pwl(0 0 {T_RAMP:.4g} {vdd})
+vso vosc 0 pwl(0 0 {T_RAMP:.4g} {vdd33})
 ib1 vdd33 ib1 50u
 ib2 vdd33 ib2 50u
-* the oscillator's output, biased from vdd33 as the VCO's coupling is: it ramps up with it
-binp inp 0 v = v(vdd33) * (1 - (0.15 - 0.15 * sin(2 * pi * {FIN} * time)) / {vdd33})
-binn inn 0 v = v(vdd33) * (1 - (0.15 + 0.15 * sin(2 * pi * {FIN} * time)) / {vdd33})
+
+* the oscillator's tank, through its resistance, at the floor amplitude at cell 1
+btp tps 0 v = v(vosc) + {source_amp:.5g} * sin(2 * pi * {FIN:g} * time)
+btn tns 0 v = v(vosc) - {source_amp:.5g} * sin(2 * pi * {FIN:g} * time)
+rsp tps tp {RS_TANK:g}
+rsn tns tn {RS_TANK:g}
+{coupling("vosc")}
+
+* divider and its loads
 vce cnt_en 0 0
 xd {DIVIDER_NETS} divider
-* fdiv's other loads: the PFD's input and the logic's clock tree
 cfd fdiv 0 10f
-* the M register (kit flip-flops on fdiv), reset for the first 2 ns
-vrst rstn 0 pwl(0 0 2n 0 2.05n {vdd})
-xmreg d0 d1 d2 d3 d4 d5 fdiv rstn m0 m1 m2 m3 m4 m5 vddl 0 mreg
-* the logic: divider_seq.sv (the sequence into rtl/modulus.sv) on clk_div = fdiv
+
+* logic: divider_seq.sv into rtl/modulus.sv on clk_div = fdiv; the encoder's register is the
+* M register, its outputs delayed by the kit flip-flop's clock to output at this corner
 .model lg_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
-.model lg_seq d_cosim simulation="ivlng" sim_args=["./divider_seq.vvp"] delay={LOGIC_DELAY}
-.model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
+.model lg_seq d_cosim simulation="ivlng" sim_args=["./divider_seq.vvp"] delay={ff['delay']:.4g}
+.model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p
 alg_in [fdiv] [fdivd] lg_a2d
 alg [fdivd] [n5 n4 n3 n2 n1 n0 nrun] null lg_seq
-alg_out [n0 n1 n2 n3 n4 n5 nrun] [d0 d1 d2 d3 d4 d5 run] lg_d2a
+alg_out [n0 n1 n2 n3 n4 n5 nrun] [md0 md1 md2 md3 md4 md5 run] lg_d2a
 rrun run 0 1meg
+
+* M bits through the flip-flop's output resistance
+{mbits}
+
 .control
+set xtrtol=7
 tran {step:.4g} {tstop:.6g} 0 {step:.4g} uic
 let vin = v(inp) - v(inn)
 let mi2 = v({port_net("lvlshift", "mop")}) - v({port_net("lvlshift", "mon")})
@@ -212,8 +269,63 @@ meas tran i12 avg i(vs) from={T_SETTLE:.4g} to={tstop:.6g}
 """
 
 
+# ==============================================================================
+# Measurements
+# ==============================================================================
+
+def clock_to_output(t, clock, q, vdd):
+    """(largest clock-to-output delay, largest 10-90 % output edge) of a flip-flop record:
+    each output edge, rising and falling, against the last rising clock edge before it."""
+    edges = measure.crossings(t, clock, vdd / 2)
+    delays, slopes = [], []
+    for rising in (True, False):
+        low, high = (0.1, 0.9) if rising else (0.9, 0.1)
+        mid = measure.crossings(t, q, vdd / 2, rising)
+        for e in mid:
+            before = edges[edges < e]
+            start = measure.crossings(t, q, low * vdd, rising)
+            end = measure.crossings(t, q, high * vdd, rising)
+            start, end = start[start <= e], end[end >= e]
+            if len(before) == 0 or len(start) == 0 or len(end) == 0:
+                raise measure.MeasureError("an output edge without its clock edge or its whole swing")
+            delays.append(e - before[-1])
+            slopes.append(end[0] - start[-1])
+    if len(delays) < 2:
+        raise measure.MeasureError("the output did not both rise and fall")
+    return max(delays), max(slopes)
+
+
+def flipflop(where, c):
+    """Clock to output and output resistance (from the slower edge into its load) of the kit
+    flip-flop at the corner, and the logic's delay that reproduces that clock to output
+    behind the bench's M-bit resistance and wire."""
+    sr.run(flipflop_deck(c), where, "flipflop", minutes=5)
+    t, (ck, q) = sr.wrdata(where / "ff.txt", 2)
+    try:
+        tcq, edge = clock_to_output(t, ck, q, c["vdd"])
+    except measure.MeasureError as error:
+        raise sr.BenchError(f"flip-flop deck: {error}") from None
+    if tcq > 1e-9:
+        raise sr.BenchError(f"flip-flop clock to output {tcq:.3g} s, over 1 ns")
+    rout = edge / (2.2 * C_FF_LOAD)
+    delay = max(1e-12, tcq - 0.69 * rout * (C_M_WIRE + 4e-15) - 10e-12)
+    return {"tcq": tcq, "rout": rout, "delay": delay}
+
+
+def source_amplitude(where, c):
+    """Amplitude a side of the tank source that puts VIN_FLOOR differential peak on cell 1."""
+    trial = 0.3
+    sr.run(input_deck(c, trial), where, "input", minutes=5)
+    t, (vin,) = sr.wrdata(where / "input.txt", 1)
+    try:
+        peak = measure.swing_pp(t, vin, INPUT_RUN / 2, INPUT_RUN) / 2
+    except measure.MeasureError as error:
+        raise sr.BenchError(f"cell 1's input not measurable: {error}") from None
+    return trial * VIN_FLOOR / peak
+
+
 def check(t, vin, fdiv, run, vdd, moduli):
-    """Per-modulus results: ({modulus: cycles counted right}, {modulus: cycles miscounted}), E_0's time."""
+    """({modulus: cycles counted right}, {modulus: cycles miscounted}, E_0's time)."""
     good = {m: 0 for m in MODULI}
     bad = {m: 0 for m in MODULI}
     in_edges = measure.crossings(t, vin, 0.0)
@@ -235,15 +347,33 @@ def check(t, vin, fdiv, run, vdd, moduli):
     return good, bad, fd[k0]
 
 
+# ==============================================================================
+# Bench
+# ==============================================================================
+
 def body():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "divider"
+    if mode not in ("divider", "divtrans", "divider_mash"):
+        raise sr.BenchError(f"unknown mode {mode}")
     c = sr.corner()
     where = sr.folder("divider")
-    moduli = plan()
+    moduli = plan(mode)
+    kit = kit_cells(where, ["sg13g2_dfrbp_1"])
+    if not kit:
+        (where / "kit_cells.spice").write_text("* the listed cells define the kit flip-flop\n")
+
+    ff = flipflop(where, c)
+    amp = source_amplitude(where, c)
+    print(f"bench: flip-flop clock to output {ff['tcq'] * 1e12:.1f} ps, output {ff['rout']:.0f} Ohm; "
+          f"tank source {amp * 1e3:.1f} mV a side", file=sys.stderr)
+
     (where / "divider_seq.hex").write_text("".join(f"{(n << 4) | y:03x}\n" for n, y in map(entry, moduli)))
     cosim.build(where, "divider_seq", {"NSEQ": len(moduli)})
-    cycles = (NRST + 1) * 33 + sum(moduli) + (LATENCY + 2) * 33
-    tstop = T_SETTLE + cycles * TIN
-    text = sr.run(deck(c, moduli, tstop, kit_cells(where, ["sg13g2_dfrbp_1"])), where, "divider", minutes=90)
+    # start-up and reset edges at M = 0 and N_int, the sequence, then the edge that ends it
+    cycles = (NRST + 2) * 26 + sum(moduli) + 8
+    tstop = 5 * T_RAMP + cycles * TIN
+    limit = {"divider": 60, "divtrans": 30, "divider_mash": 1500}[mode]
+    text = sr.run(main_deck(c, moduli, tstop, kit, amp, ff), where, "divider", minutes=limit)
     found = sr.measures(text)
     t, (vin, fdiv, run, mo3, mi2) = sr.wrdata(where / "divider.txt", 5)
 
@@ -255,21 +385,34 @@ def body():
     veb = [v for k, v in found.items() if re.fullmatch(r"veb\d+", k)]
     if not vce or len(vce) != len(veb) or len(vce) != len(npn_nodes()):
         raise sr.BenchError("the npn measures are missing from the log")
-
     if "i33" not in found or "i12" not in found:
         raise sr.BenchError("the supply currents are missing from the log")
     power = (c["vdd33"] * abs(found["i33"]) + c["vdd"] * abs(found["i12"])) * 1e3
 
-    # the row figures first: a divider that stopped still prints its miscounts
+    # row figures first: a divider that stopped still prints its miscounts
     sr.figure("moduli_failed", len(failed))
     sr.figure("moduli_checked", len(checked))
     sr.figure("npn_vce_max_v", max(vce))
-    sr.figure("npn_veb_max_v", max(veb))
+    sr.figure("npn_veb_max_v", max(0.0, max(veb)))
     sr.figure("power_mw", power)
 
-    late = (t > T_SETTLE) & (t < t[-1] - 1e-9)      # every mo edge with room for its answer
-    after = t > T_SETTLE
+    for m in failed:
+        print(f"bench: modulus {m} miscounted in {bad[m]} of {bad[m] + good[m]} output cycles",
+              file=sys.stderr)
+
+    try:
+        peak = measure.swing_pp(t, vin, T_SETTLE, t[-1]) / 2
+    except measure.MeasureError as error:
+        raise sr.BenchError(f"cell 1's input not measurable: {error}") from None
+    if abs(peak / VIN_FLOOR - 1) > 0.15:
+        raise sr.BenchError(f"cell 1's input is {peak:.3f} V differential peak, not the floor {VIN_FLOOR} V")
+    sr.figure("input_peak_v", peak)
+
+    # the mod path and fdiv's pulse exist only in a divider that counts; a stopped one has
+    # failed its moduli above, and these two figures, read by no row, are then left out
     start = e0 if e0 is not None else T_SETTLE
+    late = (t > T_SETTLE) & (t < t[-1] - 1e-9)
+    after = t > T_SETTLE
     try:
         rise = measure.edge_delays(measure.crossings(t[late], mo3[late], c["vdd"] / 2),
                                    measure.crossings(t[after], mi2[after], 0.0), 1e-9)
@@ -277,13 +420,12 @@ def body():
                                    measure.crossings(t[after], mi2[after], 0.0, rising=False), 1e-9)
         high = measure.high_times(t[t >= start], fdiv[t >= start], c["vdd"] / 2)
     except measure.MeasureError as error:
-        raise sr.BenchError(f"mod path or fdiv pulse not measurable: {error}") from None
+        if not failed:
+            raise sr.BenchError(f"mod path or fdiv pulse not measurable: {error}") from None
+        print(f"bench: mod path or fdiv pulse not measurable: {error}", file=sys.stderr)
+        return
     sr.figure("mod_delay_ps", max(rise.max(), fall.max()) * 1e12)
     sr.figure("fdiv_high_ns", high.min() * 1e9)
-    for m in failed:
-        print(f"bench: modulus {m} miscounted in {bad[m]} of {bad[m] + good[m]} output cycles",
-              file=sys.stderr)
-
 
 if __name__ == "__main__":
     sr.main(body)

@@ -1,41 +1,7 @@
-"""The loop bench: the corner's whole transistor loop, started near lock.
+# =============================================================================
+# loop.py: loop bench, block measurements and settling run A
+# =============================================================================
 
-Deck: spice/pll.sp (every leaf block in transistors) with the logic's MASH 2-1-1 and modulus
-encoder (rtl/, with its M register) run by d_cosim through Icarus on clk_div = fdiv, bridge
-delays set (0.5 ns from the clk_div edge to M, the logic's clock-to-output), a 125 MHz
-reference and the serializer's load (150 fF a side). Epicycle-Tx architecture, sections
-Rows and "Corners and run time": at most 6 us at 50 steps a VCO cycle.
-
-Started near lock, as the logic will start it (its band search and calibration are not built
-yet, so the bench does their arithmetic): the oscillator with its real loads is counted at
-vctrl 0.6 V in a binary search of the band and a nearest-band step, then at 0.35 and 0.85 V;
-the lock voltage comes from the parabola through the three counts and two secant steps; the
-pump code scales with N / Kvco at that voltage. The filter starts at the lock voltage. A
-first short run, the reference held low, finds the divider's first edge; the reference's
-first edge is put 2 ns before it, the bleed's offset, and the MASH leaves reset after the
-divider's second edge.
-
-Figures (Epicycle-Tx architecture, section Rows):
-  freq_err_ppm    VCO cycles counted from the oscillator's own interpolated zero crossings
-                  between two reference edges 2 us apart (the run's last 250 reference
-                  cycles), against the moduli the logic commanded over those cycles less
-                  their MASH residue sum(M - r), i.e. against 250 r; a divider that miscounts
-                  moves the VCO and shows here although its edges track the reference (R10).
-  div_miscounts   output cycles in that window whose VCO cycle count differs from the modulus
-                  the logic held for that cycle (one output cycle of latency).
-  power_mw        both supplies of the analog loop, averaged over the window (the logic runs
-                  in d_cosim and is not in this figure).
-  npn_vce_max_v, npn_veb_max_v  largest Vce and reverse Veb of any npn13G2 over the run
-                  (power-up and disable are the powerup bench's).
-  band, vlock_v, kvco_mhz_v, icp_code, vctrl_end_v, phase_offset_ns  what the bench chose
-                  and where the loop settled.
-
-For bring-up only, EPICYCLE_BEHAVIOURAL=vco,pfd,cp,lpf,bias,buf puts the models of
-benches/behavioural/ in place of those blocks; the bench then also prints behavioural_blocks
-(their count), so its figures cannot pass for the transistor loop's.
-"""
-
-import os
 import sys
 from pathlib import Path
 
@@ -43,262 +9,345 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import loop_b  # noqa: E402
+from benches import loopmeasure as lm  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 from benches.cosim import build as cosim  # noqa: E402
 
-FREF = 125e6
-TREF = 1 / FREF
-WORD = 3172232            # the specification's test word: x = 0.18908
-NINT = 25
-RATIO = NINT + WORD / 2**24
-STEPS = 50                # time steps a VCO cycle
-T_STOP = float(os.environ.get("EPICYCLE_LOOP_US", "2.6")) * 1e-6  # at most 6 us
-WINDOW = 250              # reference cycles in the frequency window: 2 us
-OFFSET = TREF / 4         # the bleed's phase offset: ref leads by Tref/4 = 2 ns
-T_OPEN = 0.3e-6           # the filter is released here, after bias and oscillator start-up
-BEHAVIOURAL = ("vco", "pfd", "cp", "lpf", "bias", "buf")
-ICP_NOMINAL = 190e-6      # Epicycle-Tx architecture, "Loop, nominal": at Kvco 100 MHz/V, N 25
-KVCO_NOMINAL = 100e6
-PLL_PORTS = ("ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4 icp5 "
-             "bleed_en force_en en cnt_en q0 q1 q2 clkp clkn vdd33 vdd33d vdd vddd 0")
-LEVELS = ("spice/divider.sp", "spice/pll.sp")
+FREF        = 125e6
+TREF        = 1 / FREF
+WORD        = 3172232
+NINT        = 25
+RATIO       = NINT + WORD / 2**24
+TARGET      = RATIO * FREF
+COUNTS_V    = (0.35, 0.6, 0.85)
+OSC_START   = 6e-9          # oscillator and cell 1 start-up before a count
+OSC_READ    = 1.5e-9        # count window at the end of each transient
+OSC_STEPS   = 100           # time steps a cycle
+DELAY_MOD   = 25            # cell 1's mod-in pulse period in input cycles
+DELAY_START = 20e-9         # cell 1 and level shifter settle from zero
+DELAY_EDGES = 4             # fdiv edges measured
+EARLY       = 4             # VCO cycles the behavioural divider sends fdiv ahead
+FDIV_R      = 400.0         # fdiv driver, about the level shifter's output inverter
+WIRE        = 10e-15        # inter-block wire load
+MASH_START  = 2.5 * TREF    # MASH out of reset after two divider edges
+RELEASE     = 100e-9        # force released
+SETTLE      = 5e-6          # settling before the window
+WINDOW      = 250           # reference periods in the window: 2 us
+PHASE_ERR   = 1e-9          # divider later than its locked place at release
+OFFSET_LOCK = TREF / 4      # bleed's divider-minus-reference offset at lock
+T_MAX       = 1e-9          # largest time step of run A
 
 
-def behavioural():
-    chosen = [b for b in os.environ.get("EPICYCLE_BEHAVIOURAL", "").split(",") if b]
-    unknown = [b for b in chosen if b not in BEHAVIOURAL]
-    if unknown:
-        raise sr.BenchError(f"no behavioural model of {unknown}")
-    return chosen
+def bits(name, value, count, vdd):
+    return "\n".join(f"v{name}{k} {name}{k} 0 {vdd if value >> k & 1 else 0}" for k in range(count))
 
 
-def head(chosen):
-    """Behavioural models first (ngspice keeps a subcircuit's first definition), then the
-    corner, the leaf blocks and the levels above them."""
-    root = sr.ROOT / "benches/behavioural"
-    return "\n".join([f'.include "{root / (b + ".sp")}"' for b in chosen] + [sr.includes(*LEVELS)])
+def stdcells():
+    text = Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text().lower()
+    return "" if ".subckt sg13g2_inv_1 " in text else ".include sg13g2_stdcell.spice"
 
 
-def bits(value, n, vdd):
-    return [vdd if value >> k & 1 else 0.0 for k in range(n)]
+def tails(names):
+    return "\n".join(f"xd{n} {n} {n} 0 0 sg13_hv_nmos w=2u l=1u" for n in names)
 
 
-def sources(name, value, n, vdd):
-    return "\n".join(f"v{name}{k} {name}{k} 0 {level}" for k, level in enumerate(bits(value, n, vdd)))
+# -----------------------------------------------------------------------------
+# Oscillator counts
+# -----------------------------------------------------------------------------
 
-
-# ---- the oscillator's counts, as the band search and calibration will take them ----------
-
-def vco_frequency(band, vctrl, chosen, c, where):
-    """Frequency at one band and control voltage: the VCO with its real loads (cell 1 of the
-    divider, the buffer into 150 fF a side), 60 ns, counted over the last 30 ns."""
-    if "vco" in chosen:
-        return 2.8e9 + 20e6 * band + 100e6 * (vctrl - 0.6)
+def osc_deck(c, band, levels):
+    """The transistor oscillator loaded by cell 1 and the buffer, 50 uA into each tail: one
+    transient from the operating point for each control voltage."""
     vdd, vdd33 = c["vdd"], c["vdd33"]
-    tstop, step = 60e-9, 1 / 3.2e9 / STEPS
-    deck = f"""* oscillator count for the loop bench: band {band}, vctrl {vctrl:.5f}
-{head(chosen)}
+    step = 1 / (1.08 * TARGET * OSC_STEPS)
+    stop = OSC_START + OSC_READ
+    runs = []
+    for k, v in enumerate(levels):
+        runs += [f"alter vc dc={v:.4f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                 f"wrdata osc{k}.txt v(outp)-v(outn)", "destroy all"]
+    run_lines = "\n".join(runs)
+    return f"""* loop bench: oscillator counts, band {band}
+{sr.includes()}
+{stdcells()}
 vs33 vdd33 0 {vdd33}
-vc vctrl 0 {vctrl:.6f}
+vs vdd 0 {vdd}
 ven en 0 {vdd}
-{sources("b", band, 5, vdd)}
-ib vdd33 ibias 50u
-ibb vdd33 ibiasb 50u
-xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias ibias vdd33 0 vco
-xbuf outp outn bp bn ibiasb vdd33 0 buf
-cb1 bp 0 150f
-cb2 bn 0 150f
-* cell 1 of the divider, dividing by 2: powered up over 0.5 ns (its latches leave the
-* operating point without a solution), its clock switched onto the oscillator at 0.6 ns
+{bits("b", band, 5, vdd)}
+vc vctrl 0 {levels[0]:.4f}
+iv vdd33 iv 50u
+ib vdd33 ib 50u
+xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias iv vdd33 0 vco
+xbuf outp outn bp bn ib vdd33 0 buf
+cbp bp 0 150f
+cbn bn 0 150f
+* cell 1, dividing by 2: powered up over 0.5 ns and switched onto the outputs at 0.6 ns,
+* because neither an operating point with a powered cml23 nor a first time point with an
+* unpowered one on the outputs converges
 vs33c vdd33c 0 pwl(0 0 0.5n {vdd33})
-ib1 vdd33c ibias1 pwl(0 0 0.5n 50u)
-bmip mi_p 0 v = v(vdd33c) - 0.3
-bmin mi_n 0 v = v(vdd33c)
-bpp p_p 0 v = v(vdd33c) - 0.3
-bpn p_n 0 v = v(vdd33c)
-vsw sw 0 pwl(0 0 0.6n 0 0.65n 1)
-.model swck sw vt=0.5 vh=0.1 ron=1 roff=1e12
-sckp outp ckp1 sw 0 swck
-sckn outn ckn1 sw 0 swck
-xc1 ckp1 ckn1 mi_p mi_n p_p p_n mo_p mo_n o_p o_n ibias1 vdd33c 0 cml23
+ic1 vdd33c i1 pwl(0 0 0.5n 50u)
+bmip mip 0 v = v(vdd33c) - 0.3
+bmin min 0 v = v(vdd33c)
+bpp pp 0 v = v(vdd33c) - 0.3
+bpn pn 0 v = v(vdd33c)
+vcon con 0 pwl(0 0 0.6n 0 0.65n 1)
+.model swclk sw vt=0.5 vh=0.1 ron=1 roff=1e12
+sckp outp ckp1 con 0 swclk
+sckn outn ckn1 con 0 swclk
+xc1 ckp1 ckn1 mip min pp pn mop mon op on i1 vdd33c 0 cml23
+cw1 op 0 {WIRE}
+cw2 on 0 {WIRE}
+cw3 mop 0 {WIRE}
+cw4 mon 0 {WIRE}
 ikick 0 xvco.tp pulse(0 1m 0.1n 10p 10p 50p 1)
 .control
 save v(outp) v(outn)
-tran {step:.4g} {tstop} 0 {step:.4g}
-wrdata osc.txt v(outp)-v(outn)
+{run_lines}
+quit
 .endc
 .end
 """
-    sr.run(deck, where, "osc")
-    t, (v,) = sr.wrdata(where / "osc.txt", 1)
-    return measure.frequency(t, v, tstop / 2, tstop)
 
 
-def choose_band(chosen, c, where):
-    target = RATIO * FREF
-    f = {}
-
-    def at(band, v):
-        key = (band, round(v, 6))
-        if key not in f:
-            f[key] = vco_frequency(band, v, chosen, c, where)
-        return f[key]
-
-    lo, hi = 0, 31
-    while lo < hi:                       # binary search at 0.6 V: the highest band not above
-        mid = (lo + hi + 1) // 2
-        if at(mid, 0.6) <= target:
-            lo = mid
-        else:
-            hi = mid - 1
-    band = lo
-    if band < 31 and abs(at(band + 1, 0.6) - target) < abs(at(band, 0.6) - target):
-        band += 1                        # the nearest band (R2)
-    v = np.array([0.35, 0.6, 0.85])
-    fv = np.array([at(band, x) for x in v])
-    a2, a1, a0 = np.polyfit(v, fv, 2)
-    roots = np.roots([a2, a1, a0 - target])
-    roots = roots[np.isreal(roots)].real
-    if roots.size == 0:
-        raise sr.BenchError(f"band {band} does not reach {target / 1e9:.5f} GHz")
-    vlock = float(roots[np.argmin(abs(roots - 0.6))])
-    kvco = 2 * a2 * vlock + a1
-    for _ in range(2):                   # secant steps on the lock voltage
-        vlock += (target - at(band, vlock)) / kvco
-    return band, vlock, kvco, fv
+def osc_frequencies(c, where, band, levels, name):
+    sr.run(osc_deck(c, band, levels), where, name, minutes=10)
+    out = []
+    for k in range(len(levels)):
+        t, (v,) = sr.wrdata(where / f"osc{k}.txt", 1)
+        try:
+            out.append(measure.frequency(t, v, OSC_START, OSC_START + OSC_READ))
+        except measure.MeasureError as error:
+            raise sr.BenchError(f"band {band} at {levels[k]} V: {error}") from None
+    return out
 
 
-# ---- the whole loop ---------------------------------------------------------------------
+def calibrate(c, where):
+    """Band search at 0.6 V, counts in the chosen band, and the codes the logic derives."""
+    try:
+        band, asked = lm.band_search(
+            lambda b: osc_frequencies(c, where, b, [0.6], f"search_band{b:02d}")[0], TARGET)
+        low, high = osc_frequencies(c, where, band, [COUNTS_V[0], COUNTS_V[2]], f"counts_band{band:02d}")
+        counts = [low, asked[band], high]
+        vlock, kvco, coeffs = lm.lock_point(COUNTS_V, counts, TARGET)
+        return {"band": band, "counts": counts, "vlock": vlock, "kvco": kvco, "coeffs": coeffs,
+                "icp_code": lm.pump_code(kvco), "vf_code": lm.vforce_code(vlock)}
+    except measure.MeasureError as error:
+        raise sr.BenchError(f"calibration: {error}") from None
 
-def loop_deck(chosen, c, band, vlock, code, vvp, t_stop, ref_delay, measures="", saves=""):
+
+# -----------------------------------------------------------------------------
+# Divider delay: oscillator edge to fdiv at the PFD
+# -----------------------------------------------------------------------------
+
+def delay_deck(c):
     vdd, vdd33 = c["vdd"], c["vdd33"]
-    step = 1 / (RATIO * FREF) / STEPS
-    ref = f"vref ref 0 pulse(0 {vdd} {ref_delay - 25e-12:.6g} 50p 50p {TREF / 2 - 50e-12:.6g} {TREF:.6g})"
-    release = T_OPEN - 4 * TREF
-    return f"""* Epicycle-Tx whole loop, corner {c['name']}: band {band}, code {code}, start at {vlock:.5f} V
-{head(chosen)}
-* every supply rises over 0.5 ns from 0, as at power-up (the divider's latches leave
-* ngspice's operating point without a solution, and a divider powered after the oscillator
-* forward-biases its clock followers)
-vs33 vdd33 0 pwl(0 0 0.5n {vdd33})
-vs33d vdd33d 0 pwl(0 0 0.5n {vdd33})
-vsd vddd 0 pwl(0 0 0.5n {vdd})
-vs vdd 0 pwl(0 0 0.5n {vdd})
-{ref}
-{sources("b", band, 5, vdd)}
-{sources("icp", code, 6, vdd)}
-vbl bleed_en 0 {vdd}
-vfo force_en 0 0
-ven en 0 {vdd}
-vce cnt_en 0 0
-vrst rstn 0 pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {vdd})
-ikick 0 xpll.xvco.tp pulse(0 1m 1n 10p 10p 50p 1)
-xpll {PLL_PORTS} pll
-cl1 clkp 0 150f
-cl2 clkn 0 150f
-* the logic: MASH 2-1-1 and the modulus encoder with its M register, on clk_div = fdiv
-alg_in [fdiv rstn] [fdivd rstnd] lg_a2d
-.model lg_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
-alg [fdivd rstnd] [n5 n4 n3 n2 n1 n0] null lg_mash
-.model lg_mash d_cosim simulation="ivlng" sim_args=["./{vvp}"] delay=0.5e-9
-alg_out [n0 n1 n2 n3 n4 n5] [m0 m1 m2 m3 m4 m5] lg_d2a
-.model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
-* the filter is held at the lock voltage through switches until the bias and the oscillator
-* have started (an .ic on these nodes leaves ngspice's operating point without a solution)
-vpre pre 0 {vlock:.6f}
-vpc pc 0 pwl(0 1 {T_OPEN:.6g} 1 {T_OPEN + 50e-12:.6g} 0)
-.model swpre sw vt=0.5 vh=0.1 ron=10 roff=1e13
-spre1 pre xpll.vctrl pc 0 swpre
-spre2 pre xpll.vc2 pc 0 swpre
-spre3 pre xpll.vc3 pc 0 swpre
+    tvco = 1 / TARGET
+    step = tvco / 50
+    stop = DELAY_START + (DELAY_EDGES + 1.5) * DELAY_MOD * tvco
+    # mod-in rises a quarter cycle into a clock-high phase and stays high two cycles
+    first = DELAY_START + 0.25 * tvco
+    return f"""* loop bench: divider delay through cell 1 and the level shifter
+{sr.includes()}
+{stdcells()}
+vs33 vdd33 0 pwl(0 0 1n {vdd33})
+vs vdd 0 pwl(0 0 1n {vdd})
+ib1 vdd33 ib1 pwl(0 0 1n 50u)
+binp inp 0 v = v(vdd33) * (1 - (0.15 - 0.15 * sin(2 * pi * {TARGET} * time)) / {vdd33})
+binn inn 0 v = v(vdd33) * (1 - (0.15 + 0.15 * sin(2 * pi * {TARGET} * time)) / {vdd33})
+vmi mi 0 pulse(0 1 {first:.6g} 20p 20p {2 * tvco - 20e-12:.6g} {DELAY_MOD * tvco:.6g})
+bmip mip 0 v = v(vdd33) - 0.3 + 0.3 * v(mi)
+bmin min 0 v = v(vdd33) - 0.3 * v(mi)
+vm0 m0 0 0
+vm1 m1 0 0
+xc1 inp inn mip min m0p m0n fdp fdn o1p o1n ib1 vdd33 0 cml23
+xls o1p o1n ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd 0 lvlshift
+vmo mo3 0 0
+cw1 ck4 0 {WIRE}
+cw2 mi2p 0 {WIRE}
+cw3 mi2n 0 {WIRE}
+* fdiv's loads: the PFD's divider input and the logic's clock
+vrf ref 0 0
+xpfd ref fdiv up upb dn dnb vdd 0 pfd
+cfd fdiv 0 {WIRE}
 .control
-save v(xpll.vcop) v(xpll.vcon) v(ref) v(fdiv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(xpll.vc3) i(vs33) i(vs33d) i(vs) i(vsd) {saves}
-tran {step:.4g} {t_stop:.6g} 0 {step:.4g}
-set filetype=binary
-write loop.raw v(xpll.vcop) v(xpll.vcon) v(ref) v(fdiv) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(xpll.vc3)
-{measures}
+tran {step:.4g} {stop:.6g} 0 {step:.4g} uic
+wrdata delay.txt v(inp)-v(inn) v(fdp)-v(fdn) v(fdiv)
+quit
 .endc
 .end
 """
 
 
-def npn_checks(chosen, ports_line):
-    """The .meas lines of every npn13G2's Vce and reverse Veb in the pll, and their count."""
-    texts = [(sr.ROOT / "benches/behavioural" / f"{b}.sp").read_text() for b in chosen]
-    texts += [Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text()]
-    texts += [(sr.ROOT / level).read_text() for level in LEVELS]
-    npn = sr.npn_terminals(sr.subcircuits(*texts), [["xpll", *ports_line.split(), "pll"]])
-    return sr.npn_measures(npn), sr.npn_saves(npn), len(npn)
+def divider_delay(c, where):
+    """Delay from the oscillator edge that releases cell 1's mod out to fdiv crossing vdd/2 at
+    the PFD, and fdiv's 10 to 90 % rise time."""
+    sr.run(delay_deck(c), where, "delay", minutes=15)
+    t, (vin, vmod, fdiv) = sr.wrdata(where / "delay.txt", 3)
+    vdd = c["vdd"]
+    clock = np.sort(np.concatenate([measure.crossings(t, vin, 0.0, True), measure.crossings(t, vin, 0.0, False)]))
+    mod = measure.crossings(t, vmod, 0.0)
+    mod = mod[mod > DELAY_START]
+    out = measure.crossings(t, fdiv, vdd / 2)
+    if mod.size < DELAY_EDGES:
+        raise sr.BenchError(f"cell 1's mod out rose {mod.size} times, not {DELAY_EDGES}")
+    low = measure.crossings(t, fdiv, 0.1 * vdd)
+    high = measure.crossings(t, fdiv, 0.9 * vdd)
+    delays, rises = [], []
+    for edge in mod[:DELAY_EDGES]:
+        source = clock[clock < edge]
+        after = out[out > edge]
+        if source.size == 0 or after.size == 0 or after[0] - edge > 2e-9:
+            raise sr.BenchError("fdiv did not follow cell 1's mod out")
+        delays.append(after[0] - source[-1])
+        rise_low, rise_high = low[low > source[-1]], high[high > source[-1]]
+        if rise_low.size == 0 or rise_high.size == 0:
+            raise sr.BenchError("fdiv's edge did not reach 90 % of vdd")
+        rises.append(rise_high[0] - rise_low[0])
+    return float(np.mean(delays)), float(np.mean(rises))
 
+
+# -----------------------------------------------------------------------------
+# Run A: settling on the behavioural oscillator and divider
+# -----------------------------------------------------------------------------
+
+def run_a_deck(c, cal, delay, rise, ref_delay, stop):
+    vdd, vdd33 = c["vdd"], c["vdd33"]
+    volts, freqs = lm.oscillator_table(cal["coeffs"])
+    edge = rise / 0.8
+    # the bridge's ramp and the driver's RC come before fdiv reaches vdd/2 at the PFD
+    cosim_delay = delay + EARLY / TARGET - edge / 2 - np.log(2) * FDIV_R * (WIRE + 5e-15)
+    if cosim_delay <= 0:
+        raise sr.BenchError(f"divider delay {delay:.4g} s is shorter than its own edge")
+    return f"""* loop bench run A: band {cal['band']}, pump code {cal['icp_code']}, force code {cal['vf_code']}
+{sr.includes()}
+{stdcells()}
+vs33 vdd33 0 {vdd33}
+vs vdd 0 {vdd}
+ven en 0 {vdd}
+{bits("vf", cal["vf_code"], 6, vdd)}
+{bits("icp", cal["icp_code"], 6, vdd)}
+vbl bleed_en 0 {vdd}
+vfe force_en 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + 100e-12:.6g} 0)
+xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref itv it1 it2 itb vforce vdd33 vdd 0 bias
+{tails(["itv", "it1", "it2", "itb"])}
+* reference through 50 Ohm, 100 ps edges
+vrefs refs 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p {TREF / 2 - 100e-12:.6g} {TREF:.6g})
+rref refs ref 50
+cref ref 0 {WIRE}
+xpfd ref fdiv up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
+xlpf vctrl vc2 vc3 0 lpf
+* the varactors' input on vc3, tank at its DC level
+xtune vdd33 vdd33 vc3 vdd33 0 vco_tune
+* behavioural oscillator: the fitted tuning curve of the chosen band
+aosc vc3 vco osc
+.model osc d_osc cntl_array=[{" ".join(f"{v:.4f}" for v in volts)}]
++ freq_array=[{" ".join(f"{f:.7e}" for f in freqs)}]
++ duty_cycle=0.5 init_phase=0
+* behavioural divider, MASH and modulus encoder in one d_cosim model
+vrst rstn 0 pwl(0 0 {MASH_START:.6g} 0 {MASH_START + 50e-12:.6g} {vdd})
+alg_in [rstn] [rstnd] lg_a2d
+.model lg_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+alg [vco rstnd] [fdivd] null lg_div
+.model lg_div d_cosim simulation="ivlng" sim_args=["./loop_settle.vvp"] delay={cosim_delay:.6g}
+alg_out [fdivd] [fdivs] lg_d2a
+.model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={edge:.4g} t_fall={edge:.4g}
+rfd fdivs fdiv {FDIV_R}
+cfd fdiv 0 {WIRE}
+* both PFD flip-flops cleared at the operating point, so the first reference edge sets up
+.ic v(xpfd.rstb)=0
+.control
+set xtrtol=7
+save v(ref) v(fdiv) v(vctrl) v(vc2) v(vc3)
+tran 10p {stop:.6g} 0 {T_MAX:.4g}
+rusage all
+set filetype=binary
+write runa.raw v(ref) v(fdiv) v(vctrl) v(vc2) v(vc3)
+quit
+.endc
+.end
+"""
+
+
+def records(where):
+    vco = np.loadtxt(where / "vco_edges.txt", ndmin=1) * 1e-9
+    div = np.loadtxt(where / "div_edges.txt", ndmin=2)
+    if vco.size < 2 or div.shape[0] < 2 or div.shape[1] != 3:
+        raise sr.BenchError("the behavioural divider left no edge records")
+    return vco, div[:, 0] * 1e-9, div[:, 1].astype(int), div[:, 2].astype(int)
+
+
+def run_a(c, where, cal, delay, rise):
+    """Two passes: the first, to the release, finds the divider's edges under force with the
+    MASH running; the second puts the reference ahead of them by the locked offset and
+    PHASE_ERR, so the PFD pairs each reference edge with the divider edge after it."""
+    cosim.build(where, "loop_settle", {"WORD": WORD, "NINT": NINT, "EARLY": EARLY})
+    sr.run(run_a_deck(c, cal, delay, rise, TREF / 2, RELEASE), where, "runa_edges", minutes=10)
+    _, div, _, reset = records(where)
+    steady = div[(reset == 1) & (div > RELEASE / 2)] + delay
+    if steady.size < 3:
+        raise sr.BenchError("too few divider edges under force in the first pass")
+    place = np.angle(np.mean(np.exp(2j * np.pi * steady / TREF))) / (2 * np.pi) * TREF
+    ref_delay = (place - OFFSET_LOCK - PHASE_ERR - 50e-12) % TREF
+
+    stop = RELEASE + SETTLE + (WINDOW + 2) * TREF
+    sr.run(run_a_deck(c, cal, delay, rise, ref_delay, stop), where, "runa", minutes=60)
+    w = sr.raw(where / "runa.raw")
+    vco, div, length, reset = records(where)
+    t, vdd = w["time"], c["vdd"]
+    ref_edges = measure.crossings(t, w["v(ref)"], vdd / 2)
+    pfd_edges = measure.crossings(t, w["v(fdiv)"], vdd / 2)
+    start = RELEASE + SETTLE
+    try:
+        error = lm.freq_error_ppm(vco, ref_edges, start, WINDOW, RATIO)
+        t0, t1 = lm.reference_window(ref_edges, start, WINDOW)
+        offset = lm.mean_offset(pfd_edges, ref_edges, t0, t1)
+        arrival = lm.mean_offset(pfd_edges, div, div[-WINDOW], div[-2])
+    except measure.MeasureError as err:
+        raise sr.BenchError(f"run A: {err}") from None
+    last = t >= t[-1] - TREF
+    return {"freq_err_ppm": abs(error), "offset_ns": offset * 1e9, "div_delay_run_ns": arrival * 1e9,
+            "mash_cycles": int(np.sum(reset == 1)),
+            **{name: float(np.mean(w[f"v({name})"][last])) for name in ("vctrl", "vc2", "vc3")}}
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
 
 def main():
     c = sr.corner()
-    chosen = behavioural()
-    vdd = c["vdd"]
-    where = sr.folder("loop")
+    full = "--full" in sys.argv[1:]
+    cal = calibrate(c, sr.folder("counts"))
+    delay, rise = divider_delay(c, sr.folder("delay"))
+    end = run_a(c, sr.folder("run_a"), cal, delay, rise)
 
-    band, vlock, kvco, fv = choose_band(chosen, c, where)
-    code = min(max(int(round(ICP_NOMINAL * (KVCO_NOMINAL / kvco) / 12.5e-6)) - 1, 0), 63)
-    vvp = cosim.build(where, "loop_mash", {"WORD": WORD, "NINT": NINT}).name
-    checks, saves, count = npn_checks(chosen, PLL_PORTS)
+    sr.figure("run_a_freq_err_ppm" if full else "freq_err_ppm", end["freq_err_ppm"])
+    sr.figure("band", cal["band"])
+    sr.figure("kvco_mhz_v", cal["kvco"] / 1e6)
+    sr.figure("icp_code", cal["icp_code"])
+    sr.figure("vf_code", cal["vf_code"])
+    sr.figure("vlock_v", cal["vlock"])
+    sr.figure("div_delay_ns", delay * 1e9)
+    sr.figure("div_delay_run_ns", end["div_delay_run_ns"])
+    sr.figure("offset_ns", end["offset_ns"])
+    sr.figure("vctrl_end_v", end["vctrl"])
+    sr.figure("vc3_end_v", end["vc3"])
+    sr.figure("mash_cycles", end["mash_cycles"])
 
-    # a first run to the release finds the divider's edges; the filter is held until then, so
-    # the reference's phase does not move them
-    tvco = 1 / (RATIO * FREF)
-    sr.run(loop_deck(chosen, c, band, vlock, code, vvp, T_OPEN, 2e-9), where, "first_edges")
-    w = sr.raw(where / "loop.raw")
-    edges = measure.crossings(w["time"], w["v(fdiv)"], vdd / 2)
-    edges = edges[edges > T_OPEN - 4 * TREF - 0.1 * TREF]
-    if edges.size < 3:
-        raise sr.BenchError(f"the divider gave {edges.size} edges in the 32 ns before the release")
-    # the MASH leaves reset 4 reference cycles before the release; after it the divider's mean
-    # period is r Tvco = Tref: the reference leads the grid through its last reset edge by 2 ns
-    grid = edges[-1] + NINT * tvco
-    ref_delay = (grid - OFFSET) % TREF
-
-    # the locked run
-    avg = (f"meas tran i33d avg i(vs33d) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n"
-           f"meas tran i33 avg i(vs33) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n"
-           f"meas tran i12d avg i(vsd) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n"
-           f"meas tran i12 avg i(vs) from={T_STOP - 2e-6:.6g} to={T_STOP:.6g}\n")
-    deck = loop_deck(chosen, c, band, vlock, code, vvp, T_STOP, ref_delay, avg + checks, saves)
-    found = sr.measures(sr.run(deck, where, "loop", minutes=240))
-    vce_run, veb_run = sr.npn_peaks(found, count) if count else (None, None)
-    w = sr.raw(where / "loop.raw")
-
-    t = w["time"]
-    vco_edges = measure.crossings(t, w["v(xpll.vcop)"] - w["v(xpll.vcon)"], 0.0)
-    ref_edges = measure.crossings(t, w["v(ref)"], vdd / 2)
-    div_edges = measure.crossings(t, w["v(fdiv)"], vdd / 2)
-    freq_err_ppm = measure.freq_error_ppm(vco_edges, ref_edges, WINDOW, RATIO)
-    t0, t1 = ref_edges[-WINDOW - 1], ref_edges[-1]
-
-    # moduli the logic held, read 2 ns after each fdiv edge; cycle k counts the one held at k-1
-    held = sum((np.interp(div_edges + 2e-9, t, w[f"v(m{k})"]) > vdd / 2).astype(int) << k for k in range(6))
-    pairs = [(k, a, b) for k, (a, b) in enumerate(zip(div_edges[:-1], div_edges[1:])) if k >= 1 and t0 <= a and b <= t1]
-    counts = np.array([measure.cycles_between(vco_edges, a, b) for _, a, b in pairs])
-    want = np.array([held[k - 1] for k, _, _ in pairs])
-    div_miscounts = int(np.sum(np.abs(counts - want) > 0.5))
-
-    late = [np.min(np.abs(div_edges - r)) for r in ref_edges[-WINDOW:]]
-    power_mw = ((abs(found["i33"]) + abs(found["i33d"])) * c["vdd33"] + (abs(found["i12"]) + abs(found["i12d"])) * vdd) * 1e3
-
-    sr.figure("freq_err_ppm", freq_err_ppm)
-    sr.figure("div_miscounts", div_miscounts)
-    sr.figure("power_mw", power_mw)
-    if count:
-        sr.figure("npn_vce_max_v", vce_run)
-        sr.figure("npn_veb_max_v", veb_run)
-    sr.figure("loop_us", T_STOP * 1e6)
-    sr.figure("band", band)
-    sr.figure("vlock_v", vlock)
-    sr.figure("kvco_mhz_v", kvco / 1e6)
-    sr.figure("icp_code", code)
-    sr.figure("vctrl_end_v", float(np.mean(w["v(xpll.vc3)"][t > t0])))
-    sr.figure("phase_offset_ns", float(np.mean(late)) * 1e9)
-    if chosen:
-        sr.figure("behavioural_blocks", len(chosen))
+    start = dict(band=cal["band"], icp_code=cal["icp_code"], vf_code=cal["vf_code"],
+                 vctrl=end["vctrl"], vc2=end["vc2"], vc3=end["vc3"], offset_ns=end["offset_ns"],
+                 mash_cycles=end["mash_cycles"], word=WORD, nint=NINT)
+    if full:
+        loop_b.run_full(c, sr.folder("full"), start)
+        return
+    printed = {"freq_err_ppm", "band", "kvco_mhz_v", "icp_code", "vf_code", "vlock_v", "div_delay_ns",
+               "div_delay_run_ns", "offset_ns", "vctrl_end_v", "vc3_end_v", "mash_cycles"}
+    for name, value in loop_b.run_b(c, sr.folder("run_b"), start).items():
+        if name in printed:
+            raise sr.BenchError(f"run B returned {name}, which run A prints")
+        sr.figure(name, value)
 
 
 if __name__ == "__main__":

@@ -255,3 +255,68 @@ def edge_delays(from_edges, to_edges, limit):
     if np.any(delay > limit):
         raise MeasureError(f"a delay of {delay.max():.4g} s, over the limit {limit:.4g} s")
     return delay
+
+
+def settle_time(t, v, t0, tol, hold):
+    """Time from t0 until v stays within `tol` of its final value, the mean of the last `hold`
+    seconds of the record. That last stretch must itself stay within tol / 4 of its mean (a
+    record still moving has no final value), and the record must reach past t0 + hold."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if len(t) < 3 or t[-1] - hold <= t0 or t[0] > t0:
+        raise MeasureError(f"the record does not cover {t0:g} s and a {hold:g} s hold after it")
+    last = t >= t[-1] - hold
+    final = float(np.mean(v[last]))
+    if np.max(np.abs(v[last] - final)) > tol / 4:
+        raise MeasureError(f"still moving over the last {hold:g} s: no final value")
+    after = t >= t0
+    outside = np.nonzero(np.abs(v[after] - final) > tol)[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(t[after][min(outside[-1] + 1, np.count_nonzero(after) - 1)] - t0)
+
+
+def dac_error(codes, volts, offset, step):
+    """(largest |v - (offset + step x code)|, largest |step between adjacent codes - step|) of
+    a DAC's measured transfer. Needs at least two codes, each listed once; the second figure
+    counts only codes one apart."""
+    codes = np.asarray(codes, int)
+    volts = np.asarray(volts, float)
+    if len(codes) < 2 or len(codes) != len(volts) or len(set(codes.tolist())) != len(codes):
+        raise MeasureError("a DAC transfer needs two or more distinct codes, one value each")
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("a DAC output with no value")
+    order = np.argsort(codes)
+    codes, volts = codes[order], volts[order]
+    err = float(np.max(np.abs(volts - (offset + step * codes))))
+    adjacent = np.diff(codes) == 1
+    if not np.any(adjacent):
+        raise MeasureError("no two adjacent codes: no step to measure")
+    dnl = float(np.max(np.abs(np.diff(volts)[adjacent] - step)))
+    return err, dnl
+
+
+def tracking_error(values, design):
+    """Largest |x / design - 1| over a set of measured values (a share, not %)."""
+    values = np.asarray(values, float)
+    if len(values) == 0 or not np.all(np.isfinite(values)) or not design > 0:
+        raise MeasureError("no values, or no design value, to track")
+    return float(np.max(np.abs(values / design - 1)))
+
+
+def start_time(t, v, t_on, t0, t1, share=0.9):
+    """Time from t_on until the running peak of |v| after t_on first reaches `share` of the
+    largest |v| between t0 and t1 (the settled value). Anything before t_on is ignored."""
+    t = np.asarray(t, float)
+    v = np.abs(np.asarray(v, float))
+    if len(t) != len(v) or not t0 < t1 or not t_on <= t0 or t[-1] < t1:
+        raise MeasureError("the record does not cover the settled window")
+    window = (t >= t0) & (t <= t1)
+    if not np.any(window) or not np.all(np.isfinite(v)):
+        raise MeasureError("no samples, or no value, in the settled window")
+    final = float(np.max(v[window]))
+    if final <= 0:
+        raise MeasureError("nothing started: the settled value is zero")
+    peak = np.maximum.accumulate(np.where(t >= t_on, v, 0.0))
+    reached = t[(t >= t_on) & (peak >= share * final)]
+    return float(reached[0] - t_on)

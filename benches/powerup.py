@@ -1,23 +1,6 @@
-"""The powerup bench: supply ramp, enable and disable of the vdd33 blocks.
-
-The second review of the plan, case 6: no other bench sees the npn13G2 while the supplies
-rise, while the bias starts, or while the blocks are disabled, and the Vce and Veb limits
-hold then too (Epicycle-Tx architecture, section "Blocks, ports and budgets": every npn13G2
-keeps Vce under 1.4 V and reverse Veb under 1.0 V at power-up and disable).
-
-Deck: the bias block feeding the oscillator, CML cells 1 and 2 (cell 1 on the oscillator,
-cell 2 on cell 1, mod and program inputs at their CML levels) and the buffer into the
-serializer's load. Both supplies rise from 0 in 50 ns with en low; en rises at 100 ns and
-falls at 400 ns; the run ends at 500 ns. 50 steps a VCO cycle.
-
-Figures:
-  npn_vce_max_v, npn_veb_max_v  largest Vce and reverse Veb of every npn13G2 of the deck
-                                over the whole run.
-  bias_start_ns   from en to the oscillator's tail reference (the bias block's itail_vco
-                  current) at 90 % of its value at 350 ns.
-  osc_start_ns    from en to the oscillator's swing at 90 % of its value over 330..400 ns.
-  off_current_ua  vdd33 current at 500 ns, everything disabled.
-"""
+# ==============================================================================
+# powerup.py: supply ramp, enable and disable of the vdd33 blocks
+# ==============================================================================
 
 import sys
 from pathlib import Path
@@ -27,81 +10,244 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spicerun as sr  # noqa: E402
+from benches.measure import MeasureError, start_time, swing_pp  # noqa: E402
 
-T_EN, T_OFF, T_END = 100e-9, 400e-9, 500e-9
-TOP = [
-    "xbias en iref_cp itail_vco_pin itail_c1 itail_c2 itail_buf vforce vdd33 vdd 0 bias",
-    "xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias itail_vco vdd33 0 vco",
-    "xc1 outp outn mo2p mo2n pp1 pn1 fdp fdn o1p o1n itail_c1 vdd33 0 cml23",
-    "xc2 o1p o1n mi2p mi2n pp2 pn2 mo2p mo2n o2p o2n itail_c2 vdd33 0 cml23",
-    "xbuf outp outn clkp clkn itail_buf vdd33 0 buf",
+# timing
+T_RAMP   = 50e-9         # both supplies from 0, en low
+T_EN     = 60e-9         # en rises
+T_OFF    = 610e-9        # en falls
+T_OSC    = 30e-9         # oscillation run before T_OFF
+T_RING   = 30e-9         # and after it, until the bias is off
+EDGE     = 100e-12       # en's edges
+SETTLED  = 20e-9         # window that sets the settled values
+
+# time steps
+SLOW_MAX = 200e-12       # supply ramp, bias start, off state
+FAST_MAX = 1 / 3.4e9 / 25
+
+# inputs
+CODE     = 31            # highest band: the largest swing
+VFORCE   = 30            # vforce DAC code, 0.60 V
+R_DRIVE  = 1e3           # source impedance of every CMOS input
+
+# blocks beside the bias block, whose line follows its port list
+BLOCKS = [
+    "xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias itv vdd33v 0 vco",
+    "xc1 outp outn mo2p mo2n pp1 pn1 fdp fdn o1p o1n itc1 vdd33 0 cml23",
+    "xc2 o1p o1n mi2p mi2n pp2 pn2 mo2p mo2n o2p o2n itc2 vdd33 0 cml23",
+    "xbuf outp outn clkp clkn itb vdd33 0 buf",
 ]
 
+# the two transients: (name, start, stop, method, largest step)
+RUNS = [
+    ("rise", 0.0,           T_OFF - T_OSC,  "gear", SLOW_MAX),
+    ("fall", T_OFF - T_OSC, T_OFF + T_RING, "trap", FAST_MAX),
+]
+T_DC     = 1.0           # the off state, taken at DC
 
-def deck(c, checks, saves):
+
+def bias_line(ports):
+    """The bias block's instance line, its pins named by port; vf0..vf5 only if it has them."""
+    nets = {"en": "en", "iref_cp": "iref_cp", "itail_vco": "itv_pin", "itail_c1": "itc1",
+            "itail_c2": "itc2", "itail_buf": "itb", "vforce": "vforce", "vdd33": "vdd33",
+            "vdd": "vdd", "vss": "0"}
+    nets.update({f"vf{k}": f"vf{k}" for k in range(6)})
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise sr.BenchError(f"the bias block has ports this bench does not drive: {missing}")
+    return "xbias " + " ".join(nets[p] for p in ports) + " bias"
+
+
+def pwl(points, start):
+    """A PWL source's points (absolute times) as seen by a run that starts at `start`."""
+    times = np.array([p[0] for p in points], float)
+    values = np.array([p[1] for p in points], float)
+    kept = [(0.0, float(np.interp(start, times, values)))]
+    kept += [(t - start, v) for t, v in points if t > start]
+    if len({v for _, v in kept}) == 1:
+        return f"dc {kept[0][1]:.6g}"
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in kept) + ")"
+
+
+def sources(c, has_vf, start):
+    """Supplies and inputs of the run that starts at `start`: supplies from 0, every CMOS input
+    behind R_DRIVE (static bits follow the vdd ramp, en pulses with EDGE)."""
     vdd, vdd33 = c["vdd"], c["vdd33"]
-    step = 1 / 3.125e9 / 50
-    return f"""* Epicycle-Tx power-up, enable and disable of the vdd33 blocks, corner {c['name']}
-{sr.includes()}
-vs33 vdd33 0 pwl(0 0 50n {vdd33})
-vs vdd 0 pwl(0 0 50n {vdd})
-ven en 0 pwl(0 0 {T_EN:.4g} 0 {T_EN + 0.1e-9:.4g} {vdd} {T_OFF:.4g} {vdd} {T_OFF + 0.1e-9:.4g} 0)
-vc vctrl 0 0.6
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-vb4 b4 0 {vdd}
-* program and mod inputs of cells 1 and 2 at their CML levels (p = 1, mod-in from the chain)
-bp1 pp1 0 v = v(vdd33)
-bn1 pn1 0 v = v(vdd33) - 0.3
-bp2 pp2 0 v = v(vdd33)
-bn2 pn2 0 v = v(vdd33) - 0.3
-bm2 mi2p 0 v = v(vdd33) - 0.3
-bn3 mi2n 0 v = v(vdd33)
-vit itail_vco_pin itail_vco 0
-{TOP[0]}
-{TOP[1]}
-{TOP[2]}
-{TOP[3]}
-{TOP[4]}
-cl1 clkp 0 150f
-cl2 clkn 0 150f
+    ramp33 = [(0, 0), (T_RAMP, vdd33)]
+    ramp = [(0, 0), (T_RAMP, vdd)]
+    lines = [f"vs33   vdd33  0 {pwl(ramp33, start)}",
+             f"vs33v  vdd33v 0 {pwl(ramp33, start)}",
+             f"vs33h  vdd33h 0 {pwl(ramp33, start)}",
+             f"vs     vdd    0 {pwl(ramp, start)}",
+             f"vc     vctrl  0 {pwl([(0, 0), (T_RAMP, 0.6)], start)}"]
+
+    def driver(name, points):
+        lines.append(f"vd_{name:<4} d_{name:<4} 0 {pwl(points, start)}")
+        lines.append(f"rd_{name:<4} d_{name:<4} {name:<4} {R_DRIVE:.4g}")
+
+    driver("en", [(0, 0), (T_EN, 0), (T_EN + EDGE, vdd), (T_OFF, vdd), (T_OFF + EDGE, 0)])
+    for k in range(5):
+        driver(f"b{k}", ramp if (CODE >> k) & 1 else [(0, 0)])
+    if has_vf:
+        for k in range(6):
+            driver(f"vf{k}", ramp if (VFORCE >> k) & 1 else [(0, 0)])
+    return "\n".join(lines)
+
+
+def without_self_heating(where):
+    """The listed blocks with selft=0 on every npn13G2, for the off state."""
+    lines = []
+    for line in Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and "npn13g2" in (w.lower() for w in words) \
+                and "selft" not in line.lower():
+            line = " ".join(words) + " selft=0"
+        lines.append(line)
+    path = Path(where) / "cells_off.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def deck(c, bias, run, state, checks, cells=None):
+    name, start, stop, method, largest = run
+    includes = sr.includes()
+    if cells:
+        includes = f'.include "{sr.signoff_env("SIGNOFF_HEADER")}"\n.include "{cells}"'
+    if name == "off":
+        analysis = "op\nwrite off.raw"
+    else:
+        analysis = (f"tran {largest:.4g} {stop - start:.6g} 0 {largest:.4g}\n"
+                    f"wrdata {name}.txt v(outp)-v(outn) i(vit) i(vs33) i(vs33v)\n"
+                    f"write {name}.raw\n{checks}")
+    blocks = "\n".join(BLOCKS)
+    # the run that starts the oscillation: 0.5 pC into one side of the tank, under its swing
+    kick = "ikick  xvco.tp 0 pulse(0 1m 0.5n 50p 50p 0.45n 1)" if name == "fall" else ""
+    return f"""* power-up, enable and disable of the vdd33 blocks, run {name}, corner {c['name']}
+{includes}
+
+* ---- supplies and CMOS inputs ---------------------------------------------------------
+{sources(c, 'vf5' in bias, start)}
+
+* ---- held CML inputs: program p = 0 on both cells, cell 2's mod-in low ---------------
+* Each is a CML output at rest, a load resistor to vdd33 on the high side and the same
+* divider to 0.3 V below vdd33 on the low side, so the levels follow the ramp. They hang on
+* a supply of their own so that off_current_ua reads the blocks alone.
+rpp1a  vdd33h pp1  1k
+rpp1b  pp1    0    10k
+rpn1   vdd33h pn1  1k
+rpp2a  vdd33h pp2  1k
+rpp2b  pp2    0    10k
+rpn2   vdd33h pn2  1k
+rmi2a  vdd33h mi2p 1k
+rmi2b  mi2p   0    10k
+rmi2n  vdd33h mi2n 1k
+
+* ---- blocks --------------------------------------------------------------------------
+{bias}
+vit    itv_pin itv 0
+{blocks}
+
+* ---- next stages: level shifter inputs, pump reference, serializer ------------------
+cfdp   fdp  0 20f
+cfdn   fdn  0 20f
+co2p   o2p  0 20f
+co2n   o2n  0 20f
+rcp    iref_cp 0 10k
+cl1    clkp 0 150f
+cl2    clkn 0 150f
+{kick}
+
+* ---- state at the end of the previous run ------------------------------------------------
+{state}
+
+.option method={method}
 .control
-save v(outp) v(outn) i(vit) i(vs33) {saves}
-tran {step:.4g} {T_END:.4g} 0 {step:.4g}
-wrdata pu.txt v(outp)-v(outn) i(vit) i(vs33)
-{checks}
+set filetype=binary
+save all
+{analysis}
 .endc
 .end
 """
 
 
-def main():
+def end_state(path):
+    """.ic lines holding every node inside the blocks at its value at the end of a run. The
+    coil's inner nodes stay free, since both ends of an inductor can't be held."""
+    d = sr.raw(path)
+    lines = []
+    for name, values in d.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if "." not in node or "#" in node or node.startswith("xvco.xl.") or name.startswith("i("):
+            continue
+        lines.append(f".ic v({node})={values[-1]:.7g}")
+    if len(lines) < 100:
+        raise sr.BenchError(f"{path.name} holds {len(lines)} node voltages: no state to start from")
+    path.unlink()
+    return "\n".join(lines)
+
+
+def body():
     c = sr.corner()
     where = sr.folder("powerup")
-    texts = [Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text()]
-    npn = sr.npn_terminals(sr.subcircuits(*texts), [line.split() for line in TOP])
+    subs = sr.subcircuits(Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text())
+    if "bias" not in subs:
+        raise sr.BenchError("the netlist holds no bias block")
+    ports = [p.lower() for p in subs["bias"][0]]
+    bias = bias_line(ports)
+    npn = sr.npn_terminals(subs, [line.split() for line in [bias] + BLOCKS])
     if not npn:
         raise sr.BenchError("no npn13G2 found in the deck's blocks")
-    found = sr.measures(sr.run(deck(c, sr.npn_measures(npn), sr.npn_saves(npn)), where, "powerup"))
-    t, (osc, itail, i33) = sr.wrdata(where / "pu.txt", 3)
 
-    def rise(signal, t_final0, t_final1):
-        final = np.max(np.abs(signal[(t > t_final0) & (t < t_final1)]))
-        env = np.maximum.accumulate(np.abs(np.where(t >= T_EN, signal, 0)))
-        reached = t[(t >= T_EN) & (env >= 0.9 * final)]
-        if final <= 0 or reached.size == 0:
-            raise sr.BenchError("no start after the enable")
-        return (reached[0] - T_EN) * 1e9
+    # two transients, the second from the state at the end of the first
+    state, vce, veb, waves = "", 0.0, 0.0, {}
+    for run in RUNS:
+        name, start = run[0], run[1]
+        log = sr.run(deck(c, bias, run, state, sr.npn_measures(npn)), where, name)
+        peaks = sr.npn_peaks(sr.measures(log), len(npn))
+        vce, veb = max(vce, peaks[0]), max(veb, peaks[1])
+        t, columns = sr.wrdata(where / f"{name}.txt", 4)
+        waves[name] = (t + start, columns)
+        state = end_state(where / f"{name}.raw")
 
-    vce, veb = sr.npn_peaks(found, len(npn))
+    # The off state at DC, supplies up and en low. Its operating point went to NaN through
+    # the kit's npn self-heating network at tt 125 C and slow -40 C, and no npn dissipates
+    # with every tail off, so this deck runs with selft=0.
+    off_run = ("off", T_DC, T_DC, "gear", SLOW_MAX)
+    sr.run(deck(c, bias, off_run, "", "", without_self_heating(where)), where, "off")
+    dc = {(k[2:-1] if k.startswith("v(") else k): v[0] for k, v in sr.raw(where / "off.raw").items()}
+
+    def volts(node):
+        if node == "0":
+            return 0.0
+        if node not in dc:
+            raise sr.BenchError(f"the off state has no voltage at {node}")
+        return dc[node]
+
+    vce = max(vce, max(volts(cn) - volts(en) for cn, bn, en in npn))
+    veb = max(veb, max(volts(en) - volts(bn) for cn, bn, en in npn))
+    off = sum(abs(dc[k]) for k in ("i(vs33)", "i(vs33v)") if k in dc)
+    if not all(k in dc for k in ("i(vs33)", "i(vs33v)")):
+        raise sr.BenchError("the off state has no supply current")
+
+    # starts, from the first run: its end is settled
+    t, (_, itail, _, ivco) = waves["rise"]
+    stop = RUNS[0][2]
+    ivco = ivco - float(np.interp(T_EN, t, ivco))
+    t_osc, (osc, _, _, _) = waves["fall"]
+    try:
+        bias_start = start_time(t, itail, T_EN, stop - SETTLED, stop)
+        osc_start = start_time(t, ivco, T_EN, stop - SETTLED, stop)
+        swing = swing_pp(t_osc, osc, T_OFF - SETTLED / 2, T_OFF)
+    except MeasureError as error:
+        raise sr.BenchError(f"start after the enable: {error}") from None
+
     sr.figure("npn_vce_max_v", vce)
     sr.figure("npn_veb_max_v", veb)
-    sr.figure("bias_start_ns", rise(itail, 340e-9, 360e-9))
-    sr.figure("osc_start_ns", rise(osc, 330e-9, 400e-9))
-    sr.figure("off_current_ua", abs(float(i33[-1])) * 1e6)
+    sr.figure("bias_start_ns", bias_start * 1e9)
+    sr.figure("osc_start_ns", osc_start * 1e9)
+    sr.figure("osc_swing_vppd", swing)
+    sr.figure("off_current_ua", off * 1e6)
 
 
 if __name__ == "__main__":
-    sr.main(main)
+    sr.main(body)

@@ -1,38 +1,5 @@
-"""Oscillator bench of Epicycle-Tx (Epicycle-Tx architecture, section Rows; design review R1,
-R8, R12, R13, R16, R18).
-
-The VCO with its real loads: cell 1 of the divider (cml23, dividing by 2 with mod-in and the
-program input held inactive) and the CML buffer driving 150 fF a side, all on the corner's
-supplies; the VCO, cell 1 and the buffer each get the ideal 50 uA the bias block sources.
-For every band (one transient each, started from the operating point with a small kick;
-cell 1 is powered up in the first 0.6 ns, see circuit()), vctrl steps from 0.2 to 1.0 V in
-25 mV steps. Each level is held LEVEL seconds; its frequency is taken
-from the interpolated rising zero crossings of the differential tank voltage over the whole
-cycles of the level's last MEASURE seconds. Trap, 200 time steps a cycle of the band's
-highest expected frequency.
-
-The varactor gates settle through their bias resistors (10 kOhm into stiff ladder taps,
-about 3.5 ns) after each 25 mV step: at tt, band 15, the staircase read within 0.3 MHz of
-a run held 6 ns a level on the earlier netlist, whose taps were within 7 mV of these
-(doc/notes/vco-sweep-lag.md).
-
-Figures:
-  f_low_ghz, f_high_ghz   band 0 at 0.35 V, band 31 at 0.85 V
-  overlap_min             min over adjacent bands of (f_k(0.85) - f_k+1(0.35)) / min(span_k, span_k+1)
-  span_steps_min          min over adjacent bands of min(span_k, span_k+1) / (f_k+1(0.6) - f_k(0.6))
-  kvco_local_dev_pct      largest |local slope / secant - 1| over 0.35 to 0.85 V, every band
-  kvco_mhz_v              secant over 0.35 to 0.85 V of band 16 (the model reads its own sweep)
-  bank_step_max_lsb       largest bank step in capacitance (1/f^2 at 0.6 V) over the mean step
-  npn_vce_max_v           largest Vce of every npn13G2 of the oscillator, whole run, every band
-  npn_veb_max_v           largest reverse Veb of the same (0 when the junction is never reversed)
-  cm_cell1_v, cm_buf_v    input common mode (mean of both inputs) at cell 1 and at the buffer:
-                          both hang on the VCO's outputs, so the two figures are one net's
-  vbc_fwd_max_v           largest forward base-collector voltage of the oscillator's own pair
-                          (whole run) and of the npn13G2 whose bases the VCO's outputs drive,
-                          cell 1's clock followers and the buffer's pair (from START on, after
-                          cell 1's power-up)
-  power_mw                the VCO's supply power (vdd33 x its current), mean over the measured levels
-"""
+# vco.py: oscillator bench, every band at both window ends
+# ==============================================================================
 
 import sys
 from pathlib import Path
@@ -42,174 +9,269 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
-from measure import MeasureError, band_table, frequency  # noqa: E402
+from measure import MeasureError, band_table, crossings, frequency  # noqa: E402
 
-ROOT = spicerun.ROOT
 BANDS = 32
-LEVELS = np.round(np.arange(0.2, 1.0 + 1e-9, 0.025), 4)   # 33 control voltages
-START = 4e-9        # start-up of the VCO (kick) and cell 1 (power-up) before the first level, 0.2 V
-LEVEL = 1.45e-9     # time at each control voltage
-MEASURE = 1.2e-9    # the last part of each level, where the frequency is read: 3 whole cycles at 2.5 GHz
-EDGE = 20e-12       # vctrl step time
+V_LOW = 0.35
+V_HIGH = 0.85
+F_TOP = 3.7e9           # above band 31 at 0.85 V at every corner
+STEPS_A_CYCLE = 100
+START = 5e-9            # oscillator start-up from the kick, band 0 at V_LOW
+VCTRL_LEVEL = 15e-9     # time after each vctrl step, for the varactor gates to settle
+MEASURE = 1.2e-9        # read window at the end of each level: 3 whole cycles at 2.8 GHz
+EDGE_BIT = 50e-12
+EDGE_VCTRL = 100e-12
+R_SOURCE = 1e3          # logic output and vctrl driver impedance
 
 
-def f_guess(code):
-    """Highest frequency expected in a band (for the time step): 2.9 GHz x 0.68 % a code, +6 %."""
-    return 2.9e9 * 1.0068 ** code * 1.06
+def level_time(before, after):
+    """Time at a band after a step from band `before`: a unit switched in settles within
+    1.5 ns, a unit switched out within 3 to 4 ns and longer when several bits move together
+    (doc/notes/vco-bank-settling.md)."""
+    moved = before ^ after
+    if not after & moved:
+        return 2.5e-9
+    return 3e-9 + 1e-9 * bin(moved).count("1")
 
 
-def vctrl_pwl():
-    """The staircase: LEVELS[0] until START, then a step of EDGE at each LEVEL after it."""
-    levels = LEVELS
-    points = [f"0 {levels[0]:.4f}"]
-    for k in range(1, len(levels)):
-        t0 = START + k * LEVEL
-        points.append(f"{t0:.5e} {levels[k - 1]:.4f} {t0 + EDGE:.5e} {levels[k]:.4f}")
-    return " ".join(points)
+def schedule():
+    """(band, vctrl, start, end) of each level. Band 0 at V_LOW from the start, the vctrl
+    step, up through the bands at V_HIGH, the vctrl step back in band 31, then down through
+    the bands at V_LOW, so band 0 at V_LOW is read twice: once from the operating point, once
+    after a band step."""
+    levels = [(0, V_LOW, 0.0, START), (0, V_HIGH, START, START + VCTRL_LEVEL)]
+    t = START + VCTRL_LEVEL
+    for band in range(1, BANDS):
+        levels.append((band, V_HIGH, t, t + level_time(band - 1, band)))
+        t = levels[-1][3]
+    levels.append((BANDS - 1, V_LOW, t, t + VCTRL_LEVEL))
+    t += VCTRL_LEVEL
+    for band in range(BANDS - 2, -1, -1):
+        levels.append((band, V_LOW, t, t + level_time(band + 1, band)))
+        t = levels[-1][3]
+    return levels
+
+
+def pwl(values, edge):
+    """PWL text that holds each (start, value) until the next start, with edges of `edge`."""
+    points = [f"0 {values[0][1]:.4g}"]
+    for (t0, _), (t1, v1) in zip(values, values[1:]):
+        previous = float(points[-1].split()[-1])
+        if v1 != previous:
+            points.append(f"{t1:.6e} {previous:.4g} {t1 + edge:.6e} {v1:.4g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stimulus(c):
+    """Bit and vctrl source lines of the schedule, each behind R_SOURCE."""
+    levels = schedule()
+    lines = []
+    for k in range(5):
+        values = [(t0, c["vdd"] if (band >> k) & 1 else 0.0) for band, _, t0, _ in levels]
+        lines.append(f"vb{k} b{k}s 0 {pwl(values, EDGE_BIT)}")
+    vctrl = pwl([(t0, v) for _, v, t0, _ in levels], EDGE_VCTRL)
+    return f"vc vctrls 0 {vctrl}", lines
 
 
 def circuit(c, vctrl_source, bits_on):
-    """The VCO, cell 1 and the buffer on the corner's supplies; the VCO and the buffer each have
-    a supply source of their own, so their power is read alone.
-
-    ngspice finds no operating point of a deck that holds a powered cell 1 (doc/notes/
-    vco-bench-op.md), so cell 1 is powered up at the start of the transient instead: its
-    supply, its reference current and its held inputs ramp from 0 V over the first 0.5 ns, and
-    two switches close at 0.6 ns to connect its clock inputs to the VCO's outputs. It is
-    settled long before the first level read inside the window (0.35 V, 15 ns later)."""
+    """The oscillator with its loads: cell 1 of the divider on the outputs, dividing by 2
+    (mod-in and program held inactive), and the buffer into the serializer's 150 fF a side.
+    vctrl_source drives node vctrls; bits_on holds per bit either 0/1 or a source line."""
     vdd, vdd33 = c["vdd"], c["vdd33"]
-    bits = "\n".join(f"vb{k} b{k} 0 dc {vdd if bits_on[k] else 0}" for k in range(5))
+    bits = []
+    for k, bit in enumerate(bits_on):
+        bits.append(bit if isinstance(bit, str) else f"vb{k} b{k}s 0 dc {vdd if bit else 0}")
+        bits.append(f"rb{k} b{k}s b{k} {R_SOURCE:g}")
+    bits = "\n".join(bits)
     return f"""{spicerun.includes()}
-vvco vdd33v 0 dc {vdd33}
+
+* ---- oscillator ---------------------------------------------------------------------
+vvco   vdd33v 0 dc {vdd33}
 {vctrl_source}
-ven en 0 dc {vdd}
+rc     vctrls vctrl {R_SOURCE:g}
+ven    en     0 dc {vdd}
 {bits}
-iibv vdd33v ibv dc 50u
-xv outp outn vctrl b0 b1 b2 b3 b4 en vbias ibv vdd33v 0 vco
-* cell 1 of the divider on the VCO's outputs, dividing by 2: mod-in and program inputs held
-* low at CML levels; powered up over the first 0.5 ns, clock connected at 0.6 ns
-vsup vdd33 0 pwl(0 0 0.5n {vdd33})
-vmip mip 0 pwl(0 0 0.5n {vdd33 - 0.3})
-vmin min 0 pwl(0 0 0.5n {vdd33})
-vpp pp 0 pwl(0 0 0.5n {vdd33 - 0.3})
-vpn pn 0 pwl(0 0 0.5n {vdd33})
-iibc vdd33 ibc pwl(0 0 0.5n 50u)
-vcon con 0 pwl(0 0 0.6n 0 0.65n 1)
-.model swclk sw vt=0.5 vh=0.1 ron=1 roff=1e12
-sckp outp ckp1 con 0 swclk
-sckn outn ckn1 con 0 swclk
-xc1 ckp1 ckn1 mip min pp pn mop mon op on ibc vdd33 0 cml23
-* the buffer into the serializer's load
-vbuf vdd33b 0 dc {vdd33}
-iibb vdd33b ibb dc 50u
-xb outp outn bop bon ibb vdd33b 0 buf
-cbp bop 0 150f
-cbn bon 0 150f
-* a 0.2 pC kick into one side of the tank starts the oscillation
-ikick xv.tp 0 pulse(0 1m 0.1n 0.1n 0.1n 0.2n)
+iibv   vdd33v ibv dc 50u
+xv     outp outn vctrl b0 b1 b2 b3 b4 en vbias ibv vdd33v 0 vco
+
+* ---- cell 1, by 2: mod-in and program held low at CML levels -----------------------
+vsup   vdd33  0 dc {vdd33}
+vmip   mip    0 dc {vdd33 - 0.3}
+vmin   min    0 dc {vdd33}
+vpp    pp     0 dc {vdd33 - 0.3}
+vpn    pn     0 dc {vdd33}
+iibc   vdd33  ibc dc 50u
+xc1    outp outn mip min pp pn mop mon op on ibc vdd33 0 cml23
+
+* ---- buffer into the serializer ----------------------------------------------------
+vbuf   vdd33b 0 dc {vdd33}
+iibb   vdd33b ibb dc 50u
+xb     outp outn bop bon ibb vdd33b 0 buf
+cbp    bop    0 150f
+cbn    bon    0 150f
 """
 
 
-def npn_groups(deck_top):
-    """(c, b, e) node names of every npn13G2 of the oscillator, and of those whose base the
-    VCO's outputs drive (through cell 1's clock switches or straight)."""
-    texts = [Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text()]
-    subs = spicerun.subcircuits(*texts)
-    top = [line.split() for line in spicerun._logical_lines(deck_top)
-           if line.lower().startswith("x")]
-    every = spicerun.npn_terminals(subs, top)
-    core = [n for n in every if any(x.startswith("xv.") for x in n)]
-    driven = [n for n in every if n[1] in ("outp", "outn", "ckp1", "ckn1")]
-    if len(core) < 2 or len(driven) < 2:
-        raise spicerun.BenchError(f"found {len(core)} oscillator npn and {len(driven)} driven by its "
-                                  f"outputs: the netlist is not the one this bench expects")
-    return core, driven
+def _node(name):
+    """A node name of a raw file or an op print, or None for currents and device-internal nodes."""
+    name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+    if "#" in name or name.startswith("i(") or name == "time":
+        return None
+    return name
 
 
-def sweep(c, where, codes, name="bands"):
-    """One ngspice run: a transient of the vctrl staircase for each band code, each from its
-    own operating point. Returns ({code: raw vectors}, core npn, driven npn)."""
-    top = circuit(c, f"vc vctrl 0 pwl({vctrl_pwl()})", [0] * 5)
-    core, driven = npn_groups(top)
-    nodes = sorted({n for trio in core + driven for n in trio if n != "0"} |
-                   {"xv.tp", "xv.tn", "outp", "outn"})
-    stop = START + len(LEVELS) * LEVEL
+def operating_guess(c, where, band, vctrl=V_LOW):
+    """.nodeset and .ic lines for the bench's operating point.
+
+    ngspice finds no operating point of a deck that holds a powered cell 1 from its own
+    start (doc/notes/vco-bench-op.md). Two short decks give it one: the operating point of
+    the oscillator and buffer alone, and cell 1 alone powered up from 0 V with its clock
+    inputs held at the oscillator's output level."""
+    vdd33 = c["vdd33"]
+    top = circuit(c, f"vc vctrls 0 dc {vctrl}", [(band >> k) & 1 for k in range(5)])
+    alone = top.split("* ---- cell 1")[0] + "* ---- buffer" + top.split("* ---- buffer")[1]
+    log = spicerun.run(f"* oscillator and buffer alone\n{alone}\n.control\nop\nprint all\n.endc\n.end\n",
+                       where, "guess_vco")
+    guess = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            node = _node(words[0])
+            try:
+                value = float(words[2])
+            except ValueError:
+                continue
+            if node:
+                guess[node] = value
+    if "outp" not in guess or "xv.tp" not in guess:
+        raise spicerun.BenchError("the oscillator's operating point printed no outp or tank node")
+    level = {"p": guess["outp"], "n": guess["outn"]}
+    cell = f"""* cell 1 alone, powered up from 0 V with its clock inputs
+{spicerun.includes()}
+vcp    outp   0 pwl(0 0 0.5n {level['p']:.6g})
+vcn    outn   0 pwl(0 0 0.5n {level['n']:.6g})
+vsup   vdd33  0 pwl(0 0 0.5n {vdd33})
+vmip   mip    0 pwl(0 0 0.5n {vdd33 - 0.3})
+vmin   min    0 pwl(0 0 0.5n {vdd33})
+vpp    pp     0 pwl(0 0 0.5n {vdd33 - 0.3})
+vpn    pn     0 pwl(0 0 0.5n {vdd33})
+iibc   vdd33  ibc pwl(0 0 0.5n 50u)
+xc1    outp outn mip min pp pn mop mon op on ibc vdd33 0 cml23
+.control
+set filetype=binary
+tran 5p 3n 0 5p
+write guess_cell.raw all
+.endc
+.end
+"""
+    spicerun.run(cell, where, "guess_cell")
+    raw = spicerun.raw(Path(where) / "guess_cell.raw")
+    held = {}
+    for name, values in raw.items():
+        node = _node(name)
+        if node and (node.startswith("xc1.") or node in ("mop", "mon", "op", "on", "ibc")):
+            held[node] = float(values[-1])
+    if not held:
+        raise spicerun.BenchError("cell 1's power-up deck gave no node voltages")
+    # cell 1's nodes are held at their powered-up levels through the operating point and let
+    # go at t = 0; the oscillator's and buffer's nodes only get a first guess
+    return ("\n.nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(guess.items())) +
+            "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(held.items())))
+
+
+def npn_groups(top):
+    """(c, b, e) node names of every npn13G2 of the oscillator itself."""
+    subs = spicerun.subcircuits(Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text())
+    lines = [line.split() for line in spicerun._logical_lines(top) if line.lower().startswith("x")]
+    core = [n for n in spicerun.npn_terminals(subs, lines) if any(x.startswith("xv.") for x in n)]
+    if len(core) < 2:
+        raise spicerun.BenchError(f"found {len(core)} oscillator npn: not the netlist this bench expects")
+    return core
+
+
+def sweep(c, where):
+    """One transient of the whole schedule; returns (raw vectors, oscillator npn)."""
+    vctrl, bits = stimulus(c)
+    top = circuit(c, vctrl, bits)
+    core = npn_groups(top)
+    nodes = sorted({n for trio in core for n in trio if n != "0"} | {"xv.tp", "xv.tn", "vctrl"})
     vectors = " ".join(f"v({n})" for n in nodes) + " i(vvco)"
-    lines = [f"* Epicycle-Tx oscillator bench, corner {c['name']}", top, ".save " + vectors,
-             ".control", "set filetype=binary"]
-    for code in codes:
-        step = 1.0 / (200 * f_guess(code))
-        for k in range(5):
-            lines.append(f"alter vb{k} dc = {c['vdd'] if (code >> k) & 1 else 0}")
-        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                  f"write {name}{code:02d}.raw {vectors}", "destroy all"]
-    lines += [".endc", ".end"]
-    spicerun.run("\n".join(lines), where, name, minutes=150)
-    out = {}
-    for code in codes:
-        path = Path(where) / f"{name}{code:02d}.raw"
-        out[code] = spicerun.raw(path)
-        path.unlink()
-    return out, core, driven
+    step = 1.0 / (STEPS_A_CYCLE * F_TOP)
+    stop = schedule()[-1][3]
+    deck = f"""* oscillator bench, corner {c['name']}
+{top}
+{operating_guess(c, where, schedule()[0][0])}
+ikick  xv.tp  0 pulse(0 1m 0.1n 0.1n 0.1n 0.2n)
+.control
+set filetype=binary
+save {vectors}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+write sweep.raw {vectors}
+rusage time
+.endc
+.end
+"""
+    spicerun.run(deck, where, "sweep", minutes=45)
+    path = Path(where) / "sweep.raw"
+    return spicerun.raw(path), core
 
 
-def level_frequencies(t, vd):
-    f = []
-    for k in range(len(LEVELS)):
-        end = START + (k + 1) * LEVEL
-        f.append(frequency(t, vd, end - MEASURE, end))
-    return np.array(f)
+def level_table(t, vd):
+    """f[band, 0 or 1] at V_LOW and V_HIGH from the end of each level (the later read where a
+    level comes twice), the record of every level, and band 0 at V_LOW read from the start."""
+    table = np.full((BANDS, 2), np.nan)
+    trace = []
+    for band, v, t0, t1 in schedule():
+        try:
+            f = frequency(t, vd, t1 - MEASURE, t1)
+        except MeasureError as error:
+            raise spicerun.BenchError(f"band {band} at {v} V: {error}") from None
+        table[band, 0 if v == V_LOW else 1] = f
+        trace.append((band, v, t0, t1, f))
+    return table, trace, trace[0][4]
 
 
 def body():
     c = spicerun.corner()
     where = spicerun.folder("vco")
-    data, core, driven = sweep(c, where, range(BANDS))
-    figures(c, where, data, core, driven)
+    data, core = sweep(c, where)
+    t = data["time"]
+    table, trace, first = level_table(t, data["v(xv.tp)"] - data["v(xv.tn)"])
 
+    vce = veb = 0.0
+    for cn, bn, en in core:
+        v = {n: (data[f"v({n})"] if n != "0" else 0.0) for n in (cn, bn, en)}
+        vce = max(vce, float(np.max(v[cn] - v[en])))
+        veb = max(veb, float(np.max(v[en] - v[bn])))
 
-def figures(c, where, data, core, driven):
-    """Print the bench's figures from each band's vectors."""
-    table = np.zeros((BANDS, len(LEVELS)))
-    vce = veb = vbc = 0.0
-    cm, power = [], []
-    for code in range(BANDS):
-        d = data[code]
-        t = d["time"]
-        try:
-            table[code] = level_frequencies(t, d["v(xv.tp)"] - d["v(xv.tn)"])
-        except MeasureError as error:
-            raise spicerun.BenchError(f"band {code}: {error}") from None
-        for cn, bn, en in core:
-            v = {n: (d[f"v({n})"] if n != "0" else 0.0) for n in (cn, bn, en)}
-            vce = max(vce, float(np.max(v[cn] - v[en])))
-            veb = max(veb, float(np.max(v[en] - v[bn])))
-            vbc = max(vbc, float(np.max(v[bn] - v[cn])))
-        read = t >= START
-        for cn, bn, en in driven:
-            vbc = max(vbc, float(np.max(d[f"v({bn})"][read] - d[f"v({cn})"][read])))
-        cm.append(np.mean((d["v(outp)"][read] + d["v(outn)"][read]) / 2))
-        power.append(-np.mean(d["i(vvco)"][read]) * c["vdd33"])
-    np.savetxt(Path(where) / "bands.txt", np.vstack([LEVELS, table]).T,
-               header="vctrl_v then f_hz of bands 0..31 (columns)")
+    np.savetxt(Path(where) / "bands.txt", np.column_stack([np.arange(BANDS), table / 1e9]),
+               fmt=["%d", "%.6f", "%.6f"], header=f"band f_ghz_at_{V_LOW}V f_ghz_at_{V_HIGH}V")
+    with open(Path(where) / "levels.txt", "w") as out:
+        out.write("# band vctrl_v start_ns end_ns f_ghz (read over the last "
+                  f"{MEASURE * 1e9:g} ns)\n")
+        for band, v, t0, t1, f in trace:
+            out.write(f"{band:2d} {v:.2f} {t0 * 1e9:8.3f} {t1 * 1e9:8.3f} {f / 1e9:.6f}\n")
+
+    edges = crossings(t, data["v(xv.tp)"] - data["v(xv.tn)"])
+    np.savetxt(Path(where) / "cycles.txt", np.column_stack([edges[1:] * 1e9, 1e-9 / np.diff(edges)]),
+               fmt="%.4f %.6f", header="time_ns f_ghz, cycle by cycle from the tank's rising zero crossings")
+
     try:
-        got = band_table(LEVELS, table)
+        # one step per band: the bank step is read at V_LOW
+        got = band_table([V_LOW, V_HIGH], table, lo=V_LOW, mid=V_LOW, hi=V_HIGH)
     except MeasureError as error:
         raise spicerun.BenchError(f"band table: {error}") from None
-    i35, i85 = int(np.argmin(abs(LEVELS - 0.35))), int(np.argmin(abs(LEVELS - 0.85)))
     spicerun.figure("f_low_ghz", got["f_low"] / 1e9)
     spicerun.figure("f_high_ghz", got["f_high"] / 1e9)
     spicerun.figure("overlap_min", got["overlap_min"])
     spicerun.figure("span_steps_min", got["span_steps_min"])
-    spicerun.figure("kvco_local_dev_pct", got["kvco_dev"] * 100)
-    spicerun.figure("kvco_mhz_v", (table[16, i85] - table[16, i35]) / 0.5 / 1e6)
     spicerun.figure("bank_step_max_lsb", got["step_max_lsb"])
+    spicerun.figure("kvco_mhz_v", (table[16, 1] - table[16, 0]) / (V_HIGH - V_LOW) / 1e6)
+    spicerun.figure("settle_error_mhz", abs(table[0, 0] - first) / 1e6)
     spicerun.figure("npn_vce_max_v", vce)
-    spicerun.figure("npn_veb_max_v", max(0.0, veb))   # a reverse voltage: 0 when never reversed
-    spicerun.figure("cm_cell1_v", float(np.mean(cm)))
-    spicerun.figure("cm_buf_v", float(np.mean(cm)))
-    spicerun.figure("vbc_fwd_max_v", vbc)
-    spicerun.figure("power_mw", float(np.mean(power)) * 1e3)
+    spicerun.figure("npn_veb_max_v", max(0.0, veb))
+    spicerun.figure("power_mw", -float(np.mean(data["i(vvco)"][t >= START])) * c["vdd33"] * 1e3)
+    (Path(where) / "sweep.raw").unlink()
 
 
 if __name__ == "__main__":

@@ -1,19 +1,40 @@
-* buf: CML output buffer of Epicycle-Tx, from the VCO's coupled outputs into the
-* serializer's load, 150 fF a side to ground (Epicycle-Tx architecture, section "Blocks,
-* ports and budgets"). Supply vdd33.
-*   inp inn    CML input, common mode vdd33 - 0.15 V (the VCO's outp/outn)
-*   outp outn  CML output, high level vdd33, 0.36 V a side fully switched
-*   ibias      50 uA sourced into this pin by the bias block (diode-connected hv NMOS)
-* One npn13G2 pair straight from the input (no follower: a follower would put the pair's
-* emitters 0.85 V lower and the off device's Vce over 1.4 V), resistor loads, hv NMOS
-* tail of 6 mA. Budget 8 mA, 26 mW.
+* buf.sp: CML output buffer into the serializer
+* ==============================================================================
+
 .subckt buf inp inn outp outn ibias vdd33 vss
-xq1 outn inp e vss npn13G2 Nx=4                       $ Nx=4: the whole 6 mA tail at the peak stays well under 4 x ICMAX (3.5 mA each)
-xq2 outp inn e vss npn13G2 Nx=4                       $ the pair's other side, same size
-xrl1 vdd33 outn vss rppd w=10u l=2.3u                 $ 60 Ohm load: 6 mA x 60 = 0.36 V a side, pole at 13 GHz with 150 fF + the pair's 50 fF
-xrl2 vdd33 outp vss rppd w=10u l=2.3u                 $ same, other side
-xmd ibias ibias vss vss sg13_hv_nmos w=2u l=1u        $ diode for the 50 uA reference; L = 1 um for mirror accuracy
-xrf ibias gt vss rppd w=0.5u l=95u                    $ 50 kOhm: with xcf a 2.3 MHz pole on the reference's noise
-xcf gt vss cap_cmim w=30u l=30u                       $ 1.4 pF of that filter
-xmt e gt vss vss sg13_hv_nmos w=2u l=1u m=120         $ tail 6 mA: 120 units of the diode; Vds about 2.3 V
+
+* ---- input pair --------------------------------------------------------------
+* The pair takes the oscillator's outputs (common mode vdd33 - 0.15 V) straight on its
+* bases. A follower in front would put the emitters 0.85 V lower and the off device's Vce
+* over 1.4 V.
+* The kit draws one mismatch value an instance whatever its Nx, so each side is four
+* one-emitter devices: the offset then averages as a four-emitter device's does.
+xq1a  outn  inp   e    vss   npn13G2 Nx=1              $ 1.5 mA each at the peak, under ICMAX
+xq1b  outn  inp   e    vss   npn13G2 Nx=1
+xq1c  outn  inp   e    vss   npn13G2 Nx=1
+xq1d  outn  inp   e    vss   npn13G2 Nx=1
+xq2a  outp  inn   e    vss   npn13G2 Nx=1
+xq2b  outp  inn   e    vss   npn13G2 Nx=1
+xq2c  outp  inn   e    vss   npn13G2 Nx=1
+xq2d  outp  inn   e    vss   npn13G2 Nx=1
+
+* ---- loads -------------------------------------------------------------------
+xrl1  vdd33 outn  vss        rppd w=10u l=2.3u         $ 60 Ohm: 0.36 V a side, pole at 13 GHz with 150 fF and the pair
+xrl2  vdd33 outp  vss        rppd w=10u l=2.3u
+
+* ---- tail --------------------------------------------------------------------
+xmd   ibias ibias vss  vss   sg13_hv_nmos w=2u l=1u    $ diode for the bias block's 50 uA, L = 1 um for matching
+xrf   ibias gt    vss        rppd w=0.5u l=95u         $ 50 kOhm, with xcf a 2.3 MHz pole on the reference's noise
+xcf   gt    vss              cap_cmim w=30u l=30u      $ 1.4 pF
+xmt   e     gt    vss  vss   sg13_hv_nmos w=2u l=1u m=120   $ 6 mA, Vds about 2.3 V
+
+* ---- estimated wire loads ----------------------------------------------------
+cw_inp    inp    vss 5f    $ the buffer's branch of the oscillator's output
+cw_inn    inn    vss 5f
+cw_outp   outp   vss 10f   $ to the serializer
+cw_outn   outn   vss 10f
+cw_e      e      vss 4f
+cw_gt     gt     vss 10f   $ 40 um along the tail's fingers
+cw_ibias  ibias  vss 10f   $ from the bias block
+
 .ends buf

@@ -1,19 +1,33 @@
-* Epicycle-Tx phase-frequency detector: tri-state, two kit flip-flops and an AND with a delay.
-*
-* up rises on ref's rising edge, dn on div's; when both are high the AND (nand2 here, active-low
-* reset) clears both after the delay cell, so each cycle both outputs pulse for at least the
-* reset path (nand + dlygate4sd1 + reset-to-Q): no dead zone. dn's pulse, the shortest, measured
-* 443 ps at tt, 622 ps at slow and 323 ps at fast (ngspice deck of the PFD alone, 20 to 30 fF loads).
-* up/upb and dn/dnb come from Q and Q_N through equal buffers, so each pair switches together
-* (the pump's steering switches are current-steering: a brief overlap of both on is harmless).
+* pfd.sp: tri-state phase-frequency detector of kit flip-flops
+* ==============================================================================
 
 .subckt pfd ref div up upb dn dnb vdd vss
-xfu qu qun ref vdd rstb vdd vss sg13g2_dfrbp_1 $ up flip-flop: D tied high, clocked by ref
-xfd qd qdn div vdd rstb vdd vss sg13g2_dfrbp_1 $ down flip-flop: D tied high, clocked by div
-xand nr qu qd vdd vss sg13g2_nand2_1 $ both high: reset request (active low)
-xdly rstb nr vdd vss sg13g2_dlygate4sd1_1 $ reset delay cell: sets the minimum pulse width
-xbu up qu vdd vss sg13g2_buf_2 $ drives the 20 um steering PMOS gates
-xbub upb qun vdd vss sg13g2_buf_2 $ same buffer on the complement: up and upb aligned
-xbd dn qd vdd vss sg13g2_buf_2 $ drives the 10 um steering NMOS gates
-xbdb dnb qdn vdd vss sg13g2_buf_2 $ same buffer on the complement
+
+* ---- flip-flops and reset ----------------------------------------------------
+* Both outputs pulse for at least the reset path each cycle, so there is no dead zone
+* (dn, the shorter, 443 ps at tt, 622 ps at slow, 323 ps at fast; deck of the PFD alone).
+xfu   qu qun ref vdd rstb vdd vss sg13g2_dfrbp_1         $ up, clocked by ref
+xfd   qd qdn div vdd rstb vdd vss sg13g2_dfrbp_1         $ down, clocked by div
+xand  nr qu qd vdd vss sg13g2_nand2_1                     $ both high: reset request
+xdly  rstb nr vdd vss sg13g2_dlygate4sd1_1                $ sets the minimum pulse width
+
+* ---- output buffers ----------------------------------------------------------
+* Q and Q_N through equal buffers, so each pair switches together; a brief overlap of the
+* pump's current-steering switches is harmless.
+xbu   up  qu  vdd vss sg13g2_buf_2                        $ 40 um of steering PMOS gates
+xbub  upb qun vdd vss sg13g2_buf_2
+xbd   dn  qd  vdd vss sg13g2_buf_2                        $ 20 um of steering NMOS gates
+xbdb  dnb qdn vdd vss sg13g2_buf_2
+
+* ---- estimated wire loads ----------------------------------------------------
+cw_qu   qu   vss 4f
+cw_qun  qun  vss 4f
+cw_qd   qd   vss 4f
+cw_qdn  qdn  vss 4f
+cw_nr   nr   vss 3f
+cw_rstb rstb vss 6f    $ to both flip-flops
+cw_up   up   vss 8f    $ to the pump
+cw_upb  upb  vss 8f
+cw_dn   dn   vss 8f
+cw_dnb  dnb  vss 8f
 .ends pfd

@@ -1,104 +1,107 @@
-* tspc23: sg13_lv TSPC 2/3 cell of the Epicycle-Tx divider (cells 3, 4 and 5), 1.2 V.
-*
-* The same logic as the CML cell (cml23), in true single-phase-clock flip-flops on ck:
-*   q    rising edge   D = NOR(q, s, !ext_eff)        o = q
-*   s    rising edge   D = AND(mo_int, p)
-*   mo   falling edge  D = AND(mi, q, ext_eff)
-*   ext_eff falling edge  D = ext
-*   mo (out) = mo_int OR !ext_eff
-* With ext high (cells 3 and 4 tie it to vdd) the cell divides by 2, or by 3 once per cycle
-* when p = 1 and mi is active. On cell 5 ext = M[5] (extension of the range, moduli 16..63):
-* while ext is low the cell is held in a defined state (q, s and mo_int forced low by the
-* clock that keeps running) and its mo out is high, so cell 4 acts as the last cell (R5).
-* ext is sampled on ck's falling edge so that cell 5 joins or leaves the chain between two
-* mod pulses; a logic model of the whole chain (every modulus 17..33 and every transition of
-* the plan) gave the right count for each output cycle with that choice and not with the
-* rising edge (the project's design note on the divider's read timing).
-*
-* Flip-flops: Yuan-Svensson nine-transistor TSPC, output QB = !D; rising-edge type with an
-* n-evaluated second stage, falling-edge type its dual. Cell 3 runs at up to 875 MHz
-* (3.5 GHz / 4); minimum-length devices, n 0.5 um, p 1 um (mobility ratio), are ample.
+* tspc23.sp: sg13_lv TSPC 2/3 cell with range extension, 1.2 V
+*-------------------------------------------------------------------------------
 .subckt tspc23 ck mi p ext o mo vdd vss
 
-* ---- q flip-flop (rising edge), D = dq, QB = qb
-xq1 qx1 dq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 1 pull-up (D)
-xq2 qa ck qx1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 1 clock switch (open while ck low)
-xq3 qa dq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 1 pull-down (D)
-xq4 qb2 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 2 precharge (ck low)
-xq5 qb2 qa qx2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 2 evaluate
-xq6 qx2 ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 2 clock foot
-xq7 qb qb2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 3 pull-up
-xq8 qb ck qx3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 3 clock switch
-xq9 qx3 qb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 3 pull-down
-xqi1 o qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ output inverter: o drives the next cell's clock
-xqi2 o qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ output inverter
+* Each flip-flop's gate sits in its first stage: the third-stage node holds that gate's
+* output as sampled at the clock edge.
+*   node   edge     first stage
+*   qb     rising   NAND3(qb, sb, exe)
+*   sb     rising   NAND2(mo_int, p)
+*   mb     falling  NAND3(mi, qf, exe)
+*   exb    falling  INV(ext)
+* qf must rise well before the falling edge: driven from o, behind the next cell's clock
+* load, it missed that edge at ss, -40 C.
+* ext is sampled on the falling edge, between two mod pulses, and the cell is held with q and
+* mo_int low while it is low: sampling on the rising edge miscounted 31 to 32 and 33 to 17.
 
-* ---- s flip-flop (rising edge), D = ds, QB = sb
-xs1 sx1 ds vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 1 pull-up
-xs2 sa ck sx1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 1 clock switch
-xs3 sa ds vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 1 pull-down
-xs4 sb2 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 2 precharge
-xs5 sb2 sa sx2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 2 evaluate
-xs6 sx2 ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 2 clock foot
-xs7 sb sb2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 3 pull-up
-xs8 sb ck sx3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 3 clock switch
-xs9 sx3 sb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 3 pull-down
-xsi1 s sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ s = !sb
-xsi2 s sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ s = !sb
+*---- q flip-flop (rising) ----------------------------------------------------
+xq1    qx1    qb     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u         $ stage 1 pull-up, three in parallel
+xq2    qx1    sb     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xq3    qx1    exe    vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xq4    qa     ck     qx1    vdd    sg13_lv_pmos  w=1u l=0.13u         $ clock switch, open while ck low
+xq5    qa     qb     qy1    vss    sg13_lv_nmos  w=1u l=0.13u         $ three in series: 1 um each for 0.33 um of drive
+xq6    qy1    sb     qy2    vss    sg13_lv_nmos  w=1u l=0.13u
+xq7    qy2    exe    vss    vss    sg13_lv_nmos  w=1u l=0.13u
+xq8    qc     ck     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u         $ stage 2 precharge
+xq9    qc     qa     qy3    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xq10   qy3    ck     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xq11   qb     qc     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u         $ stage 3
+xq12   qb     ck     qy4    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xq13   qy4    qc     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xq14   o      qb     vdd    vdd    sg13_lv_pmos  w=2u l=0.13u         $ output inverter: o clocks the next cell
+xq15   o      qb     vss    vss    sg13_lv_nmos  w=1u l=0.13u
+xq16   qf     qb     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u         $ q for the mod gate, off the next cell's clock load
+xq17   qf     qb     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
 
-* ---- mo flip-flop (falling edge), D = dm, QB = mb (dual of the rising-edge type)
-xm1 mx1 dm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 1 pull-down (D)
-xm2 ma ck mx1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 1 clock switch (open while ck high)
-xm3 ma dm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 1 pull-up (D)
-xm4 mb2 ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 2 pre-discharge (ck high)
-xm5 mb2 ma mx2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ stage 2 evaluate (p: wider)
-xm6 mx2 ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ stage 2 clock head
-xm7 mb mb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 3 pull-down
-xm8 mb ck mx3 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ stage 3 clock switch
-xm9 mx3 mb2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ stage 3 pull-up
+*---- s flip-flop (rising) ----------------------------------------------------
+xs1    sx1    mo_int vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xs2    sx1    p      vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xs3    sa     ck     sx1    vdd    sg13_lv_pmos  w=1u l=0.13u
+xs4    sa     mo_int sy1    vss    sg13_lv_nmos  w=1u l=0.13u         $ two in series
+xs5    sy1    p      vss    vss    sg13_lv_nmos  w=1u l=0.13u
+xs6    sc     ck     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xs7    sc     sa     sy2    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xs8    sy2    ck     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xs9    sb     sc     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xs10   sb     ck     sy3    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xs11   sy3    sc     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
 
-* ---- ext_eff flip-flop (falling edge), D = ext, QB = exb = !ext_eff
-xe1 ex1 ext vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 1 pull-down
-xe2 ea ck ex1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 1 clock switch
-xe3 ea ext vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ stage 1 pull-up
-xe4 eb2 ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 2 pre-discharge
-xe5 eb2 ea ex2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ stage 2 evaluate
-xe6 ex2 ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ stage 2 clock head
-xe7 exb eb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage 3 pull-down
-xe8 exb ck ex3 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ stage 3 clock switch
-xe9 ex3 eb2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ stage 3 pull-up
-xei1 exe exb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ ext_eff = !exb
-xei2 exe exb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ ext_eff = !exb
+*---- mod flip-flop (falling) -------------------------------------------------
+xm1    ma     mi     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u         $ stage 1 pull-up, three in parallel
+xm2    ma     qf     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xm3    ma     exe    vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xm4    ma     ck     my1    vss    sg13_lv_nmos  w=1u l=0.13u         $ clock switch, open while ck high
+xm5    my1    mi     my2    vss    sg13_lv_nmos  w=1u l=0.13u         $ four in series with the clock
+xm6    my2    qf     my3    vss    sg13_lv_nmos  w=1u l=0.13u
+xm7    my3    exe    vss    vss    sg13_lv_nmos  w=1u l=0.13u
+xm8    mc     ck     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u       $ stage 2 pre-discharge
+xm9    mc     ma     mx1    vdd    sg13_lv_pmos  w=1.5u l=0.13u
+xm10   mx1    ck     vdd    vdd    sg13_lv_pmos  w=1.5u l=0.13u
+xm11   mb     mc     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u       $ stage 3
+xm12   mb     ck     mx2    vdd    sg13_lv_pmos  w=1.5u l=0.13u
+xm13   mx2    mc     vdd    vdd    sg13_lv_pmos  w=1.5u l=0.13u
+xm14   mo_int mb     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u         $ mo_int for the s gate
+xm15   mo_int mb     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
 
-* ---- dq = NOR3(o, s, exb): q toggles, holds low one more cycle after a swallow, low while held
-xg1 gq1 o vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NOR3 series pull-up (3 in series: 2 um)
-xg2 gq2 s gq1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NOR3 series pull-up
-xg3 dq exb gq2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NOR3 series pull-up
-xg4 dq o vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR3 pull-down
-xg5 dq s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR3 pull-down
-xg6 dq exb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR3 pull-down
+*---- extension flip-flop (falling) -------------------------------------------
+xe1    ea     ext    vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xe2    ea     ck     ey1    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xe3    ey1    ext    vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xe4    ec     ck     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xe5    ec     ea     ex1    vdd    sg13_lv_pmos  w=1.5u l=0.13u
+xe6    ex1    ck     vdd    vdd    sg13_lv_pmos  w=1.5u l=0.13u
+xe7    exb    ec     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
+xe8    exb    ck     ex2    vdd    sg13_lv_pmos  w=1.5u l=0.13u
+xe9    ex2    ec     vdd    vdd    sg13_lv_pmos  w=1.5u l=0.13u
+xe10   exe    exb    vdd    vdd    sg13_lv_pmos  w=1u l=0.13u         $ ext_eff for three gates
+xe11   exe    exb    vss    vss    sg13_lv_nmos  w=0.5u l=0.13u
 
-* ---- ds = AND(mo_int, p) = NOR(mb, pb)
-xpi1 pb p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pb = !p
-xpi2 pb p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pb = !p
-xg7 gs1 mb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ NOR2 series pull-up
-xg8 ds pb gs1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ NOR2 series pull-up
-xg9 ds mb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR2 pull-down
-xg10 ds pb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR2 pull-down
+*---- mod out: NAND2(mb, exe) -------------------------------------------------
+xo1    mo     mb     vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xo2    mo     exe    vdd    vdd    sg13_lv_pmos  w=1u l=0.13u
+xo3    mo     mb     oy1    vss    sg13_lv_nmos  w=1u l=0.13u         $ two in series
+xo4    oy1    exe    vss    vss    sg13_lv_nmos  w=1u l=0.13u
 
-* ---- dm = AND(mi, q, ext_eff) = NOR3(mib, qb, exb)
-xmi1 mib mi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ mib = !mi
-xmi2 mib mi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ mib = !mi
-xg11 gm1 mib vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NOR3 series pull-up
-xg12 gm2 qb gm1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NOR3 series pull-up
-xg13 dm exb gm2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NOR3 series pull-up
-xg14 dm mib vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR3 pull-down
-xg15 dm qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR3 pull-down
-xg16 dm exb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ NOR3 pull-down
-
-* ---- mo = OR(mo_int, exb) = NAND(mb, ext_eff): high while the cell is held
-xg17 mo mb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ NAND2 pull-up
-xg18 mo exe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ NAND2 pull-up
-xg19 mo mb gn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ NAND2 series pull-down (2 in series: 1 um)
-xg20 gn1 exe vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ NAND2 series pull-down
+*---- estimated wire loads ----------------------------------------------------
+* Cell about 12 x 20 um: 2 fF plus 0.2 fF/um on each internal net; ck is the level
+* shifter's or the previous cell's net. o and mo leave the cell.
+cw1    o      vss    8f                                               $ estimated wire load: next cell's clock
+cw2    mo     vss    5f                                               $ estimated wire load: previous cell's mod in
+cw3    qb     vss    4f                                               $ estimated wire load
+cw4    sb     vss    3f                                               $ estimated wire load
+cw5    mb     vss    4f                                               $ estimated wire load
+cw6    exb    vss    2.5f                                             $ estimated wire load
+cw7    exe    vss    4f                                               $ estimated wire load
+cw8    mo_int vss    3f                                               $ estimated wire load
+cw9    qa     vss    2.5f                                             $ estimated wire load
+cw10   qc     vss    2.5f                                             $ estimated wire load
+cw11   sa     vss    2.5f                                             $ estimated wire load
+cw12   sc     vss    2.5f                                             $ estimated wire load
+cw13   ma     vss    2.5f                                             $ estimated wire load
+cw14   mc     vss    2.5f                                             $ estimated wire load
+cw15   ea     vss    2.5f                                             $ estimated wire load
+cw16   ec     vss    2.5f                                             $ estimated wire load
+cw17   qx1    vss    2f                                               $ estimated wire load
+cw18   sx1    vss    2f                                               $ estimated wire load
+cw19   qf     vss    2f                                               $ estimated wire load
 .ends tspc23

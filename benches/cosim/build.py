@@ -44,7 +44,8 @@ if str(ROOT) not in sys.path:
 from model import mash  # noqa: E402
 
 RTL = [ROOT / "rtl/mash211.sv", ROOT / "rtl/modulus.sv"]
-REQUIRED = {"loop_mash": ("WORD", "NINT")}
+REQUIRED = {"loop_mash": ("WORD", "NINT"), "loop_settle": ("WORD", "NINT", "EARLY"),
+            "loop_b_mash": ("WORD", "NINT", "CYCLES")}
 
 
 class BuildError(RuntimeError):

@@ -1,14 +1,9 @@
-// divider_seq: bench-only top for d_cosim in the divider bench (benches/divider.py).
-// It plays a sequence of channel values (nint, y) from divider_seq.hex (one entry a line,
-// {nint[5:0], y[3:0]} as three hex digits; the bench writes it) into the logic's one
-// modulus encoder, rtl/modulus.sv, clocked by clk = clk_div = fdiv, as the logic does:
-// m <= nint + decoded y at each rising clk edge.
-// The first NRST edges are the encoder's synchronous reset (m <= nint of entry 0); entry k
-// is presented to the encoder before edge NRST + k, so m holds entry k's modulus from
-// edge NRST + k on; after the last entry the last one is repeated.
-// `run` goes high at edge NRST (the first edge that loads entry 0): the bench finds that
-// edge from it. Ports in d_cosim's order: input clk; outputs m[5:0] (listed MSB first), run.
-// Compile (benches/cosim/build.py): iverilog -g2012 -DNSEQ=<entries> -s divider_seq ...
+// ==============================================================================
+// divider_seq.sv: modulus sequence into the encoder for the divider bench
+// ==============================================================================
+// Entry k of divider_seq.hex ({nint[5:0], y[3:0]}, three hex digits) is loaded at rising
+// edge NRST + k; the edges before it hold the encoder in reset. d_cosim takes the ports in
+// declaration order, vector bits MSB first.
 `timescale 1ns/1ps
 
 module divider_seq (
@@ -27,8 +22,8 @@ module divider_seq (
     logic [9:0] seq [0:NSEQ-1];
     initial $readmemh("divider_seq.hex", seq);
 
-    int edges = 0;            // rising clk edges seen
-    int k = 0;                // entry presented to the encoder
+    int edges = 0;            // rising clk edges
+    int k = 0;                // entry at the encoder
     logic rst_n;
     assign rst_n = (edges >= NRST);
     initial run = 1'b0;

@@ -1,0 +1,733 @@
+# ==============================================================================
+# loop_b.py: run B, ten reference cycles on transistors
+# ==============================================================================
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure  # noqa: E402
+from benches import spicerun as sr  # noqa: E402
+from benches.cosim import build as cosim  # noqa: E402
+
+# ---- constants ---------------------------------------------------------------
+
+FREF        = 125e6
+TREF        = 1 / FREF
+STEPS       = 50                 # time steps a VCO cycle
+CYCLES      = 10                 # measured reference cycles
+SETTLE      = 10e-9              # oscillator and divider settled by here
+PASS1_PAST  = 2e-9               # pass 1 runs this far past SETTLE
+REF_START   = 1e-9               # earliest reference edge
+LONE_AFTER  = 0.25e-9            # lone pulse after the divider edge it answers
+LONE_ROOM   = 1.0e-9             # lone pulse's PFD reset done before the first periodic edge
+EDGE        = 100e-12            # reference edge time, through 50 Ohm
+SAMPLE      = 0.3e-9             # charge sampled this long before each reference edge
+RELEASE     = 17.5e-9            # force path opened two cycles and 1.5 ns before the first measured edge
+TAIL        = 3e-9               # run on past the last divider edge
+FIRST_MAX   = 0.2e-9             # first cycle against run A's phase
+SPAN_MIN    = 0.5e-9             # divider-minus-reference span of the ten cycles
+SPAN_WANTED = 0.6e-9             # commanded span sought when choosing the ten cycles
+WINDOW_A    = 250                # run A's cycles behind its mean offset
+CLK_TO_M    = 0.5e-9             # the logic's clock-to-output on M[5:0]
+RATIO_MIN, RATIO_MAX = 0.75, 1.33
+VF_BASE, VF_STEP     = 0.30, 0.01
+UNIT                 = 4         # iref / UNIT is the pump's current a code step
+LEVELS = ("spice/divider.sp", "spice/pll.sp")
+PLL_PORTS = ("ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4 icp5 "
+             "vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en en cnt_en q0 q1 q2 clkp clkn "
+             "vdd33 vdd33d vdd vddd 0")
+SUPPLIES = (("vs33", "vdd33"), ("vs33d", "vdd33"), ("vs", "vdd"), ("vsd", "vdd"))
+NODES = ("v(xpll.vcop)", "v(xpll.vcon)", "v(ref)", "v(fdiv)", "v(xpll.vctrl)", "v(xpll.vc2)",
+         "v(xpll.vc3)") + tuple(f"v(m{k})" for k in range(6))
+
+
+# ---- measurements on the records ---------------------------------------------
+
+def residue(word, nint, first, count, cycles_a):
+    """Divider-minus-reference time that the MASH commands at divider edges first ..
+    first + count - 1, in VCO periods, against its mean over run A's last WINDOW_A edges.
+    Edge n loads the modulus m[n]; the cycle from edge n to n + 1 counts m[n - 1]."""
+    ratio = nint + word / 2**24
+    last = max(first + count, cycles_a + 1)
+    m = cosim.model(word, nint, last + 1).astype(float)
+    phase = np.concatenate(([0.0, 0.0], np.cumsum(m - ratio)))[:last + 1]
+    window = phase[max(2, cycles_a - WINDOW_A + 1):cycles_a + 1]
+    return phase[first:first + count] - window.mean()
+
+
+def cycle_charges(t, vctrl, vc2, vc3, samples, c1, c2, r3):
+    """Net charge into the filter between consecutive sample times: C1 and C2 from their
+    node voltages, the last node (C3, the oscillator's input, wires) from R3's current."""
+    t = np.asarray(t, float)
+    samples = np.asarray(samples, float)
+    if len(t) < 2 or len(samples) < 2 or samples[0] < t[0] or samples[-1] > t[-1]:
+        raise measure.MeasureError("the record does not cover the sample times")
+    if np.any(np.diff(samples) <= 0):
+        raise measure.MeasureError("sample times out of order")
+    for v in (vctrl, vc2, vc3):
+        if len(v) != len(t) or not np.all(np.isfinite(v)):
+            raise measure.MeasureError("a filter node's record is short or not finite")
+    v1, v2 = np.interp(samples, t, vctrl), np.interp(samples, t, vc2)
+    current = (np.asarray(vctrl, float) - np.asarray(vc3, float)) / r3
+    through = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    q3 = np.interp(samples, t, through)
+    return c1 * np.diff(v1) + c2 * np.diff(v2) + np.diff(q3)
+
+
+def correction_ratio(phase, charge, code, iref):
+    """Slope of each cycle's net charge against its divider-minus-reference time, over the
+    code's design current (code + 1) x iref / 4."""
+    phase = np.asarray(phase, float)
+    charge = np.asarray(charge, float)
+    if phase.size != charge.size or phase.size < 3:
+        raise measure.MeasureError("a slope needs at least three cycles of phase and charge")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(charge))):
+        raise measure.MeasureError("phase or charge not finite")
+    if np.ptp(phase) <= 0:
+        raise measure.MeasureError("the cycles hold one phase only: no slope")
+    if not (np.isfinite(iref) and iref > 0 and 0 <= code <= 63):
+        raise measure.MeasureError(f"no design current for code {code!r}, iref {iref!r}")
+    slope = np.polyfit(phase, charge, 1)[0]
+    return slope / ((code + 1) * iref / UNIT)
+
+
+def count_errors(vco_edges, div_edges, moduli):
+    """Output cycles whose VCO cycle count, between consecutive divider edges, differs from
+    the modulus commanded for it (moduli[k] for the cycle from div_edges[k])."""
+    moduli = np.asarray(moduli)
+    if len(moduli) != len(div_edges) - 1:
+        raise measure.MeasureError(f"{len(moduli)} moduli for {len(div_edges) - 1} cycles")
+    counts, _ = measure.cycle_counts(vco_edges, div_edges)
+    return int(np.sum(counts != moduli))
+
+
+def held_moduli(t, bits, times, vdd):
+    """M[5:0] read from the six bit records at the given times; a bit between the rails fails."""
+    levels = np.array([np.interp(times, t, b) for b in bits])
+    if np.any((levels > 0.1 * vdd) & (levels < 0.9 * vdd)):
+        raise measure.MeasureError("an M bit is between levels where it is read")
+    return ((levels > vdd / 2) * (1 << np.arange(len(bits)))[:, None]).sum(axis=0)
+
+
+def lead_times(ref_edges, div_edges):
+    """For each divider edge, the time since the last reference edge before it."""
+    ref_edges = np.asarray(ref_edges, float)
+    k = np.searchsorted(ref_edges, div_edges) - 1
+    if np.any(k < 0):
+        raise measure.MeasureError("a divider edge with no reference edge before it")
+    return np.asarray(div_edges) - ref_edges[k], k
+
+
+# ---- decks -------------------------------------------------------------------
+
+def bits(name, value, n, vdd):
+    return "\n".join(f"v{name}{k} {name}{k} 0 {vdd if value >> k & 1 else 0}" for k in range(n))
+
+
+def pll_deck(c, start, vvp, guess, t_stop, reference, release, measures="", saves=""):
+    vdd, vdd33 = c["vdd"], c["vdd33"]
+    step = TREF / (start["nint"] + start["word"] / 2**24) / STEPS
+    ref = "vref refs refl 0\nvlone refl 0 0"
+    if reference is not None:
+        lone, width, periodic = reference
+        ref = (f"vref refs refl pulse(0 {vdd} {periodic - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} "
+               f"{TREF / 2 - EDGE:.6g} {TREF:.6g})\nvlone refl 0 0")
+        if lone is not None:
+            ref = ref.replace("vlone refl 0 0", f"vlone refl 0 pulse(0 {vdd} {lone - EDGE / 2:.6g} "
+                              f"{EDGE:.3g} {EDGE:.3g} {width - EDGE:.6g} 1)")
+    if release is None:
+        force = f"vfo force_en 0 {vdd}"
+    else:
+        force = f"vfo force_en 0 pwl(0 {vdd} {release:.6g} {vdd} {release + EDGE:.6g} 0)"
+    vectors = " ".join(NODES + tuple(f"i({s})" for s, _ in SUPPLIES))
+    return f"""* loop_b: run B on the whole transistor loop, corner {c['name']}
+{sr.includes(*LEVELS)}
+
+* supplies, all up at the operating point
+vs33  vdd33  0 {vdd33}
+vs    vdd    0 {vdd}
+vs33d vdd33d 0 {vdd33}
+vsd   vddd   0 {vdd}
+
+* reference through 50 Ohm
+{ref}
+rref refs ref 50
+
+* controls
+{bits("b", start["band"], 5, vdd)}
+{bits("icp", start["icp_code"], 6, vdd)}
+{bits("vf", start["vf_code"], 6, vdd)}
+vbl bleed_en 0 {vdd}
+{force}
+ven en 0 {vdd}
+vce cnt_en 0 0
+
+* start-up kick into the tank
+ikick 0 xpll.xvco.tp pulse(0 1m 1n 10p 10p 50p 1)
+
+xpll {PLL_PORTS} pll
+cl1 clkp 0 150f
+cl2 clkn 0 150f
+
+* both PFD flip-flops cleared at the operating point
+.ic v(xpll.xpfd.rstb)=0
+
+* the divider's state, resolved in a deck of its own
+{guess}
+
+* MASH and encoder on clk_div = fdiv
+alg_in [fdiv] [fdivd] lg_a2d
+.model lg_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+alg [fdivd] [n5 n4 n3 n2 n1 n0] null lg_mash
+.model lg_mash d_cosim simulation="ivlng" sim_args=["./{vvp}"] delay={CLK_TO_M:g}
+alg_out [n0 n1 n2 n3 n4 n5] [m0 m1 m2 m3 m4 m5] lg_d2a
+.model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
+
+.control
+set xtrtol=7
+save {vectors} {saves}
+tran {step:.4g} {t_stop:.6g} 0 {step:.4g}
+set filetype=binary
+write loop_b.raw {vectors}
+{measures}
+.endc
+.end
+"""
+
+
+def divider_guess(c, where):
+    """.nodeset line for the divider in the loop deck: ngspice finds no operating point of a
+    powered CML cell from its own start, so the divider alone is powered up from 0 V with
+    its clock held at the oscillator's output level and M at 0, as the loop deck holds them,
+    and its final state is the guess."""
+    vdd, vdd33 = c["vdd"], c["vdd33"]
+    deck = f"""* loop_b: the divider powered up from 0 V, clock held
+{sr.includes(LEVELS[0])}
+.subckt guess m0 m1 m2 m3 m4 m5 fdiv cnt_en q0 q1 q2 vdd33d vddd vss
+xdiv vcop vcon m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 itail_c1 itail_c2 vdd33d vddd vss divider
+vcp  vcop     vss pwl(0 0 0.5n {vdd33 - 0.15})
+vcn  vcon     vss pwl(0 0 0.5n {vdd33 - 0.15})
+iic1 vdd33d itail_c1 pwl(0 0 0.5n 50u)
+iic2 vdd33d itail_c2 pwl(0 0 0.5n 50u)
+.ends guess
+vs33d vdd33d 0 pwl(0 0 0.5n {vdd33})
+vsd   vddd   0 pwl(0 0 0.5n {vdd})
+vce   cnt_en 0 0
+{chr(10).join(f"vm{k} m{k} 0 0" for k in range(6))}
+xpll m0 m1 m2 m3 m4 m5 fdiv cnt_en q0 q1 q2 vdd33d vddd 0 guess
+.control
+set filetype=binary
+tran 5p 3n 0 5p uic
+write guess.raw all
+.endc
+.end
+"""
+    sr.run(deck, where, "guess")
+    found = sr.raw(Path(where) / "guess.raw")
+    held = {"vdd33d", "vddd", "cnt_en", "xpll.vcop", "xpll.vcon"} | {f"m{k}" for k in range(6)}
+    nodes = {}
+    for name, values in found.items():
+        if name.startswith("v(") and "#" not in name:
+            node = name[2:-1]
+            if node not in held and (node.startswith("xpll.") or node in ("fdiv", "q0", "q1", "q2")):
+                nodes[node] = float(values[-1])
+    if not any(n.startswith("xpll.xdiv.") for n in nodes):
+        raise sr.BenchError("the divider's power-up deck gave no node of the divider")
+    return nodes
+
+
+def operating_guess(c, start, where):
+    """.nodeset line for the loop deck: every block but the divider from the operating point
+    of the loop deck with the divider left out (when ngspice finds one), the divider from
+    divider_guess."""
+    stub = ".subckt divider inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ibias1 ibias2 vdd33 vdd vss\n.ends divider\n"
+    deck = pll_deck(c, start, "none.vvp", "", 1e-9, None, None)
+    deck = deck.replace(sr.includes(*LEVELS), stub + sr.includes(*LEVELS))
+    deck = re.sub(r"\.control.*\.endc", ".control\nop\nset filetype=binary\nwrite rest.raw all\n.endc", deck, flags=re.S)
+    deck = re.sub(r"^(alg|\.model lg_).*$", "", deck, flags=re.M)
+    nodes = {}
+    try:
+        sr.run(deck, where, "rest")
+        found = sr.raw(Path(where) / "rest.raw")
+        nodes = {name[2:-1]: float(values[0]) for name, values in found.items()
+                 if name.startswith("v(xpll.") and "#" not in name and not name.startswith("v(xpll.xdiv.")}
+    except sr.BenchError:
+        pass                             # the divider's guess alone then
+    nodes.update(divider_guess(c, where))
+    return ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(nodes.items()))
+
+
+def corner_deck(c, start):
+    """iref into the pump's reference, and the filter's parts at the corner."""
+    vdd, vdd33 = c["vdd"], c["vdd33"]
+    parts = filter_parts()
+    lines = []
+    for name, (kind, nodes, params) in parts.items():
+        if kind == "cap_cmim":
+            lines += [f"v{name} n{name} 0 dc 0 ac 1", f"x{name} n{name} 0 cap_cmim {params}"]
+        elif kind == "rppd":
+            lines += [f"v{name} n{name} 0 dc 1", f"x{name} n{name} 0 0 rppd {params}"]
+    return f"""* loop_b: iref and filter parts, corner {c['name']}
+{sr.includes()}
+vs33 vdd33 0 {vdd33}
+vs   vdd   0 {vdd}
+ven  en    0 {vdd}
+{bits("vf", start["vf_code"], 6, vdd)}
+{bits("icp", start["icp_code"], 6, vdd)}
+xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref_cp itv itc1 itc2 itb vforce vdd33 vdd 0 bias
+rtv  itv  0 10k
+rtc1 itc1 0 10k
+rtc2 itc2 0 10k
+rtb  itb  0 10k
+viref iref_cp iref 0
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vbl bleed_en 0 {vdd}
+vfo force_en 0 0
+vct vctrl 0 {start["vctrl"]:.6f}
+vc2 vc2 0 {start["vc2"]:.6f}
+xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
+{chr(10).join(lines)}
+.control
+op
+print i(viref)
+ac lin 1 1meg 1meg
+print {" ".join(f"imag(i(v{n}))" for n, p in parts.items() if p[0] == "cap_cmim")}
+op
+print {" ".join(f"i(v{n})" for n, p in parts.items() if p[0] == "rppd")}
+.endc
+.end
+"""
+
+
+def filter_parts():
+    """{instance: (model, nodes, parameters)} of spice/lpf.sp."""
+    found = {}
+    for line in sr._logical_lines((sr.ROOT / "spice/lpf.sp").read_text()):
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            params = " ".join(w for w in words[1:] if "=" in w)
+            nodes = [w for w in words[1:] if "=" not in w]
+            found[words[0].lower()[1:]] = (nodes[-1].lower(), nodes[:-1], params)
+    if not found:
+        raise sr.BenchError("spice/lpf.sp holds no parts")
+    return found
+
+
+def corner_values(c, start, where):
+    """iref (A) and the filter's C1, C2 (F) and R3 (Ohm) at the corner."""
+    text = sr.run(corner_deck(c, start), where, "corner")
+    parts = filter_parts()
+
+    def printed(expr):
+        m = re.search(r"^\s*" + re.escape(expr) + r"\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
+        if not m:
+            raise sr.BenchError(f"the corner deck printed no {expr}")
+        return float(m.group(1))
+
+    iref = abs(printed("i(viref)"))
+    node_c = {}
+    for name, (kind, nodes, _) in parts.items():
+        if kind == "cap_cmim":
+            top = nodes[0].lower()
+            node_c[top] = node_c.get(top, 0.0) + abs(printed(f"imag(i(v{name}))")) / (2 * np.pi * 1e6)
+    r3 = [1 / abs(printed(f"i(v{name})")) for name, (kind, nodes, _) in parts.items()
+          if kind == "rppd" and {n.lower() for n in nodes[:2]} == {"vctrl", "vc3"}]
+    if "vctrl" not in node_c or "vc2" not in node_c or len(r3) != 1:
+        raise sr.BenchError("spice/lpf.sp does not hold C1 on vctrl, C2 on vc2 and one R3")
+    return iref, node_c["vctrl"], node_c["vc2"], r3[0], node_c.get("vc3", 0.0)
+
+
+def npn_checks():
+    texts = [Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text()]
+    texts += [(sr.ROOT / level).read_text() for level in LEVELS]
+    npn = sr.npn_terminals(sr.subcircuits(*texts), [["xpll", *PLL_PORTS.split(), "pll"]])
+    if not npn:
+        raise sr.BenchError("no npn13G2 found in the loop")
+    return sr.npn_measures(npn), sr.npn_saves(npn), len(npn)
+
+
+def instance_count():
+    """Device instances of the whole loop, kit flip-flops and gates counted by their transistors."""
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    texts = [Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text()]
+    texts += [(sr.ROOT / level).read_text() for level in LEVELS] + [cells.read_text()]
+    subckts = sr.subcircuits(*texts)
+    devices = {}
+    for text in texts:
+        current = None
+        for line in sr._logical_lines(text):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1].lower()
+                devices.setdefault(current, 0)
+            elif head == ".ends":
+                current = None
+            elif current and head[0] in "rcmlqdvi":
+                devices[current] += 1
+
+    def count(name):
+        ports, inner = subckts.get(name, ((), []))
+        total = devices.get(name, 0)
+        for words in inner:
+            child = [w for w in words[1:] if "=" not in w][-1].lower()
+            total += count(child) if child in subckts else 1
+        return total
+
+    return count("pll")
+
+
+# ---- run B ---------------------------------------------------------------------
+
+def edges_of(w, vdd):
+    t = w["time"]
+    return (t, measure.crossings(t, w["v(xpll.vcop)"] - w["v(xpll.vcon)"], 0.0),
+            measure.crossings(t, w["v(fdiv)"], vdd / 2), measure.crossings(t, w["v(ref)"], vdd / 2))
+
+
+def check_sequence(t, w, div_edges, start, vdd):
+    """The moduli read before each divider edge must be the MASH's from run A's count on."""
+    before = div_edges - 0.3e-9
+    spaced = np.concatenate(([True], np.diff(div_edges) > CLK_TO_M + 0.4e-9))
+    spaced &= before > CLK_TO_M + 0.1e-9
+    held = held_moduli(t, [w[f"v(m{k})"] for k in range(6)], before[spaced], vdd)
+    want = cosim.model(start["word"], start["nint"], start["mash_cycles"] + len(div_edges) + 1)
+    want = want[start["mash_cycles"]:start["mash_cycles"] + len(div_edges)][spaced]
+    if not np.array_equal(held, want):
+        k = int(np.argmax(held != want))
+        raise sr.BenchError(f"M before divider edge {k + 1} is {held[k]}, the MASH from cycle "
+                            f"{start['mash_cycles']} on gives {want[k]}")
+
+
+def plan_reference(div, first, edge_first, target0):
+    """The reference's edges for pass 2: (lone pulse start or None, its width, first periodic
+    edge, the periodic edge of the first measured cycle). The periodic edges lead each divider
+    edge by its planned time. A divider edge before the first reference edge sets the PFD's
+    down flip-flop, which would pair every later edge wrongly; then a lone pulse between that
+    divider edge and the first periodic edge clears it. From the first periodic edge on,
+    reference and divider edges must alternate."""
+    measured = edge_first - target0
+    grid = measured + (np.arange(div.size + 1) - first) * TREF
+    lead = div - grid[:-1]
+    fits = (lead > 0.3e-9) & (lead < TREF - 1e-9)
+    fits &= np.concatenate(([True], div[1:] > div[:-1] + 0.5 * TREF))
+    upto = min(first, div.size - 1)
+    if np.all(fits[:upto + 1]) and grid[0] > REF_START:
+        return None, 0.0, grid[0], measured
+    for j0 in range(min(first, div.size)):
+        lone = div[j0] + LONE_AFTER
+        room = grid[j0 + 1] - lone
+        if np.all(fits[j0 + 1:upto + 1]) and room > LONE_ROOM and lone > REF_START:
+            return lone, room / 2, grid[j0 + 1], measured
+    raise sr.BenchError("pass 1: no divider edge from which the reference can start paired "
+                        "right with the divider")
+
+
+def cpu_seconds():
+    """CPU time of the finished child processes (the ngspice runs) so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def first_edge(div, vco, first, word, nint, cycles_a):
+    """Divider edge `first` from pass 1, or past its end at the oscillator's last period."""
+    if first < div.size:
+        return div[first]
+    held = cosim.model(word, nint, cycles_a + first + 2)[cycles_a + div.size - 1:cycles_a + first]
+    return div[-1] + np.mean(np.diff(vco)[-20:]) * held.sum()
+
+
+def run_b(c, where, start):
+    """Run B from run A's end state `start`; returns its figures, or raises BenchError."""
+    try:
+        return _run_b(c, where, start)
+    except (measure.MeasureError, cosim.BuildError, KeyError, ValueError) as error:
+        raise sr.BenchError(f"run B: {error}") from None
+
+
+def choose_cycles(div, vco, start, error=0.0):
+    """The first measured divider edge, the ten cycles' planned lead times and the
+    reference's plan: the first edge past SETTLE whose release falls after the periodic
+    reference has started, or up to four later where the commanded span is wider. `error`
+    is added to every planned lead time."""
+    word, nint, cycles_a = int(start["word"]), int(start["nint"]), int(start["mash_cycles"])
+    tvco = TREF / (nint + word / 2**24)
+    chosen = None
+    settled = int(np.searchsorted(div, SETTLE))
+    for first in range(settled, settled + 5):
+        target = (residue(word, nint, cycles_a + 1 + first, CYCLES, cycles_a) * tvco
+                  + start["offset_ns"] * 1e-9 + error)
+        try:
+            plan = plan_reference(div, first, first_edge(div, vco, first, word, nint, cycles_a), target[0])
+        except sr.BenchError:
+            continue
+        if plan[3] - RELEASE < plan[2] + 1e-9:
+            continue
+        if chosen is None or np.ptp(target) >= SPAN_WANTED > np.ptp(chosen[1]):
+            chosen = (first, target, plan)
+        if np.ptp(target) >= SPAN_WANTED:
+            break
+    if chosen is None:
+        raise sr.BenchError("pass 1: no divider edge from which the reference can start paired right "
+                            "with the divider and before the release")
+    return chosen
+
+
+def _run_b(c, where, start):
+    where = Path(where)
+    vdd = c["vdd"]
+    word, nint = int(start["word"]), int(start["nint"])
+    code, cycles_a = int(start["icp_code"]), int(start["mash_cycles"])
+    vvp = cosim.build(where, "loop_b_mash", {"WORD": word, "NINT": nint, "CYCLES": cycles_a}).name
+    cpu_start = cpu_seconds()
+    iref, c1, c2, r3, _ = corner_values(c, start, where)
+    checks, saves, count = npn_checks()
+
+    # pass 1: force path on, reference low, to SETTLE
+    guess = operating_guess(c, start, where)
+    sr.run(pll_deck(c, start, vvp, guess, SETTLE + PASS1_PAST, None, None), where, "pass1", minutes=60)
+    cpu_pass1 = cpu_seconds()
+    w = sr.raw(where / "loop_b.raw")
+    t, vco, div, _ = edges_of(w, vdd)
+    if div.size < 2:
+        raise sr.BenchError(f"pass 1: {div.size} divider edges by {(SETTLE + PASS1_PAST) * 1e9:g} ns")
+    check_sequence(t, w, div, start, vdd)
+    period = np.diff(vco[vco > div[-2]])
+    if period.size < 20 or np.ptp(period[-20:]) > 0.02 * np.mean(period[-20:]):
+        raise sr.BenchError("pass 1: the oscillator's period is not steady at the end of the pass")
+
+    # the ten cycles
+    first, target, (lone, width, periodic, measured) = choose_cycles(div, vco, start)
+
+    # pass 2: the reference leads by run A's offset, the force path opens before the first cycle
+    release = measured - RELEASE
+    stop = measured + CYCLES * TREF + target.max() + TAIL
+    tail = [f"meas tran {name}_avg avg i({name}) from={measured - SAMPLE:.6g} "
+            f"to={measured + CYCLES * TREF - SAMPLE:.6g}" for name, _ in SUPPLIES]
+    deck = pll_deck(c, start, vvp, guess, stop, (lone, width, periodic), release,
+                    "\n".join(tail) + "\n" + checks, saves)
+    found = sr.measures(sr.run(deck, where, "pass2", minutes=120))
+    cpu_pass2 = cpu_seconds()
+    w = sr.raw(where / "loop_b.raw")
+    t, vco, div, ref = edges_of(w, vdd)
+    check_sequence(t, w, div, start, vdd)
+
+    # the ten cycles
+    ref_k = int(np.argmin(np.abs(ref - measured)))
+    if abs(ref[ref_k] - measured) > 0.2e-9 or ref_k + CYCLES >= ref.size:
+        raise sr.BenchError("pass 2: the reference's edges are not where they were planned")
+    div_k = int(np.searchsorted(div, ref[ref_k]))
+    if div_k != first or div_k + CYCLES >= div.size:
+        raise sr.BenchError(f"pass 2: divider edge {div_k} follows the first measured reference "
+                            f"edge, pass 1 gave {first}")
+    ref_0 = int(np.argmin(np.abs(ref - periodic)))
+    paired = div[div > ref[ref_0]]
+    paired = paired[paired < ref[-1]]
+    lead, index = lead_times(ref[ref_0:], paired)
+    if np.any(np.diff(index) != 1):
+        raise sr.BenchError("pass 2: divider and reference edges do not alternate")
+    edges = div[div_k:div_k + CYCLES + 1]
+    phase = edges[:CYCLES] - ref[ref_k:ref_k + CYCLES]
+    first_error = abs(phase[0] - target[0])
+    span = np.ptp(phase)
+
+    samples = ref[ref_k:ref_k + CYCLES + 1] - SAMPLE
+    charge = cycle_charges(t, w["v(xpll.vctrl)"], w["v(xpll.vc2)"], w["v(xpll.vc3)"], samples, c1, c2, r3)
+    ratio_found = correction_ratio(phase, charge, code, iref)
+    slope = np.polyfit(phase, charge, 1)
+    scatter = np.std(charge - np.polyval(slope, phase))
+
+    moduli = cosim.model(word, nint, cycles_a + div_k + CYCLES + 1)[cycles_a + div_k:cycles_a + div_k + CYCLES]
+    errors = count_errors(vco, edges, moduli)
+
+    power = sum(abs(found[f"{name}_avg"]) * c[rail] for name, rail in SUPPLIES) * 1e3
+    vce, veb = sr.npn_peaks(found, count)
+
+    if first_error > FIRST_MAX:
+        raise sr.BenchError(f"the first cycle is {first_error * 1e9:.3f} ns off run A's phase "
+                            f"(limit {FIRST_MAX * 1e9:g} ns)")
+    if span < SPAN_MIN:
+        raise sr.BenchError(f"the ten cycles span {span * 1e9:.3f} ns of divider-minus-reference "
+                            f"time (at least {SPAN_MIN * 1e9:g} ns)")
+
+    return {"count_errors": errors, "correction_ratio": ratio_found, "power_mw": power,
+            "npn_vce_max_v": vce, "npn_veb_max_v": veb,
+            "first_cycle_error_ns": first_error * 1e9, "span_ns": span * 1e9,
+            "iref_ua": iref * 1e6, "icp_measured_ua": slope[0] * 1e6,
+            "charge_scatter_fc": scatter * 1e15, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+            "r3_kohm": r3 / 1e3, "first_edge_ns": edges[0] * 1e9,
+            "mash_start": cycles_a + div_k, "run_b_ns": stop * 1e9, "instances": instance_count(),
+            "pass1_cpu_s": cpu_pass1 - cpu_start, "pass2_cpu_s": cpu_pass2 - cpu_pass1}
+
+
+# ---- the whole loop's own settling (outside CI) --------------------------------
+
+FULL_US     = 6.5                # 4.5 us of settling, then the 2 us frequency window
+FULL_WINDOW = 250                # reference cycles in the window: 2 us
+FULL_ERROR  = 1e-9               # phase error at release
+
+
+def run_full(c, where, start, stop_us=FULL_US, window_cycles=FULL_WINDOW):
+    """The whole transistor loop from run A's state with a 1 ns phase error, released and run
+    stop_us; prints freq_err_ppm over the last window_cycles reference cycles and power_mw."""
+    from benches import loopmeasure
+
+    where = Path(where)
+    vdd = c["vdd"]
+    word, nint, cycles_a = int(start["word"]), int(start["nint"]), int(start["mash_cycles"])
+    vvp = cosim.build(where, "loop_b_mash", {"WORD": word, "NINT": nint, "CYCLES": cycles_a}).name
+    guess = operating_guess(c, start, where)
+    sr.run(pll_deck(c, start, vvp, guess, SETTLE + PASS1_PAST, None, None), where, "full_pass1", minutes=60)
+    w = sr.raw(where / "loop_b.raw")
+    t, vco, div, _ = edges_of(w, vdd)
+    if div.size < 2:
+        raise sr.BenchError(f"pass 1: {div.size} divider edges by {(SETTLE + PASS1_PAST) * 1e9:g} ns")
+    _, _, (lone, width, periodic, measured) = choose_cycles(div, vco, start, FULL_ERROR)
+
+    stop = stop_us * 1e-6
+    window = measured + TREF * (np.floor((stop - measured) / TREF) - window_cycles - 1)
+    tail = [f"meas tran {name}_avg avg i({name}) from={window:.6g} to={window + window_cycles * TREF:.6g}"
+            for name, _ in SUPPLIES]
+    deck = pll_deck(c, start, vvp, guess, stop, (lone, width, periodic), measured - RELEASE, "\n".join(tail))
+    found = sr.measures(sr.run(deck, where, "full", minutes=60 * 24))
+    w = sr.raw(where / "loop_b.raw")
+    t, vco, div, ref = edges_of(w, vdd)
+    error = loopmeasure.freq_error_ppm(vco, ref, window - TREF / 4, window_cycles, nint + word / 2**24)
+    figures = {"freq_err_ppm": abs(error),
+               "power_mw": sum(abs(found[f"{name}_avg"]) * c[rail] for name, rail in SUPPLIES) * 1e3,
+               "run_us": stop * 1e6}
+    for name, value in figures.items():
+        sr.figure(name, value)
+    return figures
+
+
+# ---- a start of its own: the oscillator counted at the corner -------------------
+
+COUNT_START = 6e-9              # oscillator start-up before the first level
+COUNT_LEVEL = 8e-9              # each control level (the varactors' gate feeds settle in 3.5 ns)
+COUNT_LAST  = 2e-9              # counted at the end of each level
+WORD_OWN    = 3172232
+NINT_OWN    = 25
+OFFSET_OWN  = 2.0                # ns: the bleed's offset, Tref / 4
+CYCLES_OWN  = 750                # as after 6 us of clk_div from reset
+
+
+def oscillator_counts(c, where, band, levels):
+    """The oscillator's frequency in one band at each control voltage of `levels`, in one
+    transient: the oscillator with its real loads (cell 1 of the divider, the buffer into
+    150 fF a side)."""
+    vdd, vdd33 = c["vdd"], c["vdd33"]
+    step = 1 / 3.4e9 / STEPS
+    times = COUNT_START + COUNT_LEVEL * np.arange(len(levels) + 1)
+    points = [f"0 {levels[0]:.6g}"]
+    for k in range(1, len(levels)):
+        points += [f"{times[k]:.6g} {levels[k - 1]:.6g}", f"{times[k] + 20e-12:.6g} {levels[k]:.6g}"]
+    deck = f"""* loop_b: oscillator counts, band {band}
+{sr.includes()}
+vs33 vdd33 0 {vdd33}
+vc   vctrl 0 pwl({" ".join(points)})
+ven  en    0 {vdd}
+{bits("b", band, 5, vdd)}
+ib   vdd33 ibias  50u
+ibb  vdd33 ibiasb 50u
+ib1  vdd33 ibias1 50u
+xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias ibias vdd33 0 vco
+xbuf outp outn bp bn ibiasb vdd33 0 buf
+cb1 bp 0 150f
+cb2 bn 0 150f
+bmip mi_p 0 v = v(vdd33) - 0.3
+bmin mi_n 0 v = v(vdd33)
+bpp  p_p  0 v = v(vdd33) - 0.3
+bpn  p_n  0 v = v(vdd33)
+xc1 outp outn mi_p mi_n p_p p_n mo_p mo_n o_p o_n ibias1 vdd33 0 cml23
+ikick 0 xvco.tp pulse(0 1m 1n 10p 10p 50p 1)
+.control
+save v(outp) v(outn)
+tran {step:.4g} {times[-1]:.6g} 0 {step:.4g}
+rusage all
+wrdata osc.txt v(outp)-v(outn)
+.endc
+.end
+"""
+    sr.run(deck.replace(".control", count_guess(c, deck, where) + "\n.control"), where, f"counts_{band}")
+    t, (v,) = sr.wrdata(where / "osc.txt", 1)
+    return [measure.frequency(t, v, end - COUNT_LAST, end) for end in times[1:]]
+
+
+def count_guess(c, deck, where):
+    """.nodeset line for a count deck, whose powered cell 1 has no operating point from
+    ngspice's own start: the operating point without cell 1, then cell 1 alone powered up
+    from 0 V with its clock held at the oscillator's output level."""
+    vdd33 = c["vdd33"]
+    alone = re.sub(r"^xc1 .*$", "", deck, flags=re.M)
+    alone = re.sub(r"\.control.*\.endc", ".control\nop\nset filetype=binary\nwrite alone.raw all\n.endc", alone, flags=re.S)
+    sr.run(alone, where, "count_alone")
+    found = sr.raw(Path(where) / "alone.raw")
+    nodes = {name[2:-1]: float(v[0]) for name, v in found.items() if name.startswith("v(") and "#" not in name}
+    cell = f"""* loop_b: cell 1 alone powered up from 0 V, clock held
+{sr.includes()}
+vcp  outp   0 {nodes["outp"]:.6g}
+vcn  outn   0 {nodes["outn"]:.6g}
+vs33 vdd33  0 pwl(0 0 0.5n {vdd33})
+vmip mi_p   0 pwl(0 0 0.5n {vdd33 - 0.3})
+vmin mi_n   0 pwl(0 0 0.5n {vdd33})
+vpp  p_p    0 pwl(0 0 0.5n {vdd33 - 0.3})
+vpn  p_n    0 pwl(0 0 0.5n {vdd33})
+ib1  vdd33  ibias1 pwl(0 0 0.5n 50u)
+xc1 outp outn mi_p mi_n p_p p_n mo_p mo_n o_p o_n ibias1 vdd33 0 cml23
+.control
+set filetype=binary
+tran 5p 3n 0 5p uic
+write cell.raw all
+.endc
+.end
+"""
+    sr.run(cell, where, "count_cell")
+    found = sr.raw(Path(where) / "cell.raw")
+    nodes.update({name[2:-1]: float(v[-1]) for name, v in found.items()
+                  if name.startswith("v(xc1.") and "#" not in name})
+    nodes.update({n: float(found[f"v({n})"][-1]) for n in ("mo_p", "mo_n", "o_p", "o_n")})
+    return ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(nodes.items()))
+
+
+def own_start(c, where):
+    """Band, lock voltage, pump and force codes from counts at the corner, as the logic's
+    search and calibration take them; run A's offset and MASH count are stated, not run."""
+    from benches import loopmeasure
+
+    target = (NINT_OWN + WORD_OWN / 2**24) * FREF
+    band, _ = loopmeasure.band_search(lambda b: oscillator_counts(c, where, b, [0.6])[0], target)
+    levels = (0.35, 0.6, 0.85)
+    freqs = oscillator_counts(c, where, band, levels)
+    vlock, kvco, _ = loopmeasure.lock_point(levels, freqs, target)
+    vf_code = loopmeasure.vforce_code(vlock)
+    vforce = VF_BASE + VF_STEP * vf_code
+    return dict(band=band, icp_code=loopmeasure.pump_code(kvco), vf_code=vf_code,
+                vctrl=vforce, vc2=vforce, vc3=vforce, offset_ns=OFFSET_OWN,
+                mash_cycles=CYCLES_OWN, word=WORD_OWN, nint=NINT_OWN), vlock, kvco
+
+
+def main():
+    c = sr.corner()
+    where = sr.folder("loop_b")
+    start, vlock, kvco = own_start(c, where)
+    for name in ("band", "icp_code", "vf_code"):
+        sr.figure(f"start_{name}", start[name])
+    sr.figure("start_vlock_v", vlock)
+    sr.figure("start_kvco_mhz_v", kvco / 1e6)
+    for name, value in run_b(c, where, start).items():
+        sr.figure(name, value)
+
+
+if __name__ == "__main__":
+    sr.main(main)

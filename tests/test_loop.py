@@ -1,0 +1,168 @@
+# =============================================================================
+# test_loop.py: the loop bench's arithmetic and measurements
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from benches import loopmeasure as lm
+from benches.measure import MeasureError
+from model import mash
+
+FREF = 125e6
+TREF = 1 / FREF
+WORD = 3172232
+NINT = 25
+WINDOW = 250
+
+
+# -----------------------------------------------------------------------------
+# Synthetic loop: a MASH-modulated ideal oscillator
+# -----------------------------------------------------------------------------
+
+def locked_edges(word, offset_ppm=0.0, periods=700, bandwidth=1e6):
+    """Reference edges, and edges of an oscillator at (N_int + word / 2^24) fref (1 + offset),
+    its phase moved by the MASH's phase excess sum(M - r) as a third-order loop lowpass at
+    `bandwidth` passes it on."""
+    ratio = NINT + word / 2**24
+    moduli = mash.m_sequence(word, NINT, periods)
+    excess = np.concatenate(([0.0], np.cumsum(moduli - ratio)))
+    pole = np.exp(-2 * np.pi * bandwidth * TREF)
+    for _ in range(3):
+        out = np.empty_like(excess)
+        state = 0.0
+        for k, value in enumerate(excess):
+            state = pole * state + (1 - pole) * value
+            out[k] = state
+        excess = out
+    ref = 3.3e-9 + np.arange(periods + 1) * TREF
+    phase = ratio * (1 + offset_ppm * 1e-6) * np.arange(periods + 1) + excess + 0.37
+    cycles = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    vco = np.interp(cycles, phase, ref)
+    return ref, vco, ratio
+
+
+@pytest.mark.parametrize("word", [0, WORD])
+def test_exact_ratio_reads_near_zero(word):
+    ref, vco, ratio = locked_edges(word)
+    assert abs(lm.freq_error_ppm(vco, ref, 400 * TREF, WINDOW, ratio)) < 0.1
+
+
+@pytest.mark.parametrize("offset", [2.0, -2.0])
+def test_two_ppm_reads_two_with_its_sign(offset):
+    ref, vco, ratio = locked_edges(WORD, offset)
+    assert lm.freq_error_ppm(vco, ref, 400 * TREF, WINDOW, ratio) == pytest.approx(offset, abs=0.1)
+
+
+def test_truncated_record_fails():
+    ref, vco, ratio = locked_edges(WORD, periods=300)
+    with pytest.raises(MeasureError):
+        lm.freq_error_ppm(vco, ref, 100 * TREF, WINDOW, ratio)
+    ref, vco, ratio = locked_edges(WORD)
+    with pytest.raises(MeasureError):
+        lm.freq_error_ppm(vco[vco < 600 * TREF], ref, 400 * TREF, WINDOW, ratio)
+
+
+def test_gap_in_the_oscillator_record_fails():
+    ref, vco, ratio = locked_edges(WORD)
+    with pytest.raises(MeasureError):
+        lm.freq_error_ppm(np.delete(vco, 12000), ref, 400 * TREF, WINDOW, ratio)
+
+
+def test_swapped_edges_do_not_read_lock():
+    ref, vco, ratio = locked_edges(WORD)
+    assert abs(lm.freq_error_ppm(ref, vco, 400 * TREF, WINDOW, ratio)) > 1e5
+
+
+def test_unsorted_edges_fail():
+    ref, vco, ratio = locked_edges(WORD)
+    with pytest.raises(MeasureError):
+        lm.freq_error_ppm(vco[::-1], ref, 400 * TREF, WINDOW, ratio)
+
+
+def test_phase_is_fractional():
+    edges = np.arange(10) * 2.0
+    assert lm.phase_at(edges, [3.0, 7.5]) == pytest.approx([1.5, 3.75])
+
+
+# -----------------------------------------------------------------------------
+# Divider-minus-reference offset
+# -----------------------------------------------------------------------------
+
+def test_offset_reads_the_reference_lead_with_its_sign():
+    ref = np.arange(100) * TREF
+    div = ref + 2.0e-9 + 0.3e-9 * np.sin(np.arange(100))
+    want = float(np.mean(div[10:91] - ref[10:91]))
+    assert lm.mean_offset(div, ref, ref[10], ref[90]) == pytest.approx(want, abs=1e-15)
+    assert lm.mean_offset(ref, div, div[10], div[90]) == pytest.approx(-want, abs=1e-12)
+
+
+def test_offset_without_a_divider_edge_fails():
+    ref = np.arange(100) * TREF
+    div = np.delete(ref + 2e-9, 50)
+    with pytest.raises(MeasureError):
+        lm.mean_offset(div, ref, ref[10], ref[90])
+
+
+# -----------------------------------------------------------------------------
+# Calibration arithmetic
+# -----------------------------------------------------------------------------
+
+def bands_at(step=20e6, base=2.8e9):
+    return lambda band: base + step * band
+
+
+@pytest.mark.parametrize("fraction,want", [(0.3, 16), (0.7, 17)])
+def test_band_search_takes_the_nearest_band(fraction, want):
+    target = 2.8e9 + 20e6 * (16 + fraction)
+    band, asked = lm.band_search(bands_at(), target)
+    assert band == want
+    assert len(asked) <= 6
+
+
+def test_band_search_stops_at_the_ends():
+    assert lm.band_search(bands_at(), 2.0e9)[0] == 0
+    assert lm.band_search(bands_at(), 4.0e9)[0] == 31
+
+
+def test_lock_point_of_a_known_parabola():
+    v = np.array([0.35, 0.6, 0.85])
+    f = 3.1e9 + 100e6 * (v - 0.6) - 40e6 * (v - 0.6) ** 2
+    target = 3.1e9 + 100e6 * 0.1 - 40e6 * 0.01
+    vlock, kvco, _ = lm.lock_point(v, f, target)
+    assert vlock == pytest.approx(0.7, abs=1e-9)
+    assert kvco == pytest.approx(100e6 - 80e6 * 0.1, rel=1e-9)
+
+
+def test_lock_point_refuses_a_falling_or_short_curve():
+    v = np.array([0.35, 0.6, 0.85])
+    with pytest.raises(MeasureError):
+        lm.lock_point(v, [3.2e9, 3.1e9, 3.0e9], 3.1e9)
+    with pytest.raises(MeasureError):
+        lm.lock_point(v, [3.0e9, 3.01e9, 3.02e9], 3.5e9)
+    with pytest.raises(MeasureError):
+        lm.lock_point(v[:2], [3.0e9, 3.1e9], 3.05e9)
+
+
+@pytest.mark.parametrize("kvco,want", [(100e6, 14), (50e6, 29), (200e6, 7)])
+def test_pump_code_scales_with_one_over_kvco(kvco, want):
+    assert lm.pump_code(kvco) == want
+
+
+def test_pump_code_refuses_a_gain_out_of_range():
+    with pytest.raises(MeasureError):
+        lm.pump_code(10e6)
+    with pytest.raises(MeasureError):
+        lm.pump_code(-5e6)
+
+
+@pytest.mark.parametrize("vlock,want", [(0.60, 30), (0.3549, 5), (0.8551, 56)])
+def test_vforce_code(vlock, want):
+    assert lm.vforce_code(vlock) == want
+
+
+def test_oscillator_table_follows_the_fit():
+    coeffs = np.array([-40e6, 148e6, 3.0e9])
+    v, f = lm.oscillator_table(coeffs)
+    assert v[0] == pytest.approx(0.2) and v[-1] == pytest.approx(1.0)
+    assert f == pytest.approx(np.polyval(coeffs, v))

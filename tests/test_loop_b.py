@@ -1,0 +1,193 @@
+# ==============================================================================
+# test_loop_b.py: run B's measurements on synthetic records
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from benches import loop_b
+from benches.cosim import build as cosim
+from benches.measure import MeasureError
+
+TREF   = 8e-9
+CODE   = 14
+IREF   = 50e-6
+ICP    = (CODE + 1) * IREF / 4
+C1     = 5e-12
+C2     = 150e-12
+R3     = 8e3
+WINDOW = (loop_b.RATIO_MIN, loop_b.RATIO_MAX)
+
+
+# ---- correction ratio ----------------------------------------------------------
+
+def pump_cycles(gain=1.0, sign=1.0):
+    """Ten cycles of lead time and the net charge a pump of gain x its design current gives:
+    up for the lead, a quarter-current bleed for the whole period, a fixed injection."""
+    phase = np.array([2.1, 1.4, 2.9, 0.9, 2.5, 1.7, 3.1, 1.2, 2.0, 2.6]) * 1e-9
+    charge = sign * gain * ICP * phase - ICP / 4 * TREF + 3e-15
+    return phase, charge
+
+
+def test_ratio_is_one_for_the_design_current():
+    phase, charge = pump_cycles()
+    assert loop_b.correction_ratio(phase, charge, CODE, IREF) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_ratio_fails_the_window_for_a_wrong_sign():
+    phase, charge = pump_cycles(sign=-1.0)
+    ratio = loop_b.correction_ratio(phase, charge, CODE, IREF)
+    assert ratio == pytest.approx(-1.0, abs=1e-9)
+    assert not WINDOW[0] <= ratio <= WINDOW[1]
+
+
+def test_ratio_fails_the_window_for_twice_the_current():
+    phase, charge = pump_cycles(gain=2.0)
+    ratio = loop_b.correction_ratio(phase, charge, CODE, IREF)
+    assert ratio == pytest.approx(2.0, abs=1e-9)
+    assert not WINDOW[0] <= ratio <= WINDOW[1]
+
+
+def test_ratio_scales_with_the_code():
+    phase, charge = pump_cycles()
+    assert loop_b.correction_ratio(phase, charge, 2 * CODE + 1, IREF) == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "flat", "iref"])
+def test_ratio_refuses_a_garbled_record(bad):
+    phase, charge = pump_cycles()
+    iref = IREF
+    if bad == "short":
+        charge = charge[:-1]
+    elif bad == "nan":
+        charge = charge.copy()
+        charge[4] = np.nan
+    elif bad == "flat":
+        phase = np.full_like(phase, 2e-9)
+    else:
+        iref = 0.0
+    with pytest.raises(MeasureError):
+        loop_b.correction_ratio(phase, charge, CODE, iref)
+
+
+# ---- charge from the filter's nodes ---------------------------------------------
+
+def filter_record():
+    """vc2 ramps, vctrl rides above it with a ripple, vc3 draws a steady 2 uA through R3."""
+    t = np.linspace(0, 80e-9, 80001)
+    vc2 = 0.6 + 1e-3 * t / 80e-9
+    vctrl = vc2 + 0.02 * np.sin(2 * np.pi * t / TREF) ** 2
+    vc3 = vctrl - 2e-6 * R3
+    return t, vctrl, vc2, vc3
+
+
+def test_charges_add_each_capacitor_and_r3():
+    t, vctrl, vc2, vc3 = filter_record()
+    samples = np.array([4e-9, 12e-9, 20e-9, 28e-9])
+    got = loop_b.cycle_charges(t, vctrl, vc2, vc3, samples, C1, C2, R3)
+    v1, v2 = np.interp(samples, t, vctrl), np.interp(samples, t, vc2)
+    want = C1 * np.diff(v1) + C2 * np.diff(v2) + 2e-6 * np.diff(samples)
+    assert got == pytest.approx(want, rel=1e-6)
+    assert C2 * np.diff(v2)[0] == pytest.approx(15e-15, rel=1e-6)
+
+
+def test_charges_refuse_a_truncated_record():
+    t, vctrl, vc2, vc3 = filter_record()
+    with pytest.raises(MeasureError):
+        loop_b.cycle_charges(t, vctrl, vc2, vc3, np.array([4e-9, 90e-9]), C1, C2, R3)
+    with pytest.raises(MeasureError):
+        loop_b.cycle_charges(t, vctrl[:-10], vc2, vc3, np.array([4e-9, 12e-9]), C1, C2, R3)
+    with pytest.raises(MeasureError):
+        bad = vc3.copy()
+        bad[100] = np.inf
+        loop_b.cycle_charges(t, vctrl, vc2, bad, np.array([4e-9, 12e-9]), C1, C2, R3)
+
+
+# ---- VCO cycles against the commanded moduli ----------------------------------------
+
+def divider_record(moduli, extra_in=None):
+    """VCO edges every 0.32 ns and the divider's edges after the given counts; extra_in adds
+    one VCO cycle to that output cycle (a divider counting one extra)."""
+    tvco = 0.32e-9
+    counts = list(moduli)
+    if extra_in is not None:
+        counts[extra_in] += 1
+    div = 1e-9 + tvco * np.concatenate(([0], np.cumsum(counts))) + 0.05e-9
+    vco = 1e-9 + tvco * np.arange(sum(counts) + 3) - 0.5 * tvco
+    return vco, div
+
+
+def test_counts_match_the_moduli():
+    moduli = [25, 24, 27, 19, 33, 25, 22, 30, 25, 26]
+    vco, div = divider_record(moduli)
+    assert loop_b.count_errors(vco, div, moduli) == 0
+
+
+def test_one_extra_edge_is_one_error():
+    moduli = [25, 24, 27, 19, 33, 25, 22, 30, 25, 26]
+    vco, div = divider_record(moduli, extra_in=4)
+    assert loop_b.count_errors(vco, div, moduli) == 1
+
+
+def test_counts_refuse_a_truncated_record():
+    moduli = [25, 24, 27, 19, 33]
+    vco, div = divider_record(moduli)
+    with pytest.raises(MeasureError):
+        loop_b.count_errors(vco, div, moduli[:-1])
+    with pytest.raises(MeasureError):
+        loop_b.count_errors(vco[: len(vco) // 2], div, moduli)
+
+
+def test_moduli_read_from_bits():
+    t = np.array([0.0, 1e-9, 2e-9])
+    value = 0b101011
+    bits = [np.full(3, 1.2 if value >> k & 1 else 0.0) for k in range(6)]
+    assert list(loop_b.held_moduli(t, bits, np.array([0.5e-9]), 1.2)) == [value]
+    bits[2] = np.array([0.0, 0.6, 0.6])
+    with pytest.raises(MeasureError):
+        loop_b.held_moduli(t, bits, np.array([1.5e-9]), 1.2)
+
+
+# ---- the MASH's phase residue ---------------------------------------------------------
+
+def test_residue_is_the_locked_divider_phase():
+    word, nint, cycles_a = 3172232, 25, 400
+    ratio = nint + word / 2**24
+    tvco = TREF / ratio
+    n = cycles_a + 40
+    m = cosim.model(word, nint, n + 1)
+    # edge n + 1 follows edge n by m[n - 1] VCO periods; reference edges every TREF
+    edges = np.zeros(n + 1)
+    for k in range(2, n + 1):
+        edges[k] = edges[k - 1] + m[k - 2] * tvco
+    edges[1] = edges[2] - TREF
+    edges[0] = edges[1] - TREF
+    lead = edges - TREF * np.arange(n + 1)
+    mean_a = lead[cycles_a - loop_b.WINDOW_A + 1:cycles_a + 1].mean()
+    got = loop_b.residue(word, nint, cycles_a + 5, 10, cycles_a) * tvco
+    assert got == pytest.approx(lead[cycles_a + 5:cycles_a + 15] - mean_a, abs=1e-15)
+    assert np.ptp(got) > 0.3e-9
+
+
+# ---- the reference's plan ---------------------------------------------------------------
+
+def test_reference_answers_an_early_divider_edge_with_a_lone_pulse():
+    div = np.array([2.2, 6.3, 13.9, 22.0]) * 1e-9
+    lone, width, periodic, measured = loop_b.plan_reference(div, 2, div[2], 2.0e-9)
+    assert measured == pytest.approx(11.9e-9)
+    assert periodic == pytest.approx(3.9e-9)
+    assert div[0] < lone < periodic - loop_b.LONE_ROOM
+    assert lone + width < periodic
+
+
+def test_reference_starts_alone_before_a_late_divider_edge():
+    div = np.array([5.0, 13.1, 21.0]) * 1e-9
+    lone, _, periodic, measured = loop_b.plan_reference(div, 2, div[2], 2.0e-9)
+    assert lone is None
+    assert periodic == pytest.approx(3.0e-9)
+
+
+def test_reference_refuses_edges_that_do_not_alternate():
+    div = np.array([2.2, 6.3, 19.0, 21.9]) * 1e-9
+    with pytest.raises(loop_b.sr.BenchError):
+        loop_b.plan_reference(div, 3, div[3], 2.0e-9)

@@ -16,3 +16,9 @@ average; the start-up's copy became Nx=4 (with a one-emitter copy of a now eight
 no longer let go at 125 C and bent the temperature curve), and Rp and R3 were re-set to 25.3 and
 162 um for zero slope. Bias spread in the same deck: 0.9 to 1.2 % (two seeds). I x R2 of the
 block alone: 0.2953 to 0.2977 V over tt, slow and fast at -40, 27 and 125 C.
+
+Fewer instances were tried to shorten the loop's runs: Q2 as eight devices of Nx=8. In a
+deck of eight bias blocks with the kit's mismatch at tt, three seeds (24 blocks), the output
+current's spread rose from 0.84 % (sixteen of Nx=4) to 1.49 % (one sigma), so Q2 stays at
+sixteen instances and Q1 at eight. A single instance is not available in any case: above
+Nx=15 the kit's npn13G2 substrate capacitance (23 fF less 1.5 fF a unit of Nx) turns negative.

@@ -1,16 +1,18 @@
-# The loop's bring-up had no behavioural divider
+# The loop's behavioural divider shares the logic's d_cosim model
 
-**Failure.** The first closure of the loop was to run on behavioural blocks only. The
-behavioural divider was a Verilog counter in d_cosim. One ngspice process can hold only one
-Icarus model, and that one is the logic's MASH: a second Icarus model stopped with "This VVP
+**Failure.** The first closure of the loop was to run on behavioural blocks only, with the
+divider as a Verilog counter in a d_cosim model of its own beside the logic's MASH. One
+ngspice process can hold only one Icarus model: a second one stopped with "This VVP
 simulation has already run and can not be reused". The counter built with Verilator
 (`ngspice vlnggen`) instead made ngspice crash (exit -11) as soon as it ran beside the Icarus
-model. Without the Icarus model, the Verilator counter ran.
+model.
 
 **Cause.** In ngspice 45, d_cosim runs one Icarus simulation for each process. Two d_cosim
-instances of different kinds, Icarus and Verilator, crashed together in this deck. We did not
-look for the cause inside ngspice.
+instances of different kinds, Icarus and Verilator, crashed together in this deck. The cause
+inside ngspice was not looked for.
 
-**Fix.** The divider stays in transistors from the loop's first closure on. The other blocks
-(VCO, PFD, pump, filter, bias, buffer) start behavioural and are swapped one at a time.
-`benches/loop.py` reads `EPICYCLE_BEHAVIOURAL`, and its list has no divider.
+**Fix.** Run A's divider is a counter inside the same top as the MASH and the modulus
+encoder (`benches/cosim/loop_settle.sv`, which instantiates `rtl/mash211.sv` and
+`rtl/modulus.sv`): one Icarus model counts the behavioural oscillator's edges and clocks the
+logic on the end of each counted cycle. The whole transistor loop (run B and `make loop-full`)
+keeps the transistor divider.

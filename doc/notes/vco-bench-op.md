@@ -1,25 +1,29 @@
 # The oscillator bench found no operating point with cell 1 in it
 
-**Failure.** The oscillator bench loads the VCO with cell 1 of the divider (cml23) and the
-buffer. With cell 1 in the deck, ngspice's operating point failed ("The temperature limiting
-function received NaN", then gmin stepping, source stepping and the transient operating
-point all failed, "Transient op failed, timestep too small"). `.option rshunt=1e10` and then
-`1e8` got tt at 27 C through, but the buffer bench at tt, 125 C failed again; so did cml23
-alone with its clock held at DC (balanced or 100 mV apart), and so did the deck with cell 1's
-reference current at zero. Without cell 1, every operating point converged (tt, slow and fast,
-all 32 band codes). Ramping the transient operating point (`optran 0 0 1 10p 20n 5n`) failed
-too.
+**Failure.** The oscillator bench loads the VCO with cell 1 of the divider (cml23), wired
+straight to the outputs, and with the buffer. With a powered cell 1 in the deck, ngspice's
+operating point failed: every node went to NaN at the first iteration ("Transient op failed,
+timestep too small" after gmin and source stepping). It failed with cell 1's reference current
+at zero, with `.option rshunt=1e8` or `1e9` at some bands or corners and not others, with cell
+1's supply started at 2.5 V, with a 40 or 100 uA pull on one output to break the clock's
+symmetry, with `.ic` on cell 1's latch outputs and with `optran 0 0 0 1n 1u 100n`. With cell 1's
+supply ramped from 0 V the operating point converged, but the first time step failed ("trouble
+with xc1.xqcfp", the clock follower whose base sits on outp while its collector is at 0 V).
+Without cell 1, every operating point converged.
 
-**Cause.** Not found inside cml23 (another block's file): the operating point of a deck that
-holds a powered cml23 with the kit's self-heating npn13G2 does not converge on this ngspice.
-The divider bench avoids it by starting from zero (`uic`) with ramped supplies. The VCO cannot
-start from zero cheaply: its bias filters settle in tens of ns, which each band's transient
-would have to repeat.
+**Cause.** Not traced inside the kit's models. From the all-zero first guess the self-heating
+npn13G2 and rppd models of a powered cml23 return NaN, and nothing in the continuation methods
+recovers from it.
 
-**Fix.** `benches/vco.py` (and `benches/buffer.py`, which uses its deck) power cell 1 up inside
-the transient: its supply, reference current and held inputs ramp from 0 V over 0.5 ns, and two
-switches connect its clock inputs to the VCO's outputs at 0.6 ns. At the operating point cell 1
-is unpowered and disconnected, and the VCO and buffer converge as before. Cell 1 settles within
-the first levels of the sweep (0.2 to 0.325 V, outside the window); forward Vbc of the devices
-the outputs drive is read from 4 ns on. Measured: every band at tt, slow and fast converged.
-The lead and the divider's author should know that a DC operating point with cml23 fails.
+**Fix.** Two short decks run before the sweep: the operating point of the oscillator and
+buffer alone, and a 3 ns transient of cell 1 alone, powered up from 0 V with its supply,
+reference current, held inputs and clock inputs ramped together over 0.5 ns to their levels in
+the bench (the clock inputs to the oscillator's output level). In the bench's own operating
+point cell 1's nodes are held at the end levels of that power-up (`.ic`, released at t = 0)
+and every other node starts from the oscillator's operating point (`.nodeset`). Cell 1 is then
+on its own supply from t = 0, wired straight to the outputs with no switch. The two decks take
+about 5 s. With a first guess only (`.nodeset` on cell 1's nodes too) the operating point
+still failed at tt -40 C, and the power-up with `uic` stopped at tt 125 C ("trouble with
+xc1.xqw6"). With the present decks it converged at tt -40, 27 and 125 C, slow -40 and 125 C
+and fast -40 and 125 C (scratch runs, band 0 or 31), and at every point listed in
+vco-bench-runtime.md.

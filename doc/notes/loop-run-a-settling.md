@@ -1,0 +1,34 @@
+# Run A read 1.84 ppm at tt after 4 us of settling
+
+**Failure.** The first whole loop bench at tt (`signoff sim signoff/epicycle.toml loop
+--corner tt`) chose band 18, a lock voltage of 0.5356 V, Kvco 109.8 MHz/V, pump code 13 and
+force code 24, released the loop with the divider 1 ns later than its locked place and read
+freq_err_ppm = 1.84 over the 2 us window that opens 4 us after the release, against the
+specification's 1 ppm.
+
+**Cause.** Two parts, read from the oscillator's phase at every reference edge of the run:
+
+1. The preset was 12 mV above the lock voltage on C2, not the 5 mV the plan allowed for. The
+   force code's step gives 4.4 mV (0.540 V for 0.5356 V). The force buffer's offset put vctrl
+   3.3 mV and vc2 4.9 mV above vforce at the operating point, and in the 80 ns of force with the
+   MASH running and the reference 3 ns ahead, the pump's net up current raised vc2 by another
+   2.7 mV. C2 drains that error with a time constant near R2 C2 (0.9 us): the frequency error
+   read over 0.25 us windows was -186 ppm at 1.35 us, -10 ppm at 3.5 us and still moved the
+   phase by about 3 ps in the first 0.6 us of the window.
+2. Once settled, the oscillator's phase at single reference edges wanders 0.82 ps rms (4.5 ps
+   from peak to peak over the last 1.6 us), with power from 0.5 MHz up to 63 MHz. Two edges
+   2 us apart then differ by about 0.6 ppm rms from this alone, against the 80 fs of MASH
+   jitter the plan expected.
+
+**Fix.** Run A settles 5 us before its window. The same run A at tt (the bench's run A code
+with the calibration of the run above, started by hand) read 0.83 ppm. The bench with 5 us,
+run again after other blocks had changed (`signoff sim signoff/epicycle.toml loop --corner tt`
+and `--corner slow`), read 0.42 ppm at tt (band 19, force code 31) and 2.84 ppm at slow (band
+25, force code 39). At slow the force path left vc2 9 mV below the lock voltage at the release,
+but the phase had settled by 3 us: from there it wandered 8 ps from peak to peak, and the
+window's two edges fell 5.7 ps apart. The wander of part 2 is therefore what keeps the row
+open. Its cause was not found: the pump's nonlinearity folding the MASH's noise down, and the
+simulator's own charge error in each cycle, are the candidates, and a run with a tighter
+reltol would tell them apart. The force path should also land vc2 within a few mV of its code
+(the buffer's offset and the pump's current during force). Run A with 5 us costs about 1.2
+times the 4 us run.
