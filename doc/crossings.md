@@ -16,22 +16,39 @@ The crossings are run at the following conditions.
 
 ## 2. Rows at the crossings
 
-No run with its times is recorded under build/crossings. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
+The runs started Sun Dec 20 15:59:59 UTC 2026 and ended Sun Dec 20 16:58:23 UTC 2026 (`make crossings`, -j 2), each log under build/crossings naming its own times. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
 
 | Bench | Row | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
-| lvlshift | lvlshift_mod_delay | at most 300 ps | 110.461 ps (met) | 84.3483 ps (met) | 98.0927 ps (met) | 75.2838 ps (met) |
+| lvlshift | lvlshift_mod_delay | at most 300 ps | 125.847 ps (met) | 96.8089 ps (met) | 111.142 ps (met) | 87.3195 ps (met) |
 | cml23 | cml23_count | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
-| pumpdc | - | - | not run | not run | not run | not run |
-| pump | - | - | not run | not run | not run | not run |
-| buffer | - | - | not run | not run | not run | not run |
-| powerup | - | - | not run | not run | not run | not run |
-| divider | - | - | not run | not run | not run | not run |
-| vco | - | - | not run | not run | not run | not run |
+| pumpdc | cp_window | at most 10 % | 3.81336 % (met) | 5.81035 % (met) | 4.77522 % (met) | 5.65326 % (met) |
+| pumpdc | force_rout_vc2 | at most 100 Ohm | 150.703 Ohm (missed) | 112.693 Ohm (missed) | 108.06 Ohm (missed) | 101.49 Ohm (missed) |
+| pumpdc | force_rout_vctrl | at most 100 Ohm | 93.4373 Ohm (met) | 108.235 Ohm (missed) | 89.0699 Ohm (met) | 96.2179 Ohm (met) |
+| pumpdc | icp_r2_tracking | at most 3 % | 1.84902 % (met) | 1.07464 % (met) | 0.974725 % (met) | 1.49505 % (met) |
+| pump | ref_spur | at most -45 dBc | -57.3797 dBc (met) | -53.2036 dBc (met) | -52.9644 dBc (met) | -58.7047 dBc (met) |
+| buffer | buffer_duty | at most 2 % | 0.00033576 % (met) | 0.00119507 % (met) | 0.000944107 % (met) | 0.000277472 % (met) |
+| buffer | buffer_swing | at least 0.5 V | 0.84806 V (met) | 0.846426 V (met) | 0.870579 V (met) | 0.857253 V (met) |
+| powerup | npn_vce_powerup | at most 1.4 V | 1.22025 V (met) | 1.0993 V (met) | 1.23176 V (met) | 1.17657 V (met) |
+| powerup | npn_veb_powerup | at most 1 V | 0.0360721 V (met) | 0.0631609 V (met) | 0.0468029 V (met) | 0.0578051 V (met) |
+| divtrans | divider_transitions | at most 0 | not run | 0 (met) | 0 (met) | 0 (met) |
+| vco | band_overlap | at least 0.3334 | not run | 0.668816 (met) | 0.664608 (met) | not run |
+| vco | npn_vce_vco | at most 1.4 V | not run | 1.04208 V (met) | 1.19367 V (met) | not run |
+| vco | npn_veb_vco | at most 1 V | not run | 0 V (met) | 0 V (met) | not run |
+| vco | range_high | at least 3.1875 GHz | not run | 3.58167 GHz (met) | 3.58187 GHz (met) | not run |
+| vco | range_low | at most 3.0625 GHz | not run | 2.95944 GHz (met) | 2.961 GHz (met) | not run |
 
 ## 3. Failures
 
-No bench failed and no row was missed in the runs listed above.
+The following runs failed or missed a row.
+
+| Crossing | Bench | Result |
+|---|---|---|
+| fast_hot_low | pumpdc | force_rout_vctrl missed: 108.235 Ohm against at most 100 |
+| fast_hot_low | pumpdc | force_rout_vc2 missed: 112.693 Ohm against at most 100 |
+| fast_slow_passives | pumpdc | force_rout_vc2 missed: 101.49 Ohm against at most 100 |
+| slow_cold | pumpdc | force_rout_vc2 missed: 150.703 Ohm against at most 100 |
+| slow_fast_passives | pumpdc | force_rout_vc2 missed: 108.06 Ohm against at most 100 |
 
 ## 4. Other figures
 
@@ -39,6 +56,51 @@ The benches also printed the following figures, which no row judges.
 
 | Bench | Figure | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|
+| buffer | buf_npn_vce_max_v | 1.0665 | 0.89883 | 1.054 | 0.97643 |
+| buffer | buf_npn_veb_max_v | 0 | 0 | 0 | 0 |
+| buffer | buf_power_mw | 17.672 | 20.892 | 22.607 | 18.65 |
+| buffer | cell1_ratio | 2 | 2 | 2 | 2 |
+| buffer | in_duty_error_pct | 0.00030835 | 0.0011698 | 0.0015096 | 0.00030104 |
+| buffer | in_swing_vppd | 0.60923 | 0.75921 | 0.78216 | 0.62163 |
 | cml23 | cycles_counted | 24 | 24 | 24 | 24 |
-| cml23 | input_peak_v | 0.21098 | 0.20734 | 0.20166 | 0.21635 |
-| lvlshift | mod_swing_v | 0.27847 | 0.23311 | 0.26358 | 0.29823 |
+| cml23 | input_peak_v | 0.21013 | 0.20666 | 0.20074 | 0.21566 |
+| divtrans | fdiv_high_ns | not run | 2.2102 | 2.1951 | 1.944 |
+| divtrans | input_peak_v | not run | 0.26081 | 0.26152 | 0.26095 |
+| divtrans | mod_delay_ps | not run | 97.603 | 112.31 | 87.12 |
+| divtrans | moduli_checked | not run | 4 | 4 | 4 |
+| divtrans | npn_vce_max_v | not run | 1.1087 | 1.2105 | 1.2703 |
+| divtrans | npn_veb_max_v | not run | 0 | 0 | 0 |
+| divtrans | power_mw | not run | 20.204 | 20.492 | 20.367 |
+| lvlshift | mod_swing_v | 0.27286 | 0.23201 | 0.26076 | 0.29152 |
+| powerup | bias_start_ns | 187.05 | 380.8 | 259.82 | 256.52 |
+| powerup | fall_gear | - | - | 0 | - |
+| powerup | off_current_ua | 473.52 | 484.29 | 521.31 | 536.77 |
+| powerup | osc_start_ns | 478.45 | 470.6 | 447.42 | 477.72 |
+| powerup | osc_swing_vppd | 0.53159 | 0.68814 | 0.79163 | 0.53549 |
+| pump | dummy_err_mv | 30.748 | 38.281 | 29.057 | 24.259 |
+| pump | icp_code_035 | 13 | 13 | 13 | 13 |
+| pump | icp_code_060 | 13 | 13 | 13 | 13 |
+| pump | icp_code_085 | 15 | 15 | 15 | 15 |
+| pump | phase_offset_ns | 2.0534 | 1.8537 | 1.9754 | 1.8702 |
+| pump | pump_idd_ma | 0.48649 | 0.59749 | 0.586 | 0.50638 |
+| pump | ref_spur_035_dbc | -61.633 | -58.011 | -57.484 | -62.588 |
+| pump | ref_spur_060_dbc | -59.889 | -55.763 | -55.244 | -61.225 |
+| pump | ref_spur_085_dbc | -57.38 | -53.204 | -52.964 | -58.705 |
+| pump | vc2_drift_mv | 3.5863 | 4.4419 | 3.3059 | 0.90086 |
+| pump | vctrl_lock_v | 0.5676 | 0.62242 | 0.59044 | 0.60353 |
+| pumpdc | bleed_ratio | 0.28784 | 0.22714 | 0.26223 | 0.24052 |
+| pumpdc | force_settle_ns | 408.49 | 235.69 | 166.22 | 169.14 |
+| pumpdc | icp_r2_unit_125_mv | 74.738 | 75.47 | 75.336 | 76.121 |
+| pumpdc | icp_r2_unit_m40_mv | 73.613 | 74.194 | 74.269 | 74.865 |
+| pumpdc | icp_r2_unit_mv | 73.613 | 75.47 | 74.667 | 74.896 |
+| pumpdc | icp_ua | 169.53 | 206.15 | 207.99 | 170.9 |
+| pumpdc | pump_idd_force_ma | 1.3576 | 1.6381 | 1.6314 | 1.3917 |
+| pumpdc | vforce_000_v | 0.29809 | 0.30136 | 0.30279 | 0.29809 |
+| pumpdc | vforce_063_v | 0.9237 | 0.92203 | 0.93366 | 0.92434 |
+| pumpdc | vforce_dnl_mv | 1.528 | 1.639 | 0.636 | 0.461 |
+| pumpdc | vforce_err_mv | 6.297 | 7.966 | 4.767 | 5.664 |
+| vco | bank_step_max_lsb | not run | 1.0257 | 1.019 | not run |
+| vco | kvco_mhz_v | not run | 112.18 | 108.98 | not run |
+| vco | power_mw | not run | 13.398 | 14.173 | not run |
+| vco | settle_error_mhz | not run | 0.73975 | 0.59656 | not run |
+| vco | span_steps_min | not run | 3.0195 | 2.9816 | not run |

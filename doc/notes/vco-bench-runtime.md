@@ -27,8 +27,9 @@ analysis time. Two points ran at a time beside other helpers' runs.
 | fast   | -40      | 1253        | 2.9574      | 3.5818       | 0.663       | 1.170       |
 | fast   | 27       | 1299        | 2.9570      | 3.5783       | 0.655       | 1.126       |
 | fast   | 125      | 1295        | 2.9557      | 3.5693       | 0.643       | 1.057       |
+| slow   | 27       | 926        | 2.6992      | 3.3109       | 0.595       | 1.188       |
 
-Reverse Veb stayed at 0 V at every point. Slow 27 C had not finished when this table was made.
+Reverse Veb stayed at 0 V at every point.
 
 **Fix, in part.** The level times follow each step's own settling, and the run covers the
 nine points in about 2.3 CPU-hours. The 4-minute share of the plan is not met; the gap is
