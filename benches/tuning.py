@@ -3,7 +3,9 @@
 # Writes doc/vco-tuning.png (generated: rerun `make tuning` to refresh it) and the
 # table tuning.csv in the run folder.
 
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +17,10 @@ import vco  # noqa: E402
 from measure import MeasureError, band_table, frequency  # noqa: E402
 
 LEVELS = np.round(np.arange(0.25, 0.95 + 1e-9, 0.025), 4)
-START = 5e-9            # start-up from the kick at the first level
-LEVEL = 1.5e-9          # time at each control voltage
-MEASURE = 0.9e-9        # read window at the end of each level
+START = 12e-9           # start-up from the kick at the first level
+LEVEL = 6e-9            # time at each control voltage: the varactor gates settle with 3.5 ns
+MEASURE = 2e-9          # read window at the end of each level
+JOBS = int(os.environ.get("TUNING_JOBS", "4"))
 PLOT = spicerun.ROOT / "doc" / "vco-tuning.png"
 
 
@@ -30,8 +33,9 @@ def end_of(k):
     return START + k * LEVEL
 
 
-def band_curve(c, where, band):
+def band_curve(c, band):
     """Frequencies of one band over LEVELS, from a transient of its own."""
+    where = spicerun.folder(f"band{band:02d}")
     bits = [(band >> k) & 1 for k in range(5)]
     top = vco.circuit(c, f"vc vctrls 0 {staircase()}", bits)
     step = 1.0 / (vco.STEPS_A_CYCLE * vco.F_TOP)
@@ -88,7 +92,9 @@ def plot(table, c):
 def body():
     c = spicerun.corner()
     where = spicerun.folder("tuning")
-    table = np.array([band_curve(c, where, band) for band in range(vco.BANDS)])
+    # one ngspice process a band, TUNING_JOBS at once
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        table = np.array(list(pool.map(lambda band: band_curve(c, band), range(vco.BANDS))))
 
     header = "vctrl_v," + ",".join(f"band{band:02d}_ghz" for band in range(vco.BANDS))
     np.savetxt(Path(where) / "tuning.csv", np.column_stack([LEVELS, table.T / 1e9]),

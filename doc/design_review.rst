@@ -59,8 +59,9 @@ fault stands in ``signoff/pending``.
      - high
      - Pump reference from Vbe plus PTAT dVbe over an rppd of R2's kind, a 6-bit code of
        12.5 uA steps, bleed from the same DAC at a quarter of Icp.
-     - pumpdc bench, Icp x R2 a code step at three temperatures of every corner; the planted
-       pump fed from the multiplier waits for the model's bandwidth_max row.
+     - pumpdc bench, Icp x R2 a code step at three temperatures of every corner (project row
+       icp_r2_tracking); the planted pump fed from the multiplier must fail that row in CI. Its
+       effect on bandwidth_max waits for the model.
    * - R4
      - clk_div lasts M VCO periods (5.44 ns locked, 4.86 ns open loop at 3.5 GHz), while an
        8 ns constraint would pass accumulators that miss setup.

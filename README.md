@@ -1,16 +1,12 @@
 # Epicycle-Tx
 
-A fractional-N transmit clock PLL for a 6.25 Gb/s serializer in IHP SG13G2. It makes the
-3.125 GHz half-rate clock from a 125 MHz reference, covers 3.0625 to 3.1875 GHz, and trims the
-rate in steps of 125 MHz / 2^24 = 7.45 Hz with a pipelined fourth-order MASH 2-1-1. It runs
-from 3.3 V (oscillator, CML divider cells, buffer) and 1.2 V (CMOS, pump, logic), each +-5 %,
-over -40 to 125 C. The analog blocks are transistor-level ngspice subcircuits on the kit; the
-modulator is synthesisable SystemVerilog checked bit for bit against a NumPy reference.
-
-This is the first whole product (issue "the whole loop at the typical corner"): every analog
-block exists as a first cut in transistors, the MASH and the modulus encoder exist in RTL, and
-the whole loop is put together in `spice/pll.sp`. What is not built yet, and every figure not
-met yet, stands in `signoff/pending`.
+Epicycle-Tx is a fractional-N transmit clock PLL for a 6.25 Gb/s serializer in IHP SG13G2. It
+makes the 3.125 GHz half-rate clock from a 125 MHz reference, covers 3.0625 to 3.1875 GHz and
+trims the rate in steps of 125 MHz / 2^24 = 7.45 Hz with a pipelined fourth-order MASH 2-1-1.
+It runs from 3.3 V (oscillator, CML divider cells, buffer) and 1.2 V (CMOS, pump, logic), each
++-5 %, over -40 to 125 C. The analog blocks are transistor-level ngspice subcircuits on the
+kit, and the modulator is synthesisable SystemVerilog checked bit for bit against a NumPy
+reference.
 
 ```
  ref 125 MHz ─►┌─────┐ up/dn ┌───────┐ icp ┌──────────┐ vctrl ┌──────────────────┐ 3.125 GHz ┌─────────┐
@@ -25,86 +21,106 @@ met yet, stands in `signoff/pending`.
         │   └───────▲──────────────────▲─────────────┘                      │ 2/3 x3; count prescaler  │
         │           │ clk_div          │ count                              └──────┬───────────┬───────┘
         └───────────┴──────────────────┴───────────── fdiv (cell 1 mod out) ◄──────┘  fvco/4 ─┘
- bias: beta multiplier with start-up, and a Vbe + dVbe reference over rppd ─► tails, pump
+ bias: beta multiplier with start-up, Vbe + dVbe reference over rppd ─► tails, pump, vforce DAC
 ```
 
-## Results
+## 1. Results
 
-Figures of the first cut. Each names the run that made it; "CI" is the `signoff run` of
-`make test` on 2026-12-20 (`.ci/run` on a clean clone with an empty HOME, started 11:28 UTC). A row not met, or not run, stands in
+Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone with an
+empty HOME, 2026-12-20 from 17:11 UTC, on the schematics of the leaf blocks (none is drawn yet).
+The figure is the worst over the points the row names. A row not met, or not run, stands in
 `signoff/pending` with its reason.
 
-| row (specification) | limit | figure | run |
-|---|---|---|---|
-| MASH RTL against the NumPy reference (mash_bit_exact) | 0 mismatches | 0 of 1,179,644 outputs | logic bench, CI |
-| outputs compared (mash_compared) | >= 1,048,576 | 1,179,644 | logic bench, CI |
-| noise-shaping slope, word 3172232 (mash_slope) | 77 to 83 dB/decade | 80.27 | logic bench, CI |
-| output mean against the word (mash_mean) | <= 8 | 0.875 | logic bench, CI |
-| divider counts 17 to 33 at 3.5 GHz (divider_moduli) | 0 failed | 0 at each of the nine points | divider bench, CI, every corner, -40 and 125 C |
-| moduli checked (divider_coverage) | >= 17 | 17 | divider bench, CI |
-| divider npn Vce / reverse Veb (npn_vce_divider, npn_veb_divider) | 1.4 V / 1.0 V | at most 1.335 V (slow, -40 C) / at most 0.0003 V | divider bench, CI |
-| reference spur (ref_spur) | <= -45 dBc | -57.8 dBc worst (fast), -63.0 best | pump bench, CI, tt, slow, fast |
-| reference spur, 20 mismatch samples (ref_spur_mismatch) | <= -45 dBc | -57.8 dBc worst (fast), -63.0 best_MM | pump bench, CI, tt |
-| buffer swing (buffer_swing) | >= 0.5 Vppd | 0.80 to 0.94 Vppd | buffer bench, CI |
-| buffer duty error (buffer_duty) | <= 2 % | at most 0.0014 % (no mismatch in this bench) | buffer bench, CI |
-| power-up and disable npn Vce / reverse Veb (project rows npn_vce_powerup, npn_veb_powerup) | 1.4 V / 1.0 V | at most 1.24 V (fast) / at most 0.30 V (slow) | powerup bench, `signoff sim ... powerup --corner tt,slow,fast`, 2026-12-20 |
-| range low / high (range_low, range_high) | <= 3.0625 / >= 3.1875 GHz | 2.830 / 3.552 GHz at tt 27 C; end bands only elsewhere, worst fast -40 C 2.969 / 3.702 GHz | oscillator bench's own sweep code outside signoff, 2026-12-20 (not in CI: pending) |
-| band overlap (band_overlap) | >= 0.3334 | 0.605 at tt 27 C (all pairs); 0.54 worst of pairs 0-1 and 30-31 elsewhere | same (pending) |
-| oscillator npn Vce / reverse Veb (npn_vce_vco, npn_veb_vco) | 1.4 V / 1.0 V | 1.18 V / 0 V at tt 27 C; at most 1.21 V elsewhere | same (pending) |
-| whole loop: frequency error (lock_tt, lock), power, npn | 1 ppm, 90 mW | not run to the end: several hours a corner (doc/notes/loop-simulation-cost.md) | pending |
-| bandwidth, phase margin, lock time, jitter, model agreement | - | the model is not built yet | pending |
-| flow setup, hold, DRC | - | the flow is not built yet | pending |
+| row | limit | figure (worst) | where | bench |
+|---|---|---|---|---|
+| range_low | at most 3.0625 GHz | 2.9574 GHz | fast, -40 C | vco, nine points |
+| range_high | at least 3.1875 GHz | 3.3015 GHz | slow, 125 C | vco, nine points |
+| band_overlap | at least 0.3334 | 0.577 | slow, 125 C | vco, nine points |
+| npn_vce_vco / npn_veb_vco | 1.4 V / 1.0 V | 1.202 V / 0 V | slow, -40 C | vco, nine points |
+| divider_moduli / divider_coverage | 0 failed / 17 checked | 0 / 17 | every point | divider, nine points |
+| npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.297 V / 0 V | slow, -40 C | divider, nine points |
+| divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
+| ref_spur | at most -45 dBc | -53.6 dBc | fast, lock at 0.85 V | pump, three corners |
+| ref_spur_mismatch | at most -45 dBc | -55.70 dBc | worst of 20 samples | pump, tt |
+| cp_window (project row) | at most 10 % | 5.88 % | fast | pumpdc, three corners |
+| icp_r2_tracking (project row) | at most 3 % | 2.07 % | fast | pumpdc, three corners |
+| force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 131.6 / 144.4 Ohm, not met | slow | pumpdc, three corners |
+| buffer_swing | at least 0.5 Vppd | 0.799 Vppd | slow, 125 C | buffer, nine points |
+| buffer_duty | at most 2 % | 0.0016 % | fast, -40 C | buffer, nine points |
+| buffer_duty_mismatch | at most 2 % | 0.689 % | worst of 20 samples | buffer, tt |
+| npn_vce_powerup / npn_veb_powerup | 1.4 V / 1.0 V | 1.223 V / 0.079 V at eight points; fast -40 C not measured, not met | tt -40 C / fast 27 C | powerup, nine points |
+| lock_tt | at most 1 ppm | 0.417 ppm | tt | loop, run A |
+| lock | at most 1 ppm | 0.417 ppm at tt; 2.84 ppm at slow, not met; fast not measured (run A stops) | slow | loop, run A |
+| lock_count | 0 | 0 at tt; slow and fast not measured (run B finds no operating point at slow, run A stops at fast) | tt | loop, run B |
+| lock_correction | 0.75 to 1.33 | 0.889 at tt; slow and fast not measured | tt | loop, run B |
+| power | at most 90 mW | 55.8 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop, run B |
+| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.265 V / 0 V at tt; slow and fast not measured | tt | loop, run B |
+| mash_bit_exact / mash_compared | 0 / at least 1,048,576 | 0 mismatches of 1,179,644 | | logic |
+| mash_slope | 77 to 83 dB/decade | 80.27 dB/decade | word 3172232 | logic |
+| mash_mean | at most 8 | 0.875 | word 3172232 | logic |
+| cml23_count (cml23 configuration) | 0 | 0 on the schematic, not drawn yet | every point | cml23, nine points |
+| lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 133.9 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
+| bandwidth, phase margin, lock time, jitter, model agreement | | the loop model is not built yet | | |
+| logic_selfcheck, logic_cases, logic_reset, flow rows | | the control logic and its flow are not built yet | | |
 
-Block figures beside the rows (same runs): the pump's Icp x R2 a code step holds within +-2 % over
-the three corners at -40, 27 and 125 C, and Iup and Idn stay within 10 % over vctrl 0.35 to
-0.85 V everywhere (runs of the pump bench by signoff sim at tt, slow and fast, 2026-12-20); the oscillator's local
-Kvco is 105.7 MHz/V, within 5.6 % of its secant, 32 bands with a span of 2.48 steps at tt; the
-divider's mod path into cell 2 is 59 to 110 ps against its 0.3 ns budget and fdiv's high time
-1.3 to 2.6 ns; the oscillator draws 13.4 mW, the buffer 19 to 22 mW, the two CML cells 17.2 mW
-and the level shifter 2.9 mW at tt (block benches, 2026-12-20). The oscillator has no amplitude
-loop yet (doc/notes/vco-amplitude.md).
+Other figures of the same run: the vforce DAC spans 0.300 to 0.928 V at tt in 10 mV steps
+(largest error 3.3 mV, at slow), the force path settles onto C2 within 1 mV in 141 ns at tt
+and 366 ns at slow, Icp x R2 is 74.7 mV a code step at tt, the divider's mod path into cell 2
+takes 74 to 136 ps against its 300 ps budget and fdiv's high time is 1.55 to 2.98 ns, the
+oscillator draws 13.1 to 15.6 mW and its band-16 secant gain is 86 to 109 MHz/V, and the buffer
+draws 17.0 to 24.6 mW. The oscillator has no amplitude loop yet (`doc/notes/vco-amplitude.md`).
 
-## Set-up
+## 2. Set-up
 
-Two commands do all the set-up, from the repository's root:
+Two commands do all the set-up, from the repository's root.
 
-- `make` runs the main job: the whole transistor loop at the typical corner, started near
-  lock, printing its frequency error, power and npn figures
-  (`signoff sim signoff/epicycle.toml loop --corner tt`).
-- `make test` passes the tests: the unit tests of the NumPy reference, the d_cosim recipe and
-  the benches' measurements (`pytest`), then the project's sign-off run
-  (`signoff run signoff/epicycle.toml`). `.ci/run` installs what the project uses and calls it.
-
-Tools the project needs, all on this kind of machine: `signoff` (the project's sign-off
-command), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Verilator, Python 3 with NumPy and
-pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict:
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints.
-
-The locked limits are an equal copy of the specification's file:
-`rsync -rl --exclude pending ../shared/lock/ .` refreshes it, and `signoff lock` compares.
-
-## Layout of the repository
-
-| folder | what |
+| command | what it does |
 |---|---|
-| `spice/` | one leaf block a file (coil, vco, cml23, lvlshift, tspc23, prescaler, pfd, cp, lpf, bias, buf), the reason for each size beside its device; `divider.sp` and `pll.sp` only instantiate |
-| `rtl/` | `mash211.sv` (pipelined MASH 2-1-1), `modulus.sv` (the one M[5:0] encoder) |
-| `model/` | `mash.py`, the NumPy reference of both, bit-true |
-| `benches/` | the command benches of `signoff/epicycle.toml` (vco, divider, pump, buffer, powerup, logic, loop), shared run and measurement code, the d_cosim tops in `cosim/`, the behavioural models used only by benches in `behavioural/` |
-| `tests/` | unit tests; `faults/` holds the planted faults (deliberate test bugs, applied to a copy) |
-| `signoff/` | the configuration, the locked limits' copy and the pending list |
-| `doc/` | `review.md` (each review finding and its test), `notes/` (one note a design failure, cause and fix) |
+| `make` | the main job: the loop bench at the typical corner (corner measurements, run A, run B), printing the frequency error, the cycle counts, the correction ratio, the power and the npn figures |
+| `make test` | the unit tests (`pytest`), then `signoff run` on every configuration in `signoff/`; `.ci/run` installs what the project uses and calls it |
 
-## CI
+The project needs these tools, all present on this kind of machine: `signoff` (the project's
+sign-off command), ngspice 45 with XSPICE d_cosim and d_osc, Icarus Verilog 13, Verilator,
+Python 3 with NumPy, matplotlib and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands on the pending list, `signoff/pending`, which CI prints.
 
-`.ci/run` installs what it uses (apt's make, patch and rsync where missing; the Python packages
-of `requirements.txt`), checks that signoff, ngspice, Icarus Verilog, Verilator and the kit are
-there, and calls `make test`. Its run time on this machine's 8 cores: the local run of
-2026-12-20 started at 11:28 UTC on a clean clone with an empty HOME and took 2227 s (37
-minutes), ending SIGNOFF OPEN with exit 0 (the divider bench, about 17 minutes a point at nine
-points, is most of it).
-An earlier run that also held the divider's two planted faults (each reruns the divider bench
-at nine points) was on its way past 110 minutes and was stopped; those faults are listed in
-`signoff/pending` until the bench is shorter. The oscillator bench (about an hour a point) and
-the whole loop (hours a corner) are not in CI: `make vco` and `make` run them.
+The locked limits are equal copies of the specification's files. `rsync -rl --exclude pending
+../shared/lock/ .` refreshes them, and `signoff lock` compares.
+
+## 3. Long runs
+
+The runs below are too long for CI. They are make targets, and their last results are given
+here, failures included.
+
+| command | what it runs | last result |
+|---|---|---|
+| `make tuning` | the oscillator's 32 bands over vctrl 0.25 to 0.95 V in 25 mV steps at tt, writing `doc/vco-tuning.png` | its first run (2026-12-20) failed at band 0, which had not started within the 5 ns allowed before the first read. The start-up is now 12 ns and each level 6 ns, so the varactor gates settle (3.5 ns), and four bands run at once. It has not been rerun, so the plot does not exist yet |
+| `make loop-full` | the whole transistor loop's own settling from a 1 ns phase error, freq_err_ppm as in run A | written and started at tt for 60 ns only, which printed a power of 55.8 mW; the full run (hours a corner) has not been made |
+| `make divider-mash` | 4096 moduli of the MASH through the transistor divider at 3.5 GHz, checked cycle by cycle | not run: about 29 us simulated, many hours |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | run 2026-12-20 from 16:00 UTC (`doc/crossings.md`). Every row was met except the pump's force buffer, whose output resistance exceeds 100 Ohm at all four crossings. The oscillator at slow_cold and fast_slow_passives and the divider's transition bench at slow_cold did not finish before the run was stopped |
+
+## 4. Repository
+
+The repository is laid out as follows.
+
+| folder | contents |
+|---|---|
+| `spice/` | one leaf block a file (coil, vco, cml23, lvlshift, tspc23, prescaler, pfd, cp, lpf, bias, buf), each size's reason beside its device; `divider.sp` and `pll.sp` only instantiate |
+| `rtl/` | `mash211.sv` (pipelined MASH 2-1-1) and `modulus.sv` (the one M[5:0] encoder) |
+| `model/` | `mash.py`, the bit-true NumPy reference of both |
+| `benches/` | the command benches of the configurations, their measurement code, the d_cosim tops (`cosim/`), the pump bench's stimulus models (`behavioural/`) and the crossings' configurations |
+| `tests/` | unit tests; `cases/` holds the inputs the project writes (planted faults, each a deliberate test bug applied to a copy), `fixtures/` the files taken from elsewhere (none yet) |
+| `signoff/` | the configurations, the locked limits' copies and the pending list |
+| `doc/` | the review table `design_review.rst`, the crossings' results `crossings.md`, and `notes/` (one note a design failure, with cause and fix) |
+
+## 5. CI
+
+`.ci/run` installs what it uses (apt's make, patch and rsync where missing, and the Python
+packages of `requirements.txt`), checks that signoff, ngspice, Icarus Verilog, Verilator and
+the kit are present, and calls `make test`. The local rehearsal of 2026-12-20 (clean clone,
+empty HOME, 8 cores, from 17:11 UTC) took CITIME and ended VERDICT. In that run the benches
+started in the order of the configuration, so the loop bench, the longest thread (about an hour
+a corner), started 36 minutes in. It is now listed first. The oscillator bench (about 15
+CPU-minutes a point against a plan of 4) and the loop bench (about an hour against 35) are over
+their CPU columns, which is why CI is over its 60-minute aim.
