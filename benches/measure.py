@@ -1,5 +1,6 @@
-"""Measurements on simulated waveforms, shared by the benches. Each is unit-tested on
-synthetic waveforms with known answers in tests/test_measure.py."""
+# =============================================================================
+# measure.py: measurements on simulated waveforms
+# =============================================================================
 
 import numpy as np
 

@@ -1,14 +1,6 @@
-"""Running ngspice for the project's command benches.
-
-Every bench of signoff/epicycle.toml is a command bench: signoff hands it the corner's
-model lines in $SIGNOFF_HEADER, the listed leaf blocks in $SIGNOFF_NETLIST and a folder
-of its own in $SIGNOFF_DIR. A bench writes plain ngspice decks that include those two
-files (and the levels above the leaves, spice/divider.sp and spice/pll.sp), runs each in
-a folder of its own with one thread, and prints its figures as "name = number".
-
-A run that cannot finish is an error, never a figure: an ngspice error, a time step too
-small, a failed measure or a missing output raises BenchError, and the bench exits 1.
-"""
+# =============================================================================
+# spicerun.py: ngspice runs for the command benches
+# =============================================================================
 
 import os
 import re

@@ -119,7 +119,7 @@ The repository is laid out as follows.
 `.ci/run` installs what it uses (apt's make, patch and rsync where missing, and the Python
 packages of `requirements.txt`), checks that signoff, ngspice, Icarus Verilog, Verilator and
 the kit are present, and calls `make test`. The local rehearsal of 2026-12-20 (clean clone,
-empty HOME, 8 cores, from 17:11 UTC) took 5587 s (93 minutes) and ended SIGNOFF OPEN on each of the three configurations, exit 0, with the five planted faults caught (csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16 and clkdiv_from_cell3 on divider_transitions, pump_from_multiplier_tracking on icp_r2_tracking). Its pending list still held the row power, which the run met, so the row has been removed since. In that run the benches
+empty HOME, 8 cores, from 17:11 UTC) took 5587 s (93 minutes) and ended SIGNOFF OPEN on each of the three configurations, exit 0, with the five planted faults caught (csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16 and clkdiv_from_cell3 on divider_transitions, pump_from_multiplier_tracking on icp_r2_tracking). Its pending list still held the row power, which the run met, so the row has been removed since. The rehearsal ran the tree of commit ea9615a; the commits after it change the pending list, the documents, the order of the benches, comments, the tuning sweep and run B's removed development entry, none of which a CI row runs, and CI has not been run again on them in full. In that run the benches
 started in the order of the configuration, so the loop bench, the longest thread (about an hour
 a corner), started 36 minutes in. It is now listed first. The oscillator bench (about 15
 CPU-minutes a point against a plan of 4) and the loop bench (about an hour against 35) are over
