@@ -30,10 +30,13 @@ nodes start at the forced voltage, and the oscillator starts from a current kick
 tank at 1 ns. Pass 1 and pass 2 share the deck up to the reference, so they share this
 operating point and the divider's first edges.
 
-The oscillator count of the bench's own start uses the same idea for cell 1, as the
-oscillator bench does (doc/notes/vco-bench-op.md).
-
 **Still open at the fast corner.** At fast (ff, 1.26 V, 3.465 V, -40 C) neither operating point
 was found: the deck with the divider left out failed gmin and source stepping and the
 transient operating point, and so did the whole deck with the divider's guess alone (run loop-b-5f, on the
 working tree's blocks of that time). Run B at fast stops there.
+
+**Also open at the slow corner.** In the CI rehearsal of 2026-12-20, run B's first pass at slow
+(ss, 1.14 V, 3.135 V, 125 C) stopped with "Transient op failed, timestep too small" after gmin
+and source stepping failed, on the blocks as committed. The guess decks were not changed for
+it; a guess taken at the corner's own temperature for the bias block's start-up nodes is the
+next thing to try.
