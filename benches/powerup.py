@@ -22,8 +22,11 @@ EDGE     = 100e-12       # en's edges
 SETTLED  = 20e-9         # window that sets the settled values
 
 # time steps
+# Once the oscillator stops, cell 1 sees a balanced clock and free-runs near 7 GHz until its
+# tail goes off. Keep 17 steps a cycle of that: at 12 the fall run at fast -40 C ended in NaN
+# in the npn self-heating network of cell 1, and ngspice stopped there.
 SLOW_MAX = 200e-12       # supply ramp, bias start, off state
-FAST_MAX = 1 / 3.4e9 / 25
+FAST_MAX = 1 / 7e9 / 17  # 8.4 ps, 35 steps a cycle of 3.4 GHz
 
 # inputs
 CODE     = 31            # highest band: the largest swing
@@ -118,7 +121,7 @@ def deck(c, bias, run, state, checks, cells=None):
     else:
         analysis = (f"tran {largest:.4g} {stop - start:.6g} 0 {largest:.4g}\n"
                     f"wrdata {name}.txt v(outp)-v(outn) i(vit) i(vs33) i(vs33v)\n"
-                    f"write {name}.raw\n{checks}")
+                    f"write {name}.raw\nrusage trantime\n{checks}")
     blocks = "\n".join(BLOCKS)
     # the run that starts the oscillation: 0.5 pC into one side of the tank, under its swing
     kick = "ikick  xvco.tp 0 pulse(0 1m 0.5n 50p 50p 0.45n 1)" if name == "fall" else ""

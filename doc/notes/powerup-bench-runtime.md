@@ -19,7 +19,7 @@ before left.
 | part | span | method, largest step | holds |
 |---|---|---|---|
 | rise | 0 to 30 ns before the disable (580 ns, 520 ns after en) | gear, 200 ps | supply ramp with en low, en, bias start, the blocks' currents settling |
-| fall | 30 ns before to 30 ns after the disable | trap, 25 steps a cycle at 3.4 GHz | the oscillator at its settled tail (started by a 0.5 pC kick, under its swing), cells dividing, the disable and the bias switching off |
+| fall | 30 ns before to 30 ns after the disable | trap, 8.4 ps | the oscillator at its settled tail (started by a 0.5 pC kick, under its swing), cells dividing, the disable, cell 1 free-running and the bias switching off |
 | off | DC, supplies up, en low | operating point | every tail off, the disabled state that finding R12 warns of |
 
 The fall run starts from the rise run's end: every node inside the blocks gets its last
@@ -35,35 +35,74 @@ tt 125 C and slow -40 C ("Transient op failed, timestep too small"). With every 
 npn dissipates, so that deck alone runs on a copy of the blocks with selft=0 on every
 npn13G2; the operating point at tt 125 C then converged.
 
-The buffer's pair, four parallel one-emitter devices a side on one emitter node
-(buffer-duty-mismatch.md), makes the fall run fragile. At 20 steps a cycle it stopped at
-0.17 ns at tt ("Timestep too small" on a buffer npn). At 25 steps a cycle it runs at eight
-points and stops at fast -40 C, 5.7 ns after the disable, on the same device (with gear, at
-0.33 ns). A 10 Ohm emitter ballast on each device let that fall deck run to its end, but in
-the next run of the whole bench the off state's operating point failed at tt 27 C, so the
-ballast was taken out again. Fast -40 C stays open.
+At fast -40 C the fall run stopped 5.7 ns after the disable ("Timestep too small" after "The
+temperature limiting function received NaN", trouble with xbuf.xq2d). With 25 steps a cycle
+at 3.4 GHz (11.76 ps) it ran at the other eight points. The buffer is not the cause. ngspice
+names the self-heated npn it loads first, the buffer's last device, whatever block the NaN
+came from. Copies of the stopped fall deck were run with selft=0 on some of the npn.
+
+| selft=0 on | result |
+|---|---|
+| buffer | stopped at 35.95 ns, trouble with xc2.xqw6 |
+| oscillator pair | stopped at 35.95 ns, trouble with xbuf.xq2d |
+| cell 2 | stopped at 35.73 ns, trouble with xbuf.xq2d |
+| cell 1 | ran to its end |
+| cells 1 and 2 | ran to its end |
+| every npn | ran to its end |
+
+**Cause.** About 4 to 5 ns after the disable the oscillator's tail is off and its outputs
+sit balanced. Cell 1 then free-runs at 6.2 to 6.9 GHz until its own tail goes off, about
+20 ns after the disable, and cell 2 follows at half that rate. An 11.76 ps step gives that only
+12 steps a cycle. At fast -40 C a Newton iteration there ended in NaN, which reached the
+self-heating network of cell 1's npn (with selft=0 on cell 1 alone the deck ran). ngspice's
+limiting function replaces a NaN only the first time in a run, and the time step then fell
+to 1.5e-23 s.
+
+**Fix.** The fall run's largest step is 8.4 ps, 17 steps a cycle of cell 1's free-running
+and 35 a cycle of the oscillator. The same stopped deck was run with other settings.
+
+| setting | result | analysis time |
+|---|---|---|
+| trap, 11.76 ps | stopped at 35.73 ns | 83 s to the stop |
+| trap, 11.76 ps, trtol=2 | stopped at 36.20 ns | 93 s to the stop |
+| trap, 8.4 ps | ran | 124 s |
+| trap, 5.88 ps | ran | 163 s |
+
+At 8.4 ps and 5.88 ps that deck read the same largest Vce within 0.5 mV (1.2264 and
+1.2267 V), the same largest reverse Veb (0.0771 V) and the same free-running rate of cell 1
+(6.93 and 6.92 GHz). The cells' self-heating stays in the run, because it moves the
+largest Vce by 8 mV (1.2347 V without it, at 11.76 ps). Earlier tries, a 10 Ohm emitter
+ballast on each buffer device (the off state's operating point then failed at tt 27 C) and
+gear at 0.33 ns, were dropped.
 
 With the disable 450 ns after en and a 0.1 pC kick, at slow 125 C the oscillator's tail
 current was still rising at the end of the rise run and its swing was 0.04 Vppd when en fell.
 The disable is now 550 ns after en and the kick 0.5 pC, under the tank's swing.
 
-The bench at every point (`signoff sim signoff/epicycle.toml powerup -j 2`) printed the
-figures below, about 175 s of CPU a point.
+The bench at every point with the 8.4 ps fall run (`signoff sim signoff/epicycle.toml powerup
+--out build/sim/pwrfast-all -j 2`) printed the figures below, and every point met both rows.
+The CPU column is ngspice's own analysis time of the rise and fall runs (rusage trantime in
+their logs), without the off state's operating point. On the shared machine it varied from
+run to run. Slow 27 C read 184 s there (58 s of it the rise run) and 161 s when run alone
+(`--corner slow --at temp=27`, rise 41 s), with the same figures.
 
-| point | npn_vce_max_v | npn_veb_max_v | bias_start_ns | osc_start_ns | osc_swing_vppd | off_current_ua |
-|---|---|---|---|---|---|---|
-| tt -40 C | 1.2228 | 0.0424 | 172.5 | 458.5 | 0.709 | 582 |
-| tt 27 C | 1.1871 | 0.0507 | 258.6 | 465.6 | 0.660 | 527 |
-| tt 125 C | 1.1021 | 0.0535 | 381.6 | 481.4 | 0.522 | 470 |
-| slow -40 C | 1.2203 | 0.0361 | 187.0 | 478.4 | 0.532 | 474 |
-| slow 27 C | 1.1835 | 0.0281 | 276.3 | 482.3 | 0.483 | 432 |
-| slow 125 C | 1.0911 | 0.0375 | 396.0 | 491.8 | 0.340 | 389 |
-| fast -40 C | stopped | stopped | | | | |
-| fast 27 C | 1.1988 | 0.0793 | 243.3 | 441.1 | 0.851 | 639 |
-| fast 125 C | 1.1087 | 0.0678 | 366.2 | 466.6 | 0.715 | 567 |
+| point | npn_vce_max_v | npn_veb_max_v | bias_start_ns | osc_start_ns | osc_swing_vppd | off_current_ua | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 1.2228 | 0.0424 | 172.5 | 458.5 | 0.710 | 582 | 131 |
+| tt 27 C | 1.1891 | 0.0507 | 258.6 | 465.6 | 0.660 | 527 | 109 |
+| tt 125 C | 1.1049 | 0.0535 | 381.7 | 481.5 | 0.523 | 470 | 135 |
+| slow -40 C | 1.2209 | 0.0361 | 187.1 | 478.5 | 0.532 | 474 | 160 |
+| slow 27 C | 1.1862 | 0.0281 | 276.3 | 482.3 | 0.484 | 432 | 184 |
+| slow 125 C | 1.0918 | 0.0375 | 396.0 | 491.8 | 0.340 | 389 | 154 |
+| fast -40 C | 1.2264 | 0.0771 | 159.8 | 428.2 | 0.903 | 709 | 127 |
+| fast 27 C | 1.1992 | 0.0793 | 243.3 | 441.1 | 0.852 | 639 | 108 |
+| fast 125 C | 1.1136 | 0.0678 | 366.2 | 466.6 | 0.716 | 567 | 108 |
 
-The largest Vce comes in the fall run, on cell 2's latches (1.206 V at tt 27 C in an earlier
-run of this bench, on the swallow latch's hold device).
+The largest Vce comes in the fall run on cell 2, from 7 ns before to 1.5 ns after the
+disable. It is on gate 1's program device (xq1c) at -40 C and at fast 27 C, and on the
+swallow latch's hold device (xqw6) at the other points. The largest reverse Veb is on the
+bias block's npn as the block switches off, except at slow -40 C, where it is on cell 1's
+xq1c in the off state.
 
 The off current is the oscillator's own: its tuning ladder (250 uA) and base-bias divider
 stay on from vdd33 with en low. The bias block, the cells and the buffer draw 2.3 uA there
