@@ -37,7 +37,7 @@ SETTLE      = 5e-6          # settling before the window
 WINDOW      = 250           # reference periods in the window: 2 us
 PHASE_ERR   = 1e-9          # divider later than its locked place at release
 OFFSET_LOCK = TREF / 4      # bleed's divider-minus-reference offset at lock
-T_MAX       = 1e-9          # largest time step of run A
+T_MAX       = 0.5e-9        # largest time step of run A
 
 
 def bits(name, value, count, vdd):
