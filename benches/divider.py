@@ -23,10 +23,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FIN       = 3.5e9         # input frequency, above the band's top at every corner
 TIN       = 1 / FIN
-STEPS     = 25            # largest time step a 25th of an input cycle: the count is of whole cycles
+STEPS     = 25            # largest step a 25th of an input cycle; a 20th read npn Vce 10 mV low
 RS_TANK   = 150.0         # source resistance a side: half the tank's 300 Ohm at resonance
 NRST      = 3             # reset edges of divider_seq.sv
 LATENCY   = 1             # entry k loaded at fdiv edge E_k counts in the cycle E_{k+1} .. E_{k+2}
+TAIL      = 4             # input cycles kept past the last checked fdiv edge
 T_RAMP    = 1e-9          # supply ramp from 0
 T_SETTLE  = 25e-9         # replica and cells settled: npn stress, input and power after it
 C_M_WIRE  = 8e-15         # estimated wire load of each M bit, logic to divider
@@ -43,9 +44,10 @@ VIN_FLOOR = 0.26
 # Sequences
 # ==============================================================================
 
-# 31 to 32, 31 to 33, 17 to 33, and 33 to 17 after runs of one and two; the divider bench
-# plays 18 to 30 in rising order ahead of them, so every modulus is switched into
-TRANSITIONS = [31, 32, 31, 33, 17, 33, 33, 17, 33, 17]
+# 31 to 32, 31 to 33, 33 to 17 after a run of one, 17 to 33, and 33 to 17 after a run of
+# two; the divider bench plays 18 to 30 in rising order ahead of them, so every modulus is
+# switched into
+TRANSITIONS = [31, 32, 31, 33, 17, 33, 33, 17]
 
 MASH_WORD, MASH_NINT, MASH_LENGTH = 3172232, 25, 4096
 
@@ -66,6 +68,12 @@ def entry(m):
     if not -7 <= y <= 8:
         raise sr.BenchError(f"modulus {m} is outside what the encoder can send")
     return nint, y & 0xF
+
+
+def tail_cycles(moduli):
+    """Input cycles from the logic's leaving reset (edge E_0) to past the last checked edge:
+    the cycle E_0 .. E_1 at the reset modulus N_int, then the sequence."""
+    return entry(moduli[0])[0] + sum(moduli) + TAIL
 
 
 # ==============================================================================
@@ -214,6 +222,10 @@ wrdata input.txt v(inp) - v(inn)
 def main_deck(c, moduli, tstop, kit, source_amp, ff):
     vdd, vdd33 = c["vdd"], c["vdd33"]
     step = TIN / STEPS
+    tail = tail_cycles(moduli) * TIN
+    mo_cmos, mop, mon = (port_net("lvlshift", port) for port in ("mo_cmos", "mop", "mon"))
+    nodes = {"inp", "inn", "fdiv", "run", mo_cmos, mop, mon} | {n for npn in npn_nodes() for n in npn}
+    save = " ".join(f"v({n})" for n in sorted(nodes - {"0"}))
     meas = []
     for k, (col, base, emit) in enumerate(npn_nodes()):
         meas += [f"let dvce{k} = {vdiff(col, emit)}", f"meas tran vce{k} max dvce{k} from={T_SETTLE:.4g}",
@@ -255,14 +267,31 @@ rrun run 0 1meg
 * M bits through the flip-flop's output resistance
 {mbits}
 
+* KLU gave the same figures in 0.8 of the time; it breaks .noise, which this deck never runs
+.option klu
+
 .control
 set xtrtol=7
+
+* only the vectors read below: a whole-deck record costs 12 % of the run time
+save {save} i(vs33) i(vs)
+
+* run ends a fixed count of input cycles after the logic leaves reset
+stop when v(run) > {vdd / 2:.4g}
 tran {step:.4g} {tstop:.6g} 0 {step:.4g} uic
+let started = time[length(time) - 1]
+if started < {tstop * 0.999:.6g}
+  delete all
+  let finish = started + {tail:.6g}
+  stop when time > $&finish
+  resume
+end
+rusage trantime tranpoints traniter
 let vin = v(inp) - v(inn)
-let mi2 = v({port_net("lvlshift", "mop")}) - v({port_net("lvlshift", "mon")})
-wrdata divider.txt vin v(fdiv) v(run) v({port_net("lvlshift", "mo_cmos")}) mi2
-meas tran i33 avg i(vs33) from={T_SETTLE:.4g} to={tstop:.6g}
-meas tran i12 avg i(vs) from={T_SETTLE:.4g} to={tstop:.6g}
+let mi2 = v({mop}) - v({mon})
+wrdata divider.txt vin v(fdiv) v(run) v({mo_cmos}) mi2
+meas tran i33 avg i(vs33) from={T_SETTLE:.4g}
+meas tran i12 avg i(vs) from={T_SETTLE:.4g}
 {chr(10).join(meas)}
 .endc
 .end
@@ -369,12 +398,18 @@ def body():
 
     (where / "divider_seq.hex").write_text("".join(f"{(n << 4) | y:03x}\n" for n, y in map(entry, moduli)))
     cosim.build(where, "divider_seq", {"NSEQ": len(moduli)})
-    # start-up and reset edges at M = 0 and N_int, the sequence, then the edge that ends it
+    # ceiling for a divider that never leaves reset: start-up and reset edges at M = 0 and
+    # N_int, the sequence, then the edge that ends it
     cycles = (NRST + 2) * 26 + sum(moduli) + 8
     tstop = 5 * T_RAMP + cycles * TIN
     limit = {"divider": 60, "divtrans": 30, "divider_mash": 1500}[mode]
     text = sr.run(main_deck(c, moduli, tstop, kit, amp, ff), where, "divider", minutes=limit)
     found = sr.measures(text)
+    cost = dict(re.findall(r"^Transient (analysis time|timepoints|iterations) = ([0-9.eE+-]+)", text, re.M))
+    if len(cost) != 3:
+        raise sr.BenchError("ngspice's transient statistics are missing from the log")
+    print(f"bench: transient {float(cost['analysis time']):.0f} s of CPU, {int(cost['timepoints'])} points, "
+          f"{int(cost['iterations'])} iterations", file=sys.stderr)
     t, (vin, fdiv, run, mo3, mi2) = sr.wrdata(where / "divider.txt", 5)
 
     good, bad, e0 = check(t, vin, fdiv, run, c["vdd"], moduli)
