@@ -9,47 +9,50 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
-from measure import MeasureError, band_table, crossings, frequency  # noqa: E402
+from measure import MeasureError, band_table, crossings  # noqa: E402
 
 BANDS = 32
 V_LOW = 0.35
 V_HIGH = 0.85
 F_TOP = 3.7e9           # above band 31 at 0.85 V at every corner
 STEPS_A_CYCLE = 100
-START = 5e-9            # oscillator start-up from the kick, band 0 at V_LOW
-VCTRL_LEVEL = 15e-9     # time after each vctrl step, for the varactor gates to settle
-MEASURE = 1.2e-9        # read window at the end of each level: 3 whole cycles at 2.8 GHz
+READ = 1                # whole cycles a read: cycle to cycle within 0.05 MHz once settled
 EDGE_BIT = 50e-12
 EDGE_VCTRL = 100e-12
 R_SOURCE = 1e3          # logic output and vctrl driver impedance
+GATE_LEFT = 0.1         # a level ends when the next switch gate has moved this share of vdd33
+
+# band order
+# Reflected Gray code from band 16 down to band 0. Each step moves one bit, the one-unit bit
+# moves most often, and the single step of bit 4 switches its sixteen units in.
+ORDER = [k ^ (k >> 1) ^ 16 for k in range(BANDS)]
+
+# level times, by the bit that moves
+# A unit switched out settles slowly, because the switch's channel charge drives its nodes
+# below vss and holds the switch on until the 20 kOhm resistors drain it. Bit 4 never
+# switches out in this order. Each out-step time is what tt 27 C needed to read within
+# 0.7 MHz plus 0.15 to 0.25 ns. The in-steps, the start-up and the last level carry what
+# slow 125 C needed, where the level shift's weak pull-up delays the in-steps.
+START = 5.5e-9                                      # start-up from the kick
+OUT = [3.6e-9, 3.8e-9, 4.9e-9, 5.6e-9]              # units switched out
+IN = [1.25e-9, 1.25e-9, 1.7e-9, 2.4e-9, 4.0e-9]     # units switched in
+TAIL = 1.2e-9                                       # last level: no next step to read into
 
 
-def level_time(before, after):
-    """Time at a band after a step from band `before`: a unit switched in settles within
-    1.5 ns, a unit switched out within 3 to 4 ns and longer when several bits move together
-    (doc/notes/vco-bank-settling.md)."""
-    moved = before ^ after
-    if not after & moved:
-        return 2.5e-9
-    return 3e-9 + 1e-9 * bin(moved).count("1")
+def dwell(before, after):
+    """Time from the step into band `after` to the next step."""
+    bit = (before ^ after).bit_length() - 1
+    return OUT[bit] if after >> bit & 1 else IN[bit]
 
 
 def schedule():
-    """(band, vctrl, start, end) of each level. Band 0 at V_LOW from the start, the vctrl
-    step, up through the bands at V_HIGH, the vctrl step back in band 31, then down through
-    the bands at V_LOW, so band 0 at V_LOW is read twice: once from the operating point, once
-    after a band step."""
-    levels = [(0, V_LOW, 0.0, START), (0, V_HIGH, START, START + VCTRL_LEVEL)]
-    t = START + VCTRL_LEVEL
-    for band in range(1, BANDS):
-        levels.append((band, V_HIGH, t, t + level_time(band - 1, band)))
-        t = levels[-1][3]
-    levels.append((BANDS - 1, V_LOW, t, t + VCTRL_LEVEL))
-    t += VCTRL_LEVEL
-    for band in range(BANDS - 2, -1, -1):
-        levels.append((band, V_LOW, t, t + level_time(band + 1, band)))
-        t = levels[-1][3]
-    return levels
+    """(band, start) of every level of one sweep, and the sweep's end."""
+    levels = [(ORDER[0], 0.0)]
+    t = START
+    for before, after in zip(ORDER, ORDER[1:]):
+        levels.append((after, t))
+        t += dwell(before, after)
+    return levels, t + TAIL
 
 
 def pwl(values, edge):
@@ -63,14 +66,10 @@ def pwl(values, edge):
 
 
 def stimulus(c):
-    """Bit and vctrl source lines of the schedule, each behind R_SOURCE."""
-    levels = schedule()
-    lines = []
-    for k in range(5):
-        values = [(t0, c["vdd"] if (band >> k) & 1 else 0.0) for band, _, t0, _ in levels]
-        lines.append(f"vb{k} b{k}s 0 {pwl(values, EDGE_BIT)}")
-    vctrl = pwl([(t0, v) for _, v, t0, _ in levels], EDGE_VCTRL)
-    return f"vc vctrls 0 {vctrl}", lines
+    """Bit source lines of one sweep."""
+    levels, _ = schedule()
+    return [f"vb{k} b{k}s 0 " + pwl([(t0, c["vdd"] if band >> k & 1 else 0.0) for band, t0 in levels], EDGE_BIT)
+            for k in range(5)]
 
 
 def circuit(c, vctrl_source, bits_on):
@@ -189,18 +188,20 @@ def npn_groups(top):
     return core
 
 
-def sweep(c, where):
-    """One transient of the whole schedule; returns (raw vectors, oscillator npn)."""
-    vctrl, bits = stimulus(c)
-    top = circuit(c, vctrl, bits)
+def sweep(c, vctrl):
+    """One transient through every band at a held vctrl; returns the raw vectors and the
+    oscillator's npn."""
+    where = spicerun.folder(f"vco_{vctrl:g}V")
+    top = circuit(c, f"vc vctrls 0 dc {vctrl}", stimulus(c))
     core = npn_groups(top)
-    nodes = sorted({n for trio in core for n in trio if n != "0"} | {"xv.tp", "xv.tn", "vctrl"})
+    nodes = sorted({n for trio in core for n in trio if n != "0"} |
+                   {"xv.tp", "xv.tn", "vctrl"} | {f"xv.g{k}" for k in range(5)})
     vectors = " ".join(f"v({n})" for n in nodes) + " i(vvco)"
     step = 1.0 / (STEPS_A_CYCLE * F_TOP)
-    stop = schedule()[-1][3]
-    deck = f"""* oscillator bench, corner {c['name']}
+    _, stop = schedule()
+    deck = f"""* oscillator bench at vctrl {vctrl} V, corner {c['name']}
 {top}
-{operating_guess(c, where, schedule()[0][0])}
+{operating_guess(c, where, ORDER[0], vctrl)}
 ikick  xv.tp  0 pulse(0 1m 0.1n 0.1n 0.1n 0.2n)
 .control
 set filetype=binary
@@ -211,53 +212,100 @@ rusage time
 .endc
 .end
 """
-    spicerun.run(deck, where, "sweep", minutes=45)
-    path = Path(where) / "sweep.raw"
-    return spicerun.raw(path), core
+    spicerun.run(deck, where, "sweep", minutes=30)
+    path = where / "sweep.raw"
+    data = spicerun.raw(path)
+    path.unlink()
+    return data, core
 
 
-def level_table(t, vd):
-    """f[band, 0 or 1] at V_LOW and V_HIGH from the end of each level (the later read where a
-    level comes twice), the record of every level, and band 0 at V_LOW read from the start."""
-    table = np.full((BANDS, 2), np.nan)
-    trace = []
-    for band, v, t0, t1 in schedule():
-        try:
-            f = frequency(t, vd, t1 - MEASURE, t1)
-        except MeasureError as error:
-            raise spicerun.BenchError(f"band {band} at {v} V: {error}") from None
-        table[band, 0 if v == V_LOW else 1] = f
-        trace.append((band, v, t0, t1, f))
-    return table, trace, trace[0][4]
+def departure(t, gate, after, vdd33, share=GATE_LEFT):
+    """Time at which a switch gate first moves `share` of vdd33 from the rail it held just
+    before `after`."""
+    held = gate[max(np.searchsorted(t, after) - 1, 0)]
+    moved = np.nonzero((t > after) & (np.abs(gate - held) > share * vdd33))[0]
+    if not moved.size:
+        raise spicerun.BenchError(f"a switch gate did not move after the step at {after * 1e9:.3f} ns")
+    return t[moved[0]]
+
+
+def levels_of(t, data, vdd33):
+    """(band, start, switched, end) of every level. The step's own switch gate is past
+    mid-rail at `switched`, and the level is read up to `end`, where the next step's gate
+    leaves its rail, since the tank holds the old band until then."""
+    levels, stop = schedule()
+    out = []
+    previous = None
+    for (band, t0), (after, t1) in zip(levels, levels[1:] + [(None, stop)]):
+        switched = t0
+        if previous is not None:
+            bit = (band ^ previous).bit_length() - 1
+            switched = departure(t, data[f"v(xv.g{bit})"], t0, vdd33, 0.5)
+        end = stop
+        if after is not None:
+            bit = (band ^ after).bit_length() - 1
+            end = departure(t, data[f"v(xv.g{bit})"], t1, vdd33)
+        out.append((band, t0, switched, end))
+        previous = band
+    return out
+
+
+def level_table(edges, levels):
+    """(band, start, switched, end, f) of every level, f over the last READ whole cycles
+    before its end."""
+    found = []
+    for band, t0, switched, end in levels:
+        last = np.searchsorted(edges, end, side="right") - 1
+        first = last - READ
+        if first < 0 or edges[first] < t0:
+            raise spicerun.BenchError(f"band {band}: fewer than {READ} whole cycles between "
+                                      f"{t0 * 1e9:.3f} and {end * 1e9:.3f} ns")
+        if edges[first] < switched:
+            raise spicerun.BenchError(f"band {band}: its switch gate passed mid-rail at "
+                                      f"{switched * 1e9:.3f} ns, after its read began")
+        found.append((band, t0, switched, end, READ / (edges[last] - edges[first])))
+    return found
 
 
 def body():
     c = spicerun.corner()
     where = spicerun.folder("vco")
-    data, core = sweep(c, where)
-    t = data["time"]
-    table, trace, first = level_table(t, data["v(xv.tp)"] - data["v(xv.tn)"])
 
+    # both window ends, one after the other: signoff gives a bench point one core
+    runs = [sweep(c, v) for v in (V_LOW, V_HIGH)]
+
+    table = np.full((BANDS, 2), np.nan)
     vce = veb = 0.0
-    for cn, bn, en in core:
-        v = {n: (data[f"v({n})"] if n != "0" else 0.0) for n in (cn, bn, en)}
-        vce = max(vce, float(np.max(v[cn] - v[en])))
-        veb = max(veb, float(np.max(v[en] - v[bn])))
+    power = []
+    records = []
 
-    np.savetxt(Path(where) / "bands.txt", np.column_stack([np.arange(BANDS), table / 1e9]),
+    # levels, npn stress, supply
+    for column, (vctrl, (data, core)) in enumerate(zip((V_LOW, V_HIGH), runs)):
+        t = data["time"]
+        vd = data["v(xv.tp)"] - data["v(xv.tn)"]
+        edges = crossings(t, vd)
+        for band, t0, switched, end, f in level_table(edges, levels_of(t, data, c["vdd33"])):
+            table[band, column] = f
+            records.append((band, vctrl, t0, switched, end, f))
+        for cn, bn, en in core:
+            v = {n: (data[f"v({n})"] if n != "0" else 0.0) for n in (cn, bn, en)}
+            vce = max(vce, float(np.max(v[cn] - v[en])))
+            veb = max(veb, float(np.max(v[en] - v[bn])))
+        power.append(-float(np.mean(data["i(vvco)"][t >= START])) * c["vdd33"] * 1e3)
+        np.savetxt(where / f"cycles_{vctrl:g}V.txt", np.column_stack([edges[1:] * 1e9, 1e-9 / np.diff(edges)]),
+                   fmt="%.5f %.6f", header="time_ns f_ghz, cycle by cycle from the tank's rising zero crossings")
+
+    # records
+    np.savetxt(where / "bands.txt", np.column_stack([np.arange(BANDS), table / 1e9]),
                fmt=["%d", "%.6f", "%.6f"], header=f"band f_ghz_at_{V_LOW}V f_ghz_at_{V_HIGH}V")
-    with open(Path(where) / "levels.txt", "w") as out:
-        out.write("# band vctrl_v start_ns end_ns f_ghz (read over the last "
-                  f"{MEASURE * 1e9:g} ns)\n")
-        for band, v, t0, t1, f in trace:
-            out.write(f"{band:2d} {v:.2f} {t0 * 1e9:8.3f} {t1 * 1e9:8.3f} {f / 1e9:.6f}\n")
+    with open(where / "levels.txt", "w") as out:
+        out.write("# band vctrl_v start_ns switched_ns read_end_ns f_ghz "
+                  f"(switched: own gate at mid-rail; f over the last {READ} whole cycles)\n")
+        for band, v, t0, switched, end, f in records:
+            out.write(f"{band:2d} {v:.2f} {t0 * 1e9:8.3f} {switched * 1e9:8.3f} {end * 1e9:8.3f} {f / 1e9:.6f}\n")
 
-    edges = crossings(t, data["v(xv.tp)"] - data["v(xv.tn)"])
-    np.savetxt(Path(where) / "cycles.txt", np.column_stack([edges[1:] * 1e9, 1e-9 / np.diff(edges)]),
-               fmt="%.4f %.6f", header="time_ns f_ghz, cycle by cycle from the tank's rising zero crossings")
-
+    # figures
     try:
-        # one step per band: the bank step is read at V_LOW
         got = band_table([V_LOW, V_HIGH], table, lo=V_LOW, mid=V_LOW, hi=V_HIGH)
     except MeasureError as error:
         raise spicerun.BenchError(f"band table: {error}") from None
@@ -267,11 +315,9 @@ def body():
     spicerun.figure("span_steps_min", got["span_steps_min"])
     spicerun.figure("bank_step_max_lsb", got["step_max_lsb"])
     spicerun.figure("kvco_mhz_v", (table[16, 1] - table[16, 0]) / (V_HIGH - V_LOW) / 1e6)
-    spicerun.figure("settle_error_mhz", abs(table[0, 0] - first) / 1e6)
     spicerun.figure("npn_vce_max_v", vce)
     spicerun.figure("npn_veb_max_v", max(0.0, veb))
-    spicerun.figure("power_mw", -float(np.mean(data["i(vvco)"][t >= START])) * c["vdd33"] * 1e3)
-    (Path(where) / "sweep.raw").unlink()
+    spicerun.figure("power_mw", float(np.mean(power)))
 
 
 if __name__ == "__main__":
