@@ -22,7 +22,7 @@ FREF        = 125e6
 TREF        = 1 / FREF
 STEPS       = 50                 # time steps a VCO cycle
 CYCLES      = 10                 # measured reference cycles
-SETTLE      = 10e-9              # oscillator and divider settled by here
+SETTLE      = 18e-9              # oscillator and divider settled, two fdiv edges at slow
 PASS1_PAST  = 2e-9               # pass 1 runs this far past SETTLE
 REF_START   = 1e-9               # earliest reference edge
 LONE_AFTER  = 0.25e-9            # lone pulse after the divider edge it answers
@@ -38,6 +38,7 @@ WINDOW_A    = 250                # run A's cycles behind its mean offset
 CLK_TO_M    = 0.5e-9             # the logic's clock-to-output on M[5:0]
 RATIO_MIN, RATIO_MAX = 0.75, 1.33
 UNIT                 = 4         # iref / UNIT is the pump's current a code step
+TEMP_STEP   = 7                  # C a point of the operating point's temperature sweep
 LEVELS = ("spice/divider.sp", "spice/pll.sp")
 PLL_PORTS = ("ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4 icp5 "
              "vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en en cnt_en q0 q1 q2 clkp clkn "
@@ -175,10 +176,7 @@ xpll {PLL_PORTS} pll
 cl1 clkp 0 150f
 cl2 clkn 0 150f
 
-* both PFD flip-flops cleared at the operating point
-.ic v(xpll.xpfd.rstb)=0
-
-* the divider's state, resolved in a deck of its own
+* operating point at the corner, from the sweep of its own deck
 {guess}
 
 * MASH and encoder on clk_div = fdiv
@@ -202,10 +200,10 @@ write loop_b.raw {vectors}
 
 
 def divider_guess(c, where):
-    """.nodeset line for the divider in the loop deck: ngspice finds no operating point of a
-    powered CML cell from its own start, so the divider alone is powered up from 0 V with
-    its clock held at the oscillator's output level and M at 0, as the loop deck holds them,
-    and its final state is the guess."""
+    """{node: voltage} of the divider at the loop deck's operating point: ngspice finds no
+    operating point of a powered CML cell from its own start, so the divider alone is powered
+    up from 0 V with its clock held at the oscillator's output level and M at 0, as the loop
+    deck holds them, and its state at 3 ns is taken."""
     vdd, vdd33 = c["vdd"], c["vdd33"]
     deck = f"""* loop_b: the divider powered up from 0 V, clock held
 {sr.includes(LEVELS[0])}
@@ -242,25 +240,51 @@ write guess.raw all
     return nodes
 
 
-def operating_guess(c, start, where):
-    """.nodeset line for the loop deck: every block but the divider from the operating point
-    of the loop deck with the divider left out (when ngspice finds one), the divider from
-    divider_guess."""
+def temperature_steps(temp):
+    """DC sweep from 27 C to the corner's temperature in steps of at most TEMP_STEP."""
+    count = max(1, int(np.ceil(abs(temp - 27) / TEMP_STEP)))
+    return 27.0, float(temp), (temp - 27) / count if temp != 27 else 1.0
+
+
+def swept(c, deck, where, name):
+    """{node: voltage} of the loop deck `deck` at the corner, swept from 27 C."""
+    sweep = "dc temp {:g} {:g} {:.6g}".format(*temperature_steps(c["temp"]))
+    deck = re.sub(r"\.control.*\.endc", f".control\n{sweep}\nset filetype=binary\nwrite {name}.raw all\n.endc",
+                  deck, flags=re.S)
+    deck = re.sub(r"^(alg|\.model lg_).*$", "", deck, flags=re.M)
+    sr.run(deck, where, name)
+    found = sr.raw(Path(where) / f"{name}.raw")
+    if "temp-sweep" not in found or abs(found["temp-sweep"][-1] - c["temp"]) > 0.01:
+        raise sr.BenchError(f"the {name} deck's temperature sweep did not reach {c['temp']:g} C")
+    nodes = {vector[2:-1]: values for vector, values in found.items()
+             if vector.startswith("v(") and "#" not in vector
+             and (vector.startswith("v(xpll.") or vector[2:-1] in ("fdiv", "q0", "q1", "q2", "clkp", "clkn"))}
+    if not nodes or not all(np.all(np.isfinite(v)) for v in nodes.values()):
+        raise sr.BenchError(f"the {name} deck's operating point is not finite")
+    return {n: float(v[-1]) for n, v in nodes.items()}
+
+
+def operating_point(c, start, where):
+    """.ic line holding every node of the loop deck at its operating point at the corner.
+
+    At 125 C and -40 C gmin and source stepping fail from zero and from a .nodeset, with NaN
+    in the bias block's npn, so the loop without the divider is solved at 27 C and carried to
+    the corner by a DC sweep in temperature. The transient's operating point then holds every
+    node but the divider's two tail references, and solves those and the devices' internal
+    nodes."""
     stub = ".subckt divider inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ibias1 ibias2 vdd33 vdd vss\n.ends divider\n"
     deck = pll_deck(c, start, "none.vvp", "", 1e-9, None, None)
-    deck = deck.replace(sr.includes(*LEVELS), stub + sr.includes(*LEVELS))
-    deck = re.sub(r"\.control.*\.endc", ".control\nop\nset filetype=binary\nwrite rest.raw all\n.endc", deck, flags=re.S)
-    deck = re.sub(r"^(alg|\.model lg_).*$", "", deck, flags=re.M)
-    nodes = {}
-    try:
-        sr.run(deck, where, "rest")
-        found = sr.raw(Path(where) / "rest.raw")
-        nodes = {name[2:-1]: float(values[0]) for name, values in found.items()
-                 if name.startswith("v(xpll.") and "#" not in name and not name.startswith("v(xpll.xdiv.")}
-    except sr.BenchError:
-        pass                             # the divider's guess alone then
+    nodes = swept(c, deck.replace(sr.includes(*LEVELS), stub + sr.includes(*LEVELS)), where, "rest")
+    nodes = {n: v for n, v in nodes.items() if not n.startswith("xpll.xdiv.")}
+    if max(nodes["xpll.up"], nodes["xpll.dn"]) > 0.1 * c["vdd"]:
+        raise sr.BenchError("the PFD's flip-flops are not cleared at the operating point")
     nodes.update(divider_guess(c, where))
-    return ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(nodes.items()))
+
+    # The divider's power-up deck ends before its tail references have charged (0.82 V at
+    # 3 ns at fast against 1.19 V at the operating point), so the operating point solves them.
+    for tail in ("xpll.itail_c1", "xpll.itail_c2"):
+        del nodes[tail]
+    return ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in sorted(nodes.items()))
 
 
 def corner_deck(c, start):
@@ -493,7 +517,7 @@ def _run_b(c, where, start):
     checks, saves, count = npn_checks()
 
     # pass 1: force path on, reference low, to SETTLE
-    guess = operating_guess(c, start, where)
+    guess = operating_point(c, start, where)
     sr.run(pll_deck(c, start, vvp, guess, SETTLE + PASS1_PAST, None, None), where, "pass1", minutes=60)
     cpu_pass1 = cpu_seconds()
     w = sr.raw(where / "loop_b.raw")
@@ -585,7 +609,7 @@ def run_full(c, where, start, stop_us=FULL_US, window_cycles=FULL_WINDOW):
     vdd = c["vdd"]
     word, nint, cycles_a = int(start["word"]), int(start["nint"]), int(start["mash_cycles"])
     vvp = cosim.build(where, "loop_b_mash", {"WORD": word, "NINT": nint, "CYCLES": cycles_a}).name
-    guess = operating_guess(c, start, where)
+    guess = operating_point(c, start, where)
     sr.run(pll_deck(c, start, vvp, guess, SETTLE + PASS1_PAST, None, None), where, "full_pass1", minutes=60)
     w = sr.raw(where / "loop_b.raw")
     t, vco, div, _ = edges_of(w, vdd)

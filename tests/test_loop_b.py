@@ -191,3 +191,15 @@ def test_reference_refuses_edges_that_do_not_alternate():
     div = np.array([2.2, 6.3, 19.0, 21.9]) * 1e-9
     with pytest.raises(loop_b.sr.BenchError):
         loop_b.plan_reference(div, 3, div[3], 2.0e-9)
+
+
+# ---- the operating point's temperature sweep ------------------------------------------
+
+@pytest.mark.parametrize("temp, points", [(125, 15), (-40, 11), (27, 1), (30, 2)])
+def test_temperature_sweep_ends_at_the_corner(temp, points):
+    first, last, step = loop_b.temperature_steps(temp)
+    swept = first + step * np.arange(points)
+    assert first == 27 and last == temp
+    assert swept[-1] == pytest.approx(temp)
+    assert abs(step) <= loop_b.TEMP_STEP
+    assert np.sign(step) == np.sign(temp - 27) or temp == 27

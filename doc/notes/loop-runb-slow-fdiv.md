@@ -15,5 +15,11 @@ divider; the divider bench's committed figures show every modulus counted at slo
 further: the level shifter and the cells are other blocks' files, and their owners should run
 the divider at slow with the oscillator's own amplitude.
 
-**Fix.** None in run B, which must fail when the divider gives no edge. The rows lock_count,
-lock_correction, npn_vce and npn_veb stay pending at slow.
+**Fix.** None in run B, which must fail when the divider gives no edge.
+
+**Later run.** On the blocks of the CI rehearsal of 2026-12-20, with that rehearsal's run A
+end state (band 25, pump code 14, vforce code 39) and the operating point of
+loop-runb-operating-point.md, fdiv toggles at slow: its first rising edges come at 6.9 ns and
+13.6 ns. Run B then ran to its end at slow (run runb-s6) with count_errors 0,
+correction_ratio 0.787, npn_vce_max_v 1.188 V and npn_veb_max_v 0 V. The level shifter's
+failure above was not seen again on these blocks.

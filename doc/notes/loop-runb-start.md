@@ -51,7 +51,7 @@ With the loop locked, the divider-minus-reference time at edge n is run A's mean
 Tvco x (S[n] - mean S), where S[n] sums m - N_int - x over the moduli counted up to edge n and
 the mean is taken over run A's last 250 edges. For word 3172232 a 64-edge mean differs from
 the 250-edge mean by at most 6 ps. The ten measured cycles start at the first divider edge
-after 10 ns whose release (two reference periods and 1.5 ns before it) falls after the first
+after 18 ns whose release (two reference periods and 1.5 ns before it) falls after the first
 periodic reference edge, or up to four edges later where the commanded ten-cycle span is at
 least 0.6 ns (fewer than 1 % of start positions of this word span less than 0.5 ns).
 

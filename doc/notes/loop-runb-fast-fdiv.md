@@ -1,0 +1,34 @@
+# Run B at the fast corner: cell 1 never swallows, fdiv stays low
+
+**Failure.** With its operating point found (loop-runb-operating-point.md), run B at the fast
+corner (ff, 1.26 V, 3.465 V, -40 C) stops in pass 1 with "0 divider edges by 20 ns". The start
+was run A's end state of run lead-fast: band 11, pump code 14, vforce code 31, vctrl
+0.617 V, offset 2.179 ns (run runb-f6). The oscillator ran at 3.146 GHz with 0.85 V peak to
+peak differential from 4 ns on, and fdiv fell from its operating-point level at 1 ns and never
+rose again. A first run with the filter at 0.61 V behaved the same way, and a 32 ns rerun of
+its deck with the divider's nodes saved (run runb-f3) gives the reading below.
+
+**Cause, as far as read.** Cells 2 to 4 and the level shifter run: o1 and o2 toggle at the
+oscillator's half and quarter rate, ck4 follows o2, and mo4, mo3 and mi2 (cell 2's mod-in)
+pulse once every 6.36 ns, which is 20 oscillator periods. Cell 2's mod-out mo2 pulses each
+time, but only for 0.28 ns (at slow 0.64 ns, one period of o1), and cell 1's mod-out fd never
+crosses zero (its peak is -11 mV in the first cycle and -215 mV in the cycle at 24 ns), so
+cell 1 never swallows a cycle and fdiv gets no edge.
+
+Cell 2's mod latch is open while o1 is low and takes AND(mi2, o2). In the cycle at 24 ns,
+mi2 rises 0.59 ns after an o2 rising edge and falls at 25.142 ns, 95 ps before o2's next high
+phase ends and 51 ps before the o1 rising edge that closes the latch, so the latch closes on
+a low input and mo2 is cut short. At slow mi2 rises 0.13 ns before o2 and covers its whole
+high phase. The path from o2 through the level shifter's ck channel, cell 3 and the level
+shifter's mod channel to mi2 is fastest at this corner, so the race is lost there. Run runb-f3
+started the cells' tail references from 0.82 V (1.15 V at 6 ns and still rising), and
+run runb-f6, which solves them at the operating point (1.19 V), fails in the same way.
+
+The divider bench counts every modulus at fast with a tank source of 150 mV a side and ideal
+50 uA tails. In the loop the oscillator drives cell 1 with about 0.21 V a side and the tails
+come from the bias block, at -40 C. Not traced further: the cells and the level shifter are
+other blocks' files, and their owners should run the divider at fast with the oscillator's
+own amplitude and the bias block's tails.
+
+**Fix.** None in run B, which must fail when the divider gives no edge. The rows lock_count,
+lock_correction, npn_vce and npn_veb stay pending at fast.
