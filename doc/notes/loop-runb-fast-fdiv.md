@@ -30,5 +30,39 @@ come from the bias block, at -40 C. Not traced further: the cells and the level 
 other blocks' files, and their owners should run the divider at fast with the oscillator's
 own amplitude and the bias block's tails.
 
-**Fix.** None in run B, which must fail when the divider gives no edge. The rows lock_count,
-lock_correction, npn_vce and npn_veb stay pending at fast.
+**Margins.** Cell 2 takes mi2 at the rising edge of o1 that ends an o2 high phase. mi2, one
+o2 period wide, must rise after one such edge and fall after the next. The margins below were
+read from the divider bench's own decks at 3.5 GHz (runs sm40_old and fm40_old, the bench's
+deck with o1, o2 and mi2 written out) and from run B's pass 1 at 3.15 GHz (runs runb-f3 and
+sx_old). The first margin is the smaller of mi2's rise after the earlier edge and its fall
+after the capturing edge; the second is the capturing edge after mi2's rise.
+
+| point | input | early side | late side |
+|---|---|---|---|
+| ff, -40 C, divider bench | 3.5 GHz, 0.26 V peak | 20 ps | 1060 ps |
+| ss, -40 C, divider bench | 3.5 GHz, 0.26 V peak | 352 ps | 583 ps |
+| ff, -40 C, run B | 3.15 GHz, 0.42 V peak | -51 ps | |
+| ss, 125 C, run B | 3.15 GHz | 377 ps | 803 ps |
+
+The path from o2 through the level shifter's clock channel, cell 3 and the mod channel is
+CMOS for most of its length, so its delay falls by about 0.45 ns from ss to ff, and the pulse
+sits at the early end of the window at ff. In the loop the oscillator's larger swing and the
+bias block's tails move it the last 70 ps.
+
+**Tried.** A delay stage in the level shifter's clock channel (an rppd and cap_cmim RC behind a
+strong inverter, then two inverters, so cell 3 keeps its clock edge) moved mi2 by 0.21 ns at
+ff, -40 C and 0.27 ns at ss, 125 C in run B's pass 1, and run B's divider then gave its edges
+at ff (run fx4). The divider bench then failed every modulus at ss, -40 C (run lead-div-sm40):
+there the stage's inverters, driven by the RC's slow edge at 1.14 V and -40 C, delayed ck4 by
+about 0.5 ns more, and mi2 left the window at its late side. The stage was taken out again.
+Two RC stages (0.31 ns at ff) and weaker inverters (0.51 ns at ff, clock lost at ss) were
+worse.
+
+**Fix.** Not made. The delay to add must be about 0.25 ns at every corner, which a CMOS stage
+at 1.14 V cannot hold from -40 to 125 C. The candidates are a delay in the CML part of the
+path (a bipolar stage, whose delay follows the tail currents and the rppd loads, not the
+MOS threshold), or retiming mi2 in a CML latch on cell 2's own clock. The divider bench should
+also print these margins, since counting moduli at one amplitude hid a 20 ps margin. Run B
+must fail when the divider gives no edge, so the rows lock_count, lock_correction, npn_vce
+and npn_veb stay pending at fast, and lock with them, since the loop bench's point gives no
+value when run B fails.
