@@ -27,48 +27,53 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone with an
-empty HOME, 2026-12-20 from 17:11 UTC, on the schematics of the leaf blocks (none is drawn yet).
-The figure is the worst over the points the row names. A row not met, or not run, stands in
-`signoff/pending` with its reason.
+empty HOME, 2026-12-20 from 23:02 UTC (commit 0b66c97), on the schematics of the leaf blocks
+(none is drawn yet), unless the row says otherwise. The figure is the worst over the points
+the row names. A row not met, or not run, stands in `signoff/pending` with its reason.
 
 | row | limit | figure (worst) | where | bench |
 |---|---|---|---|---|
-| range_low | at most 3.0625 GHz | 2.9574 GHz | fast, -40 C | vco, nine points |
+| range_low | at most 3.0625 GHz | 2.9573 GHz | fast, -40 C | vco, nine points |
 | range_high | at least 3.1875 GHz | 3.3015 GHz | slow, 125 C | vco, nine points |
-| band_overlap | at least 0.3334 | 0.577 | slow, 125 C | vco, nine points |
+| band_overlap | at least 0.3334 | 0.587 | slow, 125 C | vco, nine points |
 | npn_vce_vco / npn_veb_vco | 1.4 V / 1.0 V | 1.202 V / 0 V | slow, -40 C | vco, nine points |
 | divider_moduli / divider_coverage | 0 failed / 17 checked | 0 / 17 | every point | divider, nine points |
 | npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.297 V / 0 V | slow, -40 C | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
 | ref_spur | at most -45 dBc | -53.6 dBc | fast, lock at 0.85 V | pump, three corners |
 | ref_spur_mismatch | at most -45 dBc | -55.70 dBc | worst of 20 samples | pump, tt |
-| cp_window (project row) | at most 10 % | 5.88 % | fast | pumpdc, three corners |
-| icp_r2_tracking (project row) | at most 3 % | 2.07 % | fast | pumpdc, three corners |
+| cp_window (project row) | at most 10 % | 5.88 % at fast | | pumpdc, three corners |
+| icp_r2_tracking (project row) | at most 3 % | 2.07 % at fast | | pumpdc, three corners |
 | force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 131.6 / 144.4 Ohm, not met | slow | pumpdc, three corners |
 | buffer_swing | at least 0.5 Vppd | 0.799 Vppd | slow, 125 C | buffer, nine points |
-| buffer_duty | at most 2 % | 0.0016 % | fast, -40 C | buffer, nine points |
+| buffer_duty | at most 2 % | 0.0016 % at fast, -40 C | | buffer, nine points |
 | buffer_duty_mismatch | at most 2 % | 0.689 % | worst of 20 samples | buffer, tt |
-| npn_vce_powerup / npn_veb_powerup | 1.4 V / 1.0 V | 1.223 V / 0.079 V at eight points; fast -40 C not measured, not met | tt -40 C / fast 27 C | powerup, nine points |
-| lock_tt | at most 1 ppm | 0.417 ppm | tt | loop, run A |
-| lock | at most 1 ppm | 0.417 ppm at tt; 2.84 ppm at slow, not met; fast not measured (run A stops) | slow | loop, run A |
-| lock_count | 0 | 0 at tt; slow and fast not measured (run B finds no operating point at slow, run A stops at fast) | tt | loop, run B |
-| lock_correction | 0.75 to 1.33 | 0.889 at tt; slow and fast not measured | tt | loop, run B |
+| npn_vce_powerup / npn_veb_powerup | 1.4 V / 1.0 V | 1.226 V / 0.079 V | fast -40 C / fast 27 C | powerup, nine points |
+| lock_tt | at most 1 ppm | 1.57 ppm, not met (0.417 in the previous rehearsal at a 1 ns step); run A's phase wanders by about 2 ps at reltol 1e-3, so one reading lies within about 1.5 ppm | tt | loop, run A |
+| lock | at most 1 ppm | 1.98 ppm at slow, 1.57 at tt, not met; fast gives no value because run B fails there (run A alone read 0.615 ppm at fast in run lead-fast) | slow | loop, run A |
+| lock_count | 0 | 0 at tt and slow; fast not measured (run B's divider gives no edge) | tt, slow | loop, run B |
+| lock_correction | 0.75 to 1.33 | 0.767 at tt, 0.787 at slow; fast not measured | tt | loop, run B |
 | power | at most 90 mW | 55.8 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop, run B |
-| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.265 V / 0 V at tt; slow and fast not measured | tt | loop, run B |
+| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.248 V / 0 V at tt, 1.188 V / 0 V at slow; fast not measured | tt | loop, run B |
 | mash_bit_exact / mash_compared | 0 / at least 1,048,576 | 0 mismatches of 1,179,644 | | logic |
 | mash_slope | 77 to 83 dB/decade | 80.27 dB/decade | word 3172232 | logic |
 | mash_mean | at most 8 | 0.875 | word 3172232 | logic |
 | cml23_count (cml23 configuration) | 0 | 0 on the schematic, not drawn yet | every point | cml23, nine points |
-| lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 133.9 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
+| lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 74 to 136 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
 | bandwidth, phase margin, lock time, jitter, model agreement | | the loop model is not built yet | | |
 | logic_selfcheck, logic_cases, logic_reset, flow rows | | the control logic and its flow are not built yet | | |
 
-Other figures of the same run: the vforce DAC spans 0.300 to 0.928 V at tt in 10 mV steps
-(largest error 3.3 mV, at slow), the force path settles onto C2 within 1 mV in 141 ns at tt
-and 366 ns at slow, Icp x R2 is 74.7 mV a code step at tt, the divider's mod path into cell 2
-takes 74 to 136 ps against its 300 ps budget and fdiv's high time is 1.55 to 2.98 ns, the
-oscillator draws 13.1 to 15.6 mW and its band-16 secant gain is 86 to 109 MHz/V, and the buffer
-draws 17.0 to 24.6 mW. The oscillator has no amplitude loop yet (`doc/notes/vco-amplitude.md`).
+Other figures of the same run: the oscillator draws 13.2 to 15.8 mW and its band-16 secant
+gain is 88 to 110 MHz/V, the buffer draws 17.0 to 24.6 mW, the divider's mod path into cell 2
+takes 74 to 136 ps against its 300 ps budget and fdiv's high time is 1.55 to 2.98 ns. The
+oscillator has no amplitude loop yet (`doc/notes/vco-amplitude.md`).
+
+Two findings of this work stand behind the open loop rows. At slow, run A's phase wanders by
+about 10 ps at the simulator's default reltol of 1e-3, and the same deck at reltol 1e-4 reads
+-0.50 to +0.77 ppm (`doc/notes/loop-run-a-slow-wander.md`). At fast, cell 2 of the divider
+catches its mod-in pulse only 20 ps inside its window in the divider bench at 3.5 GHz, and
+misses it by 51 ps in the loop, where the oscillator's swing is larger, so run B's divider
+gives no edge (`doc/notes/loop-runb-fast-fdiv.md`).
 
 ## 2. Set-up
 
@@ -118,9 +123,20 @@ The repository is laid out as follows.
 
 `.ci/run` installs what it uses (apt's make, patch and rsync where missing, and the Python
 packages of `requirements.txt`), checks that signoff, ngspice, Icarus Verilog, Verilator and
-the kit are present, and calls `make test`. The local rehearsal of 2026-12-20 (clean clone,
-empty HOME, 8 cores, from 17:11 UTC) took 5587 s (93 minutes) and ended SIGNOFF OPEN on each of the three configurations, exit 0, with the five planted faults caught (csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16 and clkdiv_from_cell3 on divider_transitions, pump_from_multiplier_tracking on icp_r2_tracking). Its pending list still held the row power, which the run met, so the row has been removed since. The rehearsal ran the tree of commit ea9615a; the commits after it change the pending list, the documents, the order of the benches, comments, the tuning sweep and run B's removed development entry, none of which a CI row runs, and CI has not been run again on them in full. In that run the benches
-started in the order of the configuration, so the loop bench, the longest thread (about an hour
-a corner), started 36 minutes in. It is now listed first. The oscillator bench (about 15
-CPU-minutes a point against a plan of 4) and the loop bench (about an hour against 35) are over
-their CPU columns, which is why CI is over its 60-minute aim.
+the kit are present, and calls `make test`.
+
+The last local rehearsal (clean clone of commit 0b66c97, empty HOME, 8 cores, 2026-12-20 from
+23:02 UTC) ran about 89 minutes: 13 s of unit tests (206 passed), 4583 s of spec runs and 710 s
+of planted faults. cml23 and lvlshift ended SIGNOFF OPEN. epicycle ended SIGNOFF FAIL on one
+row, lock_tt (1.57 ppm), every other failure being on the pending list, and the five planted
+faults were caught (csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16 and
+clkdiv_from_cell3 on divider_transitions, pump_from_multiplier_tracking on icp_r2_tracking).
+lock_tt has been put on the pending list since, with the reason that run A's reading at
+reltol 1e-3 is within its numerical wander (section 1). CI has not been run again in full
+after that change.
+
+The run is over its 60-minute aim for two reasons. The sign-off runs the benches in the order
+of the specification's rows, so the loop bench's three corners start only after the
+oscillator, divider and pump points, 28 minutes in. The loop bench then takes about 50
+minutes a corner (run A about 30, run B about 17) against the plan's 35. The oscillator bench
+now costs about 6 CPU-minutes a point (plan 4) and the divider bench 4 to 6 (plan 6).

@@ -27,8 +27,8 @@ and `--corner slow`), read 0.42 ppm at tt (band 19, force code 31) and 2.84 ppm 
 25, force code 39). At slow the force path left vc2 9 mV below the lock voltage at the release,
 but the phase had settled by 3 us: from there it wandered 8 ps from peak to peak, and the
 window's two edges fell 5.7 ps apart. The wander of part 2 is therefore what keeps the row
-open. Its cause was not found: the pump's nonlinearity folding the MASH's noise down, and the
-simulator's own charge error in each cycle, are the candidates, and a run with a tighter
-reltol would tell them apart. The force path should also land vc2 within a few mV of its code
+open. A run with a tighter reltol later told the two candidates apart: the wander is the
+simulator's own charge error at reltol 1e-3, not the pump folding the MASH's noise down
+(loop-run-a-slow-wander.md). The force path should also land vc2 within a few mV of its code
 (the buffer's offset and the pump's current during force). Run A with 5 us costs about 1.2
 times the 4 us run.

@@ -46,9 +46,13 @@ the cycle's net charge of about 1.5e-4 of the charge moved, varying slowly.
    reltol 1e-4 (item 2) any such error is below what the row can see.
 
 **State.** The loop settles at slow, and the settled loop meets 1 ppm when the simulator is
-accurate enough to show it (slowB). Run A in CI still runs at reltol 1e-3, because reltol
-1e-4 costs about 2.9 times as much and would put the loop bench at about an hour a corner.
-The row lock stays open at slow with the rehearsal's figure (2.84 ppm) until run A's
-accuracy is bought within its CPU column: the candidates are reltol 2e-4 (run slow_r2) with
-the settling cut to the plan's 4 us, and ngspice's own trtol of 1 in place of 7 for the
-XSPICE deck (0.65 times the cost was the gain of trtol 7).
+accurate enough to show it (slowB). At reltol 2e-4 with the 0.5 ns step (run slow_r2, 6.3 us,
+2048 s, 2.3 times slowA's cost a microsecond) the wander is gone as well: block means within
+0.8 ps from 4.5 us on. What is left there is the preset's settling tail, so that the 2 us
+window starting at 4.0 us reads -1.11 ppm and the block means fall by 2.3 ps from 4.0 to
+5.0 us. Run A in CI still runs at reltol 1e-3, because reltol 2e-4 with the 5 us of settling
+that the tail needs would put the loop bench near an hour a corner. The row lock stays open
+at slow with the rehearsal's figure (2.84 ppm). The way to bring it inside its CPU column is a
+preset that lands closer (the force buffer's output resistance and the pump's current while
+forcing set most of C2's 9 mV error at release), so that 4 us of settling suffice at reltol
+2e-4.
