@@ -56,3 +56,11 @@ at slow with the rehearsal's figure (2.84 ppm). The way to bring it inside its C
 preset that lands closer (the force buffer's output resistance and the pump's current while
 forcing set most of C2's 9 mV error at release), so that 4 us of settling suffice at reltol
 2e-4.
+
+At tt, the rehearsal's run A deck rerun at reltol 3e-4 (run tt_rel3, stopped at 5.5 us) kept
+its 0.25 us block means within 768.1 to 769.1 ps from 3.75 us on, where reltol 1e-3 (the
+rehearsal from 23:02) moved between 760.8 and 764.3 ps, and it reached 5.4 us in about 1.6
+times the rehearsal's time a microsecond. ngspice's own trtol of 1 in place of 7 (run
+tt_trtol1, stopped at 4.2 us) was as steady and about 2 times slower. Reltol 3e-4 is
+therefore the first setting to try at every corner.
+
