@@ -61,6 +61,6 @@ At tt, the rehearsal's run A deck rerun at reltol 3e-4 (run tt_rel3, stopped at 
 its 0.25 us block means within 768.1 to 769.1 ps from 3.75 us on, where reltol 1e-3 (the
 rehearsal from 23:02) moved between 760.8 and 764.3 ps, and it reached 5.4 us in about 1.6
 times the rehearsal's time a microsecond. ngspice's own trtol of 1 in place of 7 (run
-tt_trtol1, stopped at 4.2 us) was as steady and about 2 times slower. Reltol 3e-4 is
+tt_trtol1, stopped at 4.4 us) was as steady and about 2 times slower. Reltol 3e-4 is
 therefore the first setting to try at every corner.
 
