@@ -85,7 +85,7 @@ xmr    vrep   gref   0  0  sg13_hv_nmos  w=2u  l=1u  ng=1
 * ---- cell 1 (under test), cell 2 on its output, level shifter on both --------------
 xc1    inp inn mo2p mo2n m0p m0n fdp fdn o1p o1n ib1 vdd33 0 cml23
 xc2    o1p o1n mi2p mi2n m1p m1n mo2p mo2n o2p o2n ib2 vdd33 0 cml23
-xls    o2p o2n ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd 0 lvlshift
+xls    o2p o2n o1p o1n ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd 0 lvlshift
 
 * ---- buffer on the same coupled nets, into the serializer's load --------------------
 xbuf   inp inn bop bon ibb vdd33 0 buf

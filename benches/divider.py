@@ -224,7 +224,8 @@ def main_deck(c, moduli, tstop, kit, source_amp, ff):
     step = TIN / STEPS
     tail = tail_cycles(moduli) * TIN
     mo_cmos, mop, mon = (port_net("lvlshift", port) for port in ("mo_cmos", "mop", "mon"))
-    nodes = {"inp", "inn", "fdiv", "run", mo_cmos, mop, mon} | {n for npn in npn_nodes() for n in npn}
+    clocks = [div_net(n) for n in ("o1p", "o1n", "o2p", "o2n")]
+    nodes = {"inp", "inn", "fdiv", "run", mo_cmos, mop, mon, *clocks} | {n for npn in npn_nodes() for n in npn}
     save = " ".join(f"v({n})" for n in sorted(nodes - {"0"}))
     meas = []
     for k, (col, base, emit) in enumerate(npn_nodes()):
@@ -289,7 +290,9 @@ end
 rusage trantime tranpoints traniter
 let vin = v(inp) - v(inn)
 let mi2 = v({mop}) - v({mon})
-wrdata divider.txt vin v(fdiv) v(run) v({mo_cmos}) mi2
+let o1 = v({clocks[0]}) - v({clocks[1]})
+let o2 = v({clocks[2]}) - v({clocks[3]})
+wrdata divider.txt vin v(fdiv) v(run) v({mo_cmos}) mi2 o1 o2
 meas tran i33 avg i(vs33) from={T_SETTLE:.4g}
 meas tran i12 avg i(vs) from={T_SETTLE:.4g}
 {chr(10).join(meas)}
@@ -322,6 +325,18 @@ def clock_to_output(t, clock, q, vdd):
     if len(delays) < 2:
         raise measure.MeasureError("the output did not both rise and fall")
     return max(delays), max(slopes)
+
+
+def mod_window(t, o1, o2, mi2):
+    """(setup, hold) of cell 2's mod latch on its mod in mi2: the latch is open while cell 2's
+    clock o1 is low and closes on the o1 rising edge that ends a high phase of cell 2's
+    output o2, the last o1 rise before each o2 fall."""
+    clock = measure.crossings(t, o1, 0.0)
+    closes = [clock[clock < f][-1] for f in measure.crossings(t, o2, 0.0, rising=False) if np.any(clock < f)]
+    if not closes:
+        raise measure.MeasureError("cell 2's output never fell after a clock edge")
+    return measure.capture_window(closes, measure.crossings(t, mi2, 0.0),
+                                  measure.crossings(t, mi2, 0.0, rising=False))
 
 
 def flipflop(where, c):
@@ -410,7 +425,7 @@ def body():
         raise sr.BenchError("ngspice's transient statistics are missing from the log")
     print(f"bench: transient {float(cost['analysis time']):.0f} s of CPU, {int(cost['timepoints'])} points, "
           f"{int(cost['iterations'])} iterations", file=sys.stderr)
-    t, (vin, fdiv, run, mo3, mi2) = sr.wrdata(where / "divider.txt", 5)
+    t, (vin, fdiv, run, mo3, mi2, o1, o2) = sr.wrdata(where / "divider.txt", 7)
 
     good, bad, e0 = check(t, vin, fdiv, run, c["vdd"], moduli)
     failed = [m for m in MODULI if bad[m]]
@@ -443,8 +458,8 @@ def body():
         raise sr.BenchError(f"cell 1's input is {peak:.3f} V differential peak, not the floor {VIN_FLOOR} V")
     sr.figure("input_peak_v", peak)
 
-    # the mod path and fdiv's pulse exist only in a divider that counts; a stopped one has
-    # failed its moduli above, and these two figures, read by no row, are then left out
+    # the mod path, fdiv's pulse and cell 2's mod window exist only in a divider that counts;
+    # a stopped one has failed its moduli above, and these figures are then left out
     start = e0 if e0 is not None else T_SETTLE
     late = (t > T_SETTLE) & (t < t[-1] - 1e-9)
     after = t > T_SETTLE
@@ -454,13 +469,16 @@ def body():
         fall = measure.edge_delays(measure.crossings(t[late], mo3[late], c["vdd"] / 2, rising=False),
                                    measure.crossings(t[after], mi2[after], 0.0, rising=False), 1e-9)
         high = measure.high_times(t[t >= start], fdiv[t >= start], c["vdd"] / 2)
+        setup, hold = mod_window(t[after], o1[after], o2[after], mi2[after])
     except measure.MeasureError as error:
         if not failed:
-            raise sr.BenchError(f"mod path or fdiv pulse not measurable: {error}") from None
-        print(f"bench: mod path or fdiv pulse not measurable: {error}", file=sys.stderr)
+            raise sr.BenchError(f"mod path, fdiv pulse or mod window not measurable: {error}") from None
+        print(f"bench: mod path, fdiv pulse or mod window not measurable: {error}", file=sys.stderr)
         return
     sr.figure("mod_delay_ps", max(rise.max(), fall.max()) * 1e12)
     sr.figure("fdiv_high_ns", high.min() * 1e9)
+    sr.figure("mod_setup_ps", setup * 1e12)
+    sr.figure("mod_hold_ps", hold * 1e12)
 
 if __name__ == "__main__":
     sr.main(body)

@@ -38,6 +38,7 @@ WINDOW      = 250           # reference periods in the window: 2 us
 PHASE_ERR   = 1e-9          # divider later than its locked place at release
 OFFSET_LOCK = TREF / 4      # bleed's divider-minus-reference offset at lock
 T_MAX       = 0.5e-9        # largest time step of run A
+RELTOL      = 3e-4          # run A's relative tolerance: its phase holds to a fraction of a ps
 
 
 def bits(name, value, count, vdd):
@@ -161,7 +162,7 @@ bmin min 0 v = v(vdd33) - 0.3 * v(mi)
 vm0 m0 0 0
 vm1 m1 0 0
 xc1 inp inn mip min m0p m0n fdp fdn o1p o1n ib1 vdd33 0 cml23
-xls o1p o1n ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd 0 lvlshift
+xls o1p o1n inp inn ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd 0 lvlshift
 vmo mo3 0 0
 cw1 ck4 0 {WIRE}
 cw2 mi2p 0 {WIRE}
@@ -259,6 +260,8 @@ cfd fdiv 0 {WIRE}
 .ic v(xpfd.rstb)=0
 .control
 set xtrtol=7
+* at 1e-3 the settled phase wandered by 2 ps at tt and 10 ps at slow (loop-run-a-slow-wander.md)
+option reltol={RELTOL:g}
 save v(ref) v(fdiv) v(vctrl) v(vc2) v(vc3)
 tran 10p {stop:.6g} 0 {T_MAX:.4g}
 rusage all

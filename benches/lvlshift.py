@@ -67,7 +67,7 @@ vs33   vdd33  0  pwl(0 0 {RAMP:.3g} {vdd33})
 vs12   vdd    0  pwl(0 0 {RAMP:.3g} {vdd})
 
 * ---- level shifter under test; cell 2 on its mod and program outputs ----------------
-xls    o2p o2n ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd 0 lvlshift
+xls    o2p o2n o1p o1n ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd 0 lvlshift
 xc2    o1p o1n mi2p mi2n m1p m1n mo2p mo2n o2p o2n ib2 vdd33 0 cml23
 ib2    vdd33  ib2   50u
 

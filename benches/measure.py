@@ -258,6 +258,30 @@ def edge_delays(from_edges, to_edges, limit):
     return delay
 
 
+def capture_window(closes, rises, falls):
+    """(setup, hold) of a latch that must catch each high pulse at exactly one closing edge:
+    setup = closing edge - pulse rise; hold = the smaller of pulse fall - closing edge and
+    pulse rise - the closing edge before it. Smallest of each over the pulses that have a
+    closing edge before them; a pulse that holds no closing edge, or two, raises."""
+    c = np.sort(np.asarray(closes, float))
+    r = np.asarray(rises, float)
+    f = np.asarray(falls, float)
+    setup, hold = [], []
+    for a in r[r > c[0]] if len(c) else []:
+        later = f[f > a]
+        if len(later) == 0:
+            break                                 # the record ends inside the pulse
+        b = later[0]
+        inside = c[(c > a) & (c < b)]
+        if len(inside) != 1:
+            raise MeasureError(f"the pulse at {a:.6g} s holds {len(inside)} closing edges, not one")
+        setup.append(inside[0] - a)
+        hold.append(min(b - inside[0], a - c[c < a][-1]))
+    if not setup:
+        raise MeasureError("no whole pulse after a closing edge")
+    return min(setup), min(hold)
+
+
 def settle_time(t, v, t0, tol, hold):
     """Time from t0 until v stays within `tol` of its final value, the mean of the last `hold`
     seconds of the record. That last stretch must itself stay within tol / 4 of its mean (a

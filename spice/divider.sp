@@ -11,9 +11,10 @@ xc1  inp   inn   mo2p mo2n m0p m0n fdp  fdn  o1p o1n ibias1 vdd33 vss cml23
 xc2  o1p   o1n   mi2p mi2n m1p m1n mo2p mo2n o2p o2n ibias2 vdd33 vss cml23
 
 *---- level shifter -----------------------------------------------------------
-* Cell 3 counts on cell 2's clock falling, so its mod pulse reaches cell 2 inside cell 2's
-* read window. On the rising edge it came a period late at ss, 125 C with wire loads.
-xls  o2n o2p ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd vss lvlshift
+* Cell 3 counts on cell 2's output falling, retimed by half a clock period of cell 2 in the
+* level shifter, so its mod pulse reaches cell 2 in the middle of cell 2's read window at
+* every corner (divider-mod-window.md).
+xls  o2p o2n o1p o1n ck4 fdp fdn fdiv mo3 mi2p mi2n m0 m1 m0p m0n m1p m1n vdd33 vdd vss lvlshift
 
 *---- TSPC cells --------------------------------------------------------------
 xc3  ck4   mo4   m2   vdd  o3  mo3  vdd vss tspc23

@@ -1,23 +1,51 @@
 * lvlshift.sp: level shifter between CML cells and 1.2 V CMOS
 *-------------------------------------------------------------------------------
-.subckt lvlshift ckp ckn ck_cmos fdp fdn fdiv mo_cmos mop mon m0 m1 m0p m0n m1p m1n vdd33 vdd vss
+.subckt lvlshift qp qn ckp ckn ck_cmos fdp fdn fdiv mo_cmos mop mon m0 m1 m0p m0n m1p m1n vdd33 vdd vss
 
 * CML to CMOS: a follower on each side, then an rppd divider compensated by cap_cmim
 * (R1 C1 = R2 C2) to about 0.9 V common mode and 0.42 of the swing, an lv NMOS pair with
 * a PMOS mirror load, and inverters. The ratio of 0.42 keeps the pair's tail out of triode
 * at ss, -40 C, where 0.32 starved it.
 * CMOS to CML: an lv NMOS pair steered by the CMOS signal and its complement, its drains
-* shielded by sg13_hv_nmos cascodes, into rppd loads on vdd33. All tails mirror a 100 uA
+* shielded by sg13_hv_nmos cascodes, into rppd loads on vdd33. The tails mirror a 100 uA
 * reference made here from vdd33, so the CML swing tracks the resistor corner.
+* Ports: qp, qn are cell 2's output and ckp, ckn its clock (cell 1's output); the clock
+* channel takes q retimed by a CML latch on ck.
 
 *---- reference and cascode bias -----------------------------------------------
 xrr1   vdd33  vcas   vss           rppd          w=0.5u l=27.5u       $ 14 kOhm (about 514 Ohm/um at w = 0.5 um)
 xrr2   vcas   nb     vss           rppd          w=0.5u l=27.5u       $ 14 kOhm: vcas about 1.9 V, the cascodes' gate bias
 xmnb   nb     nb     vss    vss    sg13_lv_nmos  w=2u l=1u ng=1       $ reference diode, 100 uA at about 0.5 V
 
+*---- retiming latch: cell 2's output half a clock period later ---------------
+* Open while cell 2's clock ck is low, as cell 2's master, so qd is cell 2's output q
+* moved by half a ck period, one oscillator period, at every corner and in every cycle.
+* Cell 3 then counts one oscillator period later and its mod pulse lands in the middle of
+* cell 2's read window (divider-mod-window.md). Built as cml23's slave latch, on an hv
+* reference of its own: the tails sit at 1.2 to 1.5 V, past an lv device's drain limit.
+xrhr   vdd33  nh     vss           rppd          w=0.5u l=39u         $ 20 kOhm: about 100 uA at 1.3 V on the diode
+xmhr   nh     nh     vss    vss    sg13_hv_nmos  w=4u l=1u ng=1       $ hv reference diode
+xrtfp  vdd33  tfcp   vss           rppd          w=1u l=2.65u         $ 750 Ohm x 200 uA: 0.15 V off the follower's Vce
+xqtfp  tfcp   ckp    tfep   vss    npn13G2       Nx=1                 $ clock follower
+xrtsp  tfep   tcsp   vss           rppd          w=1u l=1.67u         $ 500 Ohm x 200 uA: 0.1 V extra shift
+xmtfp  tcsp   nh     vss    vss    sg13_hv_nmos  w=8u l=1u ng=2       $ 200 uA
+xrtfn  vdd33  tfcn   vss           rppd          w=1u l=2.65u         $ as xrtfp
+xqtfn  tfcn   ckn    tfen   vss    npn13G2       Nx=1                 $ as xqtfp
+xrtsn  tfen   tcsn   vss           rppd          w=1u l=1.67u         $ as xrtsp
+xmtfn  tcsn   nh     vss    vss    sg13_hv_nmos  w=8u l=1u ng=2       $ as xmtfp
+xrtqp  vdd33  qdp    vss           rppd          w=1u l=3.62u         $ 1 kOhm x 300 uA = 0.3 V swing
+xrtqn  vdd33  qdn    vss           rppd          w=1u l=3.62u         $ as xrtqp
+xqt1   qdn    qp     ttr    vss    npn13G2       Nx=1                 $ track pair: q+ pulls qd- low
+xqt2   qdp    qn     ttr    vss    npn13G2       Nx=1                 $ track pair
+xqt3   qdn    qdp    tho    vss    npn13G2       Nx=1                 $ hold pair, cross-coupled from collectors
+xqt4   qdp    qdn    tho    vss    npn13G2       Nx=1                 $ hold pair
+xqt5   ttr    tcsn   tt     vss    npn13G2       Nx=1                 $ clock low (ck- high): track
+xqt6   tho    tcsp   tt     vss    npn13G2       Nx=1                 $ clock high: hold
+xmtt   tt     nh     vss    vss    sg13_hv_nmos  w=12u l=1u ng=2      $ 300 uA
+
 *---- CML to CMOS, clock channel -----------------------------------------------
-xqck1  vdd33  ckp    cke1   vss    npn13G2       Nx=1                 $ follower, 60 uA set by the divider below
-xqck2  vdd33  ckn    cke2   vss    npn13G2       Nx=1                 $ follower
+xqck1  vdd33  qdn    cke1   vss    npn13G2       Nx=1                 $ follower, 60 uA set by the divider below
+xqck2  vdd33  qdp    cke2   vss    npn13G2       Nx=1                 $ follower
 xrc11  cke1   ckd1   vss           rppd          w=0.5u l=41u         $ R1 21 kOhm (about 508 Ohm/um at w = 0.5 um, plus heads)
 xrc12  ckd1   vss    vss           rppd          w=0.5u l=29.6u       $ R2 15.2 kOhm: ratio 0.42, about 0.9 V common mode
 xcc11  cke1   ckd1                 cap_cmim      w=4.9u l=4.9u        $ C1 36 fF: R1 C1 = R2 C2 (flat divider)
@@ -30,7 +58,7 @@ xnc1   cka    ckd1   ckcs   vss    sg13_lv_nmos  w=4u l=0.13u ng=1    $ input pa
 xnc2   ckb    ckd2   ckcs   vss    sg13_lv_nmos  w=4u l=0.13u ng=1    $ input pair
 xnct   ckcs   nb     vss    vss    sg13_lv_nmos  w=2u l=1u ng=1       $ tail 100 uA (mirror of nb)
 xpc1   cka    cka    vdd    vdd    sg13_lv_pmos  w=2u l=0.13u ng=1    $ mirror load, diode side
-xpc2   ckb    cka    vdd    vdd    sg13_lv_pmos  w=2u l=0.13u ng=1    $ mirror load, output side: ckb high when ckp > ckn
+xpc2   ckb    cka    vdd    vdd    sg13_lv_pmos  w=2u l=0.13u ng=1    $ mirror load, output side: ckb high when qd is low
 xic1   ckc    ckb    vdd    vdd    sg13_lv_pmos  w=1u l=0.13u ng=1    $ inverter (restores levels)
 xic2   ckc    ckb    vss    vss    sg13_lv_nmos  w=0.5u l=0.13u ng=1  $ inverter
 xic3   ck_cmos ckc    vdd    vdd    sg13_lv_pmos  w=2u l=0.13u ng=1   $ inverter, drives cell 3 and the prescaler
@@ -143,4 +171,14 @@ cw38   m0xa   vss    2f                                               $ estimate
 cw39   m0xb   vss    2f                                               $ estimated wire load
 cw40   m1xa   vss    2f                                               $ estimated wire load
 cw41   m1xb   vss    2f                                               $ estimated wire load
+cw42   qdp    vss    4f                                               $ estimated wire load: latch to the clock followers
+cw43   qdn    vss    4f                                               $ estimated wire load: latch to the clock followers
+cw44   tcsp   vss    4f                                               $ estimated wire load: four clock bases
+cw45   tcsn   vss    4f                                               $ estimated wire load: four clock bases
+cw46   tfep   vss    2f                                               $ estimated wire load
+cw47   tfen   vss    2f                                               $ estimated wire load
+cw48   ttr    vss    2f                                               $ estimated wire load
+cw49   tho    vss    2f                                               $ estimated wire load
+cw50   tt     vss    2f                                               $ estimated wire load
+cw51   nh     vss    4f                                               $ estimated wire load: three tails
 .ends lvlshift

@@ -1,4 +1,6 @@
-"""The benches' measurements on synthetic waveforms with known answers."""
+# =============================================================================
+# test_measure.py: measurements on synthetic waveforms, known answers
+# =============================================================================
 
 import numpy as np
 import pytest
@@ -290,3 +292,22 @@ def test_edge_delays_known_and_missing():
         measure.edge_delays(a, b, 0.2)              # an answer past the limit
     with pytest.raises(measure.MeasureError):
         measure.edge_delays([], b, 0.5)             # nothing to measure
+
+
+def test_capture_window_known_margins():
+    closes = np.arange(0.0, 10.0, 1.0)                 # closing edges every 1.0
+    rises = np.array([1.3, 4.2])                       # each pulse 1.0 wide
+    falls = rises + 1.0
+    setup, hold = measure.capture_window(closes, rises, falls)
+    assert setup == pytest.approx(0.7)                 # 2.0 - 1.3, the smaller
+    assert hold == pytest.approx(0.2)                  # 4.2 - 4.0 before, 5.2 - 5.0 after
+
+
+def test_capture_window_refuses_a_pulse_between_edges():
+    closes = np.arange(0.0, 10.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_window(closes, [3.1], [3.9])   # no closing edge inside
+    with pytest.raises(measure.MeasureError):
+        measure.capture_window(closes, [3.1], [5.5])   # two closing edges inside
+    with pytest.raises(measure.MeasureError):
+        measure.capture_window(closes, [12.0], [13.0])  # after the last closing edge: none inside

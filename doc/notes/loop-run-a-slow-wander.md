@@ -64,3 +64,20 @@ times the rehearsal's time a microsecond. ngspice's own trtol of 1 in place of 7
 tt_trtol1, stopped at 4.4 us) was as steady and about 2 times slower. Reltol 3e-4 is
 therefore the first setting to try at every corner.
 
+
+**Fix.** Run A now runs at reltol 3e-4 (both passes). The rehearsal's decks of 2026-12-20 at
+slow and at fast, rerun whole at that setting (runs rel3_slow and rel3_fast, 7.1 us), read
+freq_err_ppm as below on 2 us windows, the bench's own window starting at 5.1 us:
+
+| window start | 4.0 us | 4.5 us | 4.75 us | 5.0 us |
+|---|---|---|---|---|
+| slow, reltol 3e-4 | -1.60 | -0.69 | -0.27 | -0.21 |
+| fast, reltol 3e-4 | +0.79 | +0.22 | +0.27 | -0.05 |
+| fast, reltol 1e-3 (rehearsal) | +0.55 | -0.46 | -0.54 | -0.56 |
+
+At slow what is left is the preset's tail, inside 0.3 ppm from 4.75 us. At fast single
+windows still differ by up to 0.7 ppm, about the size of the oscillator's phase ripple at
+single reference edges that the MASH leaves (0.3 to 0.8 ps rms above), which the row reads
+as it stands. The cost is 1.46 to 1.53 times the transient iterations of reltol 1e-3 at
+the same corner (554 000 against 380 000 at fast, 510 000 against 334 000 at slow), so run A
+takes about 40 minutes a corner.
