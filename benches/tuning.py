@@ -1,3 +1,4 @@
+# ==============================================================================
 # tuning.py: tuning curves of every band, 25 mV steps
 # ==============================================================================
 # Writes doc/vco-tuning.png (generated: rerun `make tuning` to refresh it) and the

@@ -159,9 +159,13 @@ fault stands in ``signoff/pending``.
      - The mod path back into cell 2 crosses two level shifters (0.35 to 0.55 ns) against
        cell 2's 0.57 ns input period.
      - high
-     - Differential program inputs and a 0.3 ns budget on that path.
-     - divider bench (mod_delay_ps); lvlshift configuration, row lvlshift_mod_delay on the
-       schematic until drawn.
+     - Differential program inputs and a 0.3 ns budget on that path. The whole loop from
+       cell 2's output through cell 3 back to cell 2 still moved by 450 ps over the corners
+       and left 20 ps at ff, -40 C; cell 3's clock is now retimed by a CML latch on cell 2's
+       clock, one oscillator period later at every corner.
+     - divider bench (mod_delay_ps, mod_setup_ps, mod_hold_ps); lvlshift configuration, row
+       lvlshift_mod_delay on the schematic until drawn; project rows divider_mod_setup and
+       divider_mod_hold at nine points.
    * - R18
      - Trap at 50 steps a cycle reads an LC oscillator 0.13 % low, and a whole loop at 200
        steps a cycle exceeds CI's time.

@@ -58,11 +58,8 @@ about 0.5 ns more, and mi2 left the window at its late side. The stage was taken
 Two RC stages (0.31 ns at ff) and weaker inverters (0.51 ns at ff, clock lost at ss) were
 worse.
 
-**Fix.** Not made. The delay to add must be about 0.25 ns at every corner, which a CMOS stage
-at 1.14 V cannot hold from -40 to 125 C. The candidates are a delay in the CML part of the
-path (a bipolar stage, whose delay follows the tail currents and the rppd loads, not the
-MOS threshold), or retiming mi2 in a CML latch on cell 2's own clock. The divider bench should
-also print these margins, since counting moduli at one amplitude hid a 20 ps margin. Run B
-must fail when the divider gives no edge, so the rows lock_count, lock_correction, npn_vce
-and npn_veb stay pending at fast, and lock with them, since the loop bench's point gives no
-value when run B fails.
+**Fix.** Cell 3's clock is now o2 retimed by a CML latch on cell 2's clock, in the level
+shifter, which moves cell 3 one oscillator period later at every corner
+(divider-mod-window.md); the divider bench prints the window's margins, held by project
+rows. Run B at fast, from the same start as run runb-f6 on the new level shifter (run fr1):
+0 count errors, correction ratio 0.898, npn_vce 1.275 V, npn_veb 0 V, 1014 s of CPU.
