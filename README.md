@@ -27,7 +27,7 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone with an
-empty HOME, 2026-12-20 from 23:02 UTC (commit 0b66c97), on the schematics of the leaf blocks
+empty HOME, 2026-12-21 from 04:08 UTC (commit bafebba), on the schematics of the leaf blocks
 (none is drawn yet), unless the row says otherwise. The figure is the worst over the points
 the row names. A row not met, or not run, stands in `signoff/pending` with its reason.
 
@@ -38,9 +38,10 @@ the row names. A row not met, or not run, stands in `signoff/pending` with its r
 | band_overlap | at least 0.3334 | 0.587 | slow, 125 C | vco, nine points |
 | npn_vce_vco / npn_veb_vco | 1.4 V / 1.0 V | 1.202 V / 0 V | slow, -40 C | vco, nine points |
 | divider_moduli / divider_coverage | 0 failed / 17 checked | 0 / 17 | every point | divider, nine points |
-| npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.297 V / 0 V | slow, -40 C | divider, nine points |
+| npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.295 V / 0 V | slow, -40 C | divider, nine points |
+| divider_mod_setup / divider_mod_hold (project rows) | at least 100 ps | 246 ps at slow, 125 C / 260 ps at fast, -40 C | | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
-| ref_spur | at most -45 dBc | -53.6 dBc | fast, lock at 0.85 V | pump, three corners |
+| ref_spur | at most -45 dBc | -53.63 dBc | fast, lock at 0.85 V | pump, three corners |
 | ref_spur_mismatch | at most -45 dBc | -55.70 dBc | worst of 20 samples | pump, tt |
 | cp_window (project row) | at most 10 % | 5.88 % at fast | | pumpdc, three corners |
 | icp_r2_tracking (project row) | at most 3 % | 2.07 % at fast | | pumpdc, three corners |
@@ -49,31 +50,31 @@ the row names. A row not met, or not run, stands in `signoff/pending` with its r
 | buffer_duty | at most 2 % | 0.0016 % at fast, -40 C | | buffer, nine points |
 | buffer_duty_mismatch | at most 2 % | 0.689 % | worst of 20 samples | buffer, tt |
 | npn_vce_powerup / npn_veb_powerup | 1.4 V / 1.0 V | 1.226 V / 0.079 V | fast -40 C / fast 27 C | powerup, nine points |
-| lock_tt | at most 1 ppm | 1.57 ppm, not met (0.417 in the previous rehearsal at a 1 ns step); run A's phase wanders by about 2 ps at reltol 1e-3, so one reading lies within about 1.5 ppm | tt | loop, run A |
-| lock | at most 1 ppm | 1.98 ppm at slow, 1.57 at tt, not met; fast gives no value because run B fails there (run A alone read 0.615 ppm at fast in run lead-fast) | slow | loop, run A |
-| lock_count | 0 | 0 at tt and slow; fast not measured (run B's divider gives no edge) | tt, slow | loop, run B |
-| lock_correction | 0.75 to 1.33 | 0.767 at tt, 0.787 at slow; fast not measured | tt | loop, run B |
-| power | at most 90 mW | 55.8 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop, run B |
-| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.248 V / 0 V at tt, 1.188 V / 0 V at slow; fast not measured | tt | loop, run B |
+| lock_tt | at most 1 ppm | 0.439 ppm | tt | loop, run A |
+| lock | at most 1 ppm | 0.439 ppm at tt (0.301 at slow, 0.235 at fast) | tt | loop, run A |
+| lock_count | 0 | 0 at every corner | | loop, run B |
+| lock_correction | 0.75 to 1.33 | 0.767 at tt (0.788 at slow, 0.898 at fast) | tt | loop, run B |
+| power | at most 90 mW | 58.5 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop, run B |
+| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.277 V / 0 V | fast | loop, run B |
 | mash_bit_exact / mash_compared | 0 / at least 1,048,576 | 0 mismatches of 1,179,644 | | logic |
 | mash_slope | 77 to 83 dB/decade | 80.27 dB/decade | word 3172232 | logic |
 | mash_mean | at most 8 | 0.875 | word 3172232 | logic |
 | cml23_count (cml23 configuration) | 0 | 0 on the schematic, not drawn yet | every point | cml23, nine points |
-| lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 74 to 136 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
+| lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 74 to 134 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
 | bandwidth, phase margin, lock time, jitter, model agreement | | the loop model is not built yet | | |
 | logic_selfcheck, logic_cases, logic_reset, flow rows | | the control logic and its flow are not built yet | | |
 
 Other figures of the same run: the oscillator draws 13.2 to 15.8 mW and its band-16 secant
-gain is 88 to 110 MHz/V, the buffer draws 17.0 to 24.6 mW, the divider's mod path into cell 2
-takes 74 to 136 ps against its 300 ps budget and fdiv's high time is 1.55 to 2.98 ns. The
-oscillator has no amplitude loop yet (`doc/notes/vco-amplitude.md`).
+gain is 88 to 110 MHz/V, the buffer draws 17.0 to 24.6 mW, the divider draws 19.9 to 26.4 mW,
+its mod path into cell 2 takes 74 to 136 ps against its 300 ps budget and fdiv's high time is
+1.55 to 2.99 ns. The oscillator has no amplitude loop yet (`doc/notes/vco-amplitude.md`).
 
-Two findings of this work stand behind the open loop rows. At slow, run A's phase wanders by
-about 10 ps at the simulator's default reltol of 1e-3, and the same deck at reltol 1e-4 reads
--0.50 to +0.77 ppm (`doc/notes/loop-run-a-slow-wander.md`). At fast, cell 2 of the divider
-catches its mod-in pulse only 20 ps inside its window in the divider bench at 3.5 GHz, and
-misses it by 51 ps in the loop, where the oscillator's swing is larger, so run B's divider
-gives no edge (`doc/notes/loop-runb-fast-fdiv.md`).
+Two repairs of this work stand behind the loop rows. Cell 3 of the divider now counts on cell
+2's output retimed by a CML latch on cell 2's clock, so its mod pulse lands in the middle of
+cell 2's read window at every corner, where it had been 20 ps from its edge at fast and was
+lost in the loop (`doc/notes/divider-mod-window.md`). Run A runs at reltol 3e-4, since at the
+simulator's default of 1e-3 its settled phase wandered by 2 to 10 ps and one reading of the
+frequency error lay anywhere within about 1.5 ppm (`doc/notes/loop-run-a-slow-wander.md`).
 
 ## 2. Set-up
 
@@ -100,10 +101,12 @@ here, failures included.
 
 | command | what it runs | last result |
 |---|---|---|
-| `make tuning` | the oscillator's 32 bands over vctrl 0.25 to 0.95 V in 25 mV steps at tt, writing `doc/vco-tuning.png` | its first run (2026-12-20) failed at band 0, which had not started within the 5 ns allowed before the first read. The start-up is now 12 ns and each level 6 ns, so the varactor gates settle (3.5 ns), and four bands run at once. It has not been rerun, so the plot does not exist yet |
+| `make tuning` | the oscillator's 32 bands over vctrl 0.25 to 0.95 V in 25 mV steps at tt, writing `doc/vco-tuning.png` | run 2026-12-21 (build/tuning, four bands at once, about 45 minutes): 2.819 to 3.437 GHz over the whole sweep, smallest overlap of adjacent bands 0.646, local gain at 0.6 V 79.8 to 136.5 MHz/V (102.7 in band 16), the plot below |
 | `make loop-full` | the whole transistor loop's own settling from a 1 ns phase error, freq_err_ppm as in run A | written and started at tt for 60 ns only, which printed a power of 55.8 mW; the full run (hours a corner) has not been made |
 | `make divider-mash` | 4096 moduli of the MASH through the transistor divider at 3.5 GHz, checked cycle by cycle | not run: about 29 us simulated, many hours |
-| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | run 2026-12-20 from 16:00 UTC (`doc/crossings.md`). Every row was met except the pump's force buffer, whose output resistance exceeds 100 Ohm at all four crossings. The oscillator at slow_cold and fast_slow_passives and the divider's transition bench at slow_cold did not finish before the run was stopped |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | run 2026-12-20 from 16:00 UTC (`doc/crossings.md`). Every row was met except the pump's force buffer, whose output resistance exceeds 100 Ohm at all four crossings. The oscillator at slow_cold and fast_slow_passives and the divider's transition bench at slow_cold did not finish before the run was stopped. The level shifter has changed since (`doc/notes/divider-mod-window.md`), so its own, cml23's and the divider's runs there are to be made again |
+
+![Tuning curves of the 32 bands at tt, 27 C; the grey span is the lock window 0.35 to 0.85 V and the dashed lines the output range](doc/vco-tuning.png)
 
 ## 4. Repository
 
@@ -125,18 +128,17 @@ The repository is laid out as follows.
 packages of `requirements.txt`), checks that signoff, ngspice, Icarus Verilog, Verilator and
 the kit are present, and calls `make test`.
 
-The last local rehearsal (clean clone of commit 0b66c97, empty HOME, 8 cores, 2026-12-20 from
-23:02 UTC) ran about 89 minutes: 13 s of unit tests (206 passed), 4583 s of spec runs and 710 s
-of planted faults. cml23 and lvlshift ended SIGNOFF OPEN. epicycle ended SIGNOFF FAIL on one
-row, lock_tt (1.57 ppm), every other failure being on the pending list, and the five planted
-faults were caught (csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16 and
-clkdiv_from_cell3 on divider_transitions, pump_from_multiplier_tracking on icp_r2_tracking).
-lock_tt has been put on the pending list since, with the reason that run A's reading at
-reltol 1e-3 is within its numerical wander (section 1). CI has not been run again in full
-after that change.
+The last local rehearsal (clean clone of commit bafebba, empty HOME, 8 cores, 2026-12-21 from
+04:08 UTC) ran `make test` in 4494 s, about 75 minutes: 10 s of unit tests (208 passed), 3927 s
+of spec runs and 556 s of planted faults. cml23, lvlshift and epicycle ended SIGNOFF OPEN,
+every failure being on the pending list, and the five planted faults were caught
+(csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16 and clkdiv_from_cell3
+on divider_transitions, pump_from_multiplier_tracking on icp_r2_tracking).
 
-The run is over its 60-minute aim for two reasons. The sign-off runs the benches in the order
-of the specification's rows, so the loop bench's three corners start only after the
-oscillator, divider and pump points, 28 minutes in. The loop bench then takes about 50
-minutes a corner (run A about 30, run B about 17) against the plan's 35. The oscillator bench
-now costs about 6 CPU-minutes a point (plan 4) and the divider bench 4 to 6 (plan 6).
+The run is over its 60-minute aim. The sign-off runs the benches in the order of the
+specification's rows, so the loop bench's three corners start only after the oscillator,
+divider and pump points, 17 minutes in. The loop bench then takes 43 to 48 minutes a corner
+against the plan's 35: oscillator counts and divider delay about 3, run A about 25 to 28 at
+reltol 3e-4, run B about 14 to 17, and run B starts from run A's end state, so the two cannot
+run side by side. The planted faults follow the spec runs. The oscillator bench costs about 6
+CPU-minutes a point (plan 4) and the divider bench 4 to 6 (plan 6).
