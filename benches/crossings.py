@@ -140,8 +140,9 @@ def write_doc(jobs):
         lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['params']['vdd33']:g} | "
                      f"{c['temp']:g} | {c['res']} | {c['cap']} | {c['hbt']} |")
     lines += ["", "## 2. Rows at the crossings", "",
-              (f"The runs started {first(started)} and ended {last(ended)} ({jobs}), each "
-               "log under build/crossings naming its own times." if started else
+              (f"The runs were made between {first(started)} and {last(ended)}, the last "
+               f"invocation being {jobs}; each log under build/crossings names its own times."
+               if started else
                "No run with its times is recorded under build/crossings.")
               + " The table gives each row's figure against its limit. A bench that ended "
               "without its figures reads failed, and one that was not run reads so.", "",
@@ -218,7 +219,8 @@ def main():
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     codes = []
     if not args.table:
-        (ROOT / OUT / "jobs.txt").write_text(f"-j {args.j}\n")
+        only = [f"--bench {b}" for b in args.bench or []] + [f"--crossing {c}" for c in args.crossing or []]
+        (ROOT / OUT / "jobs.txt").write_text(" ".join([f"-j {args.j}"] + only) + "\n")
         order = sorted(crossings(), key=lambda crossing: crossing[0] in LAST)
         jobs = [(b, config, extra, n, temp) for n, temp in order for b, config, extra in benches()
                 if (not args.bench or b in args.bench) and (not args.crossing or n in args.crossing)]
@@ -226,7 +228,7 @@ def main():
             codes = list(pool.map(lambda job: run_one(*job), jobs))
     jobs_file = ROOT / OUT / "jobs.txt"
     jobs = jobs_file.read_text().strip() if jobs_file.exists() else "no run"
-    write_doc(f"`make crossings`, {jobs}")
+    write_doc(f"`python3 benches/crossings.py {jobs}`")
     print(f"crossings: wrote {DOC}")
     sys.exit(1 if any(codes) else 0)
 

@@ -104,7 +104,7 @@ here, failures included.
 | `make tuning` | the oscillator's 32 bands over vctrl 0.25 to 0.95 V in 25 mV steps at tt, writing `doc/vco-tuning.png` | run 2026-12-21 (build/tuning, four bands at once, about 45 minutes): 2.819 to 3.437 GHz over the whole sweep, smallest overlap of adjacent bands 0.646, local gain at 0.6 V 79.8 to 136.5 MHz/V (102.7 in band 16), the plot below |
 | `make loop-full` | the whole transistor loop's own settling from a 1 ns phase error, freq_err_ppm as in run A | written and started at tt for 60 ns only, which printed a power of 55.8 mW; the full run (hours a corner) has not been made |
 | `make divider-mash` | 4096 moduli of the MASH through the transistor divider at 3.5 GHz, checked cycle by cycle | not run: about 29 us simulated, many hours |
-| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | run 2026-12-20 from 16:00 UTC (`doc/crossings.md`). Every row was met except the pump's force buffer, whose output resistance exceeds 100 Ohm at all four crossings. The oscillator at slow_cold and fast_slow_passives and the divider's transition bench at slow_cold did not finish before the run was stopped. The level shifter has changed since (`doc/notes/divider-mod-window.md`), so its own, cml23's and the divider's runs there are to be made again |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | every bench at all four crossings (`doc/crossings.md`): runs of 2026-12-20 from 16:00 UTC, and on 2026-12-21 from 05:30 UTC the level shifter's, cml23's and the divider's transition bench again (the level shifter had changed) and the oscillator at slow_cold and fast_slow_passives, which had not finished. Every row was met except the pump's force buffer, whose output resistance exceeds 100 Ohm at all four crossings (rows force_rout_vctrl and force_rout_vc2, on the pending list) |
 
 ![Tuning curves of the 32 bands at tt, 27 C; the grey span is the lock window 0.35 to 0.85 V and the dashed lines the output range](doc/vco-tuning.png)
 

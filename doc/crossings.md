@@ -16,11 +16,11 @@ The crossings are run at the following conditions.
 
 ## 2. Rows at the crossings
 
-The runs started Sun Dec 20 15:59:59 UTC 2026 and ended Sun Dec 20 16:58:23 UTC 2026 (`make crossings`, -j 2), each log under build/crossings naming its own times. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
+The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Mon Dec 21 05:39:43 UTC 2026, the last invocation being `python3 benches/crossings.py -j 2 --bench vco --crossing slow_cold --crossing fast_slow_passives`; each log under build/crossings names its own times. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
 
 | Bench | Row | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
-| lvlshift | lvlshift_mod_delay | at most 300 ps | 125.847 ps (met) | 96.8089 ps (met) | 111.142 ps (met) | 87.3195 ps (met) |
+| lvlshift | lvlshift_mod_delay | at most 300 ps | 125.833 ps (met) | 96.8091 ps (met) | 111.14 ps (met) | 87.3201 ps (met) |
 | cml23 | cml23_count | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
 | pumpdc | cp_window | at most 10 % | 3.81336 % (met) | 5.81035 % (met) | 4.77522 % (met) | 5.65326 % (met) |
 | pumpdc | force_rout_vc2 | at most 100 Ohm | 150.703 Ohm (missed) | 112.693 Ohm (missed) | 108.06 Ohm (missed) | 101.49 Ohm (missed) |
@@ -31,12 +31,12 @@ The runs started Sun Dec 20 15:59:59 UTC 2026 and ended Sun Dec 20 16:58:23 UTC 
 | buffer | buffer_swing | at least 0.5 V | 0.84806 V (met) | 0.846426 V (met) | 0.870579 V (met) | 0.857253 V (met) |
 | powerup | npn_vce_powerup | at most 1.4 V | 1.22025 V (met) | 1.0993 V (met) | 1.23176 V (met) | 1.17657 V (met) |
 | powerup | npn_veb_powerup | at most 1 V | 0.0360721 V (met) | 0.0631609 V (met) | 0.0468029 V (met) | 0.0578051 V (met) |
-| divtrans | divider_transitions | at most 0 | not run | 0 (met) | 0 (met) | 0 (met) |
-| vco | band_overlap | at least 0.3334 | not run | 0.668816 (met) | 0.664608 (met) | not run |
-| vco | npn_vce_vco | at most 1.4 V | not run | 1.04208 V (met) | 1.19367 V (met) | not run |
-| vco | npn_veb_vco | at most 1 V | not run | 0 V (met) | 0 V (met) | not run |
-| vco | range_high | at least 3.1875 GHz | not run | 3.58167 GHz (met) | 3.58187 GHz (met) | not run |
-| vco | range_low | at most 3.0625 GHz | not run | 2.95944 GHz (met) | 2.961 GHz (met) | not run |
+| divtrans | divider_transitions | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| vco | band_overlap | at least 0.3334 | 0.613818 (met) | 0.668816 (met) | 0.664608 (met) | 0.592157 (met) |
+| vco | npn_vce_vco | at most 1.4 V | 1.20185 V (met) | 1.04208 V (met) | 1.19367 V (met) | 1.1119 V (met) |
+| vco | npn_veb_vco | at most 1 V | 0 V (met) | 0 V (met) | 0 V (met) | 0 V (met) |
+| vco | range_high | at least 3.1875 GHz | 3.31515 GHz (met) | 3.58167 GHz (met) | 3.58187 GHz (met) | 3.30847 GHz (met) |
+| vco | range_low | at most 3.0625 GHz | 2.69954 GHz (met) | 2.95944 GHz (met) | 2.961 GHz (met) | 2.69556 GHz (met) |
 
 ## 3. Failures
 
@@ -63,15 +63,17 @@ The benches also printed the following figures, which no row judges.
 | buffer | in_duty_error_pct | 0.00030835 | 0.0011698 | 0.0015096 | 0.00030104 |
 | buffer | in_swing_vppd | 0.60923 | 0.75921 | 0.78216 | 0.62163 |
 | cml23 | cycles_counted | 24 | 24 | 24 | 24 |
-| cml23 | input_peak_v | 0.21013 | 0.20666 | 0.20074 | 0.21566 |
-| divtrans | fdiv_high_ns | not run | 2.2102 | 2.1951 | 1.944 |
-| divtrans | input_peak_v | not run | 0.26081 | 0.26152 | 0.26095 |
-| divtrans | mod_delay_ps | not run | 97.603 | 112.31 | 87.12 |
-| divtrans | moduli_checked | not run | 4 | 4 | 4 |
-| divtrans | npn_vce_max_v | not run | 1.1087 | 1.2105 | 1.2703 |
-| divtrans | npn_veb_max_v | not run | 0 | 0 | 0 |
-| divtrans | power_mw | not run | 20.204 | 20.492 | 20.367 |
-| lvlshift | mod_swing_v | 0.27286 | 0.23201 | 0.26076 | 0.29152 |
+| cml23 | input_peak_v | 0.21012 | 0.20666 | 0.20074 | 0.21569 |
+| divtrans | fdiv_high_ns | 2.3925 | 2.1974 | 2.1972 | 1.944 |
+| divtrans | input_peak_v | 0.26178 | 0.26082 | 0.26157 | 0.26098 |
+| divtrans | mod_delay_ps | 123.96 | 97.583 | 112.12 | 87.124 |
+| divtrans | mod_hold_ps | 610.56 | 448.57 | 525.69 | 369.99 |
+| divtrans | mod_setup_ps | 429.45 | 625.48 | 535.4 | 708.15 |
+| divtrans | moduli_checked | 4 | 4 | 4 | 4 |
+| divtrans | npn_vce_max_v | 1.2951 | 1.1081 | 1.2109 | 1.2702 |
+| divtrans | npn_veb_max_v | 0 | 0 | 0 | 0 |
+| divtrans | power_mw | 19.919 | 22.772 | 23.346 | 22.923 |
+| lvlshift | mod_swing_v | 0.27333 | 0.23225 | 0.26109 | 0.29103 |
 | powerup | bias_start_ns | 187.05 | 380.8 | 259.82 | 256.52 |
 | powerup | fall_gear | - | - | 0 | - |
 | powerup | off_current_ua | 473.52 | 484.29 | 521.31 | 536.77 |
@@ -99,8 +101,8 @@ The benches also printed the following figures, which no row judges.
 | pumpdc | vforce_063_v | 0.9237 | 0.92203 | 0.93366 | 0.92434 |
 | pumpdc | vforce_dnl_mv | 1.528 | 1.639 | 0.636 | 0.461 |
 | pumpdc | vforce_err_mv | 6.297 | 7.966 | 4.767 | 5.664 |
-| vco | bank_step_max_lsb | not run | 1.0257 | 1.019 | not run |
-| vco | kvco_mhz_v | not run | 112.18 | 108.98 | not run |
-| vco | power_mw | not run | 13.398 | 14.173 | not run |
-| vco | settle_error_mhz | not run | 0.73975 | 0.59656 | not run |
-| vco | span_steps_min | not run | 3.0195 | 2.9816 | not run |
+| vco | bank_step_max_lsb | 1.0339 | 1.0257 | 1.019 | 1.0693 |
+| vco | kvco_mhz_v | 95.18 | 112.18 | 108.98 | 92.601 |
+| vco | power_mw | 13.377 | 13.398 | 14.173 | 14.437 |
+| vco | settle_error_mhz | - | 0.73975 | 0.59656 | - |
+| vco | span_steps_min | 2.5894 | 3.0195 | 2.9816 | 2.4519 |
