@@ -1,5 +1,5 @@
 # =============================================================================
-# loop.py: loop bench, block measurements and settling run A
+# loop.py: loop_a bench, counts, divider delay and run A
 # =============================================================================
 
 import sys
@@ -9,28 +9,25 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loop_b  # noqa: E402
+from benches import loopcounts  # noqa: E402
 from benches import loopmeasure as lm  # noqa: E402
+from benches.loopcounts import bits, calibrate, stdcells, tails  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 from benches.cosim import build as cosim  # noqa: E402
 
-FREF        = 125e6
+FREF        = loopcounts.FREF
 TREF        = 1 / FREF
-WORD        = 3172232
-NINT        = 25
-RATIO       = NINT + WORD / 2**24
-TARGET      = RATIO * FREF
-COUNTS_V    = (0.35, 0.6, 0.85)
-OSC_START   = 6e-9          # oscillator and cell 1 start-up before a count
-OSC_READ    = 1.5e-9        # count window at the end of each transient
-OSC_STEPS   = 100           # time steps a cycle
+WORD        = loopcounts.WORD
+NINT        = loopcounts.NINT
+RATIO       = loopcounts.RATIO
+TARGET      = loopcounts.TARGET
 DELAY_MOD   = 25            # cell 1's mod-in pulse period in input cycles
 DELAY_START = 20e-9         # cell 1 and level shifter settle from zero
 DELAY_EDGES = 4             # fdiv edges measured
 EARLY       = 4             # VCO cycles the behavioural divider sends fdiv ahead
 FDIV_R      = 400.0         # fdiv driver, about the level shifter's output inverter
-WIRE        = 10e-15        # inter-block wire load
+WIRE        = loopcounts.WIRE
 MASH_START  = 2.5 * TREF    # MASH out of reset after two divider edges
 RELEASE     = 100e-9        # force released
 SETTLE      = 5e-6          # settling before the window
@@ -39,102 +36,6 @@ PHASE_ERR   = 1e-9          # divider later than its locked place at release
 OFFSET_LOCK = TREF / 4      # bleed's divider-minus-reference offset at lock
 T_MAX       = 0.5e-9        # largest time step of run A
 RELTOL      = 3e-4          # run A's relative tolerance: its phase holds to a fraction of a ps
-
-
-def bits(name, value, count, vdd):
-    return "\n".join(f"v{name}{k} {name}{k} 0 {vdd if value >> k & 1 else 0}" for k in range(count))
-
-
-def stdcells():
-    text = Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text().lower()
-    return "" if ".subckt sg13g2_inv_1 " in text else ".include sg13g2_stdcell.spice"
-
-
-def tails(names):
-    return "\n".join(f"xd{n} {n} {n} 0 0 sg13_hv_nmos w=2u l=1u" for n in names)
-
-
-# -----------------------------------------------------------------------------
-# Oscillator counts
-# -----------------------------------------------------------------------------
-
-def osc_deck(c, band, levels):
-    """The transistor oscillator loaded by cell 1 and the buffer, 50 uA into each tail: one
-    transient from the operating point for each control voltage."""
-    vdd, vdd33 = c["vdd"], c["vdd33"]
-    step = 1 / (1.08 * TARGET * OSC_STEPS)
-    stop = OSC_START + OSC_READ
-    runs = []
-    for k, v in enumerate(levels):
-        runs += [f"alter vc dc={v:.4f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                 f"wrdata osc{k}.txt v(outp)-v(outn)", "destroy all"]
-    run_lines = "\n".join(runs)
-    return f"""* loop bench: oscillator counts, band {band}
-{sr.includes()}
-{stdcells()}
-vs33 vdd33 0 {vdd33}
-vs vdd 0 {vdd}
-ven en 0 {vdd}
-{bits("b", band, 5, vdd)}
-vc vctrl 0 {levels[0]:.4f}
-iv vdd33 iv 50u
-ib vdd33 ib 50u
-xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias iv vdd33 0 vco
-xbuf outp outn bp bn ib vdd33 0 buf
-cbp bp 0 150f
-cbn bn 0 150f
-* cell 1, dividing by 2: powered up over 0.5 ns and switched onto the outputs at 0.6 ns,
-* because neither an operating point with a powered cml23 nor a first time point with an
-* unpowered one on the outputs converges
-vs33c vdd33c 0 pwl(0 0 0.5n {vdd33})
-ic1 vdd33c i1 pwl(0 0 0.5n 50u)
-bmip mip 0 v = v(vdd33c) - 0.3
-bmin min 0 v = v(vdd33c)
-bpp pp 0 v = v(vdd33c) - 0.3
-bpn pn 0 v = v(vdd33c)
-vcon con 0 pwl(0 0 0.6n 0 0.65n 1)
-.model swclk sw vt=0.5 vh=0.1 ron=1 roff=1e12
-sckp outp ckp1 con 0 swclk
-sckn outn ckn1 con 0 swclk
-xc1 ckp1 ckn1 mip min pp pn mop mon op on i1 vdd33c 0 cml23
-cw1 op 0 {WIRE}
-cw2 on 0 {WIRE}
-cw3 mop 0 {WIRE}
-cw4 mon 0 {WIRE}
-ikick 0 xvco.tp pulse(0 1m 0.1n 10p 10p 50p 1)
-.control
-save v(outp) v(outn)
-{run_lines}
-quit
-.endc
-.end
-"""
-
-
-def osc_frequencies(c, where, band, levels, name):
-    sr.run(osc_deck(c, band, levels), where, name, minutes=10)
-    out = []
-    for k in range(len(levels)):
-        t, (v,) = sr.wrdata(where / f"osc{k}.txt", 1)
-        try:
-            out.append(measure.frequency(t, v, OSC_START, OSC_START + OSC_READ))
-        except measure.MeasureError as error:
-            raise sr.BenchError(f"band {band} at {levels[k]} V: {error}") from None
-    return out
-
-
-def calibrate(c, where):
-    """Band search at 0.6 V, counts in the chosen band, and the codes the logic derives."""
-    try:
-        band, asked = lm.band_search(
-            lambda b: osc_frequencies(c, where, b, [0.6], f"search_band{b:02d}")[0], TARGET)
-        low, high = osc_frequencies(c, where, band, [COUNTS_V[0], COUNTS_V[2]], f"counts_band{band:02d}")
-        counts = [low, asked[band], high]
-        vlock, kvco, coeffs = lm.lock_point(COUNTS_V, counts, TARGET)
-        return {"band": band, "counts": counts, "vlock": vlock, "kvco": kvco, "coeffs": coeffs,
-                "icp_code": lm.pump_code(kvco), "vf_code": lm.vforce_code(vlock)}
-    except measure.MeasureError as error:
-        raise sr.BenchError(f"calibration: {error}") from None
 
 
 # -----------------------------------------------------------------------------
@@ -339,18 +240,15 @@ def main():
     sr.figure("vc3_end_v", end["vc3"])
     sr.figure("mash_cycles", end["mash_cycles"])
 
-    start = dict(band=cal["band"], icp_code=cal["icp_code"], vf_code=cal["vf_code"],
-                 vctrl=end["vctrl"], vc2=end["vc2"], vc3=end["vc3"], offset_ns=end["offset_ns"],
-                 mash_cycles=end["mash_cycles"], word=WORD, nint=NINT)
+
+    # make loop-full: the whole transistor loop from run A's end state
     if full:
+        from benches import loop_b
+
+        start = dict(band=cal["band"], icp_code=cal["icp_code"], vf_code=cal["vf_code"],
+                     vctrl=end["vctrl"], vc2=end["vc2"], vc3=end["vc3"], offset_ns=end["offset_ns"],
+                     mash_cycles=end["mash_cycles"], word=WORD, nint=NINT)
         loop_b.run_full(c, sr.folder("full"), start)
-        return
-    printed = {"freq_err_ppm", "band", "kvco_mhz_v", "icp_code", "vf_code", "vlock_v", "div_delay_ns",
-               "div_delay_run_ns", "offset_ns", "vctrl_end_v", "vc3_end_v", "mash_cycles"}
-    for name, value in loop_b.run_b(c, sr.folder("run_b"), start).items():
-        if name in printed:
-            raise sr.BenchError(f"run B returned {name}, which run A prints")
-        sr.figure(name, value)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,116 @@
+# =============================================================================
+# loopcounts.py: the loop benches' oscillator counts and calibration
+# =============================================================================
+
+from pathlib import Path
+
+from benches import loopmeasure as lm
+from benches import measure
+from benches import spicerun as sr
+
+FREF      = 125e6
+WORD      = 3172232
+NINT      = 25
+RATIO     = NINT + WORD / 2**24
+TARGET    = RATIO * FREF
+COUNTS_V  = (0.35, 0.6, 0.85)
+OSC_START = 6e-9          # oscillator and cell 1 start-up before a count
+OSC_READ  = 1.5e-9        # count window at the end of each transient
+OSC_STEPS = 100           # time steps a cycle
+WIRE      = 10e-15        # inter-block wire load
+
+
+def bits(name, value, count, vdd):
+    return "\n".join(f"v{name}{k} {name}{k} 0 {vdd if value >> k & 1 else 0}" for k in range(count))
+
+
+def stdcells():
+    text = Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text().lower()
+    return "" if ".subckt sg13g2_inv_1 " in text else ".include sg13g2_stdcell.spice"
+
+
+def tails(names):
+    return "\n".join(f"xd{n} {n} {n} 0 0 sg13_hv_nmos w=2u l=1u" for n in names)
+
+
+# -----------------------------------------------------------------------------
+# Oscillator counts
+# -----------------------------------------------------------------------------
+
+def osc_deck(c, band, levels):
+    """The transistor oscillator loaded by cell 1 and the buffer, 50 uA into each tail: one
+    transient from the operating point for each control voltage."""
+    vdd, vdd33 = c["vdd"], c["vdd33"]
+    step = 1 / (1.08 * TARGET * OSC_STEPS)
+    stop = OSC_START + OSC_READ
+    runs = []
+    for k, v in enumerate(levels):
+        runs += [f"alter vc dc={v:.4f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                 f"wrdata osc{k}.txt v(outp)-v(outn)", "destroy all"]
+    run_lines = "\n".join(runs)
+    return f"""* loop bench: oscillator counts, band {band}
+{sr.includes()}
+{stdcells()}
+vs33 vdd33 0 {vdd33}
+vs vdd 0 {vdd}
+ven en 0 {vdd}
+{bits("b", band, 5, vdd)}
+vc vctrl 0 {levels[0]:.4f}
+iv vdd33 iv 50u
+ib vdd33 ib 50u
+xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias iv vdd33 0 vco
+xbuf outp outn bp bn ib vdd33 0 buf
+cbp bp 0 150f
+cbn bn 0 150f
+* cell 1, dividing by 2: powered up over 0.5 ns and switched onto the outputs at 0.6 ns,
+* because neither an operating point with a powered cml23 nor a first time point with an
+* unpowered one on the outputs converges
+vs33c vdd33c 0 pwl(0 0 0.5n {vdd33})
+ic1 vdd33c i1 pwl(0 0 0.5n 50u)
+bmip mip 0 v = v(vdd33c) - 0.3
+bmin min 0 v = v(vdd33c)
+bpp pp 0 v = v(vdd33c) - 0.3
+bpn pn 0 v = v(vdd33c)
+vcon con 0 pwl(0 0 0.6n 0 0.65n 1)
+.model swclk sw vt=0.5 vh=0.1 ron=1 roff=1e12
+sckp outp ckp1 con 0 swclk
+sckn outn ckn1 con 0 swclk
+xc1 ckp1 ckn1 mip min pp pn mop mon op on i1 vdd33c 0 cml23
+cw1 op 0 {WIRE}
+cw2 on 0 {WIRE}
+cw3 mop 0 {WIRE}
+cw4 mon 0 {WIRE}
+ikick 0 xvco.tp pulse(0 1m 0.1n 10p 10p 50p 1)
+.control
+save v(outp) v(outn)
+{run_lines}
+quit
+.endc
+.end
+"""
+
+
+def osc_frequencies(c, where, band, levels, name):
+    sr.run(osc_deck(c, band, levels), where, name, minutes=10)
+    out = []
+    for k in range(len(levels)):
+        t, (v,) = sr.wrdata(where / f"osc{k}.txt", 1)
+        try:
+            out.append(measure.frequency(t, v, OSC_START, OSC_START + OSC_READ))
+        except measure.MeasureError as error:
+            raise sr.BenchError(f"band {band} at {levels[k]} V: {error}") from None
+    return out
+
+
+def calibrate(c, where):
+    """Band search at 0.6 V, counts in the chosen band, and the codes the logic derives."""
+    try:
+        band, asked = lm.band_search(
+            lambda b: osc_frequencies(c, where, b, [0.6], f"search_band{b:02d}")[0], TARGET)
+        low, high = osc_frequencies(c, where, band, [COUNTS_V[0], COUNTS_V[2]], f"counts_band{band:02d}")
+        counts = [low, asked[band], high]
+        vlock, kvco, coeffs = lm.lock_point(COUNTS_V, counts, TARGET)
+        return {"band": band, "counts": counts, "vlock": vlock, "kvco": kvco, "coeffs": coeffs,
+                "icp_code": lm.pump_code(kvco), "vf_code": lm.vforce_code(vlock)}
+    except measure.MeasureError as error:
+        raise sr.BenchError(f"calibration: {error}") from None
