@@ -9,11 +9,16 @@ RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all loop test unit signoff lock tuning loop-full divider-mash crossings clean
 
-# ---- main job: the loop bench at tt -------------------------------------------
+# ---- main job: both loop benches at tt, side by side -------------------------
 all: loop
 
 loop:
-	signoff sim $(CONFIG) loop --corner tt --out build/loop
+	@rm -rf build/loop; mkdir -p build/loop
+	@signoff sim $(CONFIG) loop_a --corner tt --out build/loop/loop_a > build/loop/loop_a.log 2>&1 & a=$$!; \
+	signoff sim $(CONFIG) loop_b --corner tt --out build/loop/loop_b > build/loop/loop_b.log 2>&1 & b=$$!; \
+	$(PYTHON) benches/progress.py build/loop/loop_a $$a build/loop/loop_b $$b; \
+	status=0; wait $$a || status=1; wait $$b || status=1; \
+	cat build/loop/loop_a.log build/loop/loop_b.log; exit $$status
 
 # ---- tests: unit tests, then every sign-off configuration at once -------------
 # The drawn cells' short runs take the cores that the loop bench leaves idle.

@@ -15,17 +15,26 @@ from benches.measure import MeasureError, start_time, swing_pp  # noqa: E402
 # timing
 T_RAMP   = 50e-9         # both supplies from 0, en low
 T_EN     = 60e-9         # en rises
-T_OFF    = 610e-9        # en falls
+T_OFF    = 2.06e-6       # en falls
 T_OSC    = 30e-9         # oscillation run before T_OFF
 T_RING   = 30e-9         # and after it, until the bias is off
 EDGE     = 100e-12       # en's edges
 SETTLED  = 20e-9         # window that sets the settled values
+HOLD     = 200e-9        # end of the rise run, which must be still
+HOLD_TOL = 0.1           # percent of the final value
+
+# The oscillator's tail follows the bias block through its own 50 kOhm, 2 pF filter and
+# comes within 0.1 % of its final value 1.2 us after en at tt and 1.64 us at slow 125 C.
+# The disable comes 2 us after en, so the rise run ends settled, which the overshoot needs,
+# and the fall run kicks the oscillator at its full tail.
 
 # time steps
+# The rise run follows no RF. At tt its 1 ns step read every npn's largest Vce within 2.6 mV
+# of a 200 ps step, in a third of the time.
 # Once the oscillator stops, cell 1 sees a balanced clock and free-runs near 7 GHz until its
 # tail goes off. Keep 17 steps a cycle of that: at 12 the fall run at fast -40 C ended in NaN
 # in the npn self-heating network of cell 1, and ngspice stopped there.
-SLOW_MAX = 200e-12       # supply ramp, bias start, off state
+SLOW_MAX = 1e-9          # supply ramp, bias start, off state
 FAST_MAX = 1 / 7e9 / 17  # 8.4 ps, 35 steps a cycle of 3.4 GHz
 
 # inputs
@@ -47,6 +56,25 @@ RUNS = [
     ("fall", T_OFF - T_OSC, T_OFF + T_RING, "trap", FAST_MAX),
 ]
 T_DC     = 1.0           # the off state, taken at DC
+
+
+def overshoot(t, v, t_on, hold, tol):
+    """Largest |v| after t_on above its final value, the mean |v| over the last `hold` seconds,
+    in percent of that value. That last stretch must stay within `tol` percent of its mean:
+    a record still moving has no final value."""
+    t = np.asarray(t, float)
+    v = np.abs(np.asarray(v, float))
+    if len(t) < 3 or len(t) != len(v) or t[-1] - hold <= t_on:
+        raise MeasureError(f"the record does not reach {hold:g} s past {t_on:g} s")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("a current with no value")
+    last = t >= t[-1] - hold
+    final = float(np.mean(v[last]))
+    if final <= 0:
+        raise MeasureError("nothing started: the final value is zero")
+    if np.max(np.abs(v[last] - final)) > tol / 100 * final:
+        raise MeasureError(f"still moving over the last {hold:g} s: no final value")
+    return 100 * (float(np.max(v[t >= t_on])) - final) / final
 
 
 def bias_line(ports):
@@ -241,14 +269,19 @@ def body():
         bias_start = start_time(t, itail, T_EN, stop - SETTLED, stop)
         osc_start = start_time(t, ivco, T_EN, stop - SETTLED, stop)
         swing = swing_pp(t_osc, osc, T_OFF - SETTLED / 2, T_OFF)
+        bias_over = overshoot(t, itail, T_EN, HOLD, HOLD_TOL)
+        osc_over = overshoot(t, ivco, T_EN, HOLD, HOLD_TOL)
     except MeasureError as error:
         raise sr.BenchError(f"start after the enable: {error}") from None
+    print(f"bench: overshoot after the enable {bias_over:.3g} % on the bias block's output, "
+          f"{osc_over:.3g} % on the oscillator's tail", file=sys.stderr)
 
     sr.figure("npn_vce_max_v", vce)
     sr.figure("npn_veb_max_v", veb)
     sr.figure("bias_start_ns", bias_start * 1e9)
     sr.figure("osc_start_ns", osc_start * 1e9)
     sr.figure("osc_swing_vppd", swing)
+    sr.figure("tail_overshoot_pct", max(bias_over, osc_over))
     sr.figure("off_current_ua", off * 1e6)
 
 

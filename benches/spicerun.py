@@ -4,8 +4,11 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -60,24 +63,54 @@ def includes(*levels):
 
 
 def run(deck, where, name="run", minutes=30):
-    """Run one deck in batch mode in folder `where`; return the log. Raises BenchError on any fault."""
+    """Run one deck in batch mode in folder `where`; return the log. Raises BenchError on any fault.
+    While it runs, `where/NAME.progress` holds the simulated time reached."""
     where = Path(where)
     path = where / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     log = where / f"{name}.log"
+    progress = where / f"{name}.progress"
     env = dict(os.environ, SPICE_USERINIT_DIR=str(where), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+    # unbuffered, so the transient's progress reaches the reader as it is printed
+    process = subprocess.Popen(["stdbuf", "-o0", "-e0", "ngspice", "-b", path.name], cwd=where, env=env,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    chunks = []
+    reader = threading.Thread(target=_read_output, args=(process.stdout, chunks, progress), daemon=True)
+    reader.start()
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=where, env=env, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        process.wait(timeout=minutes * 60)
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
         raise BenchError(f"ngspice on {path} ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
+    finally:
+        reader.join(timeout=60)
+    text = b"".join(chunks).decode(errors="replace")
     log.write_text(text)
     bad = [m.group(0) for m in _FATAL.finditer(text)]
-    if done.returncode != 0 or bad:
-        line = next((ln.strip() for ln in text.splitlines() if _FATAL.search(ln)), f"exit {done.returncode}")
+    if process.returncode != 0 or bad:
+        line = next((ln.strip() for ln in text.splitlines() if _FATAL.search(ln)), f"exit {process.returncode}")
         raise BenchError(f"ngspice failed on {path}: {line}")
     return text
+
+
+_PROGRESS = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def _read_output(stream, chunks, progress):
+    """Collect ngspice's output; keep the last simulated time it printed in `progress`."""
+    last = 0.0
+    while True:
+        chunk = stream.read1(65536) if hasattr(stream, "read1") else stream.read(65536)
+        if not chunk:
+            break
+        chunks.append(chunk)
+        found = _PROGRESS.findall(chunk[-200:])
+        now = time.monotonic()
+        if found and now - last > 10:
+            progress.write_text(f"{float(found[-1]):.6g}\n")
+            last = now
 
 
 def measures(text):
@@ -110,12 +143,23 @@ def figure(name, value):
 
 
 def main(body):
-    """Run a bench's body; any BenchError or crash exits non-zero with its reason on stderr."""
+    """Run a bench's body; any BenchError or crash exits non-zero with its reason on stderr.
+    The CPU time of the bench and its simulations goes to cpu_seconds.txt in its folder."""
     try:
         body()
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        _record_cpu()
+
+
+def _record_cpu():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        return
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    (Path(folder) / "cpu_seconds.txt").write_text(f"{sum(u.ru_utime + u.ru_stime for u in used):.1f}\n")
 
 
 def _logical_lines(text):

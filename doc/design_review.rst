@@ -9,11 +9,12 @@ Epicycle-Tx design review
 1. Review rounds
 ================
 
-The plan was reviewed twice by reviewers who had no part in it. The first round read the
-requirements and the plan before any circuit existed and worked each case by hand. The
+The plan was reviewed three times by reviewers who had no part in it. The first round read
+the requirements and the plan before any circuit existed and worked each case by hand. The
 second round read the first landed netlists and benches, ran short decks at the corners and
 two crossings, measured each block's simulation cost, and then tried to break the revised
-verification plan by hand calculation. Each finding below was checked before the plan was
+verification plan by hand calculation. The third round read the landing that first met the
+lock rows and mutated a copy of its code and decks. Each finding below was checked before the plan was
 changed, and no limit was eased.
 
 Severity is *high* where the failing case breaks a binding row or the loop's lock, *medium*
@@ -341,3 +342,134 @@ The table gives the findings against the first landed design and its verificatio
      - medium
      - Every such row lists -40, 27 and 125 C.
      - those rows, at nine points.
+
+5. Findings of the third round on the lock landing
+==================================================
+
+The third round read every netlist, bench and unit test of the landing that first met the
+lock rows, ran short decks on a copy, and mutated a copy of the code to see which tests can
+fail. Its CI run took 75 minutes against 60. The table gives each finding with its fix and
+the test or run that covers it. Findings whose fix lies in the pump, the PFD or the counts
+name rows that are not built yet, and those parts stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - T1
+     - CI took 75 minutes: the loop bench waited 17 minutes behind the block points, then ran
+       run A and run B one after the other, and divider_coverage reran three divider points.
+     - medium
+     - The loop's rows stand first, run B is its own bench (loop_b) started from the
+       calibration's predicted lock state beside run A (loop_a), divider_coverage runs at
+       the nine points of divider_moduli.
+     - CI's wall time and CPU total printed by ``.ci/run``, recorded in the README.
+   * - T2
+     - correction_ratio read 0.84 for an exact pump: 1.1 pF of the pump on vctrl was left
+       out, the force release 17.5 ns before the first cycle drifted the cycle charges, and
+       spans of 0.5 ns gave +-0.15.
+     - high
+     - The vctrl and vc2 nodes' whole capacitance by .ac at the lock voltage, force opened
+       five reference cycles ahead, a span of at least 1 ns, a fit with a drift term and a
+       bound on its residual.
+     - lock_correction; unit test of a linear drift that reads 1.00 +- 0.01.
+   * - T3
+     - The spur bench took Kvco from a table and its lock phase from a constant, and vc2's
+       drift over the window was not judged.
+     - medium
+     - Kvco counted at the corner in the calibrated band, the preset phase corrected from a
+       first run's drift, a bench failure when vc2 drifts over 1 mV.
+     - ref_spur, ref_spur_mismatch.
+   * - T4
+     - The force buffer's forced levels are off by up to 31 mV at the window's ends, and its
+       output resistance is 92 to 144 Ohm.
+     - high
+     - An input stage that works over 0.35 to 0.85 V, up to 3 mA while forcing.
+     - pumpdc rows force_level_err, force_rout_vctrl and force_rout_vc2 (pending).
+   * - T5
+     - The pump current reaches 1 % of its final value only 1.7 us after a code step.
+     - medium
+     - Off bits' gate lines held at the reference's level, or the line buffered.
+     - pumpdc row icp_settle (pending).
+   * - T6
+     - The PFD has no reset input, so a release at the free-running phase can pair the wrong
+       edges.
+     - high
+     - ``rst`` on the PFD, held while forcing; the logic walks and places the divider's
+       phase before release.
+     - logic bench cases and lock_time (pending).
+   * - T7
+     - The power-up rows never see the oscillator start during the enable.
+     - medium
+     - POWERUP_FIX
+     - POWERUP_TEST
+   * - T8
+     - R10's planted extra count changed run A's behavioural divider, which no transistor
+       row reads.
+     - medium
+     - The extra count planted in the transistor divider.
+     - FAULT_TEST
+   * - T9
+     - Four unit tests could not fail: equal hold terms in capture_window's test, no test of
+       mod_window, and a removable off-grid guard and worst-of-three.
+     - medium
+     - Unequal margins in both orders, a synthetic mod_window record, an off-grid cycle, a
+       worst that a best-picker fails.
+     - TESTS_T9
+   * - T10
+     - Run B's M[5:0] came from a bridge with one 0.5 ns delay and no source impedance, and the
+       divider-delay deck's clock from behavioural sources, neither listed.
+     - medium
+     - T10_FIX
+     - T10_TEST
+   * - T11
+     - The buffer rows ran band 16, outside the output range at slow and fast, and the
+       oscillator bench read each band from one cycle.
+     - medium
+     - T11_FIX
+     - buffer_swing, buffer_duty, range rows and band_overlap.
+   * - T12
+     - A release on a reference edge lets the PFD's reference flip-flop miss that edge.
+     - high
+     - Force and ``rst`` released on clk_ref's falling edge, the MASH's reset through a
+       synchronizer.
+     - logic bench case (pending).
+   * - T13
+     - A phase walk with N_int + 1 stalls near x = 1.
+     - high
+     - Walk earlier with N_int - 1, then place with N_int + 2 cycles counted from x.
+     - logic bench cases and lock_time with a channel at ratio 24.99 (pending).
+   * - T14
+     - step_error_pct as a share of run A's peak phase cannot fail a pump 30 % off.
+     - high
+     - The four-cycle change of the MASH-removed phase, from run A's release.
+     - model_agreement and its unit tests (pending with the model).
+   * - T15
+     - Run B's force buffer holds vctrl 10 to 20 mV under vforce, and a release 150 ns ahead
+       would cost 15 to 20 minutes a corner.
+     - medium
+     - Release five reference cycles ahead, with the fit's drift term.
+     - lock_correction and run B's own checks.
+   * - T16
+     - With the model, logic, flow and run B's second count the CPU total would reach about
+       390 minutes.
+     - medium
+     - Every bench made cheaper where it judges no less.
+     - CPU table printed by ``.ci/run`` and kept in the README.
+   * - T17
+     - The pump's charge per unit of pulse width is 0.88 of its design current when every
+       pulse widens together.
+     - high
+     - A dummy buffer that holds dum near vctrl for any average pulse width.
+     - pumpdc row icp_gain_sustained and model_agreement (pending).
+   * - T18
+     - The oscillator in the whole loop runs about 830 ppm below the count deck's curve.
+     - high
+     - The counts taken through the force path with the bias block's tails and cell 1 wired
+       as in the loop, the cause found and noted.
+     - loop benches' lock voltage against run B's settled vc2 (pending).

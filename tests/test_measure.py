@@ -303,6 +303,24 @@ def test_capture_window_known_margins():
     assert hold == pytest.approx(0.2)                  # 4.2 - 4.0 before, 5.2 - 5.0 after
 
 
+def test_capture_window_hold_after_the_edge_is_the_smaller():
+    closes = np.arange(0.0, 10.0, 1.0)
+    rises = np.array([1.3, 4.4])
+    falls = np.array([2.1, 5.35])
+    setup, hold = measure.capture_window(closes, rises, falls)
+    assert setup == pytest.approx(0.6)                 # 5.0 - 4.4 against 2.0 - 1.3
+    assert hold == pytest.approx(0.1)                  # 2.1 - 2.0, the fall after its edge
+
+
+def test_capture_window_hold_before_the_pulse_is_the_smaller():
+    closes = np.arange(0.0, 10.0, 1.0)
+    rises = np.array([1.15, 4.25])
+    falls = np.array([2.5, 5.45])
+    setup, hold = measure.capture_window(closes, rises, falls)
+    assert setup == pytest.approx(0.75)                # 5.0 - 4.25 against 2.0 - 1.15
+    assert hold == pytest.approx(0.15)                 # 1.15 - 1.0, the rise after the edge before
+
+
 def test_capture_window_refuses_a_pulse_between_edges():
     closes = np.arange(0.0, 10.0, 1.0)
     with pytest.raises(measure.MeasureError):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_powerup.py: sources and restart state of the power-up bench
+# test_powerup.py: sources, restart state and overshoot of the power-up bench
 # ==============================================================================
 
 import numpy as np
@@ -7,6 +7,7 @@ import pytest
 
 from benches import powerup
 from benches import spicerun as sr
+from benches.measure import MeasureError
 
 RAMP = [(0, 0), (50e-9, 3.3)]
 
@@ -40,6 +41,55 @@ def test_pwl_keeps_the_disable_in_the_fall_run():
               (powerup.T_OFF + edge, 0)]
     text = powerup.pwl(points, powerup.T_OFF - powerup.T_OSC)
     assert text == f"pwl(0 1.2 {powerup.T_OSC:.6g} 1.2 {powerup.T_OSC + edge:.6g} 0)"
+
+
+# ---- overshoot after the enable ------------------------------------------------
+
+T_ON = 60e-9
+
+
+def tail(bump=0.0, before=0.0, tau=100e-9, stop=2e-6):
+    """A current rising from T_ON to 1 with time constant tau, a Gaussian bump of height
+    `bump` at 1 us and a spike of height `before` at 30 ns, before the enable."""
+    t = np.arange(0, stop, 1e-9)
+    v = np.where(t > T_ON, 1 - np.exp(-(t - T_ON) / tau), 0.0)
+    v += bump * np.exp(-((t - 1e-6) / 50e-9) ** 2)
+    v += before * np.exp(-((t - 30e-9) / 5e-9) ** 2)
+    return t, v
+
+
+def test_overshoot_of_a_plain_rise_is_zero():
+    t, v = tail()
+    assert powerup.overshoot(t, v, T_ON, 200e-9, 0.1) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_overshoot_reads_a_known_peak():
+    t, v = tail(bump=0.05)
+    assert powerup.overshoot(t, v, T_ON, 200e-9, 0.1) == pytest.approx(5.0, abs=0.01)
+
+
+def test_overshoot_of_a_supply_current_reads_its_magnitude():
+    t, v = tail(bump=0.05)
+    assert powerup.overshoot(t, -3e-3 * v, T_ON, 200e-9, 0.1) == pytest.approx(5.0, abs=0.01)
+
+
+def test_overshoot_ignores_the_record_before_the_enable():
+    t, v = tail(bump=0.01, before=1.5)
+    assert powerup.overshoot(t, v, T_ON, 200e-9, 0.1) == pytest.approx(1.0, abs=0.01)
+
+
+def test_overshoot_refuses_a_record_still_moving():
+    t, v = tail(tau=400e-9)
+    with pytest.raises(MeasureError):
+        powerup.overshoot(t, v, T_ON, 200e-9, 0.1)
+
+
+def test_overshoot_refuses_a_short_or_empty_record():
+    t, v = tail(stop=200e-9)
+    with pytest.raises(MeasureError):
+        powerup.overshoot(t, v, T_ON, 200e-9, 0.1)
+    with pytest.raises(MeasureError):
+        powerup.overshoot(t, np.zeros_like(t), 0.0, 50e-9, 0.1)
 
 
 # ---- bias instance -----------------------------------------------------------

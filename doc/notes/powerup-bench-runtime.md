@@ -107,3 +107,8 @@ xq1c in the off state.
 The off current is the oscillator's own: its tuning ladder (250 uA) and base-bias divider
 stay on from vdd33 with en low. The bias block, the cells and the buffer draw 2.3 uA there
 at tt 27 C.
+
+**Later finding.** The statement above that the fall run starts the oscillator at its settled
+tail did not hold: at the kick the tail had reached 81 % of its final current at tt 27 C and
+56 % at slow 125 C. The disable now comes 2 us after the enable and the rise run ends
+settled, and the figures of the table above are superseded (`powerup-oscillator-tail.md`).
