@@ -12,6 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import divider  # noqa: E402
+from benches import loopcounts  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 from benches.cosim import build as cosim  # noqa: E402
@@ -29,15 +31,21 @@ LONE_AFTER  = 0.25e-9            # lone pulse after the divider edge it answers
 LONE_ROOM   = 1.0e-9             # lone pulse's PFD reset done before the first periodic edge
 EDGE        = 100e-12            # reference edge time, through 50 Ohm
 SAMPLE      = 0.3e-9             # charge sampled this long before each reference edge
-RELEASE     = 17.5e-9            # force path opened two cycles and 1.5 ns before the first measured edge
+RELEASE     = 5 * TREF + 1.5e-9  # force path opened five cycles and 1.5 ns before the first measured edge
 TAIL        = 3e-9               # run on past the last divider edge
-FIRST_MAX   = 0.2e-9             # first cycle against run A's phase
-SPAN_MIN    = 0.5e-9             # divider-minus-reference span of the ten cycles
-SPAN_WANTED = 0.6e-9             # commanded span sought when choosing the ten cycles
-WINDOW_A    = 250                # run A's cycles behind its mean offset
-CLK_TO_M    = 0.5e-9             # the logic's clock-to-output on M[5:0]
+FIRST_MAX   = 0.2e-9             # first cycle against the predicted phase
+SPAN_MIN    = 1.0e-9             # divider-minus-reference span of the ten cycles
+SPAN_WANTED = 1.1e-9             # commanded span sought when choosing the ten cycles
+CANDIDATES  = 5                  # later first edges tried for a wider span
+MASH_FROM   = 1000               # the MASH's start count is the first from here ...
+FIRST_EDGES = range(4, 13)       # ... whose ten cycles from each of these divider edges span SPAN_WANTED
+PFD_LEAD    = 2e-9               # reference ahead of the divider in the PFD's own deck
+PFD_CYCLES  = 3                  # reference cycles of that deck; the last two are read
 RATIO_MIN, RATIO_MAX = 0.75, 1.33
 UNIT                 = 4         # iref / UNIT is the pump's current a code step
+# The fit's rms residual may reach the level that gives its slope a standard error of 8 % of
+# the design current, so a ratio of 1 stays inside the 0.75 to 1.33 window at three sigma.
+SLOPE_ERROR_MAX      = 0.08
 TEMP_STEP   = 7                  # C a point of the operating point's temperature sweep
 LEVELS = ("spice/divider.sp", "spice/pll.sp")
 PLL_PORTS = ("ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4 icp5 "
@@ -50,16 +58,27 @@ NODES = ("v(xpll.vcop)", "v(xpll.vcon)", "v(ref)", "v(fdiv)", "v(xpll.vctrl)", "
 
 # ---- measurements on the records ---------------------------------------------
 
-def residue(word, nint, first, count, cycles_a):
+def residue(word, nint, first, count, cycles):
     """Divider-minus-reference time that the MASH commands at divider edges first ..
-    first + count - 1, in VCO periods, against its mean over run A's last WINDOW_A edges.
-    Edge n loads the modulus m[n]; the cycle from edge n to n + 1 counts m[n - 1]."""
+    first + count - 1, in VCO periods, against its mean over the edges up to its start count
+    `cycles`. Edge n loads the modulus m[n]; the cycle from edge n to n + 1 counts m[n - 1]."""
     ratio = nint + word / 2**24
-    last = max(first + count, cycles_a + 1)
+    last = max(first + count, cycles + 1)
     m = cosim.model(word, nint, last + 1).astype(float)
     phase = np.concatenate(([0.0, 0.0], np.cumsum(m - ratio)))[:last + 1]
-    window = phase[max(2, cycles_a - WINDOW_A + 1):cycles_a + 1]
-    return phase[first:first + count] - window.mean()
+    return phase[first:first + count] - phase[2:cycles + 1].mean()
+
+
+def mash_start(word, nint):
+    """The MASH's start count: the first from MASH_FROM at which the ten cycles opened by each
+    of the divider edges FIRST_EDGES span at least SPAN_WANTED."""
+    tvco = TREF / (nint + word / 2**24)
+    for count in range(MASH_FROM, MASH_FROM + 2000):
+        spans = [np.ptp(residue(word, nint, count + 1 + k, CYCLES, count)) * tvco for k in FIRST_EDGES]
+        if min(spans) >= SPAN_WANTED:
+            return count
+    raise sr.BenchError(f"no MASH start count from {MASH_FROM} spans {SPAN_WANTED * 1e9:g} ns at "
+                        f"every divider edge {FIRST_EDGES.start} to {FIRST_EDGES.stop - 1}")
 
 
 def cycle_charges(t, vctrl, vc2, vc3, samples, c1, c2, r3):
@@ -81,21 +100,41 @@ def cycle_charges(t, vctrl, vc2, vc3, samples, c1, c2, r3):
     return c1 * np.diff(v1) + c2 * np.diff(v2) + np.diff(q3)
 
 
-def correction_ratio(phase, charge, code, iref):
-    """Slope of each cycle's net charge against its divider-minus-reference time, over the
-    code's design current (code + 1) x iref / 4."""
+def correction_fit(phase, charge, code, iref):
+    """Least-squares fit of each cycle's net charge to slope x divider-minus-reference time +
+    offset + drift x cycle index. Returns the slope over the code's design current
+    (code + 1) x iref / 4, the fit's rms residual, the residual that would give the slope a
+    standard error of SLOPE_ERROR_MAX of the design current, and the drift (C a cycle)."""
     phase = np.asarray(phase, float)
     charge = np.asarray(charge, float)
-    if phase.size != charge.size or phase.size < 3:
-        raise measure.MeasureError("a slope needs at least three cycles of phase and charge")
+    if phase.ndim != 1 or phase.size != charge.size or phase.size < 5:
+        raise measure.MeasureError("a fit needs at least five cycles of phase and charge")
     if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(charge))):
         raise measure.MeasureError("phase or charge not finite")
-    if np.ptp(phase) <= 0:
-        raise measure.MeasureError("the cycles hold one phase only: no slope")
     if not (np.isfinite(iref) and iref > 0 and 0 <= code <= 63):
         raise measure.MeasureError(f"no design current for code {code!r}, iref {iref!r}")
-    slope = np.polyfit(phase, charge, 1)[0]
-    return slope / ((code + 1) * iref / UNIT)
+    index = np.arange(phase.size, dtype=float)
+    basis = np.column_stack([phase / TREF, np.ones_like(phase), index / phase.size])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise measure.MeasureError("the cycles' phases follow their index: no slope apart from a drift")
+    coeffs, _, _, _ = np.linalg.lstsq(basis, charge, rcond=None)
+    residual = charge - basis @ coeffs
+    rms = float(np.sqrt(np.mean(residual**2)))
+    design = (code + 1) * iref / UNIT
+    slope = coeffs[0] / TREF
+    spread = np.linalg.inv(basis.T @ basis)[0, 0] / TREF**2
+    bound = SLOPE_ERROR_MAX * design / np.sqrt(spread * phase.size / (phase.size - 3))
+    return {"ratio": slope / design, "rms": rms, "bound": float(bound), "drift": coeffs[2] / phase.size,
+            "slope": slope}
+
+
+def correction_ratio(phase, charge, code, iref):
+    """correction_fit's ratio; a fit whose rms residual is over its bound fails."""
+    fit = correction_fit(phase, charge, code, iref)
+    if fit["rms"] > fit["bound"]:
+        raise measure.MeasureError(f"the charge fit's rms residual {fit['rms'] * 1e15:.1f} fC is over "
+                                   f"its bound {fit['bound'] * 1e15:.1f} fC")
+    return fit["ratio"]
 
 
 def count_errors(vco_edges, div_edges, moduli):
@@ -131,8 +170,10 @@ def bits(name, value, n, vdd):
     return "\n".join(f"v{name}{k} {name}{k} 0 {vdd if value >> k & 1 else 0}" for k in range(n))
 
 
-def pll_deck(c, start, vvp, guess, t_stop, reference, release, measures="", saves=""):
+def pll_deck(c, start, vvp, guess, t_stop, reference, release, ff, measures="", saves=""):
     vdd, vdd33 = c["vdd"], c["vdd33"]
+    mbits = "\n".join(f"rm{k} md{k} m{k} {ff['rout']:.4g}\ncwm{k} m{k} 0 {divider.C_M_WIRE:.4g}"
+                      for k in range(6))
     step = TREF / (start["nint"] + start["word"] / 2**24) / STEPS
     ref = "vref refs refl 0\nvlone refl 0 0"
     if reference is not None:
@@ -179,13 +220,16 @@ cl2 clkn 0 150f
 * operating point at the corner, from the sweep of its own deck
 {guess}
 
-* MASH and encoder on clk_div = fdiv
+* MASH and encoder on clk_div = fdiv, M delayed by the kit flip-flop's clock to output
 alg_in [fdiv] [fdivd] lg_a2d
 .model lg_a2d adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
 alg [fdivd] [n5 n4 n3 n2 n1 n0] null lg_mash
-.model lg_mash d_cosim simulation="ivlng" sim_args=["./{vvp}"] delay={CLK_TO_M:g}
-alg_out [n0 n1 n2 n3 n4 n5] [m0 m1 m2 m3 m4 m5] lg_d2a
-.model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
+.model lg_mash d_cosim simulation="ivlng" sim_args=["./{vvp}"] delay={ff['delay']:.4g}
+alg_out [n0 n1 n2 n3 n4 n5] [md0 md1 md2 md3 md4 md5] lg_d2a
+.model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p
+
+* M bits through the flip-flop's output resistance and the wire to the divider
+{mbits}
 
 .control
 set xtrtol=7
@@ -251,7 +295,7 @@ def swept(c, deck, where, name):
     sweep = "dc temp {:g} {:g} {:.6g}".format(*temperature_steps(c["temp"]))
     deck = re.sub(r"\.control.*\.endc", f".control\n{sweep}\nset filetype=binary\nwrite {name}.raw all\n.endc",
                   deck, flags=re.S)
-    deck = re.sub(r"^(alg|\.model lg_).*$", "", deck, flags=re.M)
+    deck = re.sub(r"^(alg|\.model lg_|rm\d|cwm\d).*$", "", deck, flags=re.M)
     sr.run(deck, where, name)
     found = sr.raw(Path(where) / f"{name}.raw")
     if "temp-sweep" not in found or abs(found["temp-sweep"][-1] - c["temp"]) > 0.01:
@@ -264,16 +308,16 @@ def swept(c, deck, where, name):
     return {n: float(v[-1]) for n, v in nodes.items()}
 
 
-def operating_point(c, start, where):
+def operating_point(c, start, where, ff):
     """.ic line holding every node of the loop deck at its operating point at the corner.
 
     At 125 C and -40 C gmin and source stepping fail from zero and from a .nodeset, with NaN
     in the bias block's npn, so the loop without the divider is solved at 27 C and carried to
     the corner by a DC sweep in temperature. The transient's operating point then holds every
-    node but the divider's two tail references, and solves those and the devices' internal
-    nodes."""
+    node but the divider's two tail references and the PFD's, and solves those, with the PFD's
+    reset held low, and the devices' internal nodes."""
     stub = ".subckt divider inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ibias1 ibias2 vdd33 vdd vss\n.ends divider\n"
-    deck = pll_deck(c, start, "none.vvp", "", 1e-9, None, None)
+    deck = pll_deck(c, start, "none.vvp", "", 1e-9, None, None, ff)
     nodes = swept(c, deck.replace(sr.includes(*LEVELS), stub + sr.includes(*LEVELS)), where, "rest")
     nodes = {n: v for n, v in nodes.items() if not n.startswith("xpll.xdiv.")}
     if max(nodes["xpll.up"], nodes["xpll.dn"]) > 0.1 * c["vdd"]:
@@ -284,20 +328,32 @@ def operating_point(c, start, where):
     # 3 ns at fast against 1.19 V at the operating point), so the operating point solves them.
     for tail in ("xpll.itail_c1", "xpll.itail_c2"):
         del nodes[tail]
+
+    # The sweep, without the divider, leaves fdiv low, and this deck starts it high. The PFD's
+    # flip-flops held at the sweep's state then set down at the first time step, so they are
+    # solved here with their reset held low.
+    nodes = {n: v for n, v in nodes.items() if not n.startswith("xpll.xpfd.")}
+    nodes["xpll.xpfd.rstb"] = 0.0
     return ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in sorted(nodes.items()))
 
 
 def corner_deck(c, start):
-    """iref into the pump's reference, and the filter's parts at the corner."""
+    """iref, the pump's currents and the filter nodes' capacitances at the lock voltage, and
+    R3 alone. vctrl, vc2 and vc3 are driven together, so the .ac current of each source is
+    its own node's capacitance, pump and wires included, with none through R2 or R3."""
     vdd, vdd33 = c["vdd"], c["vdd33"]
-    parts = filter_parts()
+    lock = start["vctrl"]
     lines = []
-    for name, (kind, nodes, params) in parts.items():
-        if kind == "cap_cmim":
-            lines += [f"v{name} n{name} 0 dc 0 ac 1", f"x{name} n{name} 0 cap_cmim {params}"]
-        elif kind == "rppd":
+    for name, (kind, nodes, params) in filter_parts().items():
+        if kind == "rppd":
             lines += [f"v{name} n{name} 0 dc 1", f"x{name} n{name} 0 0 rppd {params}"]
-    return f"""* loop_b: iref and filter parts, corner {c['name']}
+    states = (("bleed", 0, 0), ("up", 1, 0), ("down", 0, 1))
+    control = []
+    for name, up, down in states:
+        control += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
+                    f"alter vdn dc={vdd * down}", f"alter vdnb dc={vdd * (1 - down)}",
+                    "op", f"let i_{name} = i(vct)", f"print i_{name}"]
+    return f"""* loop_b: iref, pump currents, filter nodes, corner {c['name']}
 {sr.includes()}
 vs33 vdd33 0 {vdd33}
 vs   vdd   0 {vdd}
@@ -316,17 +372,56 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vbl bleed_en 0 {vdd}
 vfo force_en 0 0
-vct vctrl 0 {start["vctrl"]:.6f}
-vc2 vc2 0 {start["vc2"]:.6f}
+vct vctrl 0 dc {lock:.6f} ac 1
+vc2 vc2 0 dc {lock:.6f} ac 1
+vc3 vc3 0 dc {lock:.6f} ac 1
 xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
+xlpf vctrl vc2 vc3 0 lpf
 {chr(10).join(lines)}
 .control
 op
 print i(viref)
+{chr(10).join(f"print i(v{n})" for n, p in filter_parts().items() if p[0] == "rppd")}
 ac lin 1 1meg 1meg
-print {" ".join(f"imag(i(v{n}))" for n, p in parts.items() if p[0] == "cap_cmim")}
-op
-print {" ".join(f"i(v{n})" for n, p in parts.items() if p[0] == "rppd")}
+let c_vctrl = -imag(i(vct)) / (2 * pi * 1e6)
+let c_vc2 = -imag(i(vc2)) / (2 * pi * 1e6)
+print c_vctrl c_vc2
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def pfd_deck(c, start):
+    """The PFD on the pump at the lock voltage, the reference PFD_LEAD ahead of the divider."""
+    vdd, vdd33 = c["vdd"], c["vdd33"]
+    lock = start["vctrl"]
+    stop = (PFD_CYCLES + 0.5) * TREF
+    return f"""* loop_b: PFD pulse widths on the pump, corner {c['name']}
+{sr.includes()}
+vs33 vdd33 0 {vdd33}
+vs   vdd   0 {vdd}
+ven  en    0 {vdd}
+{bits("vf", start["vf_code"], 6, vdd)}
+{bits("icp", start["icp_code"], 6, vdd)}
+xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref itv itc1 itc2 itb vforce vdd33 vdd 0 bias
+rtv  itv  0 10k
+rtc1 itc1 0 10k
+rtc2 itc2 0 10k
+rtb  itb  0 10k
+vrefs refs 0 pulse(0 {vdd} {TREF / 4:.6g} {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6g} {TREF:.6g})
+rref refs ref 50
+vfdiv fdiv 0 pulse(0 {vdd} {TREF / 4 + PFD_LEAD:.6g} {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6g} {TREF:.6g})
+xpfd ref fdiv up upb dn dnb vdd 0 pfd
+vbl bleed_en 0 {vdd}
+vfo force_en 0 0
+vct vctrl 0 {lock:.6f}
+vc2 vc2 0 {lock:.6f}
+xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
+.ic v(xpfd.rstb)=0
+.control
+tran 2p {stop:.6g} 0 10p
+wrdata pfd.txt v(ref) v(fdiv) v(up) v(dn)
 .endc
 .end
 """
@@ -347,27 +442,62 @@ def filter_parts():
 
 
 def corner_values(c, start, where):
-    """iref (A) and the filter's C1, C2 (F) and R3 (Ohm) at the corner."""
+    """iref, the pump's up, down and bleed currents (A), the vctrl and vc2 nodes' whole
+    capacitance (F) and R3 (Ohm) at the corner and the lock voltage."""
     text = sr.run(corner_deck(c, start), where, "corner")
     parts = filter_parts()
 
     def printed(expr):
-        m = re.search(r"^\s*" + re.escape(expr) + r"\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
-        if not m:
-            raise sr.BenchError(f"the corner deck printed no {expr}")
-        return float(m.group(1))
+        found = re.findall(r"^\s*" + re.escape(expr) + r"\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
+        if len(found) != 1:
+            raise sr.BenchError(f"the corner deck printed {len(found)} values of {expr}, not one")
+        return float(found[0])
 
-    iref = abs(printed("i(viref)"))
-    node_c = {}
-    for name, (kind, nodes, _) in parts.items():
-        if kind == "cap_cmim":
-            top = nodes[0].lower()
-            node_c[top] = node_c.get(top, 0.0) + abs(printed(f"imag(i(v{name}))")) / (2 * np.pi * 1e6)
     r3 = [1 / abs(printed(f"i(v{name})")) for name, (kind, nodes, _) in parts.items()
           if kind == "rppd" and {n.lower() for n in nodes[:2]} == {"vctrl", "vc3"}]
-    if "vctrl" not in node_c or "vc2" not in node_c or len(r3) != 1:
-        raise sr.BenchError("spice/lpf.sp does not hold C1 on vctrl, C2 on vc2 and one R3")
-    return iref, node_c["vctrl"], node_c["vc2"], r3[0], node_c.get("vc3", 0.0)
+    if len(r3) != 1:
+        raise sr.BenchError("spice/lpf.sp does not hold one R3 between vctrl and vc3")
+    values = {"iref": abs(printed("i(viref)")), "c_vctrl": printed("c_vctrl"), "c_vc2": printed("c_vc2"),
+              "r3": r3[0], "bleed": -printed("i_bleed")}
+    values["up"] = printed("i_up") + values["bleed"]
+    values["down"] = -printed("i_down") - values["bleed"]
+    for name in ("iref", "c_vctrl", "c_vc2", "bleed", "up", "down"):
+        if not values[name] > 0:
+            raise sr.BenchError(f"the corner deck gave {name} = {values[name]:.4g}, not a positive value")
+    return values
+
+
+def pfd_widths(c, start, where):
+    """(up pulse width less the reference's lead, down pulse width) of the PFD at the corner,
+    each the mean of the deck's last two cycles, from the pulses' vdd/2 crossings."""
+    sr.run(pfd_deck(c, start), where, "pfd", minutes=10)
+    t, (ref, fdiv, up, down) = sr.wrdata(Path(where) / "pfd.txt", 4)
+    vdd = c["vdd"]
+    edges = {name: (measure.crossings(t, v, vdd / 2, True), measure.crossings(t, v, vdd / 2, False))
+             for name, v in (("ref", ref), ("fdiv", fdiv), ("up", up), ("down", down))}
+    extra, widths = [], []
+    for k in range(PFD_CYCLES - 2, PFD_CYCLES):
+        start_t = TREF / 4 + k * TREF - TREF / 8
+        pick = {}
+        for name, (rises, falls) in edges.items():
+            rise = rises[(rises > start_t) & (rises < start_t + TREF / 2)]
+            fall = falls[falls > rise[0]] if rise.size == 1 else np.array([])
+            if rise.size != 1 or fall.size == 0:
+                raise sr.BenchError(f"PFD deck: no single {name} pulse in cycle {k}")
+            pick[name] = (rise[0], fall[0])
+        lead = pick["fdiv"][0] - pick["ref"][0]
+        extra.append(pick["up"][1] - pick["up"][0] - lead)
+        widths.append(pick["down"][1] - pick["down"][0])
+    return float(np.mean(extra)), float(np.mean(widths))
+
+
+def lock_offset(values, up_extra, down_width):
+    """Divider-minus-reference time at which the pump's charge a cycle balances: the up pulse
+    (lead + up_extra) at the up current against the down pulse and a whole period of bleed."""
+    lead = (values["bleed"] * TREF + values["down"] * down_width) / values["up"] - up_extra
+    if not 0.3e-9 < lead < TREF / 2:
+        raise sr.BenchError(f"the predicted lock offset {lead * 1e9:.3f} ns is outside 0.3 ns to Tref / 2")
+    return lead
 
 
 def npn_checks():
@@ -418,11 +548,11 @@ def edges_of(w, vdd):
             measure.crossings(t, w["v(fdiv)"], vdd / 2), measure.crossings(t, w["v(ref)"], vdd / 2))
 
 
-def check_sequence(t, w, div_edges, start, vdd):
-    """The moduli read before each divider edge must be the MASH's from run A's count on."""
+def check_sequence(t, w, div_edges, start, vdd, tcq):
+    """The moduli read before each divider edge must be the MASH's from its start count on."""
     before = div_edges - 0.3e-9
-    spaced = np.concatenate(([True], np.diff(div_edges) > CLK_TO_M + 0.4e-9))
-    spaced &= before > CLK_TO_M + 0.1e-9
+    spaced = np.concatenate(([True], np.diff(div_edges) > tcq + 0.4e-9))
+    spaced &= before > tcq + 0.1e-9
     held = held_moduli(t, [w[f"v(m{k})"] for k in range(6)], before[spaced], vdd)
     want = cosim.model(start["word"], start["nint"], start["mash_cycles"] + len(div_edges) + 1)
     want = want[start["mash_cycles"]:start["mash_cycles"] + len(div_edges)][spaced]
@@ -462,16 +592,16 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def first_edge(div, vco, first, word, nint, cycles_a):
+def first_edge(div, vco, first, word, nint, cycles):
     """Divider edge `first` from pass 1, or past its end at the oscillator's last period."""
     if first < div.size:
         return div[first]
-    held = cosim.model(word, nint, cycles_a + first + 2)[cycles_a + div.size - 1:cycles_a + first]
+    held = cosim.model(word, nint, cycles + first + 2)[cycles + div.size - 1:cycles + first]
     return div[-1] + np.mean(np.diff(vco)[-20:]) * held.sum()
 
 
 def run_b(c, where, start):
-    """Run B from run A's end state `start`; returns its figures, or raises BenchError."""
+    """Run B from the predicted lock state `start`; returns its figures, or raises BenchError."""
     try:
         return _run_b(c, where, start)
     except (measure.MeasureError, cosim.BuildError, KeyError, ValueError) as error:
@@ -481,24 +611,24 @@ def run_b(c, where, start):
 def choose_cycles(div, vco, start, error=0.0):
     """The first measured divider edge, the ten cycles' planned lead times and the
     reference's plan: the first edge past SETTLE whose release falls after the periodic
-    reference has started, or up to four later where the commanded span is wider. `error`
-    is added to every planned lead time."""
-    word, nint, cycles_a = int(start["word"]), int(start["nint"]), int(start["mash_cycles"])
+    reference has started, or up to CANDIDATES later where the commanded span is wider.
+    `error` is added to every planned lead time."""
+    word, nint, cycles = int(start["word"]), int(start["nint"]), int(start["mash_cycles"])
     tvco = TREF / (nint + word / 2**24)
-    chosen = None
-    settled = int(np.searchsorted(div, SETTLE))
-    for first in range(settled, settled + 5):
-        target = (residue(word, nint, cycles_a + 1 + first, CYCLES, cycles_a) * tvco
+    chosen, tried = None, 0
+    for first in range(int(np.searchsorted(div, SETTLE)), div.size + 40):
+        target = (residue(word, nint, cycles + 1 + first, CYCLES, cycles) * tvco
                   + start["offset_ns"] * 1e-9 + error)
         try:
-            plan = plan_reference(div, first, first_edge(div, vco, first, word, nint, cycles_a), target[0])
+            plan = plan_reference(div, first, first_edge(div, vco, first, word, nint, cycles), target[0])
         except sr.BenchError:
             continue
         if plan[3] - RELEASE < plan[2] + 1e-9:
             continue
-        if chosen is None or np.ptp(target) >= SPAN_WANTED > np.ptp(chosen[1]):
+        if chosen is None or np.ptp(target) > np.ptp(chosen[1]):
             chosen = (first, target, plan)
-        if np.ptp(target) >= SPAN_WANTED:
+        tried += 1
+        if np.ptp(target) >= SPAN_WANTED or tried > CANDIDATES:
             break
     if chosen is None:
         raise sr.BenchError("pass 1: no divider edge from which the reference can start paired right "
@@ -506,44 +636,65 @@ def choose_cycles(div, vco, start, error=0.0):
     return chosen
 
 
-def _run_b(c, where, start):
-    where = Path(where)
+def pass_one(c, where, start, vvp, guess, ff, name):
+    """Pass 1 under force: the divider's edges and the oscillator's edges."""
     vdd = c["vdd"]
-    word, nint = int(start["word"]), int(start["nint"])
-    code, cycles_a = int(start["icp_code"]), int(start["mash_cycles"])
-    vvp = cosim.build(where, "loop_b_mash", {"WORD": word, "NINT": nint, "CYCLES": cycles_a}).name
-    cpu_start = cpu_seconds()
-    iref, c1, c2, r3, _ = corner_values(c, start, where)
-    checks, saves, count = npn_checks()
-
-    # pass 1: force path on, reference low, to SETTLE
-    guess = operating_point(c, start, where)
-    sr.run(pll_deck(c, start, vvp, guess, SETTLE + PASS1_PAST, None, None), where, "pass1", minutes=60)
-    cpu_pass1 = cpu_seconds()
+    sr.run(pll_deck(c, start, vvp, guess, SETTLE + PASS1_PAST, None, None, ff), where, name, minutes=60)
     w = sr.raw(where / "loop_b.raw")
     t, vco, div, _ = edges_of(w, vdd)
     if div.size < 2:
         raise sr.BenchError(f"pass 1: {div.size} divider edges by {(SETTLE + PASS1_PAST) * 1e9:g} ns")
-    check_sequence(t, w, div, start, vdd)
+    check_sequence(t, w, div, start, vdd, ff["tcq"])
     period = np.diff(vco[vco > div[-2]])
     if period.size < 20 or np.ptp(period[-20:]) > 0.02 * np.mean(period[-20:]):
         raise sr.BenchError("pass 1: the oscillator's period is not steady at the end of the pass")
+    return vco, div
 
-    # the ten cycles
+
+def mash_logic(c, where, start):
+    """The MASH's .vvp, and the kit flip-flop's clock to output and output resistance."""
+    vvp = cosim.build(where, "loop_b_mash", {"WORD": start["word"], "NINT": start["nint"],
+                                             "CYCLES": start["mash_cycles"]}).name
+    if not divider.kit_cells(where, ["sg13g2_dfrbp_1"]):
+        (where / "kit_cells.spice").write_text("* the listed cells define the kit flip-flop\n")
+    return vvp, divider.flipflop(where, c)
+
+
+def _run_b(c, where, start):
+    where = Path(where)
+    vdd = c["vdd"]
+    start = dict(start)
+    word, nint = int(start["word"]), int(start["nint"])
+    code, cycles = int(start["icp_code"]), int(start["mash_cycles"])
+    cpu_start = cpu_seconds()
+    vvp, ff = mash_logic(c, where, start)
+
+    # the corner's pump, filter nodes and PFD, and the lock offset they predict
+    values = corner_values(c, start, where)
+    up_extra, down_width = pfd_widths(c, start, where)
+    offset = lock_offset(values, up_extra, down_width)
+    start["offset_ns"] = offset * 1e9
+    checks, saves, count = npn_checks()
+
+    # pass 1: force path on, reference low, to SETTLE
+    guess = operating_point(c, start, where, ff)
+    cpu_pass1 = cpu_seconds()
+    vco, div = pass_one(c, where, start, vvp, guess, ff, "pass1")
+    cpu_pass2 = cpu_seconds()
     first, target, (lone, width, periodic, measured) = choose_cycles(div, vco, start)
 
-    # pass 2: the reference leads by run A's offset, the force path opens before the first cycle
+    # pass 2: the reference leads by the predicted offset, the force path opens five cycles early
     release = measured - RELEASE
     stop = measured + CYCLES * TREF + target.max() + TAIL
     tail = [f"meas tran {name}_avg avg i({name}) from={measured - SAMPLE:.6g} "
             f"to={measured + CYCLES * TREF - SAMPLE:.6g}" for name, _ in SUPPLIES]
-    deck = pll_deck(c, start, vvp, guess, stop, (lone, width, periodic), release,
+    deck = pll_deck(c, start, vvp, guess, stop, (lone, width, periodic), release, ff,
                     "\n".join(tail) + "\n" + checks, saves)
     found = sr.measures(sr.run(deck, where, "pass2", minutes=120))
-    cpu_pass2 = cpu_seconds()
+    cpu_end = cpu_seconds()
     w = sr.raw(where / "loop_b.raw")
     t, vco, div, ref = edges_of(w, vdd)
-    check_sequence(t, w, div, start, vdd)
+    check_sequence(t, w, div, start, vdd, ff["tcq"])
 
     # the ten cycles
     ref_k = int(np.argmin(np.abs(ref - measured)))
@@ -552,11 +703,11 @@ def _run_b(c, where, start):
     div_k = int(np.searchsorted(div, ref[ref_k]))
     if div_k != first or div_k + CYCLES >= div.size:
         raise sr.BenchError(f"pass 2: divider edge {div_k} follows the first measured reference "
-                            f"edge, pass 1 gave {first}")
+                            f"edge, pass 1 planned {first}")
     ref_0 = int(np.argmin(np.abs(ref - periodic)))
     paired = div[div > ref[ref_0]]
     paired = paired[paired < ref[-1]]
-    lead, index = lead_times(ref[ref_0:], paired)
+    _, index = lead_times(ref[ref_0:], paired)
     if np.any(np.diff(index) != 1):
         raise sr.BenchError("pass 2: divider and reference edges do not alternate")
     edges = div[div_k:div_k + CYCLES + 1]
@@ -565,32 +716,43 @@ def _run_b(c, where, start):
     span = np.ptp(phase)
 
     samples = ref[ref_k:ref_k + CYCLES + 1] - SAMPLE
-    charge = cycle_charges(t, w["v(xpll.vctrl)"], w["v(xpll.vc2)"], w["v(xpll.vc3)"], samples, c1, c2, r3)
-    ratio_found = correction_ratio(phase, charge, code, iref)
-    slope = np.polyfit(phase, charge, 1)
-    scatter = np.std(charge - np.polyval(slope, phase))
+    charge = cycle_charges(t, w["v(xpll.vctrl)"], w["v(xpll.vc2)"], w["v(xpll.vc3)"], samples,
+                           values["c_vctrl"], values["c_vc2"], values["r3"])
+    fit = correction_fit(phase, charge, code, values["iref"])
 
-    moduli = cosim.model(word, nint, cycles_a + div_k + CYCLES + 1)[cycles_a + div_k:cycles_a + div_k + CYCLES]
+    moduli = cosim.model(word, nint, cycles + div_k + CYCLES + 1)[cycles + div_k:cycles + div_k + CYCLES]
     errors = count_errors(vco, edges, moduli)
-
     power = sum(abs(found[f"{name}_avg"]) * c[rail] for name, rail in SUPPLIES) * 1e3
     vce, veb = sr.npn_peaks(found, count)
 
+    failures = []
     if first_error > FIRST_MAX:
-        raise sr.BenchError(f"the first cycle is {first_error * 1e9:.3f} ns off run A's phase "
-                            f"(limit {FIRST_MAX * 1e9:g} ns)")
+        failures.append(f"the first cycle is {first_error * 1e9:.3f} ns off its predicted phase "
+                        f"(limit {FIRST_MAX * 1e9:g} ns)")
     if span < SPAN_MIN:
-        raise sr.BenchError(f"the ten cycles span {span * 1e9:.3f} ns of divider-minus-reference "
-                            f"time (at least {SPAN_MIN * 1e9:g} ns)")
+        failures.append(f"the ten cycles span {span * 1e9:.3f} ns of divider-minus-reference time "
+                        f"(at least {SPAN_MIN * 1e9:g} ns)")
+    if fit["rms"] > fit["bound"]:
+        failures.append(f"the charge fit's rms residual {fit['rms'] * 1e15:.1f} fC is over its bound "
+                        f"{fit['bound'] * 1e15:.1f} fC")
 
-    return {"count_errors": errors, "correction_ratio": ratio_found, "power_mw": power,
-            "npn_vce_max_v": vce, "npn_veb_max_v": veb,
-            "first_cycle_error_ns": first_error * 1e9, "span_ns": span * 1e9,
-            "iref_ua": iref * 1e6, "icp_measured_ua": slope[0] * 1e6,
-            "charge_scatter_fc": scatter * 1e15, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
-            "r3_kohm": r3 / 1e3, "first_edge_ns": edges[0] * 1e9,
-            "mash_start": cycles_a + div_k, "run_b_ns": stop * 1e9, "instances": instance_count(),
-            "pass1_cpu_s": cpu_pass1 - cpu_start, "pass2_cpu_s": cpu_pass2 - cpu_pass1}
+    figures = {"count_errors": errors, "correction_ratio": fit["ratio"], "power_mw": power,
+               "npn_vce_max_v": vce, "npn_veb_max_v": veb,
+               "first_cycle_error_ns": first_error * 1e9, "phase_span_ns": span * 1e9,
+               "lock_offset_predicted_ns": offset * 1e9, "pfd_up_extra_ns": up_extra * 1e9,
+               "pfd_down_width_ns": down_width * 1e9, "iref_ua": values["iref"] * 1e6,
+               "pump_up_ua": values["up"] * 1e6, "pump_down_ua": values["down"] * 1e6,
+               "pump_bleed_ua": values["bleed"] * 1e6, "pump_slope_ua": fit["slope"] * 1e6,
+               "fit_residual_fc": fit["rms"] * 1e15, "fit_residual_max_fc": fit["bound"] * 1e15,
+               "charge_drift_fc_cycle": fit["drift"] * 1e15,
+               "vctrl_node_pf": values["c_vctrl"] * 1e12, "vc2_node_pf": values["c_vc2"] * 1e12,
+               "r3_kohm": values["r3"] / 1e3, "m_clock_to_output_ps": ff["tcq"] * 1e12,
+               "m_source_ohm": ff["rout"], "first_measured_edge_ns": edges[0] * 1e9,
+               "release_ns": release * 1e9, "mash_edge_first_measured": cycles + 1 + div_k,
+               "pass2_stop_ns": stop * 1e9, "loop_instances": instance_count(),
+               "setup_cpu_s": cpu_pass1 - cpu_start, "pass1_cpu_s": cpu_pass2 - cpu_pass1,
+               "pass2_cpu_s": cpu_end - cpu_pass2}
+    return figures, failures
 
 
 # ---- the whole loop's own settling (outside CI) --------------------------------
@@ -607,21 +769,18 @@ def run_full(c, where, start, stop_us=FULL_US, window_cycles=FULL_WINDOW):
 
     where = Path(where)
     vdd = c["vdd"]
-    word, nint, cycles_a = int(start["word"]), int(start["nint"]), int(start["mash_cycles"])
-    vvp = cosim.build(where, "loop_b_mash", {"WORD": word, "NINT": nint, "CYCLES": cycles_a}).name
-    guess = operating_point(c, start, where)
-    sr.run(pll_deck(c, start, vvp, guess, SETTLE + PASS1_PAST, None, None), where, "full_pass1", minutes=60)
-    w = sr.raw(where / "loop_b.raw")
-    t, vco, div, _ = edges_of(w, vdd)
-    if div.size < 2:
-        raise sr.BenchError(f"pass 1: {div.size} divider edges by {(SETTLE + PASS1_PAST) * 1e9:g} ns")
+    word, nint = int(start["word"]), int(start["nint"])
+    vvp, ff = mash_logic(c, where, start)
+    guess = operating_point(c, start, where, ff)
+    vco, div = pass_one(c, where, start, vvp, guess, ff, "full_pass1")
     _, _, (lone, width, periodic, measured) = choose_cycles(div, vco, start, FULL_ERROR)
 
     stop = stop_us * 1e-6
     window = measured + TREF * (np.floor((stop - measured) / TREF) - window_cycles - 1)
     tail = [f"meas tran {name}_avg avg i({name}) from={window:.6g} to={window + window_cycles * TREF:.6g}"
             for name, _ in SUPPLIES]
-    deck = pll_deck(c, start, vvp, guess, stop, (lone, width, periodic), measured - RELEASE, "\n".join(tail))
+    deck = pll_deck(c, start, vvp, guess, stop, (lone, width, periodic), measured - RELEASE, ff,
+                    "\n".join(tail))
     found = sr.measures(sr.run(deck, where, "full", minutes=60 * 24))
     w = sr.raw(where / "loop_b.raw")
     t, vco, div, ref = edges_of(w, vdd)
@@ -632,3 +791,39 @@ def run_full(c, where, start, stop_us=FULL_US, window_cycles=FULL_WINDOW):
     for name, value in figures.items():
         sr.figure(name, value)
     return figures
+
+
+# ---- bench ---------------------------------------------------------------------
+
+def predicted_start(cal):
+    """Run B's start from the corner's calibration: codes, every filter node at the lock
+    voltage, the MASH at its start count."""
+    word, nint = loopcounts.WORD, loopcounts.NINT
+    return {"band": cal["band"], "icp_code": cal["icp_code"], "vf_code": cal["vf_code"],
+            "vctrl": cal["vlock"], "vc2": cal["vlock"], "vc3": cal["vlock"],
+            "word": word, "nint": nint, "mash_cycles": mash_start(word, nint)}
+
+
+def main():
+    c = sr.corner()
+    cpu_start = cpu_seconds()
+    cal = loopcounts.calibrate(c, sr.folder("counts"))
+    start = predicted_start(cal)
+    cpu_counts = cpu_seconds()
+    figures, failures = run_b(c, sr.folder("run_b"), start)
+
+    for name, value in figures.items():
+        sr.figure(name, value)
+    sr.figure("band", cal["band"])
+    sr.figure("icp_code", cal["icp_code"])
+    sr.figure("vf_code", cal["vf_code"])
+    sr.figure("vlock_v", cal["vlock"])
+    sr.figure("mash_cycles", start["mash_cycles"])
+    sr.figure("counts_cpu_s", cpu_counts - cpu_start)
+    sr.figure("ngspice_cpu_s", cpu_seconds() - cpu_start)
+    if failures:
+        raise sr.BenchError("run B: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    sr.main(main)

@@ -21,6 +21,7 @@ LEVELS = np.round(np.arange(0.25, 0.95 + 1e-9, 0.025), 4)
 START = 12e-9           # start-up from the kick at the first level
 LEVEL = 6e-9            # time at each control voltage: the varactor gates settle with 3.5 ns
 MEASURE = 2e-9          # read window at the end of each level
+STEPS = 100             # time steps a cycle of vco.F_TOP, as the committed plot was made
 JOBS = int(os.environ.get("TUNING_JOBS", "4"))
 PLOT = spicerun.ROOT / "doc" / "vco-tuning.png"
 
@@ -39,7 +40,7 @@ def band_curve(c, band):
     where = spicerun.folder(f"band{band:02d}")
     bits = [(band >> k) & 1 for k in range(5)]
     top = vco.circuit(c, f"vc vctrls 0 {staircase()}", bits)
-    step = 1.0 / (vco.STEPS_A_CYCLE * vco.F_TOP)
+    step = 1.0 / (STEPS * vco.F_TOP)
     stop = end_of(len(LEVELS) - 1)
     name = f"band{band:02d}"
     deck = f"""* tuning curve, band {band}, corner {c['name']}

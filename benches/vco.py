@@ -16,8 +16,9 @@ BANDS = 32
 V_LOW = 0.35
 V_HIGH = 0.85
 F_TOP = 3.7e9           # above band 31 at 0.85 V at every corner
-STEPS_A_CYCLE = 100
-READ = 1                # whole cycles a read: cycle to cycle within 0.05 MHz once settled
+STEPS_A_CYCLE = 50
+READ = 3                # whole cycles a read
+SETTLED = 1.0e6         # largest spread of the read cycles' own frequencies
 EDGE_BIT = 50e-12
 EDGE_VCTRL = 100e-12
 R_SOURCE = 1e3          # logic output and vctrl driver impedance
@@ -31,13 +32,14 @@ ORDER = [k ^ (k >> 1) ^ 16 for k in range(BANDS)]
 # level times, by the bit that moves
 # A unit switched out settles slowly, because the switch's channel charge drives its nodes
 # below vss and holds the switch on until the 20 kOhm resistors drain it. Bit 4 never
-# switches out in this order. Each out-step time is what tt 27 C needed to read within
-# 0.7 MHz plus 0.15 to 0.25 ns. The in-steps, the start-up and the last level carry what
-# slow 125 C needed, where the level shift's weak pull-up delays the in-steps.
-START = 5.5e-9                                      # start-up from the kick
-OUT = [3.6e-9, 3.8e-9, 4.9e-9, 5.6e-9]              # units switched out
-IN = [1.25e-9, 1.25e-9, 1.7e-9, 2.4e-9, 4.0e-9]     # units switched in
-TAIL = 1.2e-9                                       # last level: no next step to read into
+# switches out in this order. Every level must hold READ whole cycles after its own switch
+# gate passes mid-rail, spread within SETTLED. The in-steps, the start-up and the last level
+# carry what slow 125 C needed, where the level shift's weak pull-up delays the switch gate
+# by up to 1.9 ns. The out-steps of bits 0 and 1 carry what tt 27 C and fast -40 C needed.
+START = 6.0e-9                                      # start-up from the kick
+OUT = [3.9e-9, 4.1e-9, 4.9e-9, 5.6e-9]              # units switched out
+IN = [2.25e-9, 2.0e-9, 2.75e-9, 3.1e-9, 4.0e-9]     # units switched in
+TAIL = 0.8e-9                                       # last level: no next step to read into
 
 
 def dwell(before, after):
@@ -252,8 +254,12 @@ def levels_of(t, data, vdd33):
 
 
 def level_table(edges, levels):
-    """(band, start, switched, end, f) of every level, f over the last READ whole cycles
-    before its end."""
+    """(band, start, switched, end, f, spread) of every level: f over the last READ whole
+    cycles before its end, and spread the largest minus the smallest frequency of those
+    cycles one by one. A level whose spread exceeds SETTLED has not settled."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise spicerun.BenchError("the tank's crossings are not a rising sequence of times")
     found = []
     for band, t0, switched, end in levels:
         last = np.searchsorted(edges, end, side="right") - 1
@@ -264,7 +270,12 @@ def level_table(edges, levels):
         if edges[first] < switched:
             raise spicerun.BenchError(f"band {band}: its switch gate passed mid-rail at "
                                       f"{switched * 1e9:.3f} ns, after its read began")
-        found.append((band, t0, switched, end, READ / (edges[last] - edges[first])))
+        cycles = 1.0 / np.diff(edges[first:last + 1])
+        spread = float(cycles.max() - cycles.min())
+        if spread > SETTLED:
+            raise spicerun.BenchError(f"band {band}: not settled, its last {READ} cycles spread over "
+                                      f"{spread / 1e6:.3f} MHz (at most {SETTLED / 1e6:g})")
+        found.append((band, t0, switched, end, READ / (edges[last] - edges[first]), spread))
     return found
 
 
@@ -285,25 +296,34 @@ def body():
         t = data["time"]
         vd = data["v(xv.tp)"] - data["v(xv.tn)"]
         edges = crossings(t, vd)
-        for band, t0, switched, end, f in level_table(edges, levels_of(t, data, c["vdd33"])):
+        np.savetxt(where / f"cycles_{vctrl:g}V.txt", np.column_stack([edges[1:] * 1e9, 1e-9 / np.diff(edges)]),
+                   fmt="%.5f %.6f", header="time_ns f_ghz, cycle by cycle from the tank's rising zero crossings")
+        bounds = levels_of(t, data, c["vdd33"])
+        try:
+            read = level_table(edges, bounds)
+        except spicerun.BenchError as error:
+            np.savetxt(where / f"bounds_{vctrl:g}V.txt", np.array(bounds) * [1, 1e9, 1e9, 1e9],
+                       fmt=["%d", "%.3f", "%.3f", "%.3f"], header="band start_ns switched_ns read_end_ns")
+            raise spicerun.BenchError(f"at {vctrl:g} V, {error}") from None
+        for band, t0, switched, end, f, spread in read:
             table[band, column] = f
-            records.append((band, vctrl, t0, switched, end, f))
+            records.append((band, vctrl, t0, switched, end, f, spread))
         for cn, bn, en in core:
             v = {n: (data[f"v({n})"] if n != "0" else 0.0) for n in (cn, bn, en)}
             vce = max(vce, float(np.max(v[cn] - v[en])))
             veb = max(veb, float(np.max(v[en] - v[bn])))
         power.append(-float(np.mean(data["i(vvco)"][t >= START])) * c["vdd33"] * 1e3)
-        np.savetxt(where / f"cycles_{vctrl:g}V.txt", np.column_stack([edges[1:] * 1e9, 1e-9 / np.diff(edges)]),
-                   fmt="%.5f %.6f", header="time_ns f_ghz, cycle by cycle from the tank's rising zero crossings")
 
     # records
     np.savetxt(where / "bands.txt", np.column_stack([np.arange(BANDS), table / 1e9]),
                fmt=["%d", "%.6f", "%.6f"], header=f"band f_ghz_at_{V_LOW}V f_ghz_at_{V_HIGH}V")
     with open(where / "levels.txt", "w") as out:
-        out.write("# band vctrl_v start_ns switched_ns read_end_ns f_ghz "
-                  f"(switched: own gate at mid-rail; f over the last {READ} whole cycles)\n")
-        for band, v, t0, switched, end, f in records:
-            out.write(f"{band:2d} {v:.2f} {t0 * 1e9:8.3f} {switched * 1e9:8.3f} {end * 1e9:8.3f} {f / 1e9:.6f}\n")
+        out.write("# band vctrl_v start_ns switched_ns read_end_ns f_ghz spread_mhz "
+                  f"(switched: own gate at mid-rail; f over the last {READ} whole cycles, "
+                  "spread of their cycle-by-cycle frequencies)\n")
+        for band, v, t0, switched, end, f, spread in records:
+            out.write(f"{band:2d} {v:.2f} {t0 * 1e9:8.3f} {switched * 1e9:8.3f} {end * 1e9:8.3f} "
+                      f"{f / 1e9:.6f} {spread / 1e6:.3f}\n")
 
     # figures
     try:

@@ -406,8 +406,10 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
    * - T7
      - The power-up rows never see the oscillator start during the enable.
      - medium
-     - POWERUP_FIX
-     - POWERUP_TEST
+     - The rise run ends with the oscillator's tail settled (the disable 2 us after the
+       enable), and the overshoot of the bias block's oscillator current and of the
+       oscillator's tail current after the enable is bounded at 2 %.
+     - project row tail_overshoot_powerup at nine points; npn_vce_powerup.
    * - T8
      - R10's planted extra count changed run A's behavioural divider, which no transistor
        row reads.
@@ -420,18 +422,26 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - medium
      - Unequal margins in both orders, a synthetic mod_window record, an off-grid cycle, a
        worst that a best-picker fails.
-     - TESTS_T9
+     - Unit tests of capture_window with unequal holds in both orders, of mod_window on a
+       synthetic record, of an off-grid fdiv edge, and of the pump bench's worst lock
+       voltage; each failed on a broken copy of its measurement.
    * - T10
      - Run B's M[5:0] came from a bridge with one 0.5 ns delay and no source impedance, and the
        divider-delay deck's clock from behavioural sources, neither listed.
      - medium
-     - T10_FIX
-     - T10_TEST
+     - Run B's M[5:0] through the kit flip-flop's clock-to-output and output resistance at
+       the corner and 8 fF of wire. The divider-delay deck still drives cell 1 from
+       behavioural sources and stands in the pending list.
+     - run B's check of M before each divider edge; pending item bench_loop_counts.
    * - T11
      - The buffer rows ran band 16, outside the output range at slow and fast, and the
        oscillator bench read each band from one cycle.
      - medium
-     - T11_FIX
+     - The buffer bench searches at each point and sample for the band nearest 3.125 GHz at
+       vctrl 0.6 V and checks the search from its log. The oscillator bench reads each level
+       over its last three whole cycles at 50 steps a cycle, and fails when their
+       cycle-by-cycle frequencies spread over 1 MHz or the read begins before the level's
+       switch gate passes mid-rail.
      - buffer_swing, buffer_duty, range rows and band_overlap.
    * - T12
      - A release on a reference edge lets the PFD's reference flip-flop miss that edge.

@@ -21,17 +21,30 @@ WINDOW = (loop_b.RATIO_MIN, loop_b.RATIO_MAX)
 
 # ---- correction ratio ----------------------------------------------------------
 
-def pump_cycles(gain=1.0, sign=1.0):
+PHASE = np.array([2.1, 1.4, 2.9, 0.9, 2.5, 1.7, 3.1, 1.2, 2.0, 2.6]) * 1e-9
+
+
+def pump_cycles(gain=1.0, sign=1.0, drift=0.0, trend=0.0):
     """Ten cycles of lead time and the net charge a pump of gain x its design current gives:
-    up for the lead, a quarter-current bleed for the whole period, a fixed injection."""
-    phase = np.array([2.1, 1.4, 2.9, 0.9, 2.5, 1.7, 3.1, 1.2, 2.0, 2.6]) * 1e-9
-    charge = sign * gain * ICP * phase - ICP / 4 * TREF + 3e-15
+    up for the lead, a quarter-current bleed for the whole period, a fixed injection, and a
+    charge drift (C a cycle). trend adds a lead time rising with the cycle index (s a cycle)."""
+    index = np.arange(PHASE.size)
+    phase = PHASE + trend * index
+    charge = sign * gain * ICP * phase - ICP / 4 * TREF + 3e-15 + drift * index
     return phase, charge
 
 
 def test_ratio_is_one_for_the_design_current():
     phase, charge = pump_cycles()
     assert loop_b.correction_ratio(phase, charge, CODE, IREF) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_ratio_is_one_under_a_drift_that_follows_the_lead_times():
+    phase, charge = pump_cycles(drift=-12e-15, trend=0.12e-9)
+    assert np.corrcoef(phase, np.arange(phase.size))[0, 1] > 0.5
+    assert loop_b.correction_ratio(phase, charge, CODE, IREF) == pytest.approx(1.0, abs=0.01)
+    fit = loop_b.correction_fit(phase, charge, CODE, IREF)
+    assert fit["drift"] == pytest.approx(-12e-15, rel=1e-6)
 
 
 def test_ratio_fails_the_window_for_a_wrong_sign():
@@ -53,10 +66,33 @@ def test_ratio_scales_with_the_code():
     assert loop_b.correction_ratio(phase, charge, 2 * CODE + 1, IREF) == pytest.approx(0.5, abs=1e-9)
 
 
-@pytest.mark.parametrize("bad", ["short", "nan", "flat", "iref"])
+def test_residual_over_its_bound_fails():
+    phase, charge = pump_cycles()
+    bound = loop_b.correction_fit(phase, charge, CODE, IREF)["bound"]
+    wobble = np.array([1, -1, -1, 1, 1, -1, 1, -1, -1, 1], float)
+    small = loop_b.correction_fit(phase, charge + 0.5 * bound * wobble, CODE, IREF)
+    assert 0 < small["rms"] < small["bound"]
+    loop_b.correction_ratio(phase, charge + 0.5 * bound * wobble, CODE, IREF)
+    large = loop_b.correction_fit(phase, charge + 1.5 * bound * wobble, CODE, IREF)
+    assert large["rms"] > large["bound"]
+    with pytest.raises(MeasureError):
+        loop_b.correction_ratio(phase, charge + 1.5 * bound * wobble, CODE, IREF)
+
+
+def test_residual_bound_is_the_slope_error_stated():
+    """Ten cycles, three parameters: a slope error of 8 % of the design current allows an rms
+    residual of 0.08 x ICP x the phases' rms spread x sqrt(7), a little less where the phases
+    follow the cycle index."""
+    phase, charge = pump_cycles()
+    bound = loop_b.correction_fit(phase, charge, CODE, IREF)["bound"]
+    plain = 0.08 * ICP * np.std(PHASE) * np.sqrt(7)
+    assert 0.95 * plain < bound <= plain
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "flat", "iref", "code", "linear"])
 def test_ratio_refuses_a_garbled_record(bad):
     phase, charge = pump_cycles()
-    iref = IREF
+    iref, code = IREF, CODE
     if bad == "short":
         charge = charge[:-1]
     elif bad == "nan":
@@ -64,10 +100,30 @@ def test_ratio_refuses_a_garbled_record(bad):
         charge[4] = np.nan
     elif bad == "flat":
         phase = np.full_like(phase, 2e-9)
-    else:
+    elif bad == "iref":
         iref = 0.0
+    elif bad == "code":
+        code = 64
+    else:
+        phase = 1e-9 + 0.1e-9 * np.arange(phase.size)
     with pytest.raises(MeasureError):
-        loop_b.correction_ratio(phase, charge, CODE, iref)
+        loop_b.correction_ratio(phase, charge, code, iref)
+
+
+# ---- predicted lock offset ----------------------------------------------------------
+
+def test_lock_offset_balances_the_charge():
+    values = {"up": 187.5e-6, "down": 195e-6, "bleed": 47e-6}
+    up_extra, down_width = 0.49e-9, 0.50e-9
+    lead = loop_b.lock_offset(values, up_extra, down_width)
+    charge = values["up"] * (lead + up_extra) - values["down"] * down_width - values["bleed"] * TREF
+    assert charge == pytest.approx(0.0, abs=1e-20)
+    assert lead == pytest.approx(2.04e-9, abs=0.02e-9)
+
+
+def test_lock_offset_refuses_a_pump_without_bleed_balance():
+    with pytest.raises(loop_b.sr.BenchError):
+        loop_b.lock_offset({"up": 187.5e-6, "down": 187.5e-6, "bleed": 200e-6}, 0.5e-9, 0.5e-9)
 
 
 # ---- charge from the filter's nodes ---------------------------------------------
@@ -151,10 +207,10 @@ def test_moduli_read_from_bits():
 # ---- the MASH's phase residue ---------------------------------------------------------
 
 def test_residue_is_the_locked_divider_phase():
-    word, nint, cycles_a = 3172232, 25, 400
+    word, nint, cycles = 3172232, 25, 400
     ratio = nint + word / 2**24
     tvco = TREF / ratio
-    n = cycles_a + 40
+    n = cycles + 40
     m = cosim.model(word, nint, n + 1)
     # edge n + 1 follows edge n by m[n - 1] VCO periods; reference edges every TREF
     edges = np.zeros(n + 1)
@@ -163,10 +219,22 @@ def test_residue_is_the_locked_divider_phase():
     edges[1] = edges[2] - TREF
     edges[0] = edges[1] - TREF
     lead = edges - TREF * np.arange(n + 1)
-    mean_a = lead[cycles_a - loop_b.WINDOW_A + 1:cycles_a + 1].mean()
-    got = loop_b.residue(word, nint, cycles_a + 5, 10, cycles_a) * tvco
-    assert got == pytest.approx(lead[cycles_a + 5:cycles_a + 15] - mean_a, abs=1e-15)
+    mean = lead[2:cycles + 1].mean()
+    got = loop_b.residue(word, nint, cycles + 5, 10, cycles) * tvco
+    assert got == pytest.approx(lead[cycles + 5:cycles + 15] - mean, abs=1e-15)
     assert np.ptp(got) > 0.3e-9
+
+
+def test_mash_start_spans_the_wanted_time_at_every_first_edge():
+    word, nint = 3172232, 25
+    tvco = TREF / (nint + word / 2**24)
+    count = loop_b.mash_start(word, nint)
+    assert count >= loop_b.MASH_FROM
+    for k in loop_b.FIRST_EDGES:
+        assert np.ptp(loop_b.residue(word, nint, count + 1 + k, 10, count)) * tvco >= loop_b.SPAN_WANTED
+    earlier = [min(np.ptp(loop_b.residue(word, nint, c + 1 + k, 10, c)) * tvco for k in loop_b.FIRST_EDGES)
+               for c in range(loop_b.MASH_FROM, count)]
+    assert all(e < loop_b.SPAN_WANTED for e in earlier)
 
 
 # ---- the reference's plan ---------------------------------------------------------------

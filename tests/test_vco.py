@@ -94,16 +94,42 @@ def test_level_table_reads_each_level_at_its_end():
     assert [row[0] for row in found] == [16, 17, 19]
     assert [row[4] for row in found] == pytest.approx(frequencies, rel=3e-4)
     assert [row[2] for row in found] == [0.0, 4.3e-9, 8.3e-9]
+    assert max(row[5] for row in found) < 0.1 * vco.SETTLED
 
 
-def test_level_table_reads_the_old_band_until_the_next_gate_moves():
+def test_level_table_reads_whole_cycles_of_the_level_only():
+    # the level's first half runs 40 MHz low: a read of more than its last READ cycles
+    # before 4 ns, or of fewer, would not give 3.12 GHz
+    t, v = tank([(16, 0.0), (17, 2.6e-9)], [3.08e9, 3.12e9], 4e-9)
+    edges = vco.crossings(t, v)
+    band, _, _, _, f, spread = vco.level_table(edges, [(17, 2.6e-9, 2.7e-9, 4e-9)])[0]
+    assert f == pytest.approx(3.12e9, rel=1e-4)
+    assert spread < 0.1 * vco.SETTLED
+
+
+def test_level_table_fails_a_read_across_the_next_step():
     levels = [(16, 0.0), (17, 4e-9)]
     t, v = tank(levels, [3.10e9, 3.13e9], 8e-9)
     edges = vco.crossings(t, v)
-    early = vco.level_table(edges, [(16, 0.0, 0.0, 4.0e-9)])[0][4]
-    late = vco.level_table(edges, [(16, 0.0, 0.0, 4.6e-9)])[0][4]
-    assert early == pytest.approx(3.10e9, rel=3e-4)
-    assert late > 3.105e9
+    assert vco.level_table(edges, [(16, 0.0, 0.0, 4.0e-9)])[0][4] == pytest.approx(3.10e9, rel=3e-4)
+    with pytest.raises(vco.spicerun.BenchError, match="band 16: not settled"):
+        vco.level_table(edges, [(16, 0.0, 0.0, 4.6e-9)])
+
+
+def creeping(rate, stop=6e-9, step=2e-12, f0=3.10e9):
+    """A tank whose frequency rises by `rate` Hz a second from f0."""
+    t = np.arange(0, stop, step)
+    return t, np.sin(2 * np.pi * np.cumsum(f0 + rate * t) * step)
+
+
+def test_level_table_passes_a_slow_creep_and_fails_a_fast_one():
+    # three cycles of 3.1 GHz span about 0.65 ns between the first and last cycle's middles
+    t, v = creeping(0.5 * vco.SETTLED / 1e-9)
+    read = vco.level_table(vco.crossings(t, v), [(5, 0.0, 0.0, 6e-9)])[0]
+    assert read[5] == pytest.approx(0.5 * vco.SETTLED * 0.645e-9 / 1e-9, rel=0.1)
+    t, v = creeping(2.0 * vco.SETTLED / 1e-9)
+    with pytest.raises(vco.spicerun.BenchError, match="band 5: not settled"):
+        vco.level_table(vco.crossings(t, v), [(5, 0.0, 0.0, 6e-9)])
 
 
 def test_level_table_fails_on_a_stopped_tank():
@@ -114,13 +140,34 @@ def test_level_table_fails_on_a_stopped_tank():
         vco.level_table(edges, [(16, 0.0, 0.0, 4.5e-9), (17, 6e-9, 6.3e-9, 12e-9)])
 
 
+def test_level_table_fails_when_fewer_than_read_cycles_follow_the_start():
+    t, v = tank([(16, 0.0), (17, 4e-9)], [3.10e9, 3.13e9], 8e-9)
+    edges = vco.crossings(t, v)
+    with pytest.raises(vco.spicerun.BenchError, match="fewer than"):
+        vco.level_table(edges, [(17, 7.2e-9, 7.2e-9, 8e-9)])
+
+
+@pytest.mark.parametrize("garble", ["nan", "reversed", "repeated"])
+def test_level_table_refuses_garbled_crossings(garble):
+    t, v = tank([(16, 0.0)], [3.10e9], 4e-9)
+    edges = vco.crossings(t, v)
+    if garble == "nan":
+        edges[5] = np.nan
+    elif garble == "reversed":
+        edges = edges[::-1]
+    else:
+        edges[5] = edges[4]
+    with pytest.raises(vco.spicerun.BenchError):
+        vco.level_table(edges, [(16, 0.0, 0.0, 4e-9)])
+
+
 def test_level_table_fails_when_the_read_begins_before_the_switch_moved():
     levels = [(16, 0.0), (17, 4e-9)]
     t, v = tank(levels, [3.10e9, 3.13e9], 8e-9)
     edges = vco.crossings(t, v)
-    assert vco.level_table(edges, [(17, 4e-9, 7.0e-9, 8e-9)])[0][4] == pytest.approx(3.13e9, rel=3e-4)
-    with pytest.raises(vco.spicerun.BenchError):
-        vco.level_table(edges, [(17, 4e-9, 7.8e-9, 8e-9)])
+    assert vco.level_table(edges, [(17, 4e-9, 6.5e-9, 8e-9)])[0][4] == pytest.approx(3.13e9, rel=3e-4)
+    with pytest.raises(vco.spicerun.BenchError, match="after its read began"):
+        vco.level_table(edges, [(17, 4e-9, 7.0e-9, 8e-9)])
 
 
 def test_levels_end_where_the_next_step_moves_its_gate():

@@ -15,6 +15,5 @@ at slow and 0.857 on the rehearsal's record, with 7, 10 and 15 fC rms left over.
 of the drift was not traced. Candidates are the force path's release two cycles before the
 first measured one (loop-runb-force-release.md) and the filter's last node still settling.
 
-**Fix.** None made. The figure is still the plain slope defined in loop-runb-start.md, and
-both corners pass with it. Whether the figure should remove a drift is a question for the
-loop bench's owner.
+**Fix.** The fit now carries the drift term, the force path opens five cycles ahead, and the
+cycle charges use the whole vctrl and vc2 node capacitances (loop-runb-correction-capacitance.md).
