@@ -7,7 +7,7 @@ CONFIG  := signoff/epicycle.toml
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop test unit signoff lock tuning loop-full divider-mash crossings clean
+.PHONY: all loop test unit signoff lock tuning spur loop-full divider-mash crossings clean
 
 # ---- main job: both loop benches at tt, side by side -------------------------
 all: loop
@@ -47,6 +47,9 @@ lock:
 # ---- long runs outside CI -----------------------------------------------------
 tuning:
 	signoff sim $(CONFIG) tuning --corner tt --out build/tuning
+
+spur:
+	signoff sim $(CONFIG) spur --out build/spur -j 3
 
 loop-full:
 	signoff sim $(CONFIG) loop_full --corner tt --out build/loop-full

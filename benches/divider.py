@@ -374,6 +374,8 @@ def check(t, vin, fdiv, run, vdd, moduli):
     bad = {m: 0 for m in MODULI}
     in_edges = measure.crossings(t, vin, 0.0)
     fd = measure.crossings(t, fdiv, vdd / 2)
+    # an fdiv edge past the last input edge cannot be counted: its cycle never came
+    fd = fd[fd <= in_edges[-1]] if len(in_edges) else fd[:0]
     go = measure.crossings(t, run, vdd / 2)
     if len(go) == 0 or not np.any(fd < go[0]):
         for m in moduli:                      # the logic never started: nothing was counted

@@ -60,6 +60,14 @@ def stdcells():
     return "" if netlist_has("sg13g2_dfrbp_1") else ".include sg13g2_stdcell.spice"
 
 
+def worst_spur(spurs):
+    """The reference spur judged at a corner: the largest of the lock voltages', dBc."""
+    values = np.asarray(list(spurs), float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise sr.BenchError(f"no spur to judge among {list(spurs)}")
+    return float(np.max(values))
+
+
 def lock_deck(code, vlock, kvco):
     vdd = sr.corner()["vdd"]
     dac = int(round((vlock - VFORCE0) / VFORCE_STEP))
@@ -150,7 +158,7 @@ def body():
         locks[vlock] = lock_figures(where, vlock, KVCO[vlock])
 
     mid = LOCK_V[0]
-    sr.figure("ref_spur_dbc", max(x["spur"] for x in locks.values()))
+    sr.figure("ref_spur_dbc", worst_spur(x["spur"] for x in locks.values()))
     for vlock in LOCK_V:
         sr.figure(f"ref_spur_{tag(vlock)}_dbc", locks[vlock]["spur"])
         sr.figure(f"icp_code_{tag(vlock)}", codes[vlock])

@@ -113,8 +113,9 @@ fault stands in ``signoff/pending``.
        counts.
      - high
      - Count VCO cycles from the VCO's own zero crossings against the commanded moduli.
-     - run B's count_errors (row lock_count); run A's phase-based frequency error; a divider
-       that counts one extra for M >= 30 is listed, not run in CI.
+     - run B's count_errors (row lock_count); run A's phase-based frequency error; the
+       planted fault divider_extra_count (a divider that counts one extra or one fewer for
+       M mod 4 of 1 or 2) on divider_transitions in CI.
    * - R11
      - A step comparison on raw vctrl is swamped by the model's table error and by MASH
        steps, and a step that shrinks the offset lets the PFD change sides.
@@ -382,9 +383,12 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - The spur bench took Kvco from a table and its lock phase from a constant, and vc2's
        drift over the window was not judged.
      - medium
-     - Kvco counted at the corner in the calibrated band, the preset phase corrected from a
-       first run's drift, a bench failure when vc2 drifts over 1 mV.
-     - ref_spur, ref_spur_mismatch.
+     - Kvco counted at the corner in the calibrated band, the preset phase balanced from two
+       first runs, a bench failure when vc2 drifts over 1 mV, in the bench spur; at 11 to
+       12 CPU-minutes a point it does not fit the spur rows' 23 points yet, so those rows
+       keep the typed-in bench (pending).
+     - ``make spur``, whose bench fails on a planted half bleed; ref_spur and
+       ref_spur_mismatch.
    * - T4
      - The force buffer's forced levels are off by up to 31 mV at the window's ends, and its
        output resistance is 92 to 144 Ohm.
@@ -415,7 +419,10 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
        row reads.
      - medium
      - The extra count planted in the transistor divider.
-     - FAULT_TEST
+     - [[fault]] divider_extra_count (M[0] and M[1] swapped into the level shifter, so
+       17 counts 18 and 33 counts 34) on divider_transitions at three corners; once against
+       lock_count at tt outside CI, where run B read count_errors 3 and then stopped at its
+       first-cycle check (0.672 ns off).
    * - T9
      - Four unit tests could not fail: equal hold terms in capture_window's test, no test of
        mod_window, and a removable off-grid guard and worst-of-three.

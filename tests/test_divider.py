@@ -100,6 +100,16 @@ def test_check_of_a_divider_that_never_started():
     assert e0 is None and bad[17] == 1 and bad[33] == 1
 
 
+
+def test_check_counts_a_cycle_ending_past_the_last_input_edge_as_miscounted():
+    moduli = [31, 32, 31, 33, 17]
+    tin = 1 / 3.5e9
+    t, vin, fdiv, run = divider_record(moduli, shift=(9, 0.2))
+    keep = t <= (5 + 4 * 24 + sum(moduli) + 0.6) * tin     # ends 0.4 cycle after that edge
+    good, bad, _ = divider.check(t[keep], vin[keep], fdiv[keep], run[keep], 1.2, moduli)
+    assert bad[17] == 1 and good[17] == 0
+    assert sum(good.values()) == 4 and sum(bad.values()) == 1
+
 # ---- cell 2's mod window -------------------------------------------------------
 
 def differential(t, rises, falls, swing=0.3, edge=20e-12):

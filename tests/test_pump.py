@@ -11,6 +11,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
+from benches import pump  # noqa: E402
+from benches import spur  # noqa: E402
+from benches import spicerun as sr  # noqa: E402
 
 
 # ---- settling time -----------------------------------------------------------
@@ -88,3 +91,75 @@ def test_tracking_error_refuses_garbled_input():
         measure.tracking_error([75.0, float("nan")], 75.0)
     with pytest.raises(measure.MeasureError):
         measure.tracking_error([75.0], 0.0)
+
+
+# ---- reference spur bench ----------------------------------------------------
+
+def test_worst_spur_takes_the_largest_in_either_order():
+    spurs = [-61.2, -48.7, -55.0]
+    assert pump.worst_spur(spurs) == pytest.approx(-48.7)
+    assert pump.worst_spur(spurs[::-1]) == pytest.approx(-48.7)
+    assert pump.worst_spur(iter([-48.7, -61.2])) == pytest.approx(-48.7)
+
+
+def test_worst_spur_refuses_nothing_or_nan():
+    with pytest.raises(sr.BenchError):
+        pump.worst_spur([])
+    with pytest.raises(sr.BenchError):
+        pump.worst_spur([-60.0, float("nan")])
+
+
+def test_local_gain_is_the_slope_of_the_counted_parabola():
+    # f = 3.09 GHz + 100 MHz/V (v - 0.6) - 15 MHz/V2 (v - 0.6)^2
+    coeffs = np.polyfit([0.35, 0.6, 0.85], [3.09e9 - 25e6 - 0.9375e6, 3.09e9, 3.09e9 + 25e6 - 0.9375e6], 2)
+    assert spur.local_gain(coeffs, 0.35) == pytest.approx(107.5e6, rel=1e-6)
+    assert spur.local_gain(coeffs, 0.6) == pytest.approx(100e6, rel=1e-6)
+    assert spur.local_gain(coeffs, 0.85) == pytest.approx(92.5e6, rel=1e-6)
+    with pytest.raises(sr.BenchError):
+        spur.local_gain(-coeffs, 0.6)
+
+
+def test_preset_step_reads_the_charge_rate_as_an_offset_error():
+    icp = 190e-6
+    # the filter gains Icp x 0.15 ns a period: the offset is 0.15 ns long, so the preset moves back
+    rate = icp * 0.15e-9 / spur.TREF
+    assert spur.preset_step(2.0e-9, rate, icp) == pytest.approx(1.85e-9, abs=1e-15)
+    assert spur.preset_step(2.0e-9, -rate, icp) == pytest.approx(2.15e-9, abs=1e-15)
+    assert spur.preset_step(2.0e-9, 0.0, icp) == pytest.approx(2.0e-9, abs=1e-15)
+    with pytest.raises(sr.BenchError):
+        spur.preset_step(2.0e-9, float("nan"), icp)
+
+
+def test_balanced_preset_is_the_zero_of_the_charge_rate():
+    icp = 190e-6
+
+    def rate(preset):
+        # the loop takes back part of a preset step: 0.6 Icp / Tref, balance at 2.2 ns
+        return 0.6 * icp / spur.TREF * (preset - 2.2e-9)
+
+    for presets in ([2.0e-9, 2.1e-9], [2.1e-9, 2.0e-9], [2.3e-9, 2.25e-9]):
+        found = spur.balanced_preset(presets, [rate(p) for p in presets], icp)
+        assert found == pytest.approx(2.2e-9, abs=1e-15)
+
+
+def test_balanced_preset_refuses_a_slope_of_the_wrong_sign_or_size():
+    icp = 190e-6
+    slope = icp / spur.TREF
+    with pytest.raises(sr.BenchError):
+        spur.balanced_preset([2.0e-9, 2.1e-9], [0.0, -slope * 0.1e-9], icp)
+    with pytest.raises(sr.BenchError):
+        spur.balanced_preset([2.0e-9, 2.1e-9], [0.0, 5 * slope * 0.1e-9], icp)
+    with pytest.raises(sr.BenchError):
+        spur.balanced_preset([2.0e-9, 2.0e-9], [0.0, 1e-6], icp)
+    with pytest.raises(sr.BenchError):
+        spur.balanced_preset([2.0e-9, 2.1e-9], [0.0, float("nan")], icp)
+
+
+def test_drift_check_fails_over_1_mv_in_any_lock():
+    spur.check_drift({0.6: 0.4e-3, 0.35: 0.99e-3, 0.85: 0.1e-3})
+    with pytest.raises(sr.BenchError, match="0.35"):
+        spur.check_drift({0.6: 0.4e-3, 0.35: 1.2e-3, 0.85: 0.1e-3})
+    with pytest.raises(sr.BenchError, match="0.85"):
+        spur.check_drift({0.85: 2.5e-3, 0.6: 0.4e-3})
+    with pytest.raises(sr.BenchError):
+        spur.check_drift({0.6: float("nan")})

@@ -36,8 +36,14 @@ count one extra and 18, 22, 26 and 30 one fewer. The transition bench counted 34
 
 The unpatched divider printed moduli_failed 0 at tt (run divtrans-tt-clean).
 
-**Open.** At slow the extra cycles pushed the last fdiv edge to 6 ps before the end of the
-record, past the last rising input edge, and the bench stopped in `cycle_counts` instead of
-counting that cycle as never come. The bench needs fdiv edges past the last input edge
-dropped before the count, so that such a cycle counts as miscounted. The last row above
-was run on a copy with that change in the bench's check.
+At slow the extra cycles pushed the last fdiv edge to 6 ps before the end of the record,
+past the last rising input edge, and the bench stopped in `cycle_counts` instead of counting
+that cycle as never come. The divider check now drops fdiv edges past the last input edge
+before the count, so such a cycle counts as miscounted (unit test in `tests/test_divider.py`).
+The last row above was run on a copy with that change.
+
+Run B of the loop on a patched copy at tt printed count_errors 3 of its ten cycles, against
+0 unpatched, and then stopped at its check of the first cycle (0.672 ns off the predicted
+phase, limit 0.2 ns), so the row lock_count got no value (runs loop_b-tt and loopb/tt of
+2026-12-21). Miscounted cycles ahead of the measured ones would move that edge, but the
+cause was not looked into.
