@@ -369,7 +369,8 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - The loop's rows stand first, run B is its own bench (loop_b) started from the
        calibration's predicted lock state beside run A (loop_a), divider_coverage runs at
        the nine points of divider_moduli.
-     - CI's wall time and CPU total printed by ``.ci/run``, recorded in the README.
+     - CI's wall time and CPU total printed by ``.ci/run``, recorded in the README (79
+       minutes in the last rehearsal, still over the 60-minute aim).
    * - T2
      - correction_ratio read 0.84 for an exact pump: 1.1 pF of the pump on vctrl was left
        out, the force release 17.5 ns before the first cycle drifted the cycle charges, and

@@ -26,36 +26,38 @@ reference.
 
 ## 1. Results
 
-Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone with an
-empty HOME, 2026-12-21 from 04:08 UTC (commit bafebba), on the schematics of the leaf blocks
-(none is drawn yet), unless the row says otherwise. The figure is the worst over the points
-the row names. A row not met, or not run, stands in `signoff/pending` with its reason.
+Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
+65c8335 with an empty HOME, 2026-12-21 from 14:50 UTC on 8 cores, on the schematics of the
+leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
+the points the row names. A row not met, or not run, stands in `signoff/pending` with its
+reason.
 
 | row | limit | figure (worst) | where | bench |
 |---|---|---|---|---|
-| range_low | at most 3.0625 GHz | 2.9573 GHz | fast, -40 C | vco, nine points |
-| range_high | at least 3.1875 GHz | 3.3015 GHz | slow, 125 C | vco, nine points |
-| band_overlap | at least 0.3334 | 0.587 | slow, 125 C | vco, nine points |
+| lock_tt | at most 1 ppm | 0.439 ppm | tt | loop_a, run A |
+| lock | at most 1 ppm | 0.439 ppm at tt (0.301 at slow, 0.235 at fast) | tt | loop_a, run A |
+| lock_count | 0 | 0 at every corner | | loop_b, run B |
+| lock_correction | 0.75 to 1.33 | 0.973 at fast (0.976 at tt, 0.975 at slow) | fast | loop_b, run B |
+| power | at most 90 mW | 58.5 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop_b, run B |
+| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.280 V / 0 V | fast | loop_b, run B |
+| range_low | at most 3.0625 GHz | 2.9555 GHz | fast, -40 C | vco, nine points |
+| range_high | at least 3.1875 GHz | 3.2988 GHz | slow, 125 C | vco, nine points |
+| band_overlap | at least 0.3334 | 0.581 | slow, 125 C | vco, nine points |
 | npn_vce_vco / npn_veb_vco | 1.4 V / 1.0 V | 1.202 V / 0 V | slow, -40 C | vco, nine points |
 | divider_moduli / divider_coverage | 0 failed / 17 checked | 0 / 17 | every point | divider, nine points |
 | npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.295 V / 0 V | slow, -40 C | divider, nine points |
 | divider_mod_setup / divider_mod_hold (project rows) | at least 100 ps | 246 ps at slow, 125 C / 260 ps at fast, -40 C | | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
-| ref_spur | at most -45 dBc | -53.63 dBc | fast, lock at 0.85 V | pump, three corners |
-| ref_spur_mismatch | at most -45 dBc | -55.70 dBc | worst of 20 samples | pump, tt |
+| ref_spur | at most -45 dBc | -53.63 dBc | fast, lock at 0.85 V | pump, three corners (gain typed in, see below) |
+| ref_spur_mismatch | at most -45 dBc | -55.71 dBc | worst of 20 samples | pump, tt |
 | cp_window (project row) | at most 10 % | 5.88 % at fast | | pumpdc, three corners |
 | icp_r2_tracking (project row) | at most 3 % | 2.07 % at fast | | pumpdc, three corners |
 | force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 131.6 / 144.4 Ohm, not met | slow | pumpdc, three corners |
-| buffer_swing | at least 0.5 Vppd | 0.799 Vppd | slow, 125 C | buffer, nine points |
-| buffer_duty | at most 2 % | 0.0016 % at fast, -40 C | | buffer, nine points |
-| buffer_duty_mismatch | at most 2 % | 0.689 % | worst of 20 samples | buffer, tt |
-| npn_vce_powerup / npn_veb_powerup | 1.4 V / 1.0 V | 1.226 V / 0.079 V | fast -40 C / fast 27 C | powerup, nine points |
-| lock_tt | at most 1 ppm | 0.439 ppm | tt | loop, run A |
-| lock | at most 1 ppm | 0.439 ppm at tt (0.301 at slow, 0.235 at fast) | tt | loop, run A |
-| lock_count | 0 | 0 at every corner | | loop, run B |
-| lock_correction | 0.75 to 1.33 | 0.767 at tt (0.788 at slow, 0.898 at fast) | tt | loop, run B |
-| power | at most 90 mW | 58.5 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop, run B |
-| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.277 V / 0 V | fast | loop, run B |
+| buffer_swing | at least 0.5 Vppd | 0.810 Vppd | slow, 125 C | buffer, nine points |
+| buffer_duty | at most 2 % | 0.0025 % | slow, 125 C | buffer, nine points |
+| buffer_duty_mismatch | at most 2 % | 0.679 % | worst of 20 samples | buffer, tt |
+| npn_vce_powerup / npn_veb_powerup | 1.4 V / 1.0 V | 1.253 V / 0.079 V | fast -40 C / fast 27 C | powerup, nine points |
+| tail_overshoot_powerup (project row) | at most 2 % | 0.012 % | slow, 125 C | powerup, nine points |
 | mash_bit_exact / mash_compared | 0 / at least 1,048,576 | 0 mismatches of 1,179,644 | | logic |
 | mash_slope | 77 to 83 dB/decade | 80.27 dB/decade | word 3172232 | logic |
 | mash_mean | at most 8 | 0.875 | word 3172232 | logic |
@@ -64,17 +66,21 @@ the row names. A row not met, or not run, stands in `signoff/pending` with its r
 | bandwidth, phase margin, lock time, jitter, model agreement | | the loop model is not built yet | | |
 | logic_selfcheck, logic_cases, logic_reset, flow rows | | the control logic and its flow are not built yet | | |
 
-Other figures of the same run: the oscillator draws 13.2 to 15.8 mW and its band-16 secant
-gain is 88 to 110 MHz/V, the buffer draws 17.0 to 24.6 mW, the divider draws 19.9 to 26.4 mW,
-its mod path into cell 2 takes 74 to 136 ps against its 300 ps budget and fdiv's high time is
-1.55 to 2.99 ns. The oscillator has no amplitude loop yet (`doc/notes/vco-amplitude.md`).
+Run B now starts from the state that the corner's own counts predict, beside run A, and
+takes nothing from it. Its correction ratio counts the charge on the whole vctrl and vc2
+nodes (6.1 and 149.6 pF at tt, the pump's 1.1 pF on vctrl included), opens the force path
+five reference cycles ahead and fits the charge with a drift term. It read 0.767 to 0.898 in
+the landing before, which the missing pump capacitance explains
+(`doc/notes/loop-runb-correction-capacitance.md`). The ten cycles span 1.64 ns, the first
+lies 42 to 62 ps off its predicted phase, and M[5:0] reaches the divider through the kit
+flip-flop's clock-to-output and output resistance at the corner.
 
-Two repairs of this work stand behind the loop rows. Cell 3 of the divider now counts on cell
-2's output retimed by a CML latch on cell 2's clock, so its mod pulse lands in the middle of
-cell 2's read window at every corner, where it had been 20 ps from its edge at fast and was
-lost in the loop (`doc/notes/divider-mod-window.md`). Run A runs at reltol 3e-4, since at the
-simulator's default of 1e-3 its settled phase wandered by 2 to 10 ps and one reading of the
-frequency error lay anywhere within about 1.5 ppm (`doc/notes/loop-run-a-slow-wander.md`).
+The buffer rows now run at the band nearest 3.125 GHz at each point (band 18 at tt, 10 at
+fast, 24 or 25 at slow), and the oscillator bench reads each band over three settled cycles
+at 50 steps a cycle. The spur rows still take the oscillator's gain from a table of one tt
+run. The bench that counts it at the corner (`make spur`) costs 11 to 12 CPU-minutes a point,
+too much for the rows' 23 points, so that repair stands in the pending list
+(`doc/notes/pump-spur-cost.md`).
 
 ## 2. Set-up
 
@@ -82,7 +88,7 @@ Two commands do all the set-up, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner (corner measurements, run A, run B), printing the frequency error, the cycle counts, the correction ratio, the power and the npn figures |
+| `make` | the main job: both loop benches at the typical corner side by side, loop_a (counts, divider delay, run A) and loop_b (counts, run B), printing the simulated time each has reached about once a minute, then their figures |
 | `make test` | the unit tests (`pytest`), then `signoff run` on every configuration in `signoff/`; `.ci/run` installs what the project uses and calls it |
 
 The project needs these tools, all present on this kind of machine: `signoff` (the project's
@@ -102,6 +108,7 @@ here, failures included.
 | command | what it runs | last result |
 |---|---|---|
 | `make tuning` | the oscillator's 32 bands over vctrl 0.25 to 0.95 V in 25 mV steps at tt, writing `doc/vco-tuning.png` | run 2026-12-21 (build/tuning, four bands at once, about 45 minutes): 2.819 to 3.437 GHz over the whole sweep, smallest overlap of adjacent bands 0.646, local gain at 0.6 V 79.8 to 136.5 MHz/V (102.7 in band 16), the plot below |
+| `make spur` | the reference spur with the oscillator's gain counted at the corner in the calibrated band, the preset balanced from two first runs, failing when vc2 drifts over 1 mV | runs of 2026-12-21 from 12:30 UTC (build/spur, not in CI): -55.05 dBc worst at tt and -54.68 to -55.06 dBc over three mismatch samples (r6-mc), -57.87 dBc at slow and -52.97 dBc at fast on the version before the preset's 50 ps rule (r5-slow, r5-fast); a planted half bleed failed it on vc2's drift (5.62 mV) |
 | `make loop-full` | the whole transistor loop's own settling from a 1 ns phase error, freq_err_ppm as in run A | written and started at tt for 60 ns only, which printed a power of 55.8 mW; the full run (hours a corner) has not been made |
 | `make divider-mash` | 4096 moduli of the MASH through the transistor divider at 3.5 GHz, checked cycle by cycle | not run: about 29 us simulated, many hours |
 | `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | every bench at all four crossings (`doc/crossings.md`): runs of 2026-12-20 from 16:00 UTC, and on 2026-12-21 from 05:30 UTC the level shifter's, cml23's and the divider's transition bench again (the level shifter had changed) and the oscillator at slow_cold and fast_slow_passives, which had not finished. Every row was met except the pump's force buffer, whose output resistance exceeds 100 Ohm at all four crossings (rows force_rout_vctrl and force_rout_vc2, on the pending list) |
@@ -126,19 +133,40 @@ The repository is laid out as follows.
 
 `.ci/run` installs what it uses (apt's make, patch and rsync where missing, and the Python
 packages of `requirements.txt`), checks that signoff, ngspice, Icarus Verilog, Verilator and
-the kit are present, and calls `make test`.
+the kit are present, calls `make test`, and then prints the wall time, the CPU minutes of
+each bench (from the `cpu_seconds.txt` that every bench leaves in its run folder) and the
+CPU total of every process it waited for.
 
-The last local rehearsal (clean clone of commit bafebba, empty HOME, 8 cores, 2026-12-21 from
-04:08 UTC) ran `make test` in 4494 s, about 75 minutes: 10 s of unit tests (208 passed), 3927 s
-of spec runs and 556 s of planted faults. cml23, lvlshift and epicycle ended SIGNOFF OPEN,
-every failure being on the pending list, and the five planted faults were caught
-(csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16 and clkdiv_from_cell3
-on divider_transitions, pump_from_multiplier_tracking on icp_r2_tracking).
+The last rehearsal (clean clone of commit 65c8335, empty HOME, 8 cores, 2026-12-21 from
+14:50 UTC) took 4758 s, about 79 minutes, and exited 0: 269 unit tests passed, cml23,
+lvlshift and epicycle ended SIGNOFF OPEN with every failure on the pending list, and the six
+planted faults were caught in 725 s (csa_msb_weight and nint_one_early on mash_bit_exact,
+modulus_minus_16, clkdiv_from_cell3 and divider_extra_count on divider_transitions,
+pump_from_multiplier_tracking on icp_r2_tracking). Its CPU total was 533 minutes (529 user
+and 4 system), so a 2-core machine would need about four and a half hours, over CI's
+120-minute limit.
 
-The run is over its 60-minute aim. The sign-off runs the benches in the order of the
-specification's rows, so the loop bench's three corners start only after the oscillator,
-divider and pump points, 17 minutes in. The loop bench then takes 43 to 48 minutes a corner
-against the plan's 35: oscillator counts and divider delay about 3, run A about 25 to 28 at
-reltol 3e-4, run B about 14 to 17, and run B starts from run A's end state, so the two cannot
-run side by side. The planted faults follow the spec runs. The oscillator bench costs about 6
-CPU-minutes a point (plan 4) and the divider bench 4 to 6 (plan 6).
+The table below gives that run's CPU minutes by bench against the plan's column.
+
+| bench | points | CPU minutes | worst point | plan a point |
+|---|---|---|---|---|
+| loop_a | 3 | 129.4 | 44.2 | 30 |
+| loop_b | 3 | 80.3 | 30.9 | 20 |
+| divider | 9 | 67.0 | 8.7 | 6 |
+| pump | 23 | 58.2 | 2.7 | 2 |
+| vco | 9 | 53.6 | 7.0 | 4 |
+| buffer | 29 | 49.1 | 2.1 | 1.5 |
+| powerup | 9 | 35.0 | 4.2 | 3 |
+| divtrans | 3 | 10.7 | 4.2 | |
+| pumpdc | 3 | 1.8 | 0.8 | 3 |
+| logic | 1 | 0.6 | 0.6 | 10 |
+| cml23 and lvlshift configurations | 18 | 6.9 | 0.6 | |
+| planted faults | 14 | 38.9 | 4.7 | |
+
+The run is over its 60-minute aim, and nearly every bench is over its column. The loop's
+six threads start first and hold six of the eight cores for 40 to 45 minutes, so the block
+points run two at a time until run B ends, and the spec runs ended 69 minutes in. Run A's
+decks are unchanged from the rehearsal of 04:08 UTC and gave identical figures, but took 2475
+to 2652 s of CPU here against 1465 to 1669 s of analysis then, so this run's machine did the
+same work about 1.6 times slower. Where the time could come from is in
+`doc/notes/ci-run-time.md`.

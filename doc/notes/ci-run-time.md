@@ -1,41 +1,35 @@
-# CI: about 75 minutes against its 60
+# CI: about 79 minutes against its 60
 
-**Failure.** The CI rehearsal of 2026-12-21 from 04:08 UTC (clean clone of bafebba, 8 cores)
-ran `make test` in 4494 s: 10 s of unit tests, 3927 s of spec runs, 556 s of planted faults.
-The aim is 60 minutes, the hard limit 120.
+**Failure.** The CI rehearsal of 2026-12-21 from 14:50 UTC (clean clone of 65c8335, empty
+HOME, 8 cores) took 4758 s and 533 CPU-minutes. The aim is 60 minutes and, for a 2-core
+machine, about 220 CPU-minutes; the hard limit is 120 minutes. The rehearsal of 04:08 UTC on
+bafebba took 75 minutes with run A and run B in one bench.
 
-**Where the time goes.** The spec runs end with the loop bench, the longest thread:
+**Where the time goes.** Run B is now its own bench (loop_b) beside run A (loop_a), and the
+loop's rows come first, so both benches start at once. The spec runs then fall as follows.
 
 | part | start | end or length |
 |---|---|---|
-| oscillator, divider and pump points, ahead of the loop in row order | 04:09 | loop starts 04:25 |
-| loop bench at tt, slow, fast (counts, divider delay, run A, run B) | 04:25 | 05:08 to 05:14 (43 to 48 min) |
-| run A, second pass, reltol 3e-4 | | 1465 to 1669 s of analysis |
-| run B, both passes | | 762 to 1007 s of CPU |
-| planted faults, after the spec runs | 05:14 | 556 s |
+| loop_a at three corners (counts, divider delay, run A) | 14:51 | 41 to 44 CPU-minutes each, about 15:40 |
+| loop_b at three corners (counts, set-up, two passes) | 14:51 | 24 to 31 CPU-minutes each |
+| vco, divider, pump, powerup, buffer, pumpdc, divtrans and logic points | two cores until loop_b ends, then more | spec runs end 15:59 |
+| planted faults (three divider faults on divtrans, one on pumpdc, two on logic) | 15:59 | 725 s |
 
-The sign-off starts a bench when it reaches the first row that reads it, so the loop bench,
-first read by the row power, waits behind the oscillator, divider and pump points (17
-minutes). Run B starts from run A's end state (the plan: filter voltages, codes, MASH state
-and phase), so the two run one after the other.
+Run A's decks are the ones of the rehearsal of 04:08 UTC and gave identical figures, but
+took 2475 to 2652 s of CPU against 1465 to 1669 s of analysis then; the vco bench, whose new
+reads cost 4.5 CPU-minutes at tt in a run of 13:00 UTC, took up to 7.0 here. Eight runs at
+once on this machine cost about 1.5 times what the same runs cost with fewer beside them.
+Every bench but pumpdc and logic is over its column in the plan (README, section CI).
 
-**What would bring it under 60, not done.**
-1. Run B started from the calibration's predicted lock state (the fitted lock voltage on
-   both filter nodes, the bleed's design offset) beside run A: the loop's thread would drop
-   to about 31 minutes, CI to about 58. Run A's end state moved from the prediction by 1.9
-   to 4.8 mV (vctrl, runs rt-loop-*), 60 to 150 ppm, which over run B's ten cycles is 5 to
-   12 ps against the 0.5 ns span it reads its slope over. It departs from the plan's run B,
-   which starts from run A's end state, and is not made here.
-2. Run A's cost is the bias block, PFD and pump in transistors: at reltol 3e-4 about 140
-   time points a reference cycle, about 4 Newton iterations a point and about 3 ms an
-   iteration (run rel3_slow). Fewer instances (m= and Nx=) or fewer points between edges
-   would cut it; a coarser reltol would not (loop-run-a-slow-wander.md). KLU was tried on
-   the tt deck of run rt-loop-tt beside the same deck without it (runs klu and base): 1409
-   against 1504 s of analysis, the same iteration count within 0.2 %, but freq_err_ppm
-   0.158 against 0.439, a difference inside the window-to-window spread of single readings;
-   6 % was not worth a second set of numerics, so it is not used.
-3. The oscillator bench at about 6 CPU-minutes a point (plan 4) and the pump's 20 mismatch
-   samples sit ahead of the loop bench.
-
-The model's step response (step_error_pct, with the loop model) adds 3 us to run A, about 10
-minutes a corner at today's cost, so this grows unless item 1 or 2 is taken.
+**What would bring it down, not done.**
+1. Run A: its end state lies 1.9 to 4.8 mV from the predicted lock voltage and the phase needs 3.5 to 4.7 us
+   to settle within 1 ps, so 5 us of settling precede the 2 us window. The force buffer's
+   level error (up to 31 mV, finding T4) and the counts' 830 ppm offset (T18) are the next
+   block repairs; once the preset lands within a few mV the settling can shrink.
+2. Run B: pass 2 simulates 138 ns because the force path opens five reference cycles before
+   the first measured one. A pass 2 that starts from pass 1's state just before the release
+   would save about 50 of those ns, a share of pass 2's 17 to 22 CPU-minutes.
+3. The three divider faults rerun divtrans at three corners each (35 CPU-minutes, 4 to 5
+   a point against divtrans' 2.5 when run alone).
+4. The oscillator and divider benches (54 and 67 CPU-minutes) were cut once already; the
+   divider bench's 25 steps a cycle and the oscillator's level times are the levers left.
