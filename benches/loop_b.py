@@ -337,6 +337,21 @@ def operating_point(c, start, where, ff):
     return ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in sorted(nodes.items()))
 
 
+def bias_lines(c, start, iref):
+    """Supplies, codes and the bias block with its tails loaded, for the short corner decks."""
+    vdd, vdd33 = c["vdd"], c["vdd33"]
+    return f"""vs33 vdd33 0 {vdd33}
+vs   vdd   0 {vdd}
+ven  en    0 {vdd}
+{bits("vf", start["vf_code"], 6, vdd)}
+{bits("icp", start["icp_code"], 6, vdd)}
+xbias en vf0 vf1 vf2 vf3 vf4 vf5 {iref} itv itc1 itc2 itb vforce vdd33 vdd 0 bias
+rtv  itv  0 10k
+rtc1 itc1 0 10k
+rtc2 itc2 0 10k
+rtb  itb  0 10k"""
+
+
 def corner_deck(c, start):
     """iref, the pump's currents and the filter nodes' capacitances at the lock voltage, and
     R3 alone. vctrl, vc2 and vc3 are driven together, so the .ac current of each source is
@@ -355,16 +370,7 @@ def corner_deck(c, start):
                     "op", f"let i_{name} = i(vct)", f"print i_{name}"]
     return f"""* loop_b: iref, pump currents, filter nodes, corner {c['name']}
 {sr.includes()}
-vs33 vdd33 0 {vdd33}
-vs   vdd   0 {vdd}
-ven  en    0 {vdd}
-{bits("vf", start["vf_code"], 6, vdd)}
-{bits("icp", start["icp_code"], 6, vdd)}
-xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref_cp itv itc1 itc2 itb vforce vdd33 vdd 0 bias
-rtv  itv  0 10k
-rtc1 itc1 0 10k
-rtc2 itc2 0 10k
-rtb  itb  0 10k
+{bias_lines(c, start, "iref_cp")}
 viref iref_cp iref 0
 vup up 0 0
 vupb upb 0 {vdd}
@@ -399,16 +405,7 @@ def pfd_deck(c, start):
     stop = (PFD_CYCLES + 0.5) * TREF
     return f"""* loop_b: PFD pulse widths on the pump, corner {c['name']}
 {sr.includes()}
-vs33 vdd33 0 {vdd33}
-vs   vdd   0 {vdd}
-ven  en    0 {vdd}
-{bits("vf", start["vf_code"], 6, vdd)}
-{bits("icp", start["icp_code"], 6, vdd)}
-xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref itv itc1 itc2 itb vforce vdd33 vdd 0 bias
-rtv  itv  0 10k
-rtc1 itc1 0 10k
-rtc2 itc2 0 10k
-rtb  itb  0 10k
+{bias_lines(c, start, "iref")}
 vrefs refs 0 pulse(0 {vdd} {TREF / 4:.6g} {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6g} {TREF:.6g})
 rref refs ref 50
 vfdiv fdiv 0 pulse(0 {vdd} {TREF / 4 + PFD_LEAD:.6g} {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6g} {TREF:.6g})

@@ -68,6 +68,29 @@ def worst_spur(spurs):
     return float(np.max(values))
 
 
+def loop_core(code, dac, t_release):
+    """Supplies, bias, codes, force release, reference, PFD, pump and filter of the spur decks."""
+    vdd = sr.corner()["vdd"]
+    return [
+        "vdd vdd 0 {vdd}", "v33 vdd33 0 {vdd33}", "ven en 0 {vdd}",
+        "xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref itv it1 it2 itb vforce vdd33 vdd 0 bias",
+        # the tails' consumers: hv NMOS diodes, as in the VCO, CML cells and buffer
+        "xdt1 itv itv 0 0 sg13_hv_nmos w=10u l=1u", "xdt2 it1 it1 0 0 sg13_hv_nmos w=10u l=1u",
+        "xdt3 it2 it2 0 0 sg13_hv_nmos w=10u l=1u", "xdt4 itb itb 0 0 sg13_hv_nmos w=10u l=1u",
+        *[f"vb{k} icp{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(6)],
+        *[f"vv{k} vf{k} 0 {{vdd*{(dac >> k) & 1}}}" for k in range(6)],
+        "vbl bleed_en 0 {vdd}",
+        # force_en from a kit inverter: high until the release
+        f"vfd fed 0 pwl(0 0 {t_release:g} 0 {t_release + T_EDGE:g} {vdd:g})",
+        "xfe force_en fed vdd 0 sg13g2_inv_1",
+        f"vref refs 0 pulse(0 {{vdd}} {T_REF0 - T_EDGE / 2:g} {T_EDGE:g} {T_EDGE:g} "
+        f"{TREF / 2 - T_EDGE:g} {TREF:g})",
+        f"rref refs ref {R_SOURCE:g}",
+        "xpfd ref div up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
+        "xlpf vctrl vc2 vc3 0 lpf"]
+
+
 def lock_deck(code, vlock, kvco):
     vdd = sr.corner()["vdd"]
     dac = int(round((vlock - VFORCE0) / VFORCE_STEP))
@@ -86,23 +109,7 @@ def lock_deck(code, vlock, kvco):
         sr.includes(), stdcells(),
         f'.include "{sr.ROOT / "benches/behavioural/pump_vco.sp"}"',
         f'.include "{sr.ROOT / "benches/behavioural/pump_div.sp"}"',
-        "vdd vdd 0 {vdd}", "v33 vdd33 0 {vdd33}", "ven en 0 {vdd}",
-        "xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref itv it1 it2 itb vforce vdd33 vdd 0 bias",
-        # the tails' consumers: hv NMOS diodes, as in the VCO, CML cells and buffer
-        "xdt1 itv itv 0 0 sg13_hv_nmos w=10u l=1u", "xdt2 it1 it1 0 0 sg13_hv_nmos w=10u l=1u",
-        "xdt3 it2 it2 0 0 sg13_hv_nmos w=10u l=1u", "xdt4 itb itb 0 0 sg13_hv_nmos w=10u l=1u",
-        *[f"vb{k} icp{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(6)],
-        *[f"vv{k} vf{k} 0 {{vdd*{(dac >> k) & 1}}}" for k in range(6)],
-        "vbl bleed_en 0 {vdd}",
-        # force_en from a kit inverter: high until the release
-        f"vfd fed 0 pwl(0 0 {t_release:g} 0 {t_release + T_EDGE:g} {vdd:g})",
-        "xfe force_en fed vdd 0 sg13g2_inv_1",
-        f"vref refs 0 pulse(0 {{vdd}} {T_REF0 - T_EDGE / 2:g} {T_EDGE:g} {T_EDGE:g} "
-        f"{TREF / 2 - T_EDGE:g} {TREF:g})",
-        f"rref refs ref {R_SOURCE:g}",
-        "xpfd ref div up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
-        "xlpf vctrl vc2 vc3 0 lpf",
+        *loop_core(code, dac, t_release),
         load,
         f"xosc vc3 ph 0 pump_vco kvco={kvco:.6g} vlock={vlock:g}",
         f"xdiv ph divs vdd 0 pump_div n={N} fref={FREF:g}",
@@ -133,6 +140,13 @@ def lock_figures(where, vlock, kvco):
         offsets.append(after[0] - edge)
     if len(offsets) < MEASURED - 1:
         raise sr.BenchError(f"only {len(offsets)} reference edges in the window (lock at {vlock} V)")
+    return window_figures(t, (vc3, vctrl, idd, dum, vc2), start, stop, offsets, kvco, amp)
+
+
+def window_figures(t, records, start, stop, offsets, kvco, amp):
+    """Spur, mean offset, mean levels, dummy error and vc2's drift over the window from
+    the records (vc3, vctrl, idd, dum, vc2)."""
+    vc3, vctrl, idd, dum, vc2 = records
     window = (t >= start) & (t <= stop)
 
     def mean(x):

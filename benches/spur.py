@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import loopmeasure as lm  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
-from benches.pump import netlist_has, stdcells, tag, worst_spur  # noqa: E402
+from benches.pump import loop_core, netlist_has, stdcells, tag, window_figures, worst_spur  # noqa: E402
 from benches.loopcounts import calibrate  # noqa: E402
 
 # ---- settings ----------------------------------------------------------------
@@ -98,23 +98,7 @@ def lock_deck(code, vlock, kvco, preset, centre, periods, record):
     return "\n".join([
         f"* pump: locked at {centre:.5g} V, {kvco / 1e6:.4g} MHz/V, code {code}, preset {preset * 1e9:.4f} ns",
         sr.includes(), stdcells(),
-        "vdd vdd 0 {vdd}", "v33 vdd33 0 {vdd33}", "ven en 0 {vdd}",
-        "xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref itv it1 it2 itb vforce vdd33 vdd 0 bias",
-        # the tails' consumers: hv NMOS diodes, as in the VCO, CML cells and buffer
-        "xdt1 itv itv 0 0 sg13_hv_nmos w=10u l=1u", "xdt2 it1 it1 0 0 sg13_hv_nmos w=10u l=1u",
-        "xdt3 it2 it2 0 0 sg13_hv_nmos w=10u l=1u", "xdt4 itb itb 0 0 sg13_hv_nmos w=10u l=1u",
-        *[f"vb{k} icp{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(6)],
-        *[f"vv{k} vf{k} 0 {{vdd*{(dac >> k) & 1}}}" for k in range(6)],
-        "vbl bleed_en 0 {vdd}",
-        # force_en from a kit inverter: high until the release
-        f"vfd fed 0 pwl(0 0 {t_release:g} 0 {t_release + T_EDGE:g} {vdd:g})",
-        "xfe force_en fed vdd 0 sg13g2_inv_1",
-        f"vref refs 0 pulse(0 {{vdd}} {T_REF0 - T_EDGE / 2:g} {T_EDGE:g} {T_EDGE:g} "
-        f"{TREF / 2 - T_EDGE:g} {TREF:g})",
-        f"rref refs ref {R_SOURCE:g}",
-        "xpfd ref div up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
-        "xlpf vctrl vc2 vc3 0 lpf",
+        *loop_core(code, dac, t_release),
         load,
         # oscillator and divider in one: the divided clock's frequency follows vc3, and its edges
         # are events, so the analog steps break at them
@@ -206,16 +190,7 @@ def lock_figures(where, vlock, kvco):
     found = offsets(t, ref, div, start, stop, vlock)
     if len(found) < MEASURED - 1:
         raise sr.BenchError(f"only {len(found)} reference edges in the window (lock at {vlock} V)")
-    window = (t >= start) & (t <= stop)
-
-    def mean(x):
-        tw, xw = t[window], x[window]
-        return float(np.sum(0.5 * (xw[1:] + xw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
-
-    return {"spur": measure.fm_spur_dbc(kvco, amp, FREF), "offset": float(np.mean(found)),
-            "vc3": mean(vc3), "idd": -mean(idd),
-            "dum": abs(mean(dum) - mean(vctrl)),
-            "drift": abs(float(np.interp(stop, t, vc2) - np.interp(start, t, vc2)))}
+    return window_figures(t, (vc3, vctrl, idd, dum, vc2), start, stop, found, kvco, amp)
 
 
 # ==============================================================================
