@@ -167,14 +167,19 @@ def set_band(vdd, band):
     return lines
 
 
-def search_control(vdd):
-    """.control lines of the band search at the deck's held vctrl.
+def search_control(vdd, stop, vectors):
+    """.control lines of the band search at the deck's held vctrl, then the record of the
+    chosen band from 0 to `stop`, written to buffer.raw.
 
     Each run starts the oscillator from the operating point and reads READ_CYCLES whole
     cycles from SEARCH_FROM. The highest band read at or below F_CENTRE and the lowest read
     above it close in until they are neighbours, and the nearer of the two is chosen. The
     next band asked is the one that 1/f^2 falling BAND_RATE a band predicts, kept between
-    those two."""
+    those two.
+
+    The first band the prediction asks on its own, not pushed between the two, is run to
+    `stop` and kept, since it is usually the band chosen, and then that run is the record.
+    Otherwise the chosen band is run again to `stop`."""
     step = 1.0 / (STEPS * F_MAX)
     body = [
         "let runs = runs + 1",
@@ -183,7 +188,14 @@ def search_control(vdd):
         "  break",
         "end",
         *set_band(vdd, "ask"),
-        f"tran {step:.4e} {SEARCH_STOP:.4g} 0 {step:.4e}",
+        "if keep = 1",
+        f"  tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        "  set keptplot = $curplot",
+        "  let kept = ask",
+        "  let keep = 0",
+        "else",
+        f"  tran {step:.4e} {SEARCH_STOP:.4g} 0 {step:.4e}",
+        "end",
         f"meas tran s_first when v(outp)=v(outn) rise=1 td={SEARCH_FROM:.4g}",
         f"meas tran s_last when v(outp)=v(outn) rise={READ_CYCLES + 1} td={SEARCH_FROM:.4g}",
         f"let fask = {READ_CYCLES} / (s_last - s_first)",
@@ -208,19 +220,39 @@ def search_control(vdd):
         "  let chosen = 0",
         "end",
         "if chosen < 0",
-        f"  let ask = floor(ask + (1 - fask * fask / (target * target)) / {BAND_RATE} + 0.5)",
+        f"  let guess = floor(ask + (1 - fask * fask / (target * target)) / {BAND_RATE} + 0.5)",
+        "  let ask = guess",
         "  if ask < low + 1",
         "    let ask = low + 1",
         "  end",
         "  if ask > high - 1",
         "    let ask = high - 1",
         "  end",
+        "  if kept < 0",
+        "    if ask = guess",
+        "      let keep = 1",
+        "    end",
+        "  end",
+        "end",
+    ]
+    record = [
+        "if chosen >= 0",
+        "  if chosen = kept",
+        "    setplot $keptplot",
+        "    echo \"record band $&chosen from its search run\"",
+        "  else",
+        *("    " + line for line in set_band(vdd, "chosen")),
+        f"    tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        "    echo \"record band $&chosen from a run of its own\"",
+        "  end",
+        f"  write buffer.raw {vectors}",
         "end",
     ]
     return "\n".join([f"let target = {F_CENTRE:.6e}", "let low = -1", f"let high = {BANDS}",
                       "let flow = 0", "let fhigh = 0", f"let ask = {FIRST_BAND}", "let chosen = -1",
-                      "let runs = 0", "while chosen < 0", *("  " + line for line in body), "end",
-                      "echo \"search chosen $&chosen\""])
+                      "let runs = 0", "let keep = 0", "let kept = -1",
+                      "while chosen < 0", *("  " + line for line in body), "end",
+                      "echo \"search chosen $&chosen\"", *record])
 
 
 def search_record(log):
@@ -296,18 +328,18 @@ def body():
     subs = spicerun.subcircuits(Path(spicerun.signoff_env("SIGNOFF_NETLIST")).read_text())
     if "bias" not in subs:
         raise spicerun.BenchError("the netlist holds no bias block")
-    top, step, stop = deck(c, [p.lower() for p in subs["bias"][0]], cell1_state(c, where))
+    top, _, stop = deck(c, [p.lower() for p in subs["bias"][0]], cell1_state(c, where))
     lines = [ln.split() for ln in spicerun._logical_lines(top) if ln.lower().startswith("x")]
     mine = [n for n in spicerun.npn_terminals(subs, lines) if any(x.startswith("xb.") for x in n)]
     if len(mine) < 2:
         raise spicerun.BenchError("found no npn13G2 in the buffer")
     nodes = sorted({x for trio in mine for x in trio if x != "0"} | {"bop", "bon", "outp", "outn", "op", "on"})
     vectors = " ".join(f"v({n})" for n in nodes) + " i(vbuf)"
-    text = "\n".join([top, ".save " + vectors, ".control", "set filetype=binary",
-                      search_control(c["vdd"]),
-                      "if chosen >= 0", *set_band(c["vdd"], "chosen"),
-                      f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                      f"write buffer.raw {vectors}", "end", ".endc", ".end"])
+    text = "\n".join([top, ".save " + vectors,
+                      # KLU: figures unchanged, 0.6x the run time (mostly the operating points)
+                      ".option klu",
+                      ".control", "set filetype=binary",
+                      search_control(c["vdd"], stop, vectors), ".endc", ".end"])
     log = spicerun.run(text, where, "buffer", minutes=15)
 
     # band

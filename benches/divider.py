@@ -23,7 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FIN       = 3.5e9         # input frequency, above the band's top at every corner
 TIN       = 1 / FIN
-STEPS     = 25            # largest step a 25th of an input cycle; a 20th read npn Vce 10 mV low
+# largest step, a fraction of an input cycle: the npn peaks need a 25th (a 20th read Vce
+# 10 mV low); the transitions bench reads counts alone, which came out the same at a 20th
+STEPS     = {"divider": 25, "divtrans": 20, "divider_mash": 25}
 RS_TANK   = 150.0         # source resistance a side: half the tank's 300 Ohm at resonance
 NRST      = 3             # reset edges of divider_seq.sv
 LATENCY   = 1             # entry k loaded at fdiv edge E_k counts in the cycle E_{k+1} .. E_{k+2}
@@ -188,7 +190,8 @@ vd d 0 pulse(0 {vdd} 3.5n 50p 50p 4.95n 10n)
 xf q qn ck d vdd vdd 0 sg13g2_dfrbp_1
 cq q 0 {C_FF_LOAD:.4g}
 .control
-tran 2p 21n
+* q rises after the clock edge at 6 ns and falls after the one at 11 ns
+tran 2p 12n
 wrdata ff.txt v(ck) v(q)
 .endc
 .end
@@ -219,9 +222,9 @@ wrdata input.txt v(inp) - v(inn)
 """
 
 
-def main_deck(c, moduli, tstop, kit, source_amp, ff):
+def main_deck(c, moduli, tstop, kit, source_amp, ff, steps):
     vdd, vdd33 = c["vdd"], c["vdd33"]
-    step = TIN / STEPS
+    step = TIN / steps
     tail = tail_cycles(moduli) * TIN
     mo_cmos, mop, mon = (port_net("lvlshift", port) for port in ("mo_cmos", "mop", "mon"))
     clocks = [div_net(n) for n in ("o1p", "o1n", "o2p", "o2n")]
@@ -420,7 +423,7 @@ def body():
     cycles = (NRST + 2) * 26 + sum(moduli) + 8
     tstop = 5 * T_RAMP + cycles * TIN
     limit = {"divider": 60, "divtrans": 30, "divider_mash": 1500}[mode]
-    text = sr.run(main_deck(c, moduli, tstop, kit, amp, ff), where, "divider", minutes=limit)
+    text = sr.run(main_deck(c, moduli, tstop, kit, amp, ff, STEPS[mode]), where, "divider", minutes=limit)
     found = sr.measures(text)
     cost = dict(re.findall(r"^Transient (analysis time|timepoints|iterations) = ([0-9.eE+-]+)", text, re.M))
     if len(cost) != 3:

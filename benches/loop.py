@@ -3,6 +3,7 @@
 # =============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -159,6 +160,7 @@ rfd fdivs fdiv {FDIV_R}
 cfd fdiv 0 {WIRE}
 * both PFD flip-flops cleared at the operating point, so the first reference edge sets up
 .ic v(xpfd.rstb)=0
+.option klu
 .control
 set xtrtol=7
 * at 1e-3 the settled phase wandered by 2 ps at tt and 10 ps at slow (loop-run-a-slow-wander.md)
@@ -223,8 +225,12 @@ def run_a(c, where, cal, delay, rise):
 def main():
     c = sr.corner()
     full = "--full" in sys.argv[1:]
-    cal = calibrate(c, sr.folder("counts"))
-    delay, rise = divider_delay(c, sr.folder("delay"))
+    # the counts and the delay deck are independent: two ngspice runs at once
+    with ThreadPoolExecutor(2) as pool:
+        counting = pool.submit(calibrate, c, sr.folder("counts"))
+        timing = pool.submit(divider_delay, c, sr.folder("delay"))
+        cal = counting.result()
+        delay, rise = timing.result()
     end = run_a(c, sr.folder("run_a"), cal, delay, rise)
 
     sr.figure("run_a_freq_err_ppm" if full else "freq_err_ppm", end["freq_err_ppm"])

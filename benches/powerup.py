@@ -16,10 +16,11 @@ from benches.measure import MeasureError, start_time, swing_pp  # noqa: E402
 T_RAMP   = 50e-9         # both supplies from 0, en low
 T_EN     = 60e-9         # en rises
 T_OFF    = 2.06e-6       # en falls
-T_OSC    = 30e-9         # oscillation run before T_OFF
+T_OSC    = 16e-9         # oscillation run before T_OFF
 T_RING   = 30e-9         # and after it, until the bias is off
 EDGE     = 100e-12       # en's edges
 SETTLED  = 20e-9         # window that sets the settled values
+SWING    = 5e-9          # window of the swing, just before T_OFF
 HOLD     = 200e-9        # end of the rise run, which must be still
 HOLD_TOL = 0.1           # percent of the final value
 
@@ -27,6 +28,10 @@ HOLD_TOL = 0.1           # percent of the final value
 # comes within 0.1 % of its final value 1.2 us after en at tt and 1.64 us at slow 125 C.
 # The disable comes 2 us after en, so the rise run ends settled, which the overshoot needs,
 # and the fall run kicks the oscillator at its full tail.
+# From the kick the swing is within 1 mV of its final value after 10 ns at every corner,
+# so the swing is read over the last 5 ns before the disable. Most of the fall run's time
+# is after the disable: cell 1 free-runs for 20 to 25 ns and the bias block's npn reach
+# their largest reverse Veb up to 27 ns after en falls (slow, 125 C).
 
 # time steps
 # The rise run follows no RF. At tt its 1 ns step read every npn's largest Vce within 2.6 mV
@@ -51,9 +56,12 @@ BLOCKS = [
 ]
 
 # the two transients: (name, start, stop, method, largest step)
+# The split is rounded to the femtosecond, so that the rise run's last time point, as ngspice
+# prints it, is not read as falling short of the split.
+T_SPLIT  = round(T_OFF - T_OSC, 15)
 RUNS = [
-    ("rise", 0.0,           T_OFF - T_OSC,  "gear", SLOW_MAX),
-    ("fall", T_OFF - T_OSC, T_OFF + T_RING, "trap", FAST_MAX),
+    ("rise", 0.0,     T_SPLIT,        "gear", SLOW_MAX),
+    ("fall", T_SPLIT, T_OFF + T_RING, "trap", FAST_MAX),
 ]
 T_DC     = 1.0           # the off state, taken at DC
 
@@ -268,7 +276,7 @@ def body():
     try:
         bias_start = start_time(t, itail, T_EN, stop - SETTLED, stop)
         osc_start = start_time(t, ivco, T_EN, stop - SETTLED, stop)
-        swing = swing_pp(t_osc, osc, T_OFF - SETTLED / 2, T_OFF)
+        swing = swing_pp(t_osc, osc, T_OFF - SWING, T_OFF)
         bias_over = overshoot(t, itail, T_EN, HOLD, HOLD_TOL)
         osc_over = overshoot(t, ivco, T_EN, HOLD, HOLD_TOL)
     except MeasureError as error:

@@ -32,7 +32,7 @@ VFORCE0, VFORCE_STEP = 0.30, 0.01
 T_REF0 = 1e-9                # the reference's first rising edge
 FORCED = 3                   # reference periods with force_en high
 SETTLE = 6                   # periods after release before the window
-MEASURED = 12                # periods read
+MEASURED = 8                 # periods read: worst spur within 0.1 dB of 12 at tt and fast
 T_MAX = 100e-12              # largest time step: within 0.2 dB of 20 ps steps
 R_SOURCE = 50.0
 T_EDGE = 100e-12
@@ -95,7 +95,8 @@ def lock_deck(code, vlock, kvco):
     vdd = sr.corner()["vdd"]
     dac = int(round((vlock - VFORCE0) / VFORCE_STEP))
     t_release = T_REF0 + FORCED * TREF + TREF / 2
-    t_stop = T_REF0 + (FORCED + SETTLE + MEASURED + 1) * TREF
+    # the run ends one step past the window
+    t_stop = T_REF0 + (FORCED + SETTLE + MEASURED) * TREF + T_MAX
     ph0 = N * (1 - ((FREF * (T_REF0 + T_EDGE / 2 + OFFSET)) % 1))
     tuning = "vco_tune" if netlist_has("vco_tune") else None
     if tuning:
@@ -117,6 +118,8 @@ def lock_deck(code, vlock, kvco):
         # the PFD's reset held during the operating point, so both flip-flops start cleared
         f".ic v(ph)={ph0:.6f} v(xpfd.rstb)=0",
         ".save v(vc3) v(vctrl) v(ref) v(div) i(vdd) v(xcp.dum) v(vc2)",
+        # KLU: spur within 0.02 dB, 0.9x the run time
+        ".option klu",
         ".control",
         f"tran 10p {t_stop:g} 0 {T_MAX:g}",
         "wrdata lock.txt v(vc3) v(vctrl) v(ref) v(div) i(vdd) v(xcp.dum) v(vc2)",

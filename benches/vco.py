@@ -114,6 +114,10 @@ cbn    bon    0 150f
 """
 
 
+# cell 1's power-up decks already run, by deck text: the end level of each of its nodes
+POWERED = {}
+
+
 def _node(name):
     """A node name of a raw file or an op print, or None for currents and device-internal nodes."""
     name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
@@ -166,15 +170,20 @@ write guess_cell.raw all
 .endc
 .end
 """
-    spicerun.run(cell, where, "guess_cell")
-    raw = spicerun.raw(Path(where) / "guess_cell.raw")
-    held = {}
-    for name, values in raw.items():
-        node = _node(name)
-        if node and (node.startswith("xc1.") or node in ("mop", "mon", "op", "on", "ibc")):
-            held[node] = float(values[-1])
-    if not held:
-        raise spicerun.BenchError("cell 1's power-up deck gave no node voltages")
+    # The oscillator's DC output levels do not move with vctrl to six digits, so both window
+    # ends write the same deck. A deck already run in this process is not run again.
+    held = POWERED.get(cell)
+    if held is None:
+        spicerun.run(cell, where, "guess_cell")
+        raw = spicerun.raw(Path(where) / "guess_cell.raw")
+        held = {}
+        for name, values in raw.items():
+            node = _node(name)
+            if node and (node.startswith("xc1.") or node in ("mop", "mon", "op", "on", "ibc")):
+                held[node] = float(values[-1])
+        if not held:
+            raise spicerun.BenchError("cell 1's power-up deck gave no node voltages")
+        POWERED[cell] = held
     # cell 1's nodes are held at their powered-up levels through the operating point and let
     # go at t = 0; the oscillator's and buffer's nodes only get a first guess
     return ("\n.nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(guess.items())) +

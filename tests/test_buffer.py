@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches import buffer, measure
+from benches import buffer, measure, spicerun
 
 TARGET = buffer.F_CENTRE
 
@@ -111,20 +111,21 @@ bf f 0 v = {f_first:.6e} / sqrt(1 - {rate} * ({code}) / {vdd})
 bp outp 0 v = 0.3 * sin(6.283185307179586 * v(f) * time)
 bn outn 0 v = -v(outp)
 .control
-{buffer.search_control(vdd)}
+set filetype=binary
+{buffer.search_control(vdd, buffer.START + buffer.WINDOW, "v(outp) v(outn)")}
 .endc
 .end
 """
 
 
-@pytest.mark.parametrize("f_first, rate", [
-    (2.80e9, buffer.BAND_RATE),  # a bank of the bench's own rate: band 17
-    (2.70e9, 0.0150),       # steeper bank: the guess lands past band 17
-    (2.95e9, 0.0090),       # shallower bank: four bands down from 16
-    (3.20e9, 0.0120),       # every band above the centre: band 0
-    (2.50e9, 0.0100),       # every band below: band 31
+@pytest.mark.parametrize("f_first, rate, kept", [
+    (2.80e9, buffer.BAND_RATE, True),   # a bank of the bench's own rate: band 17
+    (2.70e9, 0.0150, False),            # steeper bank: the guess lands past band 17
+    (2.95e9, 0.0090, True),             # shallower bank: four bands down from 16
+    (3.20e9, 0.0120, False),            # every band above the centre: band 0
+    (2.50e9, 0.0100, False),            # every band below: band 31
 ])
-def test_search_in_ngspice_finds_the_nearest_band(tmp_path, f_first, rate):
+def test_search_in_ngspice_finds_the_nearest_band(tmp_path, f_first, rate, kept):
     (tmp_path / "toy.sp").write_text(toy_deck(f_first, rate))
     done = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=tmp_path, capture_output=True, text=True,
                           timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
@@ -138,6 +139,14 @@ def test_search_in_ngspice_finds_the_nearest_band(tmp_path, f_first, rate):
     for band, f in asked.items():
         assert f == pytest.approx(truth[band], rel=2e-4)
     assert len(asked) <= 5
+
+    # the record: the kept search run or a run of its own, in the chosen band either way
+    source = "its search run" if kept else "a run of its own"
+    assert f"record band {expected} from {source}" in log
+    d = spicerun.raw(tmp_path / "buffer.raw")
+    assert d["time"][-1] == pytest.approx(buffer.START + buffer.WINDOW)
+    f_record = measure.frequency(d["time"], d["v(outp)"] - d["v(outn)"], buffer.START, d["time"][-1])
+    assert f_record == pytest.approx(truth[expected], rel=2e-4)
 
 
 def test_search_in_ngspice_stops_at_its_run_limit(tmp_path, monkeypatch):

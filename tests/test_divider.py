@@ -2,6 +2,8 @@
 # test_divider.py: measurements of the divider bench
 # ==============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -47,6 +49,28 @@ def test_clock_to_output_refuses_output_before_clock():
     t, ck, q = ramp_record([5e-9, 8e-9], [1.2e-9, 8.3e-9])
     with pytest.raises(measure.MeasureError):
         divider.clock_to_output(t, ck, q, 1.2)
+
+
+def spice_time(text):
+    """A SPICE time such as 2p, 3.5n or 1e-9, in seconds."""
+    scale = {"p": 1e-12, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_flipflop_deck_holds_the_falling_output(monkeypatch):
+    monkeypatch.setattr(divider.sr, "includes", lambda *levels: "")
+    deck = divider.flipflop_deck({"vdd": 1.2})
+
+    def pulse(name):
+        found = re.search(rf"^{name} .*pulse\((.*)\)", deck, re.M).group(1).split()
+        return [spice_time(x) for x in found[2:]]
+
+    ck_delay, _, _, _, ck_period = pulse("vck")
+    d_delay, d_rise, _, d_width, _ = pulse("vd")
+    stop = spice_time(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    clock = ck_delay + ck_period * np.arange(10)
+    falls = clock[clock > d_delay + d_rise + d_width][0]     # first clock edge with d low again
+    assert stop >= falls + 1e-9 - 1e-15                      # the bench's bound on clock to output
 
 
 def test_entry_codes_every_modulus_and_refuses_others():

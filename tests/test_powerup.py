@@ -43,6 +43,15 @@ def test_pwl_keeps_the_disable_in_the_fall_run():
     assert text == f"pwl(0 1.2 {powerup.T_OSC:.6g} 1.2 {powerup.T_OSC + edge:.6g} 0)"
 
 
+def test_the_rise_run_ends_where_its_printed_record_ends():
+    rise, fall = powerup.RUNS
+    assert fall[1] == rise[2]
+    printed = float(f"{rise[2]:.10e}")
+    assert printed >= rise[2]
+    # the swing is read after the oscillator's 10 ns from its kick to its final swing
+    assert powerup.T_OFF - powerup.SWING - fall[1] >= 10e-9
+
+
 # ---- overshoot after the enable ------------------------------------------------
 
 T_ON = 60e-9

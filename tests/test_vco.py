@@ -187,3 +187,33 @@ def test_levels_end_where_the_next_step_moves_its_gate():
         assert switched == pytest.approx(t0 + 0.4e-9, abs=2e-12)
         assert end == pytest.approx(t1 + 0.32e-9, abs=2e-12)
     assert found[-1][3] == pytest.approx(stop)
+
+
+# ---- operating point ----------------------------------------------------------
+
+def test_operating_guess_runs_an_identical_cell_deck_once(monkeypatch, tmp_path):
+    decks = []
+    level = {"outp": 2.9}
+
+    def run(deck, where, name="run", minutes=30):
+        decks.append(name)
+        return f"outp = {level['outp']}\noutn = 2.9\nxv.tp = 3.3\n"
+
+    def raw(path):
+        return {"time": np.array([0.0, 3e-9]), "v(xc1.q)": np.array([0.0, 2.6]),
+                "v(mop)": np.array([0.0, 3.1]), "i(vsup)": np.array([0.0, -1e-3])}
+
+    monkeypatch.setattr(vco, "POWERED", {})
+    monkeypatch.setattr(vco.spicerun, "run", run)
+    monkeypatch.setattr(vco.spicerun, "raw", raw)
+    monkeypatch.setattr(vco.spicerun, "includes", lambda *levels: "* includes")
+    c = {"name": "tt", "vdd": 1.2, "vdd33": 3.3}
+
+    low = vco.operating_guess(c, tmp_path, 16, vco.V_LOW)
+    high = vco.operating_guess(c, tmp_path, 16, vco.V_HIGH)
+    assert decks == ["guess_vco", "guess_cell", "guess_vco"]
+    assert low == high and ".ic v(mop)=3.1 v(xc1.q)=2.6" in low
+
+    level["outp"] = 2.8
+    vco.operating_guess(c, tmp_path, 16, vco.V_HIGH)
+    assert decks[-2:] == ["guess_vco", "guess_cell"]

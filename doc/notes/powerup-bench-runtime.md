@@ -112,3 +112,48 @@ at tt 27 C.
 tail did not hold: at the kick the tail had reached 81 % of its final current at tt 27 C and
 56 % at slow 125 C. The disable now comes 2 us after the enable and the rise run ends
 settled, and the figures of the table above are superseded (`powerup-oscillator-tail.md`).
+
+**Second cut.** In the CI rehearsal of commit 65c8335 the bench took 209 to 252 CPU seconds
+a point against the plan's 180, with 151 to 193 s of analysis time in the fall run (7186
+time points). That run held 30 ns of oscillation before the disable, though the oscillator
+reaches its final swing (within 1 mV) about 10 ns after its kick at all nine points of that
+rehearsal. After that the largest Vce over all npn stays within 0.3 mV from one 5 ns window
+to the next, except a 0.7 mV rise within 10 ps of the disable at tt 27 C (copies of the
+rehearsal's fall decks at fast -40 C and tt 27 C with all node voltages kept,
+build/vcocut/base-pu-fast-m40 and base-pu-tt-27). The disable stays in the fall run, but the
+oscillator's phase at that instant changes with the run's start. The fall run now starts 16
+ns before the disable and reads the swing over the last 5 ns before it, against 10 ns. The
+30 ns after the disable stay, since cell 1 free-runs for 20 to 25 ns and the bias block's
+npn reach their largest reverse Veb up to 27 ns after en falls (slow 125 C). The step is
+unchanged. The rise run ends 14 ns later, at 2.044 us, rounded so that its last printed time
+point is not read as short of the split.
+
+The table below compares the bench (`signoff sim signoff/epicycle.toml powerup --corner C
+--at temp=T`, runs under build/vcocut) with the rehearsal at the same points. The machine
+ran five to seven other simulations at the time, and the rehearsal about eight.
+
+| point | run | fall time points | CPU s | npn_vce_max_v | npn_veb_max_v | osc_swing_vppd | tail_overshoot_pct |
+|---|---|---|---|---|---|---|---|
+| fast -40 C | pu-fast-m40-c | 5520 (7186) | 149 (245) | 1.25292 (1.25291) | 0.0770674 (0.0770642) | 0.96655 (0.96593) | 8.151e-5 (8.150e-5) |
+| slow -40 C | pu-slow-m40-c | 5519 (7185) | 170 (249) | 1.24137 (1.24141) | 0.0360721 (0.0360721) | 0.70759 (0.70728) | 0.00291 (0.00318) |
+| slow 125 C | pu-slow-125-c | 5511 (7177) | 136 (235) | 1.18792 (1.18790) | 0.0372794 (0.0372791) | 0.63033 (0.63021) | 0.01124 (0.01218) |
+| tt 27 C | pu-tt-27-c | 5520 (7186) | 163 (213) | 1.20425 (1.20501) | 0.0506642 (0.0506646) | 0.79539 (0.79510) | 0.00068 (0.00075) |
+
+bias_start_ns, osc_start_ns and off_current_ua are unchanged to the printed digit at the
+four points. At tt 27 C the largest Vce fell by 0.76 mV, to its steady value in the
+oscillation: the rise at the disable that set it before did not recur with the oscillator in
+another phase at that instant. At slow -40 C the largest reverse Veb comes from the off
+state, which is unchanged. The overshoot moved by up to 0.001 % at the slow corner, where
+the oscillator's tail still creeps within the 0.1 % band and the final value is now the mean
+over a window 14 ns later.
+
+Copies of the fast -40 C fall deck run by ngspice alone took 5525 time points and 27 704
+Newton iterations, against 7191 and 37 214 before, and 140 s of user time against 173 s
+(the machine was the busier during the shorter run).
+
+A first guess for the off state's operating point, the fall run's last node voltages as
+`.nodeset`, cut that deck from 15.5 to 2.3 s at fast -40 C with the same supply current,
+but at slow 125 C the operating point failed ("Transient op failed", trouble with
+xbias.xq1a), with the thermal nodes left out as well. The bias block is still switching off
+at the end of the fall run there, so the guess was dropped and the off state starts from
+zero as before.

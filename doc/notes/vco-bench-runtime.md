@@ -62,3 +62,32 @@ other, with 1.1 ns in-steps for bits 0 and 1). The previous bench took 566 s and
 358 s (189 and 169 s). At 182 ns of simulated time against 311 ns, the bench is still over
 its 4 minutes a point. Most of what remains is the settling of units switched out, which
 takes 59 of the 91 ns of each transient.
+
+**Later review.** In the CI rehearsal of commit 65c8335 the bench took 299 to 417 CPU seconds
+a point against the plan's 240. Each sweep is 108.4 ns at 50 steps a cycle of 3.7 GHz, so
+about 20 300 time points, and at tt -40 C a copy of its 0.35 V deck run by ngspice alone
+took 85 976 Newton iterations (4.2 a time point) and 199 s of user time, 147 s of it in
+device loads. The table below lists the levers weighed at that point.
+
+| lever | finding | taken |
+|---|---|---|
+| cell 1's power-up deck | the same text at both window ends (output levels equal to six digits) | yes, it runs once a point |
+| level times | out-steps take 63 of the 108.4 ns, and their worst spread is already 0.94 MHz | no |
+| in-steps, start-up, last level | recomputed from the rehearsal's cycle records at nine points, 0.1 to 0.5 ns each could go (spread under 0.9 MHz, reads within 0.5 MHz), 4 ns a sweep, with the gate-to-read margin down to 0.1 ns | no |
+| one transient for both ends | with the varactor gates' 3.5 ns (vco-sweep-lag.md), a 0.5 V vctrl step of about 50 MHz needs some 18 ns to come within 0.3 MHz, three times the start-up it saves (an estimate, not run) | no |
+| 40 steps a cycle | 16 267 time points and 70 962 iterations (147 s), every level 0.040 to 0.061 % lower, largest spread 0.80 against 0.62 MHz | no |
+| abstol 1e-10 | 2 % fewer iterations on a 16 ns copy, no time saved | no |
+
+The level times were recomputed by reading each level's last three whole cycles as if its
+next step came earlier, so the settling of the levels before it is that of the present
+schedule. The 40-step run is a copy of the tt -40 C deck at 0.35 V with only the step
+changed (build/vcocut/step40-0.35). It moves every frequency by about as much as a
+tolerance of 0.05 % allows, and the trapezoidal shortfall grows by half, so 50 steps stay.
+
+With the shared deck the bench at tt -40 C (`signoff sim signoff/epicycle.toml vco --corner
+tt --at temp=-40`, run build/vcocut/vco-tt-m40) printed every figure equal to the
+rehearsal's, with the same time points in each sweep (20 308 and 20 296). It took 261 CPU
+seconds on a machine running five to seven other simulations, against 417 s in the
+rehearsal. The saving in work is one 3 ns transient of cell 1, about 4 s. The bench stays
+above 4 CPU-minutes a point, since its time is the settling of units switched out, which
+the band guards check.
