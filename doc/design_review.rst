@@ -369,8 +369,8 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - The loop's rows stand first, run B is its own bench (loop_b) started from the
        calibration's predicted lock state beside run A (loop_a), divider_coverage runs at
        the nine points of divider_moduli.
-     - CI's wall time and CPU total printed by ``.ci/run``, recorded in the README (79
-       minutes in the last rehearsal, still over the 60-minute aim).
+     - CI's wall time and CPU total printed by ``.ci/run``, recorded in the README (57
+       minutes and 399 CPU-minutes in the last rehearsal, against the 60-minute aim).
    * - T2
      - correction_ratio read 0.84 for an exact pump: 1.1 pF of the pump on vctrl was left
        out, the force release 17.5 ns before the first cycle drifted the cycle charges, and
@@ -477,8 +477,12 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - With the model, logic, flow and run B's second count the CPU total would reach about
        390 minutes.
      - medium
-     - Every bench made cheaper where it judges no less.
-     - CPU table printed by ``.ci/run`` and kept in the README.
+     - Every bench made cheaper where it judges no less: run A with KLU and its counts
+       beside the delay deck, the pump's window of eight periods, the buffer's record
+       kept from its search run, a shorter power-up fall run, divtrans at a 20th of a
+       cycle. Run B and the oscillator bench refused KLU and stay over their columns.
+     - CPU table printed by ``.ci/run`` and kept in the README (533 to 399 CPU-minutes
+       between the last two rehearsals).
    * - T17
      - The pump's charge per unit of pulse width is 0.88 of its design current when every
        pulse widens together.

@@ -27,15 +27,15 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
-65c8335 with an empty HOME, 2026-12-21 from 14:50 UTC on 8 cores, on the schematics of the
+a199af5 with an empty HOME, 2026-12-21 from 19:07 UTC on 8 cores, on the schematics of the
 leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
 the points the row names. A row not met, or not run, stands in `signoff/pending` with its
 reason.
 
 | row | limit | figure (worst) | where | bench |
 |---|---|---|---|---|
-| lock_tt | at most 1 ppm | 0.439 ppm | tt | loop_a, run A |
-| lock | at most 1 ppm | 0.439 ppm at tt (0.301 at slow, 0.235 at fast) | tt | loop_a, run A |
+| lock_tt | at most 1 ppm | 0.158 ppm | tt | loop_a, run A |
+| lock | at most 1 ppm | 0.545 ppm at slow (0.158 at tt, 0.089 at fast) | slow | loop_a, run A |
 | lock_count | 0 | 0 at every corner | | loop_b, run B |
 | lock_correction | 0.75 to 1.33 | 0.973 at fast (0.976 at tt, 0.975 at slow) | fast | loop_b, run B |
 | power | at most 90 mW | 58.5 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop_b, run B |
@@ -48,8 +48,8 @@ reason.
 | npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.295 V / 0 V | slow, -40 C | divider, nine points |
 | divider_mod_setup / divider_mod_hold (project rows) | at least 100 ps | 246 ps at slow, 125 C / 260 ps at fast, -40 C | | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
-| ref_spur | at most -45 dBc | -53.63 dBc | fast, lock at 0.85 V | pump, three corners (gain typed in, see below) |
-| ref_spur_mismatch | at most -45 dBc | -55.71 dBc | worst of 20 samples | pump, tt |
+| ref_spur | at most -45 dBc | -53.56 dBc | fast, lock at 0.85 V | pump, three corners (gain typed in, see below) |
+| ref_spur_mismatch | at most -45 dBc | -55.60 dBc | worst of 20 samples | pump, tt |
 | cp_window (project row) | at most 10 % | 5.88 % at fast | | pumpdc, three corners |
 | icp_r2_tracking (project row) | at most 3 % | 2.07 % at fast | | pumpdc, three corners |
 | force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 131.6 / 144.4 Ohm, not met | slow | pumpdc, three corners |
@@ -57,7 +57,7 @@ reason.
 | buffer_duty | at most 2 % | 0.0025 % | slow, 125 C | buffer, nine points |
 | buffer_duty_mismatch | at most 2 % | 0.679 % | worst of 20 samples | buffer, tt |
 | npn_vce_powerup / npn_veb_powerup | 1.4 V / 1.0 V | 1.253 V / 0.079 V | fast -40 C / fast 27 C | powerup, nine points |
-| tail_overshoot_powerup (project row) | at most 2 % | 0.012 % | slow, 125 C | powerup, nine points |
+| tail_overshoot_powerup (project row) | at most 2 % | 0.011 % | slow, 125 C | powerup, nine points |
 | mash_bit_exact / mash_compared | 0 / at least 1,048,576 | 0 mismatches of 1,179,644 | | logic |
 | mash_slope | 77 to 83 dB/decade | 80.27 dB/decade | word 3172232 | logic |
 | mash_mean | at most 8 | 0.875 | word 3172232 | logic |
@@ -74,6 +74,11 @@ the landing before, which the missing pump capacitance explains
 (`doc/notes/loop-runb-correction-capacitance.md`). The ten cycles span 1.64 ns, the first
 lies 42 to 62 ps off its predicted phase, and M[5:0] reaches the divider through the kit
 flip-flop's clock-to-output and output resistance at the corner.
+
+Run A now solves with KLU, which moved its figures within the settled phase's own wander
+(0.439, 0.301 and 0.235 ppm at tt, slow and fast in the rehearsal before;
+`doc/notes/loop-run-a-klu.md`). The spur is read over eight reference periods in place of
+twelve, 0.03 to 0.09 dB higher at the three corners (`doc/notes/pump-bench-runtime.md`).
 
 The buffer rows now run at the band nearest 3.125 GHz at each point (band 18 at tt, 10 at
 fast, 24 or 25 at slow), and the oscillator bench reads each band over three settled cycles
@@ -137,36 +142,39 @@ the kit are present, calls `make test`, and then prints the wall time, the CPU m
 each bench (from the `cpu_seconds.txt` that every bench leaves in its run folder) and the
 CPU total of every process it waited for.
 
-The last rehearsal (clean clone of commit 65c8335, empty HOME, 8 cores, 2026-12-21 from
-14:50 UTC) took 4758 s, about 79 minutes, and exited 0: 269 unit tests passed, cml23,
+The last rehearsal (clean clone of commit a199af5, empty HOME, 8 cores, 2026-12-21 from
+19:07 UTC) took 3446 s, about 57 minutes, and exited 0: 272 unit tests passed, cml23,
 lvlshift and epicycle ended SIGNOFF OPEN with every failure on the pending list, and the six
-planted faults were caught in 725 s (csa_msb_weight and nint_one_early on mash_bit_exact,
+planted faults were caught in 500 s (csa_msb_weight and nint_one_early on mash_bit_exact,
 modulus_minus_16, clkdiv_from_cell3 and divider_extra_count on divider_transitions,
-pump_from_multiplier_tracking on icp_r2_tracking). Its CPU total was 533 minutes (529 user
-and 4 system), so a 2-core machine would need about four and a half hours, over CI's
-120-minute limit.
+pump_from_multiplier_tracking on icp_r2_tracking). The spec runs ended 49 minutes in. Its
+CPU total was 400 minutes (397 user and 3 system), so a 2-core machine would need about
+three hours and twenty minutes, over CI's 120-minute limit.
 
-The table below gives that run's CPU minutes by bench against the plan's column.
+The table below gives that run's CPU minutes by bench against the plan's column, with the
+rehearsal before it (65c8335, 79 minutes, 533 CPU-minutes) for comparison.
 
-| bench | points | CPU minutes | worst point | plan a point |
-|---|---|---|---|---|
-| loop_a | 3 | 129.4 | 44.2 | 30 |
-| loop_b | 3 | 80.3 | 30.9 | 20 |
-| divider | 9 | 67.0 | 8.7 | 6 |
-| pump | 23 | 58.2 | 2.7 | 2 |
-| vco | 9 | 53.6 | 7.0 | 4 |
-| buffer | 29 | 49.1 | 2.1 | 1.5 |
-| powerup | 9 | 35.0 | 4.2 | 3 |
-| divtrans | 3 | 10.7 | 4.2 | |
-| pumpdc | 3 | 1.8 | 0.8 | 3 |
-| logic | 1 | 0.6 | 0.6 | 10 |
-| cml23 and lvlshift configurations | 18 | 6.9 | 0.6 | |
-| planted faults | 14 | 38.9 | 4.7 | |
+| bench | points | CPU minutes | worst point | plan a point | CPU minutes before |
+|---|---|---|---|---|---|
+| loop_a | 3 | 101.9 | 35.1 | 30 | 129.4 |
+| loop_b | 3 | 70.3 | 26.9 | 20 | 80.3 |
+| divider | 9 | 54.9 | 7.3 | 6 | 67.0 |
+| vco | 9 | 44.7 | 6.2 | 4 | 53.6 |
+| pump | 23 | 36.0 | 1.8 | 2 | 58.2 |
+| buffer | 29 | 24.8 | 1.0 | 1.5 | 49.1 |
+| powerup | 9 | 24.6 | 3.0 | 3 | 35.0 |
+| divtrans | 3 | 7.3 | 2.7 | | 10.7 |
+| pumpdc | 3 | 1.9 | 0.7 | 3 | 1.8 |
+| logic | 1 | 0.8 | 0.8 | 10 | 0.6 |
+| cml23 and lvlshift configurations | 18 | 4.9 | 0.4 | | 6.9 |
+| planted faults | 14 | 26.8 | 3.7 | | 38.9 |
 
-The run is over its 60-minute aim, and nearly every bench is over its column. The loop's
-six threads start first and hold six of the eight cores for 40 to 45 minutes, so the block
-points run two at a time until run B ends, and the spec runs ended 69 minutes in. Run A's
-decks are unchanged from the rehearsal of 04:08 UTC and gave identical figures, but took 2475
-to 2652 s of CPU here against 1465 to 1669 s of analysis then, so this run's machine did the
-same work about 1.6 times slower. Where the time could come from is in
-`doc/notes/ci-run-time.md`.
+The run met its 60-minute aim with three minutes to spare. Run A's decks now solve with KLU
+and its oscillator counts run beside the divider-delay deck, the pump bench reads eight
+periods and stops at its window, the buffer keeps the search run of the band it chooses as
+its record, the power-up fall run starts 16 ns before the disable, and divtrans steps at a
+20th of an input cycle; each change is in its bench's note with its figures before and
+after. loop_a, loop_b, the divider and the oscillator benches are still over their columns.
+Part of the divider and oscillator benches' excess is the load of eight runs at once (the
+oscillator point at tt, -40 C took 261 CPU-seconds with fewer runs beside it, against 336 here and 417 in the rehearsal before). What is
+left is in `doc/notes/ci-run-time.md`.

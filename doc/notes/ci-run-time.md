@@ -1,35 +1,45 @@
-# CI: about 79 minutes against its 60
+# CI: 57 minutes against its 60, with three to spare
 
 **Failure.** The CI rehearsal of 2026-12-21 from 14:50 UTC (clean clone of 65c8335, empty
-HOME, 8 cores) took 4758 s and 533 CPU-minutes. The aim is 60 minutes and, for a 2-core
-machine, about 220 CPU-minutes; the hard limit is 120 minutes. The rehearsal of 04:08 UTC on
-bafebba took 75 minutes with run A and run B in one bench.
+HOME, 8 cores) took 4758 s and 533 CPU-minutes against the 60-minute aim. The loop's six
+threads held six cores for about 45 minutes, the block points ran two at a time meanwhile,
+the spec runs ended 69 minutes in and the planted faults took 725 s after them.
 
-**Where the time goes.** Run B is now its own bench (loop_b) beside run A (loop_a), and the
-loop's rows come first, so both benches start at once. The spec runs then fall as follows.
+**Cause.** Nearly every bench was over its column in the plan, and eight runs at once cost
+about 1.5 times what the same runs cost with fewer beside them. Two parts of the order
+weighed most. Every block CPU-minute lands in the packing after the loop threads, so the
+total counts as much as run A's thread. Each planted fault reruns its points one after
+another (slow, tt and fast of divtrans for the three divider faults), so the fault phase
+lasts three divtrans runs.
 
-| part | start | end or length |
+**Fix.** Each bench was made cheaper where it reads the same figures, every change in its
+own note with the figures before and after:
+
+| bench | change | note |
 |---|---|---|
-| loop_a at three corners (counts, divider delay, run A) | 14:51 | 41 to 44 CPU-minutes each, about 15:40 |
-| loop_b at three corners (counts, set-up, two passes) | 14:51 | 24 to 31 CPU-minutes each |
-| vco, divider, pump, powerup, buffer, pumpdc, divtrans and logic points | two cores until loop_b ends, then more | spec runs end 15:59 |
-| planted faults (three divider faults on divtrans, one on pumpdc, two on logic) | 15:59 | 725 s |
+| loop_a | run A with KLU, 8 % less analysis; the counts and the divider-delay deck run side by side, two minutes off the thread | loop-run-a-klu.md |
+| pump | the run stops one step past its window, KLU, a window of eight periods | pump-bench-runtime.md |
+| buffer | KLU for its operating points; the search run of the chosen band is kept as the record | buffer-bench-runtime.md |
+| powerup | the fall run starts 16 ns before the disable, the swing read over its last 5 ns | powerup-bench-runtime.md |
+| divtrans | a 20th of an input cycle, the flip-flop deck to 12 ns | divider-bench-runtime.md |
 
-Run A's decks are the ones of the rehearsal of 04:08 UTC and gave identical figures, but
-took 2475 to 2652 s of CPU against 1465 to 1669 s of analysis then; the vco bench, whose new
-reads cost 4.5 CPU-minutes at tt in a run of 13:00 UTC, took up to 7.0 here. Eight runs at
-once on this machine cost about 1.5 times what the same runs cost with fewer beside them.
-Every bench but pumpdc and logic is over its column in the plan (README, section CI).
+The rehearsal of a199af5 from 19:07 UTC took 3446 s and 400 CPU-minutes. Run A's thread
+ended 35 minutes in, run B's 28, the spec runs 49, and the faults took 500 s. Every row met
+before was met again at every point it names.
 
-**What would bring it down, not done.**
-1. Run A: its end state lies 1.9 to 4.8 mV from the predicted lock voltage and the phase needs 3.5 to 4.7 us
-   to settle within 1 ps, so 5 us of settling precede the 2 us window. The force buffer's
-   level error (up to 31 mV, finding T4) and the counts' 830 ppm offset (T18) are the next
-   block repairs; once the preset lands within a few mV the settling can shrink.
-2. Run B: pass 2 simulates 138 ns because the force path opens five reference cycles before
-   the first measured one. A pass 2 that starts from pass 1's state just before the release
-   would save about 50 of those ns, a share of pass 2's 17 to 22 CPU-minutes.
-3. The three divider faults rerun divtrans at three corners each (35 CPU-minutes, 4 to 5
-   a point against divtrans' 2.5 when run alone).
-4. The oscillator and divider benches (54 and 67 CPU-minutes) were cut once already; the
-   divider bench's 25 steps a cycle and the oscillator's level times are the levers left.
+**Not done, with the reason.**
+1. KLU in run B's whole-loop deck and in the oscillator sweep: both decks failed their
+   operating point with it (loop-run-a-klu.md).
+2. The oscillator bench at 40 steps a cycle: 26 % fewer iterations, but every level read
+   0.04 to 0.06 % lower, against the 50 steps a cycle that frequency reads need
+   (vco-bench-runtime.md).
+3. Two reset edges in place of three in the divider sequence: 4 % off the divider bench and
+   7 % off divtrans, run on a copy at tt and slow only, so not taken before the other points
+   are run (divider-bench-runtime.md).
+4. Run B from one pass: pass 2 repeats pass 1's first 20 ns, but the reference's placement
+   needs pass 1's divider edges before the release, so a continued run would be as long.
+
+**Margin.** Three minutes is small against machine load: the same decks of run A took 1.6
+times longer in one rehearsal than in another. On 2 cores the 400 CPU-minutes would take
+about 200 minutes, over CI's 120; the plan's 220 CPU-minutes beyond the specification need
+run A and run B at or under their columns.
