@@ -493,5 +493,10 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - The oscillator in the whole loop runs about 830 ppm below the count deck's curve.
      - high
      - The counts taken through the force path with the bias block's tails and cell 1 wired
-       as in the loop, the cause found and noted.
-     - loop benches' lock voltage against run B's settled vc2 (pending).
+       as in the loop, the cause found and noted. The cause is the count deck's finer time
+       step (108 against 50 steps a cycle, about -1000 ppm) less the 2f0 ripple on vc3
+       behind the loop filter (about +200 ppm); the rest of the loop moves it 1 ppm. The
+       counts at run B's step through the loop filter, proposed and not yet made, put the
+       loop 7 ppm from their curve at tt.
+     - Note loop-counts-offset; loop benches' lock voltage against run B's settled vc2
+       (pending).
