@@ -30,8 +30,8 @@ EARLY       = 4             # VCO cycles the behavioural divider sends fdiv ahea
 FDIV_R      = 400.0         # fdiv driver, about the level shifter's output inverter
 WIRE        = loopcounts.WIRE
 MASH_START  = 2.5 * TREF    # MASH out of reset after two divider edges
-RELEASE     = 100e-9        # force released
-SETTLE      = 5e-6          # settling before the window
+RELEASE     = 100e-9        # force released at the first falling reference edge from here
+SETTLE      = 5e-6          # settling before the window (loop-run-a-settling.md)
 WINDOW      = 250           # reference periods in the window: 2 us
 PHASE_ERR   = 1e-9          # divider later than its locked place at release
 OFFSET_LOCK = TREF / 4      # bleed's divider-minus-reference offset at lock
@@ -71,7 +71,7 @@ cw2 mi2p 0 {WIRE}
 cw3 mi2n 0 {WIRE}
 * fdiv's loads: the PFD's divider input and the logic's clock
 vrf ref 0 0
-xpfd ref fdiv up upb dn dnb vdd 0 pfd
+xpfd ref fdiv 0 up upb dn dnb vdd 0 pfd
 cfd fdiv 0 {WIRE}
 .control
 tran {step:.4g} {stop:.6g} 0 {step:.4g} uic
@@ -114,7 +114,7 @@ def divider_delay(c, where):
 # Run A: settling on the behavioural oscillator and divider
 # -----------------------------------------------------------------------------
 
-def run_a_deck(c, cal, delay, rise, ref_delay, stop):
+def run_a_deck(c, cal, delay, rise, ref_delay, stop, release):
     vdd, vdd33 = c["vdd"], c["vdd33"]
     volts, freqs = lm.oscillator_table(cal["coeffs"])
     edge = rise / 0.8
@@ -130,15 +130,16 @@ vs vdd 0 {vdd}
 ven en 0 {vdd}
 {bits("vf", cal["vf_code"], 6, vdd)}
 {bits("icp", cal["icp_code"], 6, vdd)}
-vbl bleed_en 0 {vdd}
-vfe force_en 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + 100e-12:.6g} 0)
+vfe force_en 0 pwl(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0)
+vbl bleed_en 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} {vdd})
+vpr pfd_rst 0 pwl(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0)
 xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref itv it1 it2 itb vforce vdd33 vdd 0 bias
 {tails(["itv", "it1", "it2", "itb"])}
 * reference through 50 Ohm, 100 ps edges
 vrefs refs 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p {TREF / 2 - 100e-12:.6g} {TREF:.6g})
 rref refs ref 50
 cref ref 0 {WIRE}
-xpfd ref fdiv up upb dn dnb vdd 0 pfd
+xpfd ref fdiv pfd_rst up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
 xlpf vctrl vc2 vc3 0 lpf
 * the varactors' input on vc3, tank at its DC level
@@ -158,8 +159,6 @@ alg_out [fdivd] [fdivs] lg_d2a
 .model lg_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={edge:.4g} t_fall={edge:.4g}
 rfd fdivs fdiv {FDIV_R}
 cfd fdiv 0 {WIRE}
-* both PFD flip-flops cleared at the operating point, so the first reference edge sets up
-.ic v(xpfd.rstb)=0
 .option klu
 .control
 set xtrtol=7
@@ -189,7 +188,7 @@ def run_a(c, where, cal, delay, rise):
     MASH running; the second puts the reference ahead of them by the locked offset and
     PHASE_ERR, so the PFD pairs each reference edge with the divider edge after it."""
     cosim.build(where, "loop_settle", {"WORD": WORD, "NINT": NINT, "EARLY": EARLY})
-    sr.run(run_a_deck(c, cal, delay, rise, TREF / 2, RELEASE), where, "runa_edges", minutes=10)
+    sr.run(run_a_deck(c, cal, delay, rise, TREF / 2, RELEASE, RELEASE), where, "runa_edges", minutes=10)
     _, div, _, reset = records(where)
     steady = div[(reset == 1) & (div > RELEASE / 2)] + delay
     if steady.size < 3:
@@ -197,8 +196,12 @@ def run_a(c, where, cal, delay, rise):
     place = np.angle(np.mean(np.exp(2j * np.pi * steady / TREF))) / (2 * np.pi) * TREF
     ref_delay = (place - OFFSET_LOCK - PHASE_ERR - 50e-12) % TREF
 
+    # force, bleed and the PFD's reset released together on the reference's first falling edge
+    # from RELEASE, between the divider's edge and the next reference edge
+    fall = ref_delay + TREF / 2
+    release = fall + np.ceil((RELEASE - fall) / TREF) * TREF
     stop = RELEASE + SETTLE + (WINDOW + 2) * TREF
-    sr.run(run_a_deck(c, cal, delay, rise, ref_delay, stop), where, "runa", minutes=60)
+    sr.run(run_a_deck(c, cal, delay, rise, ref_delay, stop, release), where, "runa", minutes=60)
     w = sr.raw(where / "runa.raw")
     vco, div, length, reset = records(where)
     t, vdd = w["time"], c["vdd"]

@@ -27,11 +27,9 @@ CYCLES      = 10                 # measured reference cycles
 SETTLE      = 18e-9              # oscillator and divider settled, two fdiv edges at slow
 PASS1_PAST  = 2e-9               # pass 1 runs this far past SETTLE
 REF_START   = 1e-9               # earliest reference edge
-LONE_AFTER  = 0.25e-9            # lone pulse after the divider edge it answers
-LONE_ROOM   = 1.0e-9             # lone pulse's PFD reset done before the first periodic edge
 EDGE        = 100e-12            # reference edge time, through 50 Ohm
 SAMPLE      = 0.3e-9             # charge sampled this long before each reference edge
-RELEASE     = 5 * TREF + 1.5e-9  # force path opened five cycles and 1.5 ns before the first measured edge
+RELEASE     = 5.5 * TREF         # force, bleed and PFD reset released on the falling reference edge this far before the first measured edge
 TAIL        = 3e-9               # run on past the last divider edge
 FIRST_MAX   = 0.2e-9             # first cycle against the predicted phase
 SPAN_MIN    = 1.0e-9             # divider-minus-reference span of the ten cycles
@@ -49,7 +47,7 @@ SLOPE_ERROR_MAX      = 0.08
 TEMP_STEP   = 7                  # C a point of the operating point's temperature sweep
 LEVELS = ("spice/divider.sp", "spice/pll.sp")
 PLL_PORTS = ("ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4 icp5 "
-             "vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en en cnt_en q0 q1 q2 clkp clkn "
+             "vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en pfd_rst en cnt_en q0 q1 q2 clkp clkn "
              "vdd33 vdd33d vdd vddd 0")
 SUPPLIES = (("vs33", "vdd33"), ("vs33d", "vdd33"), ("vs", "vdd"), ("vsd", "vdd"))
 NODES = ("v(xpll.vcop)", "v(xpll.vcon)", "v(ref)", "v(fdiv)", "v(xpll.vctrl)", "v(xpll.vc2)",
@@ -175,18 +173,16 @@ def pll_deck(c, start, vvp, guess, t_stop, reference, release, ff, measures="", 
     mbits = "\n".join(f"rm{k} md{k} m{k} {ff['rout']:.4g}\ncwm{k} m{k} 0 {divider.C_M_WIRE:.4g}"
                       for k in range(6))
     step = TREF / (start["nint"] + start["word"] / 2**24) / STEPS
-    ref = "vref refs refl 0\nvlone refl 0 0"
+    ref = "vref refs 0 0"
     if reference is not None:
-        lone, width, periodic = reference
-        ref = (f"vref refs refl pulse(0 {vdd} {periodic - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} "
-               f"{TREF / 2 - EDGE:.6g} {TREF:.6g})\nvlone refl 0 0")
-        if lone is not None:
-            ref = ref.replace("vlone refl 0 0", f"vlone refl 0 pulse(0 {vdd} {lone - EDGE / 2:.6g} "
-                              f"{EDGE:.3g} {EDGE:.3g} {width - EDGE:.6g} 1)")
+        ref = (f"vref refs 0 pulse(0 {vdd} {reference - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} "
+               f"{TREF / 2 - EDGE:.6g} {TREF:.6g})")
     if release is None:
-        force = f"vfo force_en 0 {vdd}"
+        force = f"vfo force_en 0 {vdd}\nvpr pfd_rst 0 {vdd}\nvbl bleed_en 0 0"
     else:
-        force = f"vfo force_en 0 pwl(0 {vdd} {release:.6g} {vdd} {release + EDGE:.6g} 0)"
+        held = f"pwl(0 {vdd} {release:.6g} {vdd} {release + EDGE:.6g} 0)"
+        force = (f"vfo force_en 0 {held}\nvpr pfd_rst 0 {held}\n"
+                 f"vbl bleed_en 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {vdd})")
     vectors = " ".join(NODES + tuple(f"i({s})" for s, _ in SUPPLIES))
     return f"""* loop_b: run B on the whole transistor loop, corner {c['name']}
 {sr.includes(*LEVELS)}
@@ -205,7 +201,6 @@ rref refs ref 50
 {bits("b", start["band"], 5, vdd)}
 {bits("icp", start["icp_code"], 6, vdd)}
 {bits("vf", start["vf_code"], 6, vdd)}
-vbl bleed_en 0 {vdd}
 {force}
 ven en 0 {vdd}
 vce cnt_en 0 0
@@ -314,8 +309,8 @@ def operating_point(c, start, where, ff):
     At 125 C and -40 C gmin and source stepping fail from zero and from a .nodeset, with NaN
     in the bias block's npn, so the loop without the divider is solved at 27 C and carried to
     the corner by a DC sweep in temperature. The transient's operating point then holds every
-    node but the divider's two tail references and the PFD's, and solves those, with the PFD's
-    reset held low, and the devices' internal nodes."""
+    node but the divider's two tail references and the PFD's, and solves those, with the PFD
+    held cleared by its rst, and the devices' internal nodes."""
     stub = ".subckt divider inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ibias1 ibias2 vdd33 vdd vss\n.ends divider\n"
     deck = pll_deck(c, start, "none.vvp", "", 1e-9, None, None, ff)
     nodes = swept(c, deck.replace(sr.includes(*LEVELS), stub + sr.includes(*LEVELS)), where, "rest")
@@ -330,10 +325,9 @@ def operating_point(c, start, where, ff):
         del nodes[tail]
 
     # The sweep, without the divider, leaves fdiv low, and this deck starts it high. The PFD's
-    # flip-flops held at the sweep's state then set down at the first time step, so they are
-    # solved here with their reset held low.
+    # flip-flops held at the sweep's state would then set down at the first time step, so they
+    # are solved here, cleared by rst.
     nodes = {n: v for n, v in nodes.items() if not n.startswith("xpll.xpfd.")}
-    nodes["xpll.xpfd.rstb"] = 0.0
     return ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in sorted(nodes.items()))
 
 
@@ -409,13 +403,15 @@ def pfd_deck(c, start):
 vrefs refs 0 pulse(0 {vdd} {TREF / 4:.6g} {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6g} {TREF:.6g})
 rref refs ref 50
 vfdiv fdiv 0 pulse(0 {vdd} {TREF / 4 + PFD_LEAD:.6g} {EDGE:.3g} {EDGE:.3g} {TREF / 2 - EDGE:.6g} {TREF:.6g})
-xpfd ref fdiv up upb dn dnb vdd 0 pfd
+xpfd ref fdiv rst up upb dn dnb vdd 0 pfd
+vpr rst 0 pwl(0 {vdd} {TREF / 8:.6g} {vdd} {TREF / 8 + EDGE:.6g} 0)
 vbl bleed_en 0 {vdd}
 vfo force_en 0 0
 vct vctrl 0 {lock:.6f}
 vc2 vc2 0 {lock:.6f}
 xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
-.ic v(xpfd.rstb)=0
+* the default solver found no operating point at fast, -40 C; KLU gives the same widths at tt
+.option klu
 .control
 tran 2p {stop:.6g} 0 10p
 wrdata pfd.txt v(ref) v(fdiv) v(up) v(dn)
@@ -560,27 +556,26 @@ def check_sequence(t, w, div_edges, start, vdd, tcq):
 
 
 def plan_reference(div, first, edge_first, target0):
-    """The reference's edges for pass 2: (lone pulse start or None, its width, first periodic
-    edge, the periodic edge of the first measured cycle). The periodic edges lead each divider
-    edge by its planned time. A divider edge before the first reference edge sets the PFD's
-    down flip-flop, which would pair every later edge wrongly; then a lone pulse between that
-    divider edge and the first periodic edge clears it. From the first periodic edge on,
+    """The reference's edges for pass 2: (first periodic edge, the periodic edge of the first
+    measured cycle). The periodic edges lead each divider edge by its planned time. The PFD is
+    held cleared until the release, on the falling edge RELEASE before the first measured
+    edge, so the divider edge before that falling edge must have come, and from the release on
     reference and divider edges must alternate."""
     measured = edge_first - target0
     grid = measured + (np.arange(div.size + 1) - first) * TREF
     lead = div - grid[:-1]
+    cycles_before = int(np.ceil(RELEASE / TREF))
+    before = first - cycles_before
+    periodic = measured - cycles_before * TREF
+    release_after = cycles_before * TREF - RELEASE
+    if before < 0 or before >= div.size or periodic < REF_START:
+        raise sr.BenchError("pass 1: no divider edge before the release")
+    upto = min(first, div.size - 1)
     fits = (lead > 0.3e-9) & (lead < TREF - 1e-9)
     fits &= np.concatenate(([True], div[1:] > div[:-1] + 0.5 * TREF))
-    upto = min(first, div.size - 1)
-    if np.all(fits[:upto + 1]) and grid[0] > REF_START:
-        return None, 0.0, grid[0], measured
-    for j0 in range(min(first, div.size)):
-        lone = div[j0] + LONE_AFTER
-        room = grid[j0 + 1] - lone
-        if np.all(fits[j0 + 1:upto + 1]) and room > LONE_ROOM and lone > REF_START:
-            return lone, room / 2, grid[j0 + 1], measured
-    raise sr.BenchError("pass 1: no divider edge from which the reference can start paired "
-                        "right with the divider")
+    if not 0.3e-9 < lead[before] < release_after - 0.3e-9 or not np.all(fits[before + 1:upto + 1]):
+        raise sr.BenchError("pass 1: the divider edges around the release do not alternate with the reference")
+    return periodic, measured
 
 
 def cpu_seconds():
@@ -607,8 +602,8 @@ def run_b(c, where, start):
 
 def choose_cycles(div, vco, start, error=0.0):
     """The first measured divider edge, the ten cycles' planned lead times and the
-    reference's plan: the first edge past SETTLE whose release falls after the periodic
-    reference has started, or up to CANDIDATES later where the commanded span is wider.
+    reference's plan: the first edge past SETTLE around whose release the reference and the
+    divider alternate, or up to CANDIDATES later where the commanded span is wider.
     `error` is added to every planned lead time."""
     word, nint, cycles = int(start["word"]), int(start["nint"]), int(start["mash_cycles"])
     tvco = TREF / (nint + word / 2**24)
@@ -619,8 +614,6 @@ def choose_cycles(div, vco, start, error=0.0):
         try:
             plan = plan_reference(div, first, first_edge(div, vco, first, word, nint, cycles), target[0])
         except sr.BenchError:
-            continue
-        if plan[3] - RELEASE < plan[2] + 1e-9:
             continue
         if chosen is None or np.ptp(target) > np.ptp(chosen[1]):
             chosen = (first, target, plan)
@@ -678,14 +671,14 @@ def _run_b(c, where, start):
     cpu_pass1 = cpu_seconds()
     vco, div = pass_one(c, where, start, vvp, guess, ff, "pass1")
     cpu_pass2 = cpu_seconds()
-    first, target, (lone, width, periodic, measured) = choose_cycles(div, vco, start)
+    first, target, (periodic, measured) = choose_cycles(div, vco, start)
 
     # pass 2: the reference leads by the predicted offset, the force path opens five cycles early
     release = measured - RELEASE
     stop = measured + CYCLES * TREF + target.max() + TAIL
     tail = [f"meas tran {name}_avg avg i({name}) from={measured - SAMPLE:.6g} "
             f"to={measured + CYCLES * TREF - SAMPLE:.6g}" for name, _ in SUPPLIES]
-    deck = pll_deck(c, start, vvp, guess, stop, (lone, width, periodic), release, ff,
+    deck = pll_deck(c, start, vvp, guess, stop, periodic, release, ff,
                     "\n".join(tail) + "\n" + checks, saves)
     found = sr.measures(sr.run(deck, where, "pass2", minutes=120))
     cpu_end = cpu_seconds()
@@ -717,6 +710,9 @@ def _run_b(c, where, start):
                            values["c_vctrl"], values["c_vc2"], values["r3"])
     fit = correction_fit(phase, charge, code, values["iref"])
 
+    last = (t >= ref[ref_k + CYCLES - 1]) & (t < ref[ref_k + CYCLES])
+    vc2_settled = float(np.mean(w["v(xpll.vc2)"][last]))
+
     moduli = cosim.model(word, nint, cycles + div_k + CYCLES + 1)[cycles + div_k:cycles + div_k + CYCLES]
     errors = count_errors(vco, edges, moduli)
     power = sum(abs(found[f"{name}_avg"]) * c[rail] for name, rail in SUPPLIES) * 1e3
@@ -739,7 +735,9 @@ def _run_b(c, where, start):
                "lock_offset_predicted_ns": offset * 1e9, "pfd_up_extra_ns": up_extra * 1e9,
                "pfd_down_width_ns": down_width * 1e9, "iref_ua": values["iref"] * 1e6,
                "pump_up_ua": values["up"] * 1e6, "pump_down_ua": values["down"] * 1e6,
-               "pump_bleed_ua": values["bleed"] * 1e6, "pump_slope_ua": fit["slope"] * 1e6,
+               "pump_bleed_ua": values["bleed"] * 1e6,
+               "vc2_settled_v": vc2_settled, "vc2_from_vlock_mv": (vc2_settled - start["vctrl"]) * 1e3,
+               "pump_slope_ua": fit["slope"] * 1e6,
                "fit_residual_fc": fit["rms"] * 1e15, "fit_residual_max_fc": fit["bound"] * 1e15,
                "charge_drift_fc_cycle": fit["drift"] * 1e15,
                "vctrl_node_pf": values["c_vctrl"] * 1e12, "vc2_node_pf": values["c_vc2"] * 1e12,
@@ -770,13 +768,13 @@ def run_full(c, where, start, stop_us=FULL_US, window_cycles=FULL_WINDOW):
     vvp, ff = mash_logic(c, where, start)
     guess = operating_point(c, start, where, ff)
     vco, div = pass_one(c, where, start, vvp, guess, ff, "full_pass1")
-    _, _, (lone, width, periodic, measured) = choose_cycles(div, vco, start, FULL_ERROR)
+    _, _, (periodic, measured) = choose_cycles(div, vco, start, FULL_ERROR)
 
     stop = stop_us * 1e-6
     window = measured + TREF * (np.floor((stop - measured) / TREF) - window_cycles - 1)
     tail = [f"meas tran {name}_avg avg i({name}) from={window:.6g} to={window + window_cycles * TREF:.6g}"
             for name, _ in SUPPLIES]
-    deck = pll_deck(c, start, vvp, guess, stop, (lone, width, periodic), measured - RELEASE, ff,
+    deck = pll_deck(c, start, vvp, guess, stop, periodic, measured - RELEASE, ff,
                     "\n".join(tail))
     found = sr.measures(sr.run(deck, where, "full", minutes=60 * 24))
     w = sr.raw(where / "loop_b.raw")

@@ -16,7 +16,7 @@ TARGET    = RATIO * FREF
 COUNTS_V  = (0.35, 0.6, 0.85)
 OSC_START = 6e-9          # oscillator and cell 1 start-up before a count
 OSC_READ  = 1.5e-9        # count window at the end of each transient
-OSC_STEPS = 100           # time steps a cycle
+OSC_STEPS = 50            # time steps a cycle, as run B's whole-loop deck
 WIRE      = 10e-15        # inter-block wire load
 
 
@@ -38,15 +38,18 @@ def tails(names):
 # -----------------------------------------------------------------------------
 
 def osc_deck(c, band, levels):
-    """The transistor oscillator loaded by cell 1 and the buffer, 50 uA into each tail: one
-    transient from the operating point for each control voltage."""
+    """The transistor oscillator loaded by cell 1 and the buffer, 50 uA into each tail, its
+    control through the loop filter: one transient from the operating point for each level."""
     vdd, vdd33 = c["vdd"], c["vdd33"]
-    step = 1 / (1.08 * TARGET * OSC_STEPS)
+
+    # Keep run B's step. Trap reads an LC oscillator low by (2 pi f h)^2 / 12, so counts at
+    # 108 steps a cycle read 1015 ppm (30 mV of vctrl) above run B's oscillator.
+    step = 1 / (TARGET * OSC_STEPS)
     stop = OSC_START + OSC_READ
     runs = []
     for k, v in enumerate(levels):
         runs += [f"alter vc dc={v:.4f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                 f"wrdata osc{k}.txt v(outp)-v(outn)", "destroy all"]
+                 f"wrdata osc{k}.txt v(outp)-v(outn) v(vc3)", "destroy all"]
     run_lines = "\n".join(runs)
     return f"""* loop bench: oscillator counts, band {band}
 {sr.includes()}
@@ -55,16 +58,20 @@ vs33 vdd33 0 {vdd33}
 vs vdd 0 {vdd}
 ven en 0 {vdd}
 {bits("b", band, 5, vdd)}
-vc vctrl 0 {levels[0]:.4f}
+* control through the filter, as in the loop: the varactors put about 11 mV at twice the
+* oscillator's frequency on vc3, which raises the count by 200 ppm against an ideal source
+vc vsource 0 {levels[0]:.4f}
+xlpf vsource vc2 vc3 0 lpf
 iv vdd33 iv 50u
 ib vdd33 ib 50u
-xvco outp outn vctrl b0 b1 b2 b3 b4 en vbias iv vdd33 0 vco
+xvco outp outn vc3 b0 b1 b2 b3 b4 en vbias iv vdd33 0 vco
 xbuf outp outn bp bn ib vdd33 0 buf
 cbp bp 0 150f
 cbn bn 0 150f
-* cell 1, dividing by 2: powered up over 0.5 ns and switched onto the outputs at 0.6 ns,
+* cell 1, dividing by 2: powered up over 0.5 ns and joined to the outputs over 0.6 to 0.65 ns,
 * because neither an operating point with a powered cml23 nor a first time point with an
-* unpowered one on the outputs converges
+* unpowered one on the outputs converges. The join is a conductance ramped to 1 S: an ideal
+* switch's step failed the time step at run B's step (slow, band 28).
 vs33c vdd33c 0 pwl(0 0 0.5n {vdd33})
 ic1 vdd33c i1 pwl(0 0 0.5n 50u)
 bmip mip 0 v = v(vdd33c) - 0.3
@@ -72,9 +79,8 @@ bmin min 0 v = v(vdd33c)
 bpp pp 0 v = v(vdd33c) - 0.3
 bpn pn 0 v = v(vdd33c)
 vcon con 0 pwl(0 0 0.6n 0 0.65n 1)
-.model swclk sw vt=0.5 vh=0.1 ron=1 roff=1e12
-sckp outp ckp1 con 0 swclk
-sckn outn ckn1 con 0 swclk
+bckp outp ckp1 i = v(outp, ckp1) * (1e-12 + v(con))
+bckn outn ckn1 i = v(outn, ckn1) * (1e-12 + v(con))
 xc1 ckp1 ckn1 mip min pp pn mop mon op on i1 vdd33c 0 cml23
 cw1 op 0 {WIRE}
 cw2 on 0 {WIRE}
@@ -82,7 +88,7 @@ cw3 mop 0 {WIRE}
 cw4 mon 0 {WIRE}
 ikick 0 xvco.tp pulse(0 1m 0.1n 10p 10p 50p 1)
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(vc3)
 {run_lines}
 quit
 .endc
@@ -90,13 +96,17 @@ quit
 """
 
 
-def osc_frequencies(c, where, band, levels, name):
+def osc_counts(c, where, band, levels, name):
+    """(vc3, frequency) over the count window for each source level. vc3 is read, not taken
+    as the source's level: the oscillator's start-up lifts it by about 6 mV, and it relaxes
+    through R3 over some 20 ns."""
     sr.run(osc_deck(c, band, levels), where, name, minutes=10)
     out = []
     for k in range(len(levels)):
-        t, (v,) = sr.wrdata(where / f"osc{k}.txt", 1)
+        t, (v, vc3) = sr.wrdata(where / f"osc{k}.txt", 2)
         try:
-            out.append(measure.frequency(t, v, OSC_START, OSC_START + OSC_READ))
+            level = lm.window_mean(t, vc3, OSC_START, OSC_START + OSC_READ)
+            out.append((level, measure.frequency(t, v, OSC_START, OSC_START + OSC_READ)))
         except measure.MeasureError as error:
             raise sr.BenchError(f"band {band} at {levels[k]} V: {error}") from None
     return out
@@ -104,13 +114,18 @@ def osc_frequencies(c, where, band, levels, name):
 
 def calibrate(c, where):
     """Band search at 0.6 V, counts in the chosen band, and the codes the logic derives."""
+    searched = {}
+
+    def search(band):
+        searched[band] = osc_counts(c, where, band, [COUNTS_V[1]], f"search_band{band:02d}")[0]
+        return searched[band][1]
+
     try:
-        band, asked = lm.band_search(
-            lambda b: osc_frequencies(c, where, b, [0.6], f"search_band{b:02d}")[0], TARGET)
-        low, high = osc_frequencies(c, where, band, [COUNTS_V[0], COUNTS_V[2]], f"counts_band{band:02d}")
-        counts = [low, asked[band], high]
-        vlock, kvco, coeffs = lm.lock_point(COUNTS_V, counts, TARGET)
-        return {"band": band, "counts": counts, "vlock": vlock, "kvco": kvco, "coeffs": coeffs,
+        band, _ = lm.band_search(search, TARGET)
+        low, high = osc_counts(c, where, band, [COUNTS_V[0], COUNTS_V[2]], f"counts_band{band:02d}")
+        levels, counts = (list(x) for x in zip(low, searched[band], high))
+        vlock, kvco, coeffs = lm.lock_point(levels, counts, TARGET)
+        return {"band": band, "levels": levels, "counts": counts, "vlock": vlock, "kvco": kvco, "coeffs": coeffs,
                 "icp_code": lm.pump_code(kvco), "vf_code": lm.vforce_code(vlock)}
     except measure.MeasureError as error:
         raise sr.BenchError(f"calibration: {error}") from None

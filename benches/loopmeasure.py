@@ -168,3 +168,16 @@ def mean_offset(div_edges, ref_edges, start, stop):
     if np.any(np.abs(offset) > period / 2):
         raise MeasureError("a reference edge without a divider edge within half a period")
     return float(offset.mean())
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over start to stop, from the points inside the window."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise MeasureError("the record's time and value columns do not match")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the window")
+    t, v = t[inside], v[inside]
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))

@@ -26,7 +26,8 @@ LOCK_V = (0.6, 0.35, 0.85)
 # depends on the gain and one stated figure serves every corner.
 KVCO = {0.35: 108.4e6, 0.6: 109.1e6, 0.85: 96.6e6}
 # Preset phase: the bleed's quarter (2.0 ns) less the divider buffer's delay and the reset
-# pulses' net charge; at tt it leaves vc2 within 1 mV over the window after release.
+# pulses' net charge. It was set with the bleed on from the operating point; with the bleed
+# raised at the release, vc2 moves about 2 mV over the window at tt.
 OFFSET = 1.87e-9
 VFORCE0, VFORCE_STEP = 0.30, 0.01
 T_REF0 = 1e-9                # the reference's first rising edge
@@ -79,14 +80,16 @@ def loop_core(code, dac, t_release):
         "xdt3 it2 it2 0 0 sg13_hv_nmos w=10u l=1u", "xdt4 itb itb 0 0 sg13_hv_nmos w=10u l=1u",
         *[f"vb{k} icp{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(6)],
         *[f"vv{k} vf{k} 0 {{vdd*{(dac >> k) & 1}}}" for k in range(6)],
-        "vbl bleed_en 0 {vdd}",
-        # force_en from a kit inverter: high until the release
+        # force_en and the PFD's rst from kit inverters, high until the release; the bleed
+        # from force_en, off while forcing
         f"vfd fed 0 pwl(0 0 {t_release:g} 0 {t_release + T_EDGE:g} {vdd:g})",
         "xfe force_en fed vdd 0 sg13g2_inv_1",
+        "xrs rst fed vdd 0 sg13g2_inv_1",
+        "xbl bleed_en force_en vdd 0 sg13g2_inv_1",
         f"vref refs 0 pulse(0 {{vdd}} {T_REF0 - T_EDGE / 2:g} {T_EDGE:g} {T_EDGE:g} "
         f"{TREF / 2 - T_EDGE:g} {TREF:g})",
         f"rref refs ref {R_SOURCE:g}",
-        "xpfd ref div up upb dn dnb vdd 0 pfd",
+        "xpfd ref div rst up upb dn dnb vdd 0 pfd",
         "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
         "xlpf vctrl vc2 vc3 0 lpf"]
 
@@ -115,8 +118,7 @@ def lock_deck(code, vlock, kvco):
         f"xosc vc3 ph 0 pump_vco kvco={kvco:.6g} vlock={vlock:g}",
         f"xdiv ph divs vdd 0 pump_div n={N} fref={FREF:g}",
         "xdb div divs vdd 0 sg13g2_buf_2",
-        # the PFD's reset held during the operating point, so both flip-flops start cleared
-        f".ic v(ph)={ph0:.6f} v(xpfd.rstb)=0",
+        f".ic v(ph)={ph0:.6f}",
         ".save v(vc3) v(vctrl) v(ref) v(div) i(vdd) v(xcp.dum) v(vc2)",
         # KLU: spur within 0.02 dB, 0.9x the run time
         ".option klu",

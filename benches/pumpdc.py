@@ -1,5 +1,5 @@
 # ==============================================================================
-# pumpdc.py: pump currents, Icp x R2, force path, vforce DAC
+# pumpdc.py: pump currents, force path, vforce DAC, steps and gain
 # ==============================================================================
 
 import sys
@@ -25,6 +25,29 @@ T_HOLD = 1.5e-6              # time at each code
 SETTLE_TOL = 1e-3
 VC3_LOAD = "1p"              # the varactors' input at 0.35 V, the largest in the window
 
+# forced levels, at these temperatures and the corner's own
+LEVELS = (0.35, 0.6, 0.85)
+LEVEL_TEMPS = (-40.0, 125.0)
+
+# ---- steps and gain ----------------------------------------------------------
+TREF = 8e-9
+EDGE = 50e-12
+ICP_DESIGN = UNIT * (CODE + 1)
+STEP_CODE = 16
+RELEASE = 20e-9                # force_en falls and the bleed rises
+# Time at each state, long enough for a late overshoot to show: at slow the pulsed down
+# charge overshot by 1 % 150 ns after the step 16 to 14 and took 0.4 us to return.
+STEP_HOLD = 0.8e-6
+STEP_FINAL = 100e-9            # the end of a hold gives the final value
+STEP_MAX = 3e-9                # largest step: 10 ns read the latest settling 6 ns early
+ICP_TOL = 0.01
+UP_PULSE = (1.0e-9, 3.45e-9)
+GAIN_DN = (3.0e-9, 3.45e-9)    # down pulse ending with the up pulse, as in lock
+LEAD_CYCLES = 1                # cycles before the widening
+WIDE_CYCLES = 50
+GAIN_CYCLES = (25, 50)         # cycles of the widening read, counted from 1
+WIDEN = 0.5e-9
+
 
 def vforce_code(volts):
     return int(round((volts - VFORCE0) / VFORCE_STEP))
@@ -34,9 +57,9 @@ def bit_sources(prefix, code):
     return [f"v{prefix}{k} {prefix}{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(6)]
 
 
-def stdcells():
+def stdcells(cell="sg13g2_inv_1"):
     text = Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text().lower()
-    return "" if ".subckt sg13g2_inv_1 " in text else ".include sg13g2_stdcell.spice"
+    return "" if f".subckt {cell} " in text else ".include sg13g2_stdcell.spice"
 
 
 def supplies():
@@ -98,7 +121,7 @@ def force_deck():
     return "\n".join([
         "* pumpdc: the force buffer's output resistance", sr.includes(), stdcells(),
         *supplies(), bias(""), *tail_loads(), *bit_sources("icp", CODE),
-        *bit_sources("vf", vforce_code(MID)), "vbl bleed_en 0 {vdd}", "vfe force_en 0 {vdd}",
+        *bit_sources("vf", vforce_code(MID)), "vbl bleed_en 0 0", "vfe force_en 0 {vdd}",
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
         "iv 0 vctrl 0", "iv2 0 vc2 0",
         "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
@@ -128,7 +151,7 @@ def settle_deck():
     t1, t2 = T_STEP, T_STEP + T_HOLD
     lines = ["* pumpdc: force path settling onto the filter", sr.includes(), stdcells(),
              *supplies(), bias(""), *tail_loads(), *bit_sources("icp", CODE),
-             "vbl bleed_en 0 {vdd}", "vfe force_en 0 {vdd}",
+             "vbl bleed_en 0 0", "vfe force_en 0 {vdd}",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
     for k in range(6):
         a, b = 1 - ((first >> k) & 1), 1 - ((second >> k) & 1)     # the inverter's input
@@ -152,6 +175,236 @@ def settle_figure(where):
         keep = (t >= start - 1e-9) & (t <= stop)
         times.append(measure.settle_time(t[keep], vc2[keep], start, SETTLE_TOL, 200e-9))
     return max(times)
+
+
+# ---- forced levels ---------------------------------------------------------------
+
+def level_deck(temps):
+    vdd = sr.corner()["vdd"]
+    lines = ["* pumpdc: forced levels into the filter", sr.includes(), stdcells(),
+             *supplies(), bias(""), *tail_loads(), *bit_sources("icp", CODE), *bit_sources("vf", 0),
+             "vbl bleed_en 0 0", "vfe force_en 0 {vdd}",
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
+             "xlpf vctrl vc2 vc3 0 lpf",
+             f"cvco vc3 0 {VC3_LOAD}",
+             ".control"]
+    for temp in temps:
+        lines.append(f"option temp={temp:g}")
+        for level in LEVELS:
+            code = vforce_code(level)
+            lines += [f"alter vvf{k} dc={vdd * ((code >> k) & 1):g}" for k in range(6)]
+            lines += ["op", f"echo level {temp:g} {level:g} $&v(vforce) $&v(vctrl)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def level_records(log):
+    """(temp, level, vforce, vctrl) of each `level` line the deck printed."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "level":
+            rows.append(tuple(float(w) for w in words[1:]))
+    return rows
+
+
+def level_error(rows, count):
+    """Largest |vctrl - vforce| of `count` forced levels, with the level and temperature it
+    was read at."""
+    rows = [tuple(float(x) for x in row) for row in rows]
+    if not rows or len(rows) != count or any(len(row) != 4 for row in rows):
+        raise sr.BenchError(f"the level deck gave {len(rows)} readings, not {count}")
+    if len({row[:2] for row in rows}) != count or not np.all(np.isfinite(rows)):
+        raise sr.BenchError("the level deck's readings repeat a point or hold no number")
+    temp, level, vforce, vctrl = max(rows, key=lambda row: abs(row[3] - row[2]))
+    return abs(vctrl - vforce), level, temp
+
+
+# ---- pump current after a step ---------------------------------------------------------
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def levels(changes, start):
+    """A logic level from {vdd*start}, switched at each (time, level) of `changes`."""
+    points, now = [(0, f"{{vdd*{start}}}")], start
+    for t, level in changes:
+        if level != now:
+            points += [(t, f"{{vdd*{now}}}"), (t + EDGE, f"{{vdd*{level}}}")]
+            now = level
+    return pwl(points)
+
+
+def step_times():
+    return RELEASE, RELEASE + STEP_HOLD, RELEASE + 2 * STEP_HOLD, RELEASE + 3 * STEP_HOLD
+
+
+def step_deck(largest=STEP_MAX):
+    # Three pumps, each on its own bias, with vctrl and vc2 held: up on, down on, neither.
+    # The bleed rises in all three, as at a release, so the third pump's current is taken
+    # off the other two. Code, force_en and bleed_en come through kit inverters.
+    release, up_step, down_step, stop = step_times()
+    lines = ["* pumpstep: pump currents after release and code steps", sr.includes(), stdcells(),
+             *supplies(), *bit_sources("vf", vforce_code(MID))]
+    for k in range(6):
+        changes = [(up_step, 1 - ((STEP_CODE >> k) & 1)), (down_step, 1 - ((CODE >> k) & 1))]
+        lines.append(f"vkd{k} kd{k} 0 {levels(changes, 1 - ((CODE >> k) & 1))}")
+    lines += [f"vfed fed 0 {levels([(release, 1)], 0)}", f"vbld bld 0 {levels([(release, 0)], 1)}"]
+    for t, up, dn in (("a", 1, 0), ("b", 0, 1), ("c", 0, 0)):
+        lines += [bias(t, vforce=f"vfo{t}"), *tail_loads(t),
+                  *[f"xk{k}{t} icp{k}{t} kd{k} vdd 0 sg13g2_inv_1" for k in range(6)],
+                  f"xfe{t} fe{t} fed vdd 0 sg13g2_inv_1", f"xbl{t} bl{t} bld vdd 0 sg13g2_inv_1",
+                  f"vu{t} up{t} 0 {{vdd*{up}}}", f"vub{t} upb{t} 0 {{vdd*{1 - up}}}",
+                  f"vd{t} dn{t} 0 {{vdd*{dn}}}", f"vdb{t} dnb{t} 0 {{vdd*{1 - dn}}}",
+                  f"vs{t} vc{t} 0 {MID:g}", f"vs2{t} vct{t} 0 {MID:g}",
+                  f"xcp{t} up{t} upb{t} dn{t} dnb{t} vc{t} vct{t} "
+                  + " ".join(f"icp{k}{t}" for k in range(6))
+                  + f" bl{t} fe{t} vfo{t} iref{t} vdd 0 cp"]
+    # Gear, because the trapezoidal rule left a point-to-point ringing of 30 uA in the held
+    # sources' currents after every event, undamped over the whole hold
+    lines += [".option method=gear klu",
+              ".control",
+              f"tran 1n {stop:.6g} 0 {largest:.6g}",
+              "wrdata step.txt i(vsa) i(vsb) i(vsc)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def step_currents(where):
+    """Time and the up, down and bleed currents, each as a magnitude, from the step deck."""
+    t, (ia, ib, ic) = sr.wrdata(where / "step.txt", 3)
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    t, ia, ib, ic = t[keep], ia[keep], ib[keep], ic[keep]
+    return t, ia - ic, ic - ib, -ic
+
+
+def current_settle(t, i, start, stop, tol=ICP_TOL, final=STEP_FINAL):
+    """Time from `start` until `i` stays within `tol` (a share) of its final value, the
+    time-weighted mean over the last `final` seconds before `stop`. That stretch must lie
+    within tol / 4 of it, or the current is still moving. The time the current last leaves
+    the band is interpolated between samples."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if len(t) < 3 or len(t) != len(i) or not np.all(np.diff(t) > 0) or not np.all(np.isfinite(i)):
+        raise sr.BenchError("the pump's current record is short, garbled or out of order")
+    if t[0] > start or t[-1] < stop * (1 - 1e-9) or stop - final <= start:
+        raise sr.BenchError(f"the pump's current record does not cover {start:g} to {stop:g} s")
+    keep = (t >= start) & (t <= stop)
+    t, i = t[keep], i[keep]
+    tail = t >= stop - final
+    if np.count_nonzero(tail) < 3:
+        raise sr.BenchError(f"fewer than 3 points in the last {final:g} s of a hold")
+    last = np.trapezoid(i[tail], t[tail]) / (t[tail][-1] - t[tail][0])
+    if last == 0 or np.max(np.abs(i[tail] / last - 1)) > tol / 4:
+        raise sr.BenchError("the pump's current still moves at the end of a hold: no final value")
+    outside = np.nonzero(np.abs(i / last - 1) > tol)[0]
+    if len(outside) == 0:
+        return 0.0
+    k = outside[-1]
+    edge = last * (1 + tol * np.sign(i[k] / last - 1))
+    share = (edge - i[k]) / (i[k + 1] - i[k])
+    return float(t[k] + share * (t[k + 1] - t[k]) - start)
+
+
+def step_settles(t, currents):
+    """Settling times of each current over each event: rows release, 14 to 16, 16 to 14."""
+    release, up_step, down_step, stop = step_times()
+    return np.array([[current_settle(t, i, start, end) for i in currents]
+                     for start, end in ((release, up_step), (up_step, down_step), (down_step, stop))])
+
+
+# ---- charge per pulse width ------------------------------------------------------------
+
+def pulse_pair(name, windows):
+    """A pulse and its complement, high over each (rise, fall) of `windows`."""
+    high, low = [(0, "0")], [(0, "{vdd}")]
+    for rise, fall in windows:
+        high += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
+        low += [(rise, "{vdd}"), (rise + EDGE, "0"), (fall, "0"), (fall + EDGE, "{vdd}")]
+    return [f"v{name} {name}d 0 {pwl(high)}", f"v{name}b {name}bd 0 {pwl(low)}"]
+
+
+def pulsed_deck(title, bleed, ups, dns, stop):
+    """Pump and bias with vctrl and vc2 held at 0.6 V, force_en low, bleed_en switched at
+    (time, value) of its list, PFD pulses through kit buffers. Records i(vs), v(dum)."""
+    lines = [f"* pumpstep: {title}", sr.includes(), stdcells("sg13g2_buf_2"), *supplies(), bias(""),
+             *tail_loads(), *bit_sources("vf", vforce_code(MID)), *bit_sources("icp", CODE),
+             f"vs vctrl 0 {MID:g}", f"vs2 vc2 0 {MID:g}", "vfe force_en 0 0",
+             f"vbl bleed_en 0 {levels(bleed[1:], bleed[0][1])}",
+             *pulse_pair("up", ups), *pulse_pair("dn", dns),
+             "xbu up upd vdd 0 sg13g2_buf_2", "xbub upb upbd vdd 0 sg13g2_buf_2",
+             "xbd dn dnd vdd 0 sg13g2_buf_2", "xbdb dnb dnbd vdd 0 sg13g2_buf_2",
+             "cwu up 0 8f", "cwub upb 0 8f", "cwd dn 0 8f", "cwdb dnb 0 8f",
+             "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
+             # the edges set the steps: a 2 ns largest step and reltol 3e-3 moved both gains by
+             # 0.1 % at most, in 0.8x the Newton iterations
+             ".option klu reltol=3e-3",
+             ".control",
+             f"tran 10p {stop:.6g} 0 2n",
+             "wrdata pulsed.txt i(vs) v(xcp.dum)",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def gain_deck(kind):
+    # the bleed rises as at a release; the widening starts LEAD_CYCLES later
+    ups, dns = [], []
+    for k in range(LEAD_CYCLES + WIDE_CYCLES):
+        widen = 0.0
+        if k >= LEAD_CYCLES:
+            sign = 1 if kind == "sustained" or (k - LEAD_CYCLES) % 2 == 0 else -1
+            widen = sign * WIDEN
+        ups.append((k * TREF + UP_PULSE[0] - widen, k * TREF + UP_PULSE[1]))
+        dns.append((k * TREF + GAIN_DN[0], k * TREF + GAIN_DN[1]))
+    return pulsed_deck(f"charge per pulse width, {kind} widening", [(0, 0), (0.2e-9, 1)],
+                       ups, dns, (LEAD_CYCLES + WIDE_CYCLES) * TREF)
+
+
+def pulsed_record(where):
+    t, (i, dum) = sr.wrdata(where / "pulsed.txt", 2)
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    return t[keep], i[keep], dum[keep]
+
+
+def cumulative_charge(t, i):
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if len(t) < 3 or len(t) != len(i) or not np.all(np.diff(t) > 0) or not np.all(np.isfinite(i)):
+        raise sr.BenchError("the pump's current record is short, garbled or out of order")
+    return t, np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+
+
+def cycle_means(t, i, count):
+    """Mean current of each of the first `count` cycles from t = 0."""
+    t, q = cumulative_charge(t, i)
+    if t[0] > 0 or t[-1] < count * TREF * (1 - 1e-9):
+        raise sr.BenchError(f"the pump's current record does not cover {count} cycles")
+    return np.diff(np.interp(np.arange(count + 1) * TREF, t, q)) / TREF
+
+
+def pulse_gains(sustained, alternating, lead=LEAD_CYCLES, cycles=GAIN_CYCLES, widen=WIDEN,
+                icp=ICP_DESIGN):
+    """Charge per unit of widening over `icp` from the cycle means of the two runs, over
+    `cycles` of the widening: the sustained against the alternating run's same cycles, and the
+    alternating run's widened cycles against its narrowed ones."""
+    sustained, alternating = np.asarray(sustained, float), np.asarray(alternating, float)
+    need = lead + cycles[1]
+    if min(len(sustained), len(alternating)) < need or not (widen > 0 and icp > 0):
+        raise sr.BenchError(f"the gain runs hold fewer than {need} cycles")
+    read = np.arange(lead + cycles[0] - 1, need)
+    if not np.all(np.isfinite(sustained[read])) or not np.all(np.isfinite(alternating[read])):
+        raise sr.BenchError("the gain runs' cycles hold no number")
+    wide, narrow = read[(read - lead) % 2 == 0], read[(read - lead) % 2 == 1]
+    gain_sustained = np.mean(sustained[read] - alternating[read]) * TREF / (widen * icp)
+    gain_alternating = (np.mean(alternating[wide]) - np.mean(alternating[narrow])) * TREF / (2 * widen * icp)
+    return float(gain_sustained), float(gain_alternating)
+
+
+def gain_agreement(gain_sustained, gain_alternating):
+    """|sustained / alternating - 1| in %."""
+    if not (gain_alternating > 0 and np.isfinite(gain_sustained)):
+        raise sr.BenchError(f"no alternating gain to compare with ({gain_alternating:g})")
+    return 100 * abs(gain_sustained / gain_alternating - 1)
 
 
 # ---- vforce DAC --------------------------------------------------------------------
@@ -180,14 +433,20 @@ def dac_figures(log):
     return measure.dac_error(codes, volts, VFORCE0, VFORCE_STEP), volts
 
 
-def body():
+# ---- benches ----------------------------------------------------------------------
+
+def pumpdc():
     corner = sr.corner()
-    temps = sorted({corner["temp"], -40.0, 125.0})
+    temps = sorted({corner["temp"], *LEVEL_TEMPS})
 
     where = sr.folder("dc")
     sr.run(dc_deck(temps), where, "dc", minutes=5)
     dc = dc_figures(where, temps)
     here = dc[corner["temp"]]
+
+    where = sr.folder("level")
+    log = sr.run(level_deck(temps), where, "level", minutes=5)
+    level_err, level_worst, level_temp = level_error(level_records(log), len(temps) * len(LEVELS))
 
     where = sr.folder("force")
     sr.run(force_deck(), where, "force", minutes=5)
@@ -209,6 +468,9 @@ def body():
                                                                 UNIT * R2_DESIGN))
     sr.figure("bleed_ratio", here["ibl"] / here["iup"])
     sr.figure("icp_ua", here["iup"] * 1e6)
+    sr.figure("force_level_err_mv", level_err * 1e3)
+    sr.figure("force_level_worst_v", level_worst)
+    sr.figure("force_level_worst_temp_c", level_temp)
     sr.figure("force_rout_vctrl_ohm", rout[0])
     sr.figure("force_rout_vc2_ohm", rout[1])
     sr.figure("pump_idd_force_ma", idd_force * 1e3)
@@ -217,6 +479,42 @@ def body():
     sr.figure("vforce_dnl_mv", dac_dnl * 1e3)
     sr.figure("vforce_000_v", volts[0])
     sr.figure("vforce_063_v", volts[-1])
+
+
+def pumpstep():
+    where = sr.folder("step")
+    sr.run(step_deck(), where, "step", minutes=10)
+    t, up, down, bleed = step_currents(where)
+    settles = step_settles(t, (up, down, bleed))
+    stop = step_times()[-1]
+    final = t >= stop - STEP_FINAL
+
+    means = {}
+    for kind in ("sustained", "alternating"):
+        where = sr.folder(f"gain_{kind}")
+        sr.run(gain_deck(kind), where, "gain", minutes=10)
+        t, i, _ = pulsed_record(where)
+        means[kind] = cycle_means(t, i, LEAD_CYCLES + WIDE_CYCLES)
+    gain_sustained, gain_alternating = pulse_gains(means["sustained"], means["alternating"])
+
+    sr.figure("icp_settle_ns", settles.max() * 1e9)
+    for name, row in zip(("release", "14_16", "16_14"), settles):
+        sr.figure(f"icp_settle_{name}_ns", row.max() * 1e9)
+    for name, column in zip(("up", "down", "bleed"), settles.T):
+        sr.figure(f"icp_settle_{name}_ns", column.max() * 1e9)
+    for name, i in (("up", up), ("down", down), ("bleed", bleed)):
+        sr.figure(f"icp_{name}_ua", np.mean(i[final]) * 1e6)
+    sr.figure("icp_gain_sustained", gain_sustained)
+    sr.figure("icp_gain_alternating", gain_alternating)
+    sr.figure("icp_gain_agreement_pct", gain_agreement(gain_sustained, gain_alternating))
+
+
+def body():
+    benches = {"pumpdc": pumpdc, "pumpstep": pumpstep}
+    mode = sys.argv[1] if len(sys.argv) > 1 else "pumpdc"
+    if mode not in benches:
+        raise sr.BenchError(f"unknown bench {mode}")
+    benches[mode]()
 
 
 if __name__ == "__main__":

@@ -109,8 +109,6 @@ def lock_deck(code, vlock, kvco, preset, centre, periods, record):
         "adiv [divd] [divs] div_d2a",
         f".model div_d2a dac_bridge out_low=0 out_high={vdd:g} out_undef=0 t_rise=30p t_fall=30p",
         "xdb div divs vdd 0 sg13g2_buf_2",
-        # the PFD's reset held during the operating point, so both flip-flops start cleared
-        ".ic v(xpfd.rstb)=0",
         ".save v(vc3) v(vctrl) v(ref) v(div) i(vdd) v(xcp.dum) v(vc2)",
         ".control",
         "set xtrtol=7",

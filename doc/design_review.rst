@@ -394,20 +394,30 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - The force buffer's forced levels are off by up to 31 mV at the window's ends, and its
        output resistance is 92 to 144 Ohm.
      - high
-     - An input stage that works over 0.35 to 0.85 V, up to 3 mA while forcing.
-     - pumpdc rows force_level_err, force_rout_vctrl and force_rout_vc2 (pending).
+     - An input stage that works over 0.35 to 0.85 V, up to 3 mA while forcing. Built: a
+       complementary folded-cascode input and a PMOS common-source output against a 1.6 to
+       2.2 mA sink that is on only while forcing, Miller compensated.
+     - pumpdc project rows force_level_err (1.03, 0.78 and 1.32 mV at tt, slow and fast),
+       force_rout_vctrl and force_rout_vc2 (at most 0.16 and 18.2 Ohm).
    * - T5
      - The pump current reaches 1 % of its final value only 1.7 us after a code step.
      - medium
-     - Off bits' gate lines held at the reference's level, or the line buffered.
-     - pumpdc row icp_settle (pending).
+     - Off bits' gate lines held at the reference's level, or the line buffered. Built: the
+       reference diode's loop closes through a replica follower, a follower four times its
+       size drives the gate line, and the bleed is copied from the up source's diode.
+     - pumpstep project row icp_settle (82.6, 113.0 and 64.9 ns at tt, slow and fast, the
+       up, down and bleed currents held on).
    * - T6
      - The PFD has no reset input, so a release at the free-running phase can pair the wrong
        edges.
      - high
      - ``rst`` on the PFD, held while forcing; the logic walks and places the divider's
-       phase before release.
-     - logic bench cases and lock_time (pending).
+       phase before release. Built: the reset request is an a21oi of both outputs and
+       ``rst``; run A, run B and the pump bench hold it with the force path and the bleed
+       off, and release all three on the reference's falling edge.
+     - Run B's check that the divider edge before the release comes before it and that the
+       edges alternate from there (unit tests of the reference plan); lock, lock_count and
+       lock_correction; logic bench cases and lock_time (pending).
    * - T7
      - The power-up rows never see the oscillator start during the enable.
      - medium
@@ -487,8 +497,10 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - The pump's charge per unit of pulse width is 0.88 of its design current when every
        pulse widens together.
      - high
-     - A dummy buffer that holds dum near vctrl for any average pulse width.
-     - pumpdc row icp_gain_sustained and model_agreement (pending).
+     - A dummy buffer that holds dum near vctrl for any average pulse width. Built: a slow
+       complementary amplifier integrates dum - vctrl and trims a 25 uA source into dum.
+     - pumpstep project row icp_gain_sustained (sustained against alternating within 0.43,
+       1.31 and 0.76 % at tt, slow and fast); model_agreement (pending).
    * - T18
      - The oscillator in the whole loop runs about 830 ppm below the count deck's curve.
      - high
@@ -496,7 +508,8 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
        as in the loop, the cause found and noted. The cause is the count deck's finer time
        step (108 against 50 steps a cycle, about -1000 ppm) less the 2f0 ripple on vc3
        behind the loop filter (about +200 ppm); the rest of the loop moves it 1 ppm. The
-       counts at run B's step through the loop filter, proposed and not yet made, put the
-       loop 7 ppm from their curve at tt.
-     - Note loop-counts-offset; loop benches' lock voltage against run B's settled vc2
-       (pending).
+       counts now run at run B's step through the loop filter, each level read as vc3's
+       mean; the force path and the bias block's tails stay ideal in the count deck
+       (pending item bench_loop_counts).
+     - Note loop-counts-offset; run B prints its settled vc2 against the predicted lock
+       voltage (vc2_from_vlock_mv, -1.0 mV at tt) and its first cycle's phase error.

@@ -5,7 +5,7 @@
 * keep its switching currents off the oscillator and the pump.
 
 .subckt pll ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4 icp5
-+ vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en en cnt_en q0 q1 q2 clkp clkn
++ vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en pfd_rst en cnt_en q0 q1 q2 clkp clkn
 + vdd33 vdd33d vdd vddd vss
 
 * bias, tails and vforce
@@ -23,7 +23,7 @@ xdiv vcop vcon m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 itail_c1 itail_c2 vdd3
 xbuf vcop vcon clkp clkn itail_buf vdd33 vss buf
 
 * phase detector, pump, filter
-xpfd ref fdiv up upb dn dnb vdd vss pfd
+xpfd ref fdiv pfd_rst up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref_cp
 + vdd vss cp
 xlpf vctrl vc2 vc3 vss lpf

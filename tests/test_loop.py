@@ -166,3 +166,29 @@ def test_oscillator_table_follows_the_fit():
     v, f = lm.oscillator_table(coeffs)
     assert v[0] == pytest.approx(0.2) and v[-1] == pytest.approx(1.0)
     assert f == pytest.approx(np.polyval(coeffs, v))
+
+
+# ---- count levels ----------------------------------------------------------------------
+
+def test_window_mean_reads_the_level_under_a_ripple():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.6 + 0.011 * np.sin(2 * np.pi * 6.25e9 * t) + np.where(t < 6e-9, 0.05, 0.0)
+    assert lm.window_mean(t, v, 6e-9, 7.6e-9) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_window_mean_weights_by_time_not_by_point():
+    t = np.concatenate((np.linspace(0, 1e-9, 1001), [2e-9]))
+    v = t / 2e-9
+    assert lm.window_mean(t, v, 0, 2e-9) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_window_mean_refuses_a_window_without_points():
+    with pytest.raises(MeasureError):
+        lm.window_mean([1e-9, 2e-9], [0.6, 0.6], 6e-9, 7.5e-9)
+
+
+def test_window_mean_refuses_a_garbled_record():
+    with pytest.raises(MeasureError):
+        lm.window_mean([6.1e-9, 6.2e-9, 7e-9], [0.6, 0.6], 6e-9, 7.5e-9)
+    with pytest.raises(MeasureError):
+        lm.window_mean([6.1e-9, 6.2e-9, 7e-9], [0.6, np.nan, 0.6], 6e-9, 7.5e-9)

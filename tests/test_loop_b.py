@@ -239,26 +239,37 @@ def test_mash_start_spans_the_wanted_time_at_every_first_edge():
 
 # ---- the reference's plan ---------------------------------------------------------------
 
-def test_reference_answers_an_early_divider_edge_with_a_lone_pulse():
-    div = np.array([2.2, 6.3, 13.9, 22.0]) * 1e-9
-    lone, width, periodic, measured = loop_b.plan_reference(div, 2, div[2], 2.0e-9)
-    assert measured == pytest.approx(11.9e-9)
-    assert periodic == pytest.approx(3.9e-9)
-    assert div[0] < lone < periodic - loop_b.LONE_ROOM
-    assert lone + width < periodic
+def edges_every_cycle(first_lead, count=4, start=3.0e-9):
+    """Pass-1 divider edges: one a reference cycle, the first `first_lead` after `start`."""
+    return start + first_lead + np.arange(count) * TREF
 
 
-def test_reference_starts_alone_before_a_late_divider_edge():
-    div = np.array([5.0, 13.1, 21.0]) * 1e-9
-    lone, _, periodic, measured = loop_b.plan_reference(div, 2, div[2], 2.0e-9)
-    assert lone is None
-    assert periodic == pytest.approx(3.0e-9)
+def test_reference_starts_one_cycle_before_the_release():
+    div = edges_every_cycle(2.0e-9)
+    periodic, measured = loop_b.plan_reference(div, 6, div[0] + 6 * TREF, 2.0e-9)
+    assert measured == pytest.approx(51e-9)
+    assert periodic == pytest.approx(3e-9)
+    assert measured - loop_b.RELEASE == pytest.approx(periodic + TREF / 2)
+
+
+def test_reference_refuses_a_divider_edge_after_the_release():
+    div = edges_every_cycle(2.0e-9)
+    div[0] += 1.9e-9
+    with pytest.raises(loop_b.sr.BenchError):
+        loop_b.plan_reference(div, 6, div[1] + 5 * TREF, 2.0e-9)
 
 
 def test_reference_refuses_edges_that_do_not_alternate():
-    div = np.array([2.2, 6.3, 19.0, 21.9]) * 1e-9
+    div = edges_every_cycle(2.0e-9)
+    div[2] += TREF - 2.5e-9
     with pytest.raises(loop_b.sr.BenchError):
-        loop_b.plan_reference(div, 3, div[3], 2.0e-9)
+        loop_b.plan_reference(div, 6, div[0] + 6 * TREF, 2.0e-9)
+
+
+def test_reference_refuses_a_release_before_the_first_edge():
+    div = edges_every_cycle(2.0e-9)
+    with pytest.raises(loop_b.sr.BenchError):
+        loop_b.plan_reference(div, 5, div[0] + 5 * TREF, 2.0e-9)
 
 
 # ---- the operating point's temperature sweep ------------------------------------------

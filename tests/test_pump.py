@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 from benches import pump  # noqa: E402
+from benches import pumpdc  # noqa: E402
 from benches import spur  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 
@@ -163,3 +164,203 @@ def test_drift_check_fails_over_1_mv_in_any_lock():
         spur.check_drift({0.85: 2.5e-3, 0.6: 0.4e-3})
     with pytest.raises(sr.BenchError):
         spur.check_drift({0.6: float("nan")})
+
+
+# ---- forced level ------------------------------------------------------------
+
+def level_rows():
+    # (temp, level, vforce, vctrl): the worst, -3.1 mV, at 0.85 V and 125 C
+    return [(-40.0, 0.35, 0.3490, 0.3502), (-40.0, 0.6, 0.5995, 0.5990), (-40.0, 0.85, 0.8480, 0.8483),
+            (27.0, 0.35, 0.3500, 0.3521), (27.0, 0.6, 0.6001, 0.6004), (27.0, 0.85, 0.8489, 0.8495),
+            (125.0, 0.35, 0.3506, 0.3530), (125.0, 0.6, 0.5997, 0.6004), (125.0, 0.85, 0.8483, 0.8452)]
+
+
+def test_level_error_takes_the_largest_magnitude_in_either_order():
+    for rows in (level_rows(), level_rows()[::-1]):
+        err, level, temp = pumpdc.level_error(rows, 9)
+        assert err == pytest.approx(3.1e-3, abs=1e-9)
+        assert (level, temp) == (0.85, 125.0)
+    # a positive error larger than every negative one wins
+    rows = level_rows()
+    rows[3] = (27.0, 0.35, 0.3500, 0.3545)
+    assert pumpdc.level_error(rows, 9)[:3] == pytest.approx((4.5e-3, 0.35, 27.0), abs=1e-9)
+
+
+def test_level_error_refuses_a_truncated_or_garbled_record():
+    with pytest.raises(sr.BenchError):
+        pumpdc.level_error(level_rows()[:8], 9)
+    rows = level_rows()
+    rows[8] = rows[7]
+    with pytest.raises(sr.BenchError):
+        pumpdc.level_error(rows, 9)
+    rows = level_rows()
+    rows[2] = (-40.0, 0.85, 0.8480, float("nan"))
+    with pytest.raises(sr.BenchError):
+        pumpdc.level_error(rows, 9)
+    with pytest.raises(sr.BenchError):
+        pumpdc.level_error([], 0)
+
+
+def test_level_records_read_the_printed_lines_only():
+    log = "Note: op\nlevel 27 0.35 0.349966 0.350387\nlevel 27 0.6\nlevel 125 0.85 0.84829 0.849318\n"
+    assert pumpdc.level_records(log) == [(27.0, 0.35, 0.349966, 0.350387), (125.0, 0.85, 0.84829, 0.849318)]
+
+
+# ---- pump current after a step -----------------------------------------------
+
+def exponential(start, stop, before, final, share, tau):
+    """A current at `before` until `start`, then final x (1 - share x exp(-x / tau)), on a
+    grid that is fine after the step and coarse later, as ngspice's is."""
+    steps = np.concatenate((np.arange(0, 20e-9, 0.1e-9), np.geomspace(20e-9, stop - start, 400)))
+    t = np.unique(np.concatenate((np.linspace(0, start, 5), start + steps, [stop])))
+    i = np.where(t <= start, before, final * (1 - share * np.exp(-(t - start) / tau)))
+    return t, i
+
+
+@pytest.mark.parametrize("before, share", [(160e-6, 0.2), (220e-6, -0.1), (-20e-6, 1.0)])
+def test_current_settle_of_a_known_exponential(before, share):
+    # share x exp(-x / tau) = 1 % at x = tau ln(100 share), rising or falling, and the
+    # bleed's rise from nothing
+    start, stop, tau = 20e-9, 820e-9, 40e-9
+    t, i = exponential(start, stop, before, 200e-6, share, tau)
+    expected = tau * np.log(100 * abs(share))
+    assert pumpdc.current_settle(t, i, start, stop) == pytest.approx(expected, abs=0.3e-9)
+    # the same on a current of the other sign, as the down and bleed currents are read
+    assert pumpdc.current_settle(t, -i, start, stop) == pytest.approx(expected, abs=0.3e-9)
+
+
+def test_current_settle_reads_a_late_overshoot():
+    # settled at 40 ns, then 1.5 % over from 150 to 300 ns: the last exit counts
+    start, stop = 20e-9, 820e-9
+    t, i = exponential(start, stop, 160e-6, 200e-6, 0.2, 10e-9)
+    bump = (t > start + 150e-9) & (t < start + 300e-9)
+    i[bump] *= 1.015
+    assert pumpdc.current_settle(t, i, start, stop) == pytest.approx(300e-9, abs=3e-9)
+
+
+def test_current_settle_reads_each_hold_alone():
+    # two events of one record, each read against the end of its own hold
+    start, hold = 20e-9, 800e-9
+    t1, i1 = exponential(start, start + hold, 0.0, 47e-6, 1.0, 30e-9)
+    t2, i2 = exponential(start + hold, start + 2 * hold, 47e-6, 53e-6, 0.12, 45e-9)
+    keep = t2 > t1[-1]
+    t, i = np.concatenate((t1, t2[keep])), np.concatenate((i1, i2[keep]))
+    assert pumpdc.current_settle(t, i, start, start + hold) == pytest.approx(30e-9 * np.log(100), abs=0.3e-9)
+    assert pumpdc.current_settle(t, i, start + hold, start + 2 * hold) == pytest.approx(45e-9 * np.log(12),
+                                                                                      abs=0.3e-9)
+
+
+def test_step_currents_take_the_bleed_off_the_up_and_down_pumps(tmp_path):
+    # i(vsa) = up - bleed, i(vsb) = -down - bleed, i(vsc) = -bleed, as wrdata writes them;
+    # the repeated time point at the end is dropped
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9, 3e-9])
+    up, down, bleed = 187e-6 + 1e-6 * t / 3e-9, 194e-6 * np.ones(5), 47e-6 * np.ones(5)
+    columns = [t, up - bleed, t, -down - bleed, t, -bleed]
+    np.savetxt(tmp_path / "step.txt", np.column_stack(columns))
+    found = pumpdc.step_currents(tmp_path)
+    assert len(found[0]) == 4
+    for got, want in zip(found, (t, up, down, bleed)):
+        assert 1e6 * got == pytest.approx(1e6 * want[:4], rel=1e-9)
+
+
+def test_current_settle_refuses_a_truncated_moving_or_garbled_record():
+    start, stop = 20e-9, 820e-9
+    t, i = exponential(start, stop, 160e-6, 200e-6, 0.2, 40e-9)
+    with pytest.raises(sr.BenchError):
+        pumpdc.current_settle(t[: len(t) // 2], i[: len(t) // 2], start, stop)
+    with pytest.raises(sr.BenchError):
+        pumpdc.current_settle(t[10:], i[10:], start, stop)
+    # still 1 % off at the end of the hold
+    t, slow = exponential(start, stop, 160e-6, 200e-6, 0.2, 400e-9)
+    with pytest.raises(sr.BenchError):
+        pumpdc.current_settle(t, slow, start, stop)
+    garbled = i.copy()
+    garbled[len(i) // 3] = float("nan")
+    with pytest.raises(sr.BenchError):
+        pumpdc.current_settle(t, garbled, start, stop)
+    with pytest.raises(sr.BenchError):
+        pumpdc.current_settle(t[::-1], i[::-1], start, stop)
+    with pytest.raises(sr.BenchError):
+        pumpdc.current_settle(t, np.zeros_like(t), start, stop)
+
+
+# ---- charge per pulse width --------------------------------------------------
+
+def gain_runs(sustained, alternating, base=-1.3e-6):
+    """Cycle means of the two gain runs for known gains against the design current."""
+    cycles = pumpdc.LEAD_CYCLES + pumpdc.WIDE_CYCLES
+    extra = pumpdc.WIDEN * pumpdc.ICP_DESIGN / pumpdc.TREF
+    k = np.arange(cycles) - pumpdc.LEAD_CYCLES
+    # the same in both runs and in each widened and narrowed pair of cycles
+    common = base + 0.2e-6 * np.cos(0.7 * (k // 2))
+    sign = np.where(k % 2 == 0, 1.0, -1.0)
+    return (common + np.where(k >= 0, sustained * extra, 0.0),
+            common + np.where(k >= 0, sign * alternating * extra, 0.0))
+
+
+def test_pulse_gains_of_known_charges():
+    sus, alt = gain_runs(0.87, 0.91)
+    assert pumpdc.pulse_gains(sus, alt) == pytest.approx((0.87, 0.91), rel=1e-9)
+    sus, alt = gain_runs(1.12, 1.05)
+    assert pumpdc.pulse_gains(sus, alt) == pytest.approx((1.12, 1.05), rel=1e-9)
+
+
+def test_pulse_gains_read_only_the_cycles_given():
+    sus, alt = gain_runs(0.9, 0.9)
+    # a disturbance outside cycles 25 to 50 of the widening changes nothing
+    sus[pumpdc.LEAD_CYCLES + 10] += 5e-6
+    alt[pumpdc.LEAD_CYCLES + 22] -= 5e-6
+    assert pumpdc.pulse_gains(sus, alt) == pytest.approx((0.9, 0.9), rel=1e-9)
+    sus[pumpdc.LEAD_CYCLES + 24] += 1e-6
+    assert pumpdc.pulse_gains(sus, alt)[0] > 0.9
+
+
+def test_pulse_gains_refuse_a_truncated_or_garbled_record():
+    sus, alt = gain_runs(0.9, 0.9)
+    with pytest.raises(sr.BenchError):
+        pumpdc.pulse_gains(sus[:-1], alt)
+    with pytest.raises(sr.BenchError):
+        pumpdc.pulse_gains(sus, alt[:40])
+    alt[pumpdc.LEAD_CYCLES + 30] = float("nan")
+    with pytest.raises(sr.BenchError):
+        pumpdc.pulse_gains(sus, alt)
+
+
+DN_PULSE = (5.0e-9, 5.45e-9)
+
+
+def pulsed_current(cycles, up, down, bleed):
+    """Current into vctrl over `cycles` cycles from t = 0: up(k) during the up pulse, -down(k)
+    during the down pulse and -bleed(k) throughout, each cycle k's value held over it. Each
+    level is held to 1 fs before the next edge."""
+    t, i = [], []
+    edges = [0, pumpdc.UP_PULSE[0], pumpdc.UP_PULSE[1], DN_PULSE[0], DN_PULSE[1], pumpdc.TREF]
+    for k in range(cycles):
+        start = k * pumpdc.TREF
+        levels = [0.0, up(k), 0.0, -down(k), 0.0]
+        for (a, b), level in zip(zip(edges[:-1], edges[1:]), levels):
+            t += [start + a, start + b - 1e-15]
+            i += [level - bleed(k)] * 2
+    t.append(cycles * pumpdc.TREF)
+    i.append(i[-1])
+    return np.array(t), np.array(i)
+
+
+def test_cycle_means_of_a_known_current():
+    t, i = pulsed_current(8, lambda k: 200e-6, lambda k: 100e-6, lambda k: 10e-6 * k)
+    width_up = pumpdc.UP_PULSE[1] - pumpdc.UP_PULSE[0]
+    width_dn = DN_PULSE[1] - DN_PULSE[0]
+    expected = (200e-6 * width_up - 100e-6 * width_dn) / pumpdc.TREF - 10e-6 * np.arange(8)
+    assert pumpdc.cycle_means(t, i, 8) == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(sr.BenchError):
+        pumpdc.cycle_means(t, i, 9)
+
+
+def test_gain_agreement_in_either_direction():
+    assert pumpdc.gain_agreement(0.95, 1.0) == pytest.approx(5.0)
+    assert pumpdc.gain_agreement(1.05, 1.0) == pytest.approx(5.0)
+    assert pumpdc.gain_agreement(0.873, 0.885) == pytest.approx(100 * 0.012 / 0.885)
+    with pytest.raises(sr.BenchError):
+        pumpdc.gain_agreement(0.9, 0.0)
+    with pytest.raises(sr.BenchError):
+        pumpdc.gain_agreement(float("nan"), 0.9)

@@ -51,13 +51,31 @@ slope (105.7 MHz/V, 33.6 ppm/mV) to the run's own mean vc3. The decks are in bui
 Against the bench's own curve, read over 6 to 7.5 ns, l0 reads -836 ppm. The 38 ppm between the
 two figures is the count window.
 
-**Fix.** Proposed, and not yet made in the bench: the counts take run B's step, one fiftieth of
-a cycle at the target, and drive the oscillator through the loop filter. Each count's level is
-vc3's mean over the count window rather than the source's level. Counts made in this way at
-0.35, 0.6 and 0.85 V with the bench's 6 ns start and 1.5 ns window (decks c4, c3 and c5) put
-the loop's l0 reading 7 ppm below their curve, whose slope is 105.1 MHz/V. Taking the source's
-level in place of vc3's mean leaves 193 ppm, from the start-up lift of vc3. The calibration
-rewritten in this way (run build/countoff/proposed) chose band 19 again and put the lock at
-0.635 V against 0.610 V, with pump code 14 and force code 34 against 13 and 31. A count
-transient then costs 12.0 s of CPU against 21.4 s (decks k1_cost_proposed and k0_cost_bench,
-7.5 ns each).
+**Fix.** The counts take run B's step, one fiftieth of a cycle at the target, and drive the
+oscillator through the loop filter. Each count's level is vc3's mean over the count window
+rather than the source's level. Counts made in this way at 0.35, 0.6 and 0.85 V with the
+bench's 6 ns start and 1.5 ns window (decks c4, c3 and c5) put the loop's l0 reading 7 ppm
+below their curve, whose slope is 105.1 MHz/V. Taking the source's level in place of vc3's
+mean leaves 193 ppm, from the start-up lift of vc3. A count transient costs 12.0 s of CPU
+against 21.4 s (decks k1_cost_proposed and k0_cost_bench, 7.5 ns each).
+
+At run B's step the ideal switch that joins cell 1 to the tank failed the time step at slow in
+band 28. It was replaced by a conductance ramped to 1 S over the same 50 ps, which read the same
+frequency at tt in band 19 within 0.01 ppm (decks in build/lead/dbg28).
+
+With these counts the loop benches at tt (`signoff sim signoff/epicycle.toml loop_b --corner
+tt` and `loop_a`, runs build/lead/loop_b-tt and loop_a-tt) chose band 19, a lock voltage of
+0.635 V, pump code 14 and force code 34, against 0.610 V, 13 and 31 before. Run B's vc2 settled
+1.0 mV below the predicted lock voltage over its last measured cycle, and its first cycle was
+0.062 ns off the predicted phase. Run A read 0.49 ppm.
+
+At slow and fast (runs build/lead/loop_b-slow and loop_b-fast) run B's first cycle was 0.061
+ns off at both, and vc2 over the last measured cycle sat +1.0 and -5.8 mV from the predicted
+lock voltage. Ten cycles after the release vc2 still carries the release's kick and the
+force DAC's 10 mV step, so this figure bounds the prediction rather than measuring it.
+
+Run A's oscillator is a d_osc with no step of its own, so it runs exactly on the fitted curve.
+That curve now holds the trapezoidal rule's 0.13 % at run B's step, so run A locks about 40 mV
+higher on it than the converged oscillator would. Run A's figures are taken against its own
+oscillator, which the counts describe exactly, so none of them moves with this offset. The
+oscillator bench's range rows keep their own step and are not affected.

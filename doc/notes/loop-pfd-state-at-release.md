@@ -12,9 +12,11 @@ release it read the divider 5 ns early instead of 3 ns late, and the pump's down
 stayed on for most of each cycle.
 
 **Fix.** The bench lets the MASH out of reset after the divider's second edge, about 80 ns
-before the release, holds the PFD's reset node low at the operating point so that both
-flip-flops start cleared, and places the reference from a first pass: 3 ns ahead of the
-divider's mean phase under force, with its first edge ahead of the divider's first. The PFD
-then pairs each reference edge with the divider edge after it from the start. The start-up
-sequencer must do the same: run the MASH for some cycles before it releases the force path,
-or give the PFD a reset, because the PFD has none of its own.
+before the release, and places the reference from a first pass: 3 ns ahead of the divider's
+mean phase under force. The PFD has since gained a `rst` input that holds both flip-flops
+cleared. Run A and run B hold it with the force path and release both, with the bleed, on the
+reference's falling edge, which falls between the placed divider edge and the next reference
+edge. The PFD then pairs each reference edge with the divider edge after it from the start.
+Before the `rst` input, the benches held the PFD's internal reset node low at the operating
+point and run B answered an early divider edge with a lone reference pulse. The start-up
+sequencer must release in the same way.

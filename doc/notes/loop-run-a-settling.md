@@ -32,3 +32,30 @@ simulator's own charge error at reltol 1e-3, not the pump folding the MASH's noi
 (loop-run-a-slow-wander.md). The force path should also land vc2 within a few mV of its code
 (the buffer's offset and the pump's current during force). Run A with 5 us costs about 1.2
 times the 4 us run.
+
+**Again at slow, with the rebuilt pump.** With the two-stage force buffer, the buffered
+reference line, the dummy trim, the PFD held by `rst` until the release and the counts at
+run B's step, run A read 0.49 ppm at tt and 1.32 ppm at slow after 5 us (runs
+build/lead/loop_a-tt and loop_a-slow), and 0.58 ppm at fast after 6 us (loop_a6-fast). The
+counts now choose band 26 at slow with the lock at 0.515 V, where the rehearsal of a199af5
+had band 25 at 0.692 V.
+
+The oscillator's phase, fitted by a line over 2 us windows, still moved at -6.4, -1.6, -0.9
+and -0.5 ppm in the windows from 3, 4, 5 and 6 us at slow, where the rehearsal of a199af5
+read -5.2, -2.6 and +0.2 ppm from 3, 4 and 5 us. At tt and fast the new loop settles as fast
+as the old one or faster. Single edges wander about 0.5 ps rms on top, which moves a
+two-edge figure by about 0.35 ppm rms.
+
+| attempt | change | freq_err_ppm at slow | run |
+|---|---|---|---|
+| 1 | the bench as it stands, 5 us of settling | 1.320 | build/lead/loop_a-slow |
+| 2 | 6 us of settling, 14 % more run time | 1.230 | build/lead/loop_a6-slow |
+
+Two copies of attempt 1's deck, run to 3 us, tested the new parts of the pump: with the
+dummy trim's source and sink removed (build/lead/v1), and with the bleed on from the start
+(build/lead/v2), vc2 followed the same path within 1.5 mV and the phase settled no faster.
+Neither part is therefore the cause. The slow tail belongs to the loop at this lock point,
+where the pump code from the counted gain (13) and the slow corner's 11 % lower pump current
+leave the bandwidth lowest. The bench keeps 5 us, and the row lock stands unmet at slow in
+the pending list with these attempts. The loop model's bandwidth rows will show the
+bandwidth at each corner.

@@ -31,16 +31,19 @@ and fails on any difference. The first divider edge of run B is edge `mash_cycle
 
 ## 3. Reference and PFD
 
-In both passes the divider's first edges come before any reference edge, so the PFD's down
-flip-flop is set and stays set. A reference that then starts would spend its first edge
-clearing it, and the PFD would pair each divider edge with the next reference edge: the
-divider leading by about 6 ns, not the reference by 2 ns (the pump bench met the same state
-from its operating point, doc/notes/pump-pfd-initial-state.md). Pass 2's reference therefore
-starts with one lone pulse 0.25 ns after a divider edge, which clears the PFD at least 1 ns
-before the first periodic edge. If the first periodic edge can come before the divider's first
-edge, no lone pulse is needed. From the first periodic edge on, reference and divider edges
-must alternate; the bench checks this on pass 1's edges before pass 2 and on pass 2's edges
-after it. Both sources (periodic and lone) sit in series behind the 50 Ohm, with 100 ps edges.
+In both passes the divider's first edges come before any reference edge. Without a reset, the
+PFD's down flip-flop is then set and stays set, and the PFD pairs each divider edge with the
+next reference edge: the divider leading by about 6 ns, not the reference by 2 ns (the pump
+bench met the same state from its operating point, doc/notes/pump-pfd-initial-state.md). The
+PFD's `rst` is therefore held high with the force path and the bleed held off, as the
+start-up sequencer holds them. In pass 2 all three are released on the reference's falling
+edge 5.5 reference periods before the first measured edge. That falling edge lies between the
+divider edge the reference leads and the next reference edge, so the first pair after the
+release is that reference edge and the divider edge after it. The periodic reference starts
+one period before the release. The bench checks on pass 1's edges that the divider edge before
+the release comes before it, and that from the release on reference and divider edges
+alternate, and it checks the alternation again on pass 2's edges. The reference sits behind
+the 50 Ohm with 100 ps edges.
 
 ## 4. Phase
 
@@ -48,13 +51,12 @@ Edge n of the divider loads m[n], and the cycle from edge n to edge n + 1 counts
 With the loop locked, the divider-minus-reference time at edge n is the predicted offset plus
 Tvco x (S[n] - mean S), where S[n] sums m - N_int - x over the moduli counted up to edge n and
 the mean is the MASH's own over the cycles before the fixed count. The ten measured cycles
-start at the first divider edge whose release (five reference periods and 1.5 ns before it)
-falls after the first periodic reference edge.
+start at the first divider edge around whose release (5.5 reference periods before it) the
+reference and the divider alternate.
 
 The first measured cycle is compared with that target after the run: its error includes the
-effect of the PFD pulsing in pass 2 and not in pass 1. In pass 1 the PFD's down flip-flop
-stays set and the force buffer holds vctrl 10 to 20 mV under vforce against the pump's down
-current; in pass 2 the PFD pulses normally from the lone pulse on.
+effect of the PFD pulsing in pass 2 and not in pass 1. In pass 1 the PFD is held cleared and
+the force buffer holds vctrl at vforce; in pass 2 the PFD pulses normally from the release on.
 
 ## 5. Figures
 
