@@ -398,7 +398,8 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
        complementary folded-cascode input and a PMOS common-source output against a 1.6 to
        2.2 mA sink that is on only while forcing, Miller compensated.
      - pumpdc project rows force_level_err (1.03, 0.78 and 1.32 mV at tt, slow and fast),
-       force_rout_vctrl and force_rout_vc2 (at most 0.16 and 18.2 Ohm).
+       force_rout_vctrl and force_rout_vc2 (at most 0.16 and 18.2 Ohm), all in the CI rehearsal
+       of 412fea6.
    * - T5
      - The pump current reaches 1 % of its final value only 1.7 us after a code step.
      - medium
@@ -406,7 +407,7 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
        reference diode's loop closes through a replica follower, a follower four times its
        size drives the gate line, and the bleed is copied from the up source's diode.
      - pumpstep project row icp_settle (82.6, 113.0 and 64.9 ns at tt, slow and fast, the
-       up, down and bleed currents held on).
+       up, down and bleed currents held on, CI rehearsal of 412fea6).
    * - T6
      - The PFD has no reset input, so a release at the free-running phase can pair the wrong
        edges.
@@ -491,8 +492,8 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
        beside the delay deck, the pump's window of eight periods, the buffer's record
        kept from its search run, a shorter power-up fall run, divtrans at a 20th of a
        cycle. Run B and the oscillator bench refused KLU and stay over their columns.
-     - CPU table printed by ``.ci/run`` and kept in the README (533 to 399 CPU-minutes
-       between the last two rehearsals).
+     - CPU table printed by ``.ci/run`` and kept in the README (533, 399 and 441
+       CPU-minutes over the last three rehearsals, the last after the pump rebuild).
    * - T17
      - The pump's charge per unit of pulse width is 0.88 of its design current when every
        pulse widens together.
@@ -500,7 +501,8 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - A dummy buffer that holds dum near vctrl for any average pulse width. Built: a slow
        complementary amplifier integrates dum - vctrl and trims a 25 uA source into dum.
      - pumpstep project row icp_gain_sustained (sustained against alternating within 0.43,
-       1.31 and 0.76 % at tt, slow and fast); model_agreement (pending).
+       1.31 and 0.76 % at tt, slow and fast, CI rehearsal of 412fea6); model_agreement
+       (pending).
    * - T18
      - The oscillator in the whole loop runs about 830 ppm below the count deck's curve.
      - high
@@ -512,4 +514,6 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
        mean; the force path and the bias block's tails stay ideal in the count deck
        (pending item bench_loop_counts).
      - Note loop-counts-offset; run B prints its settled vc2 against the predicted lock
-       voltage (vc2_from_vlock_mv, -1.0 mV at tt) and its first cycle's phase error.
+       voltage (vc2_from_vlock_mv, -1.0, +1.0 and -5.8 mV at tt, slow and fast) and its
+       first cycle's phase error (0.06 ns at each), CI rehearsal of 412fea6. Run A's lock
+       at slow then read 1.32 ppm (pending, loop-run-a-settling).

@@ -27,18 +27,18 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
-a199af5 with an empty HOME, 2026-12-21 from 19:07 UTC on 8 cores, on the schematics of the
+412fea6 with an empty HOME, 2026-12-22 from 02:39 UTC on 8 cores, on the schematics of the
 leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
 the points the row names. A row not met, or not run, stands in `signoff/pending` with its
 reason.
 
 | row | limit | figure (worst) | where | bench |
 |---|---|---|---|---|
-| lock_tt | at most 1 ppm | 0.158 ppm | tt | loop_a, run A |
-| lock | at most 1 ppm | 0.545 ppm at slow (0.158 at tt, 0.089 at fast) | slow | loop_a, run A |
+| lock_tt | at most 1 ppm | 0.172 ppm | tt | loop_a, run A |
+| lock | at most 1 ppm | 1.320 ppm at slow, not met (0.172 at tt, 0.429 at fast) | slow | loop_a, run A |
 | lock_count | 0 | 0 at every corner | | loop_b, run B |
-| lock_correction | 0.75 to 1.33 | 0.973 at fast (0.976 at tt, 0.975 at slow) | fast | loop_b, run B |
-| power | at most 90 mW | 58.5 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop_b, run B |
+| lock_correction | 0.75 to 1.33 | 0.966 at fast (0.969 at tt, 0.984 at slow) | fast | loop_b, run B |
+| power | at most 90 mW | 58.6 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop_b, run B |
 | npn_vce / npn_veb | 1.4 V / 1.0 V | 1.280 V / 0 V | fast | loop_b, run B |
 | range_low | at most 3.0625 GHz | 2.9555 GHz | fast, -40 C | vco, nine points |
 | range_high | at least 3.1875 GHz | 3.2988 GHz | slow, 125 C | vco, nine points |
@@ -48,11 +48,14 @@ reason.
 | npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.295 V / 0 V | slow, -40 C | divider, nine points |
 | divider_mod_setup / divider_mod_hold (project rows) | at least 100 ps | 246 ps at slow, 125 C / 260 ps at fast, -40 C | | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
-| ref_spur | at most -45 dBc | -53.56 dBc | fast, lock at 0.85 V | pump, three corners (gain typed in, see below) |
-| ref_spur_mismatch | at most -45 dBc | -55.60 dBc | worst of 20 samples | pump, tt |
-| cp_window (project row) | at most 10 % | 5.88 % at fast | | pumpdc, three corners |
-| icp_r2_tracking (project row) | at most 3 % | 2.07 % at fast | | pumpdc, three corners |
-| force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 131.6 / 144.4 Ohm, not met | slow | pumpdc, three corners |
+| ref_spur | at most -45 dBc | -52.78 dBc | fast, lock at 0.85 V | pump, three corners (gain typed in, see below) |
+| ref_spur_mismatch | at most -45 dBc | -54.92 dBc | worst of 20 samples | pump, tt |
+| cp_window (project row) | at most 10 % | 4.48 % at fast | | pumpdc, three corners |
+| icp_r2_tracking (project row) | at most 3 % | 2.28 % at slow | | pumpdc, three corners |
+| force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 0.16 / 18.2 Ohm | slow | pumpdc, three corners |
+| force_level_err (project row) | at most 5 mV | 1.32 mV | fast, 0.85 V, 125 C | pumpdc, three corners |
+| icp_settle (project row) | at most 200 ns | 113 ns | slow, code 14 to 16 | pumpstep, three corners |
+| icp_gain_sustained (project row) | at most 5 % | 1.31 % (0.873 sustained, 0.885 alternating) | slow | pumpstep, three corners |
 | buffer_swing | at least 0.5 Vppd | 0.810 Vppd | slow, 125 C | buffer, nine points |
 | buffer_duty | at most 2 % | 0.0025 % | slow, 125 C | buffer, nine points |
 | buffer_duty_mismatch | at most 2 % | 0.679 % | worst of 20 samples | buffer, tt |
@@ -66,19 +69,24 @@ reason.
 | bandwidth, phase margin, lock time, jitter, model agreement | | the loop model is not built yet | | |
 | logic_selfcheck, logic_cases, logic_reset, flow rows | | the control logic and its flow are not built yet | | |
 
-Run B now starts from the state that the corner's own counts predict, beside run A, and
-takes nothing from it. Its correction ratio counts the charge on the whole vctrl and vc2
-nodes (6.1 and 149.6 pF at tt, the pump's 1.1 pF on vctrl included), opens the force path
-five reference cycles ahead and fits the charge with a drift term. It read 0.767 to 0.898 in
-the landing before, which the missing pump capacitance explains
-(`doc/notes/loop-runb-correction-capacitance.md`). The ten cycles span 1.64 ns, the first
-lies 42 to 62 ps off its predicted phase, and M[5:0] reaches the divider through the kit
-flip-flop's clock-to-output and output resistance at the corner.
+The pump was rebuilt for the calibration. The force buffer is now two-stage, a
+complementary folded-cascode input and a PMOS output against a sink that draws 1.6 to 2.2 mA
+only while forcing, and it holds vctrl within about 1.3 mV of vforce over 0.35 to 0.85 V and
+-40 to 125 C (`doc/notes/pump-force-buffer.md`). The reference line is buffered and the
+bleed is copied from the up source's diode, so the pump currents settle within 1 % in about
+0.1 us after a code step or the end of forcing (`doc/notes/pump-gate-line-settling.md`). A
+slow trim holds the dummy node at vctrl, so pulses widened together give the same charge per
+ns as pulses widened in turn (`doc/notes/pump-dummy-sustained-widening.md`). The PFD has a
+`rst` input. Run A, run B and the pump bench hold it with the force path and the bleed off,
+and release all three on the reference's falling edge, as the start-up sequencer will.
 
-Run A now solves with KLU, which moved its figures within the settled phase's own wander
-(0.439, 0.301 and 0.235 ppm at tt, slow and fast in the rehearsal before;
-`doc/notes/loop-run-a-klu.md`). The spur is read over eight reference periods in place of
-twelve, 0.03 to 0.09 dB higher at the three corners (`doc/notes/pump-bench-runtime.md`).
+The loop benches now count the oscillator at run B's time step with its control through the
+loop filter, which removed the 830 ppm between the counts and the whole loop
+(`doc/notes/loop-counts-offset.md`). Run B starts within about 0.06 ns of its predicted phase
+at every corner. Run A at slow now reads above 1 ppm. The counts chose band 26 with the lock
+at 0.515 V there, where the loop's settling tail is slower, and 6 us of settling read 1.23 ppm,
+so the row lock stands on the pending list with its attempts
+(`doc/notes/loop-run-a-settling.md`).
 
 The buffer rows now run at the band nearest 3.125 GHz at each point (band 18 at tt, 10 at
 fast, 24 or 25 at slow), and the oscillator bench reads each band over three settled cycles
@@ -116,7 +124,7 @@ here, failures included.
 | `make spur` | the reference spur with the oscillator's gain counted at the corner in the calibrated band, the preset balanced from two first runs, failing when vc2 drifts over 1 mV | runs of 2026-12-21 from 12:30 UTC (build/spur, not in CI): -55.05 dBc worst at tt and -54.68 to -55.06 dBc over three mismatch samples (r6-mc), -57.87 dBc at slow and -52.97 dBc at fast on the version before the preset's 50 ps rule (r5-slow, r5-fast); a planted half bleed failed it on vc2's drift (5.62 mV) |
 | `make loop-full` | the whole transistor loop's own settling from a 1 ns phase error, freq_err_ppm as in run A | written and started at tt for 60 ns only, which printed a power of 55.8 mW; the full run (hours a corner) has not been made |
 | `make divider-mash` | 4096 moduli of the MASH through the transistor divider at 3.5 GHz, checked cycle by cycle | not run: about 29 us simulated, many hours |
-| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | every bench at all four crossings (`doc/crossings.md`): runs of 2026-12-20 from 16:00 UTC, and on 2026-12-21 from 05:30 UTC the level shifter's, cml23's and the divider's transition bench again (the level shifter had changed) and the oscillator at slow_cold and fast_slow_passives, which had not finished. Every row was met except the pump's force buffer, whose output resistance exceeds 100 Ohm at all four crossings (rows force_rout_vctrl and force_rout_vc2, on the pending list) |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | every bench at all four crossings (`doc/crossings.md`): runs of 2026-12-20 from 16:00 UTC, and on 2026-12-21 from 05:30 UTC the level shifter's, cml23's and the divider's transition bench again (the level shifter had changed) and the oscillator at slow_cold and fast_slow_passives, which had not finished. Every row was met except the pump's one-stage force buffer, whose output resistance exceeded 100 Ohm at all four crossings (rows force_rout_vctrl and force_rout_vc2). The rebuilt pump, the PFD with its rst and the new counts have not been run at the crossings |
 
 ![Tuning curves of the 32 bands at tt, 27 C; the grey span is the lock window 0.35 to 0.85 V and the dashed lines the output range](doc/vco-tuning.png)
 
@@ -142,39 +150,38 @@ the kit are present, calls `make test`, and then prints the wall time, the CPU m
 each bench (from the `cpu_seconds.txt` that every bench leaves in its run folder) and the
 CPU total of every process it waited for.
 
-The last rehearsal (clean clone of commit a199af5, empty HOME, 8 cores, 2026-12-21 from
-19:07 UTC) took 3446 s, about 57 minutes, and exited 0: 272 unit tests passed, cml23,
+The last rehearsal (clean clone of commit 412fea6, empty HOME, 8 cores, 2026-12-22 from
+02:39 UTC) took 3732 s, about 62 minutes, and exited 0: 292 unit tests passed, cml23,
 lvlshift and epicycle ended SIGNOFF OPEN with every failure on the pending list, and the six
-planted faults were caught in 500 s (csa_msb_weight and nint_one_early on mash_bit_exact,
+planted faults were caught in 522 s (csa_msb_weight and nint_one_early on mash_bit_exact,
 modulus_minus_16, clkdiv_from_cell3 and divider_extra_count on divider_transitions,
-pump_from_multiplier_tracking on icp_r2_tracking). The spec runs ended 49 minutes in. Its
-CPU total was 400 minutes (397 user and 3 system), so a 2-core machine would need about
-three hours and twenty minutes, over CI's 120-minute limit.
+pump_from_multiplier_tracking on icp_r2_tracking). The spec runs ended about 53 minutes in. Its
+CPU total was 441 minutes (437 user and 3 system), so a 2-core machine would need about
+three hours and forty minutes, over CI's 120-minute limit.
 
 The table below gives that run's CPU minutes by bench against the plan's column, with the
-rehearsal before it (65c8335, 79 minutes, 533 CPU-minutes) for comparison.
+rehearsal before it (a199af5, 57 minutes, 400 CPU-minutes) for comparison.
 
 | bench | points | CPU minutes | worst point | plan a point | CPU minutes before |
 |---|---|---|---|---|---|
-| loop_a | 3 | 101.9 | 35.1 | 30 | 129.4 |
-| loop_b | 3 | 70.3 | 26.9 | 20 | 80.3 |
-| divider | 9 | 54.9 | 7.3 | 6 | 67.0 |
-| vco | 9 | 44.7 | 6.2 | 4 | 53.6 |
-| pump | 23 | 36.0 | 1.8 | 2 | 58.2 |
-| buffer | 29 | 24.8 | 1.0 | 1.5 | 49.1 |
-| powerup | 9 | 24.6 | 3.0 | 3 | 35.0 |
-| divtrans | 3 | 7.3 | 2.7 | | 10.7 |
-| pumpdc | 3 | 1.9 | 0.7 | 3 | 1.8 |
-| logic | 1 | 0.8 | 0.8 | 10 | 0.6 |
-| cml23 and lvlshift configurations | 18 | 4.9 | 0.4 | | 6.9 |
-| planted faults | 14 | 26.8 | 3.7 | | 38.9 |
+| loop_a | 3 | 113.8 | 39.6 | 30 | 101.9 |
+| loop_b | 3 | 81.1 | 32.3 | 20 | 70.3 |
+| divider | 9 | 56.1 | 7.3 | 6 | 54.9 |
+| vco | 9 | 44.1 | 5.8 | 4 | 44.7 |
+| pump | 23 | 43.3 | 2.2 | 2 | 36.0 |
+| buffer | 29 | 24.1 | 1.0 | 1.5 | 24.8 |
+| powerup | 9 | 25.9 | 3.2 | 3 | 24.6 |
+| divtrans | 3 | 8.0 | 2.9 | | 7.3 |
+| pumpdc | 3 | 2.9 | 1.0 | 3 | 1.9 |
+| pumpstep | 3 | 3.6 | 1.2 | | |
+| logic | 1 | 0.6 | 0.6 | 10 | 0.8 |
+| cml23 and lvlshift configurations | 18 | 6.2 | 0.6 | | 4.9 |
+| planted faults | 14 | 29.4 | 3.5 | | 26.8 |
 
-The run met its 60-minute aim with three minutes to spare. Run A's decks now solve with KLU
-and its oscillator counts run beside the divider-delay deck, the pump bench reads eight
-periods and stops at its window, the buffer keeps the search run of the band it chooses as
-its record, the power-up fall run starts 16 ns before the disable, and divtrans steps at a
-20th of an input cycle; each change is in its bench's note with its figures before and
-after. loop_a, loop_b, the divider and the oscillator benches are still over their columns.
-Part of the divider and oscillator benches' excess is the load of eight runs at once (the
-oscillator point at tt, -40 C took 261 CPU-seconds with fewer runs beside it, against 336 here and 417 in the rehearsal before). What is
-left is in `doc/notes/ci-run-time.md`.
+The run missed its 60-minute aim by two minutes. The rebuilt pump has 42 more devices, which
+made run A's device loading about a quarter dearer, run B's about an eighth and the pump
+bench's about a fifth. The counts at run B's step cost about 40 % less. pumpstep holds the
+pump's new transient rows, so the planted fault on pumpdc stays short. Run B's point at slow
+rose from 22 to 32 CPU-minutes at the same time points and iterations, with 2.6 times the
+load time per iteration, and the rebuilt pump is not its cause (pending finding
+find_loopb_slow_cost). What is left is in `doc/notes/ci-run-time.md`.
