@@ -56,6 +56,13 @@ dummy trim's source and sink removed (build/lead/v1), and with the bleed on from
 (build/lead/v2), vc2 followed the same path within 1.5 mV and the phase settled no faster.
 Neither part is therefore the cause. The slow tail belongs to the loop at this lock point,
 where the pump code from the counted gain (13) and the slow corner's 11 % lower pump current
-leave the bandwidth lowest. The bench keeps 5 us, and the row lock stands unmet at slow in
+leave the bandwidth lowest. Two more copies to 3 us raised the pump code from 13 to 15 and 17 (build/lead/c15 and c17).
+The phase's frequency error over 1 to 2 us fell from -137 to -110 and -86 ppm, and over 2 to
+3 us from -37.5 to -27.7 and -25.7 ppm, but vc2 returned along the same path in all three
+(537 to 539 mV at 0.5 us, 517.2 to 517.3 mV at 3 us). The slow part of the tail therefore
+follows C2 through R2 and hardly depends on the pump's gain, and the sequencer's pump code is
+not the lever for it.
+
+The bench keeps 5 us, and the row lock stands unmet at slow in
 the pending list with these attempts. The loop model's bandwidth rows will show the
 bandwidth at each corner.
