@@ -84,7 +84,8 @@ The loop benches now count the oscillator at run B's time step with its control 
 loop filter, which removed the 830 ppm between the counts and the whole loop
 (`doc/notes/loop-counts-offset.md`). Run B starts within about 0.06 ns of its predicted phase
 at every corner. Run A at slow now reads above 1 ppm. The counts chose band 26 with the lock
-at 0.515 V there, where the loop's settling tail is slower, and 6 us of settling read 1.23 ppm,
+at 0.515 V there, where the loop's settling tail is slower, and 6 us of settling read 1.23 ppm
+(run build/lead/loop_a6-slow, outside CI),
 so the row lock stands on the pending list with its attempts
 (`doc/notes/loop-run-a-settling.md`).
 
@@ -179,7 +180,8 @@ rehearsal before it (a199af5, 57 minutes, 400 CPU-minutes) for comparison.
 | planted faults | 14 | 29.4 | 3.5 | | 26.8 |
 
 The run missed its 60-minute aim by two minutes. The rebuilt pump has 42 more devices, which
-made run A's device loading about a quarter dearer, run B's about an eighth and the pump
+made run A's device loading about a quarter dearer (run build/lead/loop_a-tt against the
+rehearsal of a199af5), run B's about an eighth and the pump
 bench's about a fifth. The counts at run B's step cost about 40 % less. pumpstep holds the
 pump's new transient rows, so the planted fault on pumpdc stays short. Run B's point at slow
 rose from 22 to 32 CPU-minutes at the same time points and iterations, with 2.6 times the
