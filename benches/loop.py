@@ -30,7 +30,9 @@ EARLY       = 4             # VCO cycles the behavioural divider sends fdiv ahea
 FDIV_R      = 400.0         # fdiv driver, about the level shifter's output inverter
 WIRE        = loopcounts.WIRE
 MASH_START  = 2.5 * TREF    # MASH out of reset after two divider edges
-RELEASE     = 100e-9        # force released at the first falling reference edge from here
+RELEASE     = 100e-9        # force released on a falling reference edge from here
+CANDIDATES  = 8             # reference cycles past RELEASE that the first pass records
+RELEASE_GAP = 0.7e-9        # first divider edge after the release behind its reference edge
 SETTLE      = 5e-6          # settling before the window (loop-run-a-settling.md)
 WINDOW      = 250           # reference periods in the window: 2 us
 PHASE_ERR   = 1e-9          # divider later than its locked place at release
@@ -131,6 +133,7 @@ ven en 0 {vdd}
 {bits("vf", cal["vf_code"], 6, vdd)}
 {bits("icp", cal["icp_code"], 6, vdd)}
 vfe force_en 0 pwl(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0)
+* the bleed runs into dum while forcing and moves onto vctrl at the release
 vbl bleed_en 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} {vdd})
 vpr pfd_rst 0 pwl(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0)
 xbias en vf0 vf1 vf2 vf3 vf4 vf5 iref itv it1 it2 itb vforce vdd33 vdd 0 bias
@@ -184,30 +187,53 @@ def records(where):
 
 
 def run_a(c, where, cal, delay, rise):
-    """Two passes: the first, to the release, finds the divider's edges under force with the
-    MASH running; the second puts the reference ahead of them by the locked offset and
-    PHASE_ERR, so the PFD pairs each reference edge with the divider edge after it."""
+    """Two passes: the first, held in force to CANDIDATES cycles past RELEASE, finds the
+    divider's edges with the MASH running; the second puts the reference ahead of them by the
+    locked offset and PHASE_ERR, so the PFD pairs each reference edge with the divider edge
+    after it, and releases on the first falling reference edge from RELEASE whose next divider
+    edge lies at least RELEASE_GAP behind the reference edge that opens its cycle."""
+    vdd = c["vdd"]
     cosim.build(where, "loop_settle", {"WORD": WORD, "NINT": NINT, "EARLY": EARLY})
-    sr.run(run_a_deck(c, cal, delay, rise, TREF / 2, RELEASE, RELEASE), where, "runa_edges", minutes=10)
+    held = RELEASE + CANDIDATES * TREF
+    sr.run(run_a_deck(c, cal, delay, rise, TREF / 2, held, 2 * held), where, "runa_edges", minutes=10)
     _, div, _, reset = records(where)
-    steady = div[(reset == 1) & (div > RELEASE / 2)] + delay
+    w = sr.raw(where / "runa.raw")
+    forced = measure.crossings(w["time"], w["v(fdiv)"], vdd / 2)
+    np.savetxt(where / "fdiv_forced.txt", forced * 1e9, fmt="%.6f")
+    steady = div[(reset == 1) & (div > RELEASE / 2) & (div < RELEASE)] + delay
     if steady.size < 3:
         raise sr.BenchError("too few divider edges under force in the first pass")
     place = np.angle(np.mean(np.exp(2j * np.pi * steady / TREF))) / (2 * np.pi) * TREF
     ref_delay = (place - OFFSET_LOCK - PHASE_ERR - 50e-12) % TREF
 
-    # force, bleed and the PFD's reset released together on the reference's first falling edge
-    # from RELEASE, between the divider's edge and the next reference edge
+    # force, bleed and the PFD's reset released together on a falling reference edge, between
+    # the divider's edge and the next reference edge; the divider's edges under force do not
+    # depend on the reference, so the first pass's edges judge every candidate
     fall = ref_delay + TREF / 2
-    release = fall + np.ceil((RELEASE - fall) / TREF) * TREF
+    first = fall + np.ceil((RELEASE - fall) / TREF) * TREF
+    falls = first + np.arange(CANDIDATES - 1) * TREF
+    rising = ref_delay + 50e-12 + np.arange(np.ceil(held / TREF) + 1) * TREF
+    try:
+        release, _ = lm.release_cycle(forced, rising, falls, RELEASE_GAP)
+    except measure.MeasureError as err:
+        raise sr.BenchError(f"run A, first pass: {err}") from None
     stop = RELEASE + SETTLE + (WINDOW + 2) * TREF
     sr.run(run_a_deck(c, cal, delay, rise, ref_delay, stop, release), where, "runa", minutes=60)
     w = sr.raw(where / "runa.raw")
     vco, div, length, reset = records(where)
-    t, vdd = w["time"], c["vdd"]
+    t = w["time"]
     ref_edges = measure.crossings(t, w["v(ref)"], vdd / 2)
     pfd_edges = measure.crossings(t, w["v(fdiv)"], vdd / 2)
     start = RELEASE + SETTLE
+    try:
+        margin = lm.release_margin(pfd_edges, ref_edges, release)
+    except measure.MeasureError as err:
+        raise sr.BenchError(f"run A, release: {err}") from None
+    sr.figure("release_ns", release * 1e9)
+    sr.figure("release_margin_ns", margin * 1e9)
+    if margin < RELEASE_GAP:
+        raise sr.BenchError(f"run A: the first divider edge after the release is {margin * 1e9:.3f} ns "
+                            f"behind its reference edge, under {RELEASE_GAP * 1e9:.3g} ns or leading")
     try:
         error = lm.freq_error_ppm(vco, ref_edges, start, WINDOW, RATIO)
         t0, t1 = lm.reference_window(ref_edges, start, WINDOW)

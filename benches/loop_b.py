@@ -29,7 +29,9 @@ PASS1_PAST  = 2e-9               # pass 1 runs this far past SETTLE
 REF_START   = 1e-9               # earliest reference edge
 EDGE        = 100e-12            # reference edge time, through 50 Ohm
 SAMPLE      = 0.3e-9             # charge sampled this long before each reference edge
-RELEASE     = 5.5 * TREF         # force, bleed and PFD reset released on the falling reference edge this far before the first measured edge
+RELEASE     = 5.5 * TREF         # force and PFD reset released, bleed steered to vctrl, on the falling reference edge this far before the first measured edge
+RELEASE_MIN = 0.7e-9             # first divider edge after the release behind its reference edge, twice the PFD's reset path at slow
+RELEASE_GUARD = 0.1e-9         # added to RELEASE_MIN when the release is chosen from pass 1's edges
 TAIL        = 3e-9               # run on past the last divider edge
 FIRST_MAX   = 0.2e-9             # first cycle against the predicted phase
 SPAN_MIN    = 1.0e-9             # divider-minus-reference span of the ten cycles
@@ -151,6 +153,26 @@ def held_moduli(t, bits, times, vdd):
     if np.any((levels > 0.1 * vdd) & (levels < 0.9 * vdd)):
         raise measure.MeasureError("an M bit is between levels where it is read")
     return ((levels > vdd / 2) * (1 << np.arange(len(bits)))[:, None]).sum(axis=0)
+
+
+def release_margin(ref_edges, div_edges, release):
+    """The first divider edge after the release less the reference edge that opens its cycle,
+    the last reference edge between the release and it. A divider edge that comes before any
+    reference edge after the release leads: its margin is negative, against the first one."""
+    ref_edges = np.asarray(ref_edges, float)
+    div_edges = np.asarray(div_edges, float)
+    for edges in (ref_edges, div_edges):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError("edge times not finite or not in order")
+    div_after = div_edges[div_edges > release]
+    ref_after = ref_edges[ref_edges > release]
+    if div_after.size == 0 or ref_after.size == 0:
+        raise measure.MeasureError("the record ends before a divider and a reference edge after the release")
+    edge = div_after[0]
+    opening = ref_after[ref_after <= edge]
+    if opening.size:
+        return float(edge - opening[-1])
+    return float(edge - ref_after[0])
 
 
 def lead_times(ref_edges, div_edges):
@@ -279,6 +301,38 @@ write guess.raw all
     return nodes
 
 
+def pfd_guess(c, where, fdiv):
+    """{node: voltage} of the PFD held cleared by rst with the reference low and its divider
+    input at `fdiv`, as the loop deck starts: the PFD alone powered up from 0 V and run 3 ns."""
+    vdd = c["vdd"]
+    deck = f"""* loop_b: the PFD powered up from 0 V, held cleared
+{sr.includes()}
+.subckt guess ref fdiv pfd_rst vdd vss
+xpfd ref fdiv pfd_rst up upb dn dnb vdd vss pfd
+.ends guess
+vsd  vdd     0 pwl(0 0 0.5n {vdd})
+vrf  ref     0 0
+vdv  fdiv    0 pwl(0 0 0.5n {fdiv:.6g})
+vrs  pfd_rst 0 pwl(0 0 0.5n {vdd})
+xpll ref fdiv pfd_rst vdd 0 guess
+.control
+set filetype=binary
+tran 5p 3n 0 5p uic
+write pfd_guess.raw all
+.endc
+.end
+"""
+    sr.run(deck, where, "pfd_guess")
+    found = sr.raw(Path(where) / "pfd_guess.raw")
+    nodes = {name[2:-1]: float(values[-1]) for name, values in found.items()
+             if name.startswith("v(xpll.xpfd.") and "#" not in name}
+    if not nodes:
+        raise sr.BenchError("the PFD's power-up deck gave no node of the PFD")
+    if max(nodes["xpll.xpfd.qu"], nodes["xpll.xpfd.qd"]) > 0.1 * vdd:
+        raise sr.BenchError("the PFD's power-up deck did not leave its flip-flops cleared")
+    return nodes
+
+
 def temperature_steps(temp):
     """DC sweep from 27 C to the corner's temperature in steps of at most TEMP_STEP."""
     count = max(1, int(np.ceil(abs(temp - 27) / TEMP_STEP)))
@@ -304,7 +358,8 @@ def swept(c, deck, where, name):
 
 
 def operating_point(c, start, where, ff):
-    """.ic line holding every node of the loop deck at its operating point at the corner.
+    """.ic line holding every node of the loop deck at its operating point at the corner, and
+    .nodeset line starting the PFD's nodes in its cleared state.
 
     At 125 C and -40 C gmin and source stepping fail from zero and from a .nodeset, with NaN
     in the bias block's npn, so the loop without the divider is solved at 27 C and carried to
@@ -326,9 +381,13 @@ def operating_point(c, start, where, ff):
 
     # The sweep, without the divider, leaves fdiv low, and this deck starts it high. The PFD's
     # flip-flops held at the sweep's state would then set down at the first time step, so they
-    # are solved here, cleared by rst.
+    # are solved here, cleared by rst. Started at 0 V they sent Newton to NaN and left the
+    # operating point to gmin and source stepping, which failed at fast with the wire load on
+    # rst, so they start from the state of the PFD's own power-up deck.
     nodes = {n: v for n, v in nodes.items() if not n.startswith("xpll.xpfd.")}
-    return ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in sorted(nodes.items()))
+    pfd = pfd_guess(c, where, nodes["fdiv"])
+    return (".ic " + " ".join(f"v({n})={v:.9g}" for n, v in sorted(nodes.items())) + "\n"
+            + ".nodeset " + " ".join(f"v({n})={v:.9g}" for n, v in sorted(pfd.items())))
 
 
 def bias_lines(c, start, iref):
@@ -555,12 +614,14 @@ def check_sequence(t, w, div_edges, start, vdd, tcq):
                             f"{start['mash_cycles']} on gives {want[k]}")
 
 
-def plan_reference(div, first, edge_first, target0):
+def plan_reference(div, first, edge_first, target0, edge_after=None):
     """The reference's edges for pass 2: (first periodic edge, the periodic edge of the first
-    measured cycle). The periodic edges lead each divider edge by its planned time. The PFD is
-    held cleared until the release, on the falling edge RELEASE before the first measured
-    edge, so the divider edge before that falling edge must have come, and from the release on
-    reference and divider edges must alternate."""
+    measured cycle, the planned release margin). The periodic edges lead each divider edge by
+    its planned time. The PFD is held cleared until the release, on the falling edge RELEASE
+    before the first measured edge, so the divider edge before that falling edge must have
+    come, from the release on reference and divider edges must alternate, and the first
+    divider edge after the release (edge_after, or pass 1's own) must lie RELEASE_MIN and
+    RELEASE_GUARD behind the reference edge that opens its cycle (design review U4)."""
     measured = edge_first - target0
     grid = measured + (np.arange(div.size + 1) - first) * TREF
     lead = div - grid[:-1]
@@ -575,7 +636,15 @@ def plan_reference(div, first, edge_first, target0):
     fits &= np.concatenate(([True], div[1:] > div[:-1] + 0.5 * TREF))
     if not 0.3e-9 < lead[before] < release_after - 0.3e-9 or not np.all(fits[before + 1:upto + 1]):
         raise sr.BenchError("pass 1: the divider edges around the release do not alternate with the reference")
-    return periodic, measured
+    if edge_after is None:
+        if before + 1 >= div.size:
+            raise sr.BenchError("pass 1 ends before the first divider edge after the release")
+        edge_after = div[before + 1]
+    margin = edge_after - (periodic + TREF)
+    if margin < RELEASE_MIN + RELEASE_GUARD:
+        raise sr.BenchError(f"pass 1: the first divider edge after the release lies {margin * 1e9:.3f} ns "
+                            f"behind its reference edge (at least {(RELEASE_MIN + RELEASE_GUARD) * 1e9:g} ns)")
+    return periodic, measured, margin
 
 
 def cpu_seconds():
@@ -603,7 +672,9 @@ def run_b(c, where, start):
 def choose_cycles(div, vco, start, error=0.0):
     """The first measured divider edge, the ten cycles' planned lead times and the
     reference's plan: the first edge past SETTLE around whose release the reference and the
-    divider alternate, or up to CANDIDATES later where the commanded span is wider.
+    divider alternate with the release's margin, or up to CANDIDATES later where the
+    commanded span is wider. The MASH runs while forcing, so the margin follows the
+    residue at the first divider edge after the release (design review U12).
     `error` is added to every planned lead time."""
     word, nint, cycles = int(start["word"]), int(start["nint"]), int(start["mash_cycles"])
     tvco = TREF / (nint + word / 2**24)
@@ -612,7 +683,9 @@ def choose_cycles(div, vco, start, error=0.0):
         target = (residue(word, nint, cycles + 1 + first, CYCLES, cycles) * tvco
                   + start["offset_ns"] * 1e-9 + error)
         try:
-            plan = plan_reference(div, first, first_edge(div, vco, first, word, nint, cycles), target[0])
+            after = first - int(np.ceil(RELEASE / TREF)) + 1
+            plan = plan_reference(div, first, first_edge(div, vco, first, word, nint, cycles), target[0],
+                                  first_edge(div, vco, after, word, nint, cycles) if after > 0 else None)
         except sr.BenchError:
             continue
         if chosen is None or np.ptp(target) > np.ptp(chosen[1]):
@@ -622,7 +695,7 @@ def choose_cycles(div, vco, start, error=0.0):
             break
     if chosen is None:
         raise sr.BenchError("pass 1: no divider edge from which the reference can start paired right "
-                            "with the divider and before the release")
+                            "with the divider, before the release and with the release's margin")
     return chosen
 
 
@@ -671,7 +744,7 @@ def _run_b(c, where, start):
     cpu_pass1 = cpu_seconds()
     vco, div = pass_one(c, where, start, vvp, guess, ff, "pass1")
     cpu_pass2 = cpu_seconds()
-    first, target, (periodic, measured) = choose_cycles(div, vco, start)
+    first, target, (periodic, measured, planned_margin) = choose_cycles(div, vco, start)
 
     # pass 2: the reference leads by the predicted offset, the force path opens five cycles early
     release = measured - RELEASE
@@ -700,6 +773,7 @@ def _run_b(c, where, start):
     _, index = lead_times(ref[ref_0:], paired)
     if np.any(np.diff(index) != 1):
         raise sr.BenchError("pass 2: divider and reference edges do not alternate")
+    margin = release_margin(ref, div, release + EDGE / 2)
     edges = div[div_k:div_k + CYCLES + 1]
     phase = edges[:CYCLES] - ref[ref_k:ref_k + CYCLES]
     first_error = abs(phase[0] - target[0])
@@ -725,6 +799,9 @@ def _run_b(c, where, start):
     if span < SPAN_MIN:
         failures.append(f"the ten cycles span {span * 1e9:.3f} ns of divider-minus-reference time "
                         f"(at least {SPAN_MIN * 1e9:g} ns)")
+    if margin < RELEASE_MIN:
+        failures.append(f"the first divider edge after the release lies {margin * 1e9:.3f} ns behind its "
+                        f"reference edge (at least {RELEASE_MIN * 1e9:g} ns; negative when it leads)")
     if fit["rms"] > fit["bound"]:
         failures.append(f"the charge fit's rms residual {fit['rms'] * 1e15:.1f} fC is over its bound "
                         f"{fit['bound'] * 1e15:.1f} fC")
@@ -743,7 +820,8 @@ def _run_b(c, where, start):
                "vctrl_node_pf": values["c_vctrl"] * 1e12, "vc2_node_pf": values["c_vc2"] * 1e12,
                "r3_kohm": values["r3"] / 1e3, "m_clock_to_output_ps": ff["tcq"] * 1e12,
                "m_source_ohm": ff["rout"], "first_measured_edge_ns": edges[0] * 1e9,
-               "release_ns": release * 1e9, "mash_edge_first_measured": cycles + 1 + div_k,
+               "release_ns": release * 1e9, "release_margin_ns": margin * 1e9,
+               "release_margin_planned_ns": planned_margin * 1e9, "mash_edge_first_measured": cycles + 1 + div_k,
                "pass2_stop_ns": stop * 1e9, "loop_instances": instance_count(),
                "setup_cpu_s": cpu_pass1 - cpu_start, "pass1_cpu_s": cpu_pass2 - cpu_pass1,
                "pass2_cpu_s": cpu_end - cpu_pass2}
@@ -768,7 +846,7 @@ def run_full(c, where, start, stop_us=FULL_US, window_cycles=FULL_WINDOW):
     vvp, ff = mash_logic(c, where, start)
     guess = operating_point(c, start, where, ff)
     vco, div = pass_one(c, where, start, vvp, guess, ff, "full_pass1")
-    _, _, (periodic, measured) = choose_cycles(div, vco, start, FULL_ERROR)
+    _, _, (periodic, measured, _) = choose_cycles(div, vco, start, FULL_ERROR)
 
     stop = stop_us * 1e-6
     window = measured + TREF * (np.floor((stop - measured) / TREF) - window_cycles - 1)

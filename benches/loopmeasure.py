@@ -181,3 +181,37 @@ def window_mean(t, v, start, stop):
         raise MeasureError("fewer than two points in the window")
     t, v = t[inside], v[inside]
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+# -----------------------------------------------------------------------------
+# Release cycle
+# -----------------------------------------------------------------------------
+
+def release_margin(div_edges, ref_edges, release):
+    """The first divider edge after `release` less the first reference edge after it, which
+    opens that edge's cycle. Negative when the divider edge leads, so that the PFD sees it
+    with no reference edge of its own. Both records must reach past the divider edge, and the
+    divider edge must come before the second reference edge after the release."""
+    ref = _edges("reference", ref_edges, 1)
+    div = _edges("divider", div_edges, 1)
+    div = div[div > release]
+    ref = ref[ref > release]
+    if div.size == 0:
+        raise MeasureError(f"no divider edge after the release at {release:.6g} s")
+    if ref.size == 0 or ref[-1] <= div[0]:
+        raise MeasureError("the reference record ends before the first divider edge after the release")
+    margin = div[0] - ref[0]
+    if ref.size > 1 and div[0] > ref[1]:
+        raise MeasureError("two reference edges after the release before the first divider edge")
+    return float(margin)
+
+
+def release_cycle(div_edges, ref_edges, falls, least):
+    """The first of the candidate release times `falls` whose release_margin is at least
+    `least`: (release time, its margin). A candidate the records cannot decide fails."""
+    for fall in np.atleast_1d(np.asarray(falls, float)):
+        margin = release_margin(div_edges, ref_edges, fall)
+        if margin >= least:
+            return float(fall), margin
+    raise MeasureError(f"no release among {np.size(falls)} candidates leaves the divider "
+                       f"{least * 1e9:.3g} ns behind its reference edge")

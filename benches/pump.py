@@ -26,8 +26,8 @@ LOCK_V = (0.6, 0.35, 0.85)
 # depends on the gain and one stated figure serves every corner.
 KVCO = {0.35: 108.4e6, 0.6: 109.1e6, 0.85: 96.6e6}
 # Preset phase: the bleed's quarter (2.0 ns) less the divider buffer's delay and the reset
-# pulses' net charge. It was set with the bleed on from the operating point; with the bleed
-# raised at the release, vc2 moves about 2 mV over the window at tt.
+# pulses' net charge. It was set with the bleed on from the operating point. The release
+# only moves the bleed from dum onto vctrl, and vc2 moves 2.4 mV over the window at fast.
 OFFSET = 1.87e-9
 VFORCE0, VFORCE_STEP = 0.30, 0.01
 T_REF0 = 1e-9                # the reference's first rising edge
@@ -80,8 +80,8 @@ def loop_core(code, dac, t_release):
         "xdt3 it2 it2 0 0 sg13_hv_nmos w=10u l=1u", "xdt4 itb itb 0 0 sg13_hv_nmos w=10u l=1u",
         *[f"vb{k} icp{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(6)],
         *[f"vv{k} vf{k} 0 {{vdd*{(dac >> k) & 1}}}" for k in range(6)],
-        # force_en and the PFD's rst from kit inverters, high until the release; the bleed
-        # from force_en, off while forcing
+        # force_en and the PFD's rst from kit inverters, high until the release; bleed_en
+        # from force_en, so the bleed runs into dum while forcing
         f"vfd fed 0 pwl(0 0 {t_release:g} 0 {t_release + T_EDGE:g} {vdd:g})",
         "xfe force_en fed vdd 0 sg13g2_inv_1",
         "xrs rst fed vdd 0 sg13g2_inv_1",

@@ -48,6 +48,12 @@ WIDE_CYCLES = 50
 GAIN_CYCLES = (25, 50)         # cycles of the widening read, counted from 1
 WIDEN = 0.5e-9
 
+# ---- charge at the release ---------------------------------------------------
+RELEASE_TEMPS = (-40.0, 27.0, 125.0)
+RELEASE_WINDOW = 0.5e-6        # charge read over this time after force_en falls
+RELEASE_LATE = 20e-9           # the late part: after the model takes over the state
+RELEASE_MAX = 1e-9             # largest step
+
 
 def vforce_code(volts):
     return int(round((volts - VFORCE0) / VFORCE_STEP))
@@ -407,6 +413,124 @@ def gain_agreement(gain_sustained, gain_alternating):
     return 100 * abs(gain_sustained / gain_alternating - 1)
 
 
+# ---- charge at the release ------------------------------------------------------
+
+def release_hold_deck(temps):
+    # The pump's settled draw on the filter after a release: each level's pump with vctrl
+    # and vc2 held, force off, bleed on, PFD cleared.
+    lines = ["* pumpstep: settled currents after the release", sr.includes(), stdcells(),
+             *supplies(), *bit_sources("icp", CODE), "vfe force_en 0 0", "vbl bleed_en 0 {vdd}",
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
+    for t, level in zip("abc", LEVELS):
+        lines += [*bit_sources(f"vf{t}", vforce_code(level)), bias(t, vf=f"vf{t}", vforce=f"vfo{t}"),
+                  *tail_loads(t), f"vh{t} vc{t} 0 {level:g}", f"vh2{t} v2{t} 0 {level:g}",
+                  f"xcp{t} up upb dn dnb vc{t} v2{t} icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en "
+                  f"vfo{t} iref{t} vdd 0 cp"]
+    lines.append(".control")
+    for temp in temps:
+        lines += [f"option temp={temp:g}", "op"]
+        lines += [f"echo hold {temp:g} {level:g} $&i(vh{t}) $&i(vh2{t})" for t, level in zip("abc", LEVELS)]
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def hold_records(log):
+    """{(temp, level): (current drawn from vctrl, from vc2)} of each `hold` line printed."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "hold":
+            temp, level, ivctrl, ivc2 = (float(w) for w in words[1:])
+            found[temp, level] = (-ivctrl, -ivc2)
+    return found
+
+
+def release_deck(temps, held):
+    # Pump, bias and filter at each level with force_en, bleed_en and the release edge
+    # through kit inverters, the PFD held cleared. A source beside each pump gives back the
+    # settled current the pump draws once released (`held`, from the hold deck at the same
+    # level and temperature), scaled by bleed_en so it follows the real edge: the filter
+    # stays at the level as it does in lock, where the up pulses carry the bleed, and what
+    # the ammeters integrate is the release's own charge, nothing taken from this run.
+    # The PFD's rst has no path into the pump while its outputs are held, so it is left out.
+    vdd = sr.corner()["vdd"]
+    lines = ["* pumpstep: charge into the filter at the release", sr.includes(), stdcells(),
+             *supplies(), *bit_sources("icp", CODE),
+             f"vfed fed 0 {levels([(RELEASE, 1)], 0)}", f"vbld bld 0 {levels([(RELEASE, 0)], 1)}",
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
+    saved = []
+    for t, level in zip("abc", LEVELS):
+        lines += [*bit_sources(f"vf{t}", vforce_code(level)), bias(t, vf=f"vf{t}", vforce=f"vfo{t}"),
+                  *tail_loads(t),
+                  f"xfe{t} fe{t} fed vdd 0 sg13g2_inv_1", f"xbl{t} bl{t} bld vdd 0 sg13g2_inv_1",
+                  f"xcp{t} up upb dn dnb vp{t} vq{t} icp0 icp1 icp2 icp3 icp4 icp5 bl{t} fe{t} "
+                  f"vfo{t} iref{t} vdd 0 cp",
+                  # the settled currents in uA, set for each temperature below
+                  f"vk{t} k{t} 0 0", f"vk2{t} k2{t} 0 0",
+                  f"bh{t} 0 vp{t} i=1e-6*v(k{t})*v(bl{t})/{vdd:g}",
+                  f"bh2{t} 0 vq{t} i=1e-6*v(k2{t})*v(bl{t})/{vdd:g}",
+                  f"vm{t} vp{t} vc{t} 0", f"vm2{t} vq{t} v2{t} 0",
+                  f"xlpf{t} vc{t} v2{t} vc3{t} 0 lpf", f"cvco{t} vc3{t} 0 {VC3_LOAD}",
+                  f".nodeset v(vc{t})={level:g} v(v2{t})={level:g} v(vc3{t})={level:g} "
+                  f"v(xcp{t}.fo)={level:g}"]
+        saved += [f"i(vm{t})", f"i(vm2{t})", f"v(fe{t})"]
+    lines.append(".control")
+    for k, temp in enumerate(temps):
+        lines.append(f"option temp={temp:g}")
+        for t, level in zip("abc", LEVELS):
+            if (temp, level) not in held:
+                raise sr.BenchError(f"the hold deck gave no current at {level:g} V, {temp:g} C")
+            ivctrl, ivc2 = held[temp, level]
+            lines += [f"alter vk{t} dc={ivctrl * 1e6:.6e}", f"alter vk2{t} dc={ivc2 * 1e6:.6e}"]
+        lines += [f"tran 10p {RELEASE + RELEASE_WINDOW + 10e-9:.6g} 0 {RELEASE_MAX:.6g}",
+                  f"wrdata release{k}.txt " + " ".join(saved), "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def release_records(path, vdd):
+    """{level: (t, current into the filter, time force_en falls)} from a release record."""
+    t, vecs = sr.wrdata(path, 3 * len(LEVELS))
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    found = {}
+    for k, level in enumerate(LEVELS):
+        i1, i2, fe = (v[keep] for v in vecs[3 * k:3 * k + 3])
+        falls = measure.crossings(t[keep], fe, vdd / 2, rising=False)
+        if len(falls) != 1:
+            raise sr.BenchError(f"force_en fell {len(falls)} times at {level:g} V, not once")
+        found[level] = (t[keep], i1 + i2, float(falls[0]))
+    return found
+
+
+def release_charge(t, i, t_edge, t_fall, window=RELEASE_WINDOW, late=RELEASE_LATE):
+    """Charge of `i` from `t_edge`, the release edge at the drivers' inputs, to `window` after
+    `t_fall`, when force_en falls, and the part of it later than `late` after `t_fall`."""
+    t, q = cumulative_charge(t, i)
+    if not (0 < late < window) or not (t[0] <= t_edge <= t_fall):
+        raise sr.BenchError(f"the release edge at {t_edge:g} s does not precede force_en's fall "
+                            f"at {t_fall:g} s within the record")
+    if t[-1] < (t_fall + window) * (1 - 1e-12):
+        raise sr.BenchError(f"the current record does not cover {window:g} s from {t_fall:g} s")
+    start, split, stop = np.interp([t_edge, t_fall + late, t_fall + window], t, q)
+    return float(stop - start), float(stop - split)
+
+
+def release_worst(cases, count):
+    """From (temp, level, charge, late charge) of `count` cases: the largest |charge| and the
+    largest |late charge|, each as (magnitude, signed value, level, temp)."""
+    cases = [tuple(float(x) for x in case) for case in cases]
+    if count < 1 or len(cases) != count or any(len(case) != 4 for case in cases):
+        raise sr.BenchError(f"the release decks gave {len(cases)} cases, not {count}")
+    if len({case[:2] for case in cases}) != count or not np.all(np.isfinite(cases)):
+        raise sr.BenchError("the release cases repeat a point or hold no number")
+    out = []
+    for column in (2, 3):
+        worst = max(cases, key=lambda case: abs(case[column]))
+        out.append((abs(worst[column]), worst[column], worst[1], worst[0]))
+    return out
+
+
 # ---- vforce DAC --------------------------------------------------------------------
 
 def dac_deck():
@@ -497,6 +621,17 @@ def pumpstep():
         means[kind] = cycle_means(t, i, LEAD_CYCLES + WIDE_CYCLES)
     gain_sustained, gain_alternating = pulse_gains(means["sustained"], means["alternating"])
 
+    where = sr.folder("hold")
+    held = hold_records(sr.run(release_hold_deck(RELEASE_TEMPS), where, "hold", minutes=5))
+    where = sr.folder("release")
+    sr.run(release_deck(RELEASE_TEMPS, held), where, "release", minutes=15)
+    cases = []
+    for k, temp in enumerate(RELEASE_TEMPS):
+        records = release_records(where / f"release{k}.txt", sr.corner()["vdd"])
+        for level, (t, i, t_fall) in records.items():
+            cases.append((temp, level, *release_charge(t, i, RELEASE, t_fall)))
+    total, late = release_worst(cases, len(RELEASE_TEMPS) * len(LEVELS))
+
     sr.figure("icp_settle_ns", settles.max() * 1e9)
     for name, row in zip(("release", "14_16", "16_14"), settles):
         sr.figure(f"icp_settle_{name}_ns", row.max() * 1e9)
@@ -507,6 +642,11 @@ def pumpstep():
     sr.figure("icp_gain_sustained", gain_sustained)
     sr.figure("icp_gain_alternating", gain_alternating)
     sr.figure("icp_gain_agreement_pct", gain_agreement(gain_sustained, gain_alternating))
+    for name, (size, signed, level, temp) in (("release_charge", total), ("release_charge_late", late)):
+        sr.figure(f"{name}_pc", size * 1e12)
+        sr.figure(f"{name}_signed_pc", signed * 1e12)
+        sr.figure(f"{name}_worst_v", level)
+        sr.figure(f"{name}_worst_temp_c", temp)
 
 
 def body():

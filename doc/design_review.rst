@@ -9,12 +9,15 @@ Epicycle-Tx design review
 1. Review rounds
 ================
 
-The plan was reviewed three times by reviewers who had no part in it. The first round read
+The plan was reviewed four times by reviewers who had no part in it. The first round read
 the requirements and the plan before any circuit existed and worked each case by hand. The
 second round read the first landed netlists and benches, ran short decks at the corners and
 two crossings, measured each block's simulation cost, and then tried to break the revised
 verification plan by hand calculation. The third round read the landing that first met the
-lock rows and mutated a copy of its code and decks. Each finding below was checked before the plan was
+lock rows and mutated a copy of its code and decks. The fourth round ran a clean-clone CI,
+read run A's waveforms against a sampled linear loop of the built values, ran short decks on
+copies of the pump, PFD, filter and bias netlists, and then gave its revision to one more
+reviewer working by hand. Each finding below was checked before the plan was
 changed, and no limit was eased.
 
 Severity is *high* where the failing case breaks a binding row or the loop's lock, *medium*
@@ -517,3 +520,115 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
        voltage (vc2_from_vlock_mv, -1.0, +1.0 and -5.8 mV at tt, slow and fast) and its
        first cycle's phase error (0.06 ns at each), CI rehearsal of 412fea6. Run A's lock
        at slow then read 1.32 ppm (pending, loop-run-a-settling).
+
+
+6. Findings of the fourth round on the calibration blocks' landing
+==================================================================
+
+The fourth round read the landing of the rebuilt pump, the PFD's ``rst`` and the counts at
+run B's step, with lock at slow in the pending list. The table gives each finding with its
+fix and the test or run that covers it. U5, U9 and U11 change the calibration logic and the
+loop model, which are not built yet; they stand in ``signoff/pending`` under the logic
+bench and the model's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - U1
+     - The bleed was switched off while forcing and overshot to 68 uA at the release, which
+       pulled about -0.97 pC out of the filter, a third of it after the 20 ns at which the
+       model takes over run A's state.
+     - high
+     - The bleed is never off: while forcing it is steered into dum by a switch from nbl on
+       bleed_enb, and the quarter copy into dum stays on (note pump-release-charge).
+     - pumpstep project rows release_charge (at most 0.3 pC) and release_charge_late (at
+       most 0.05 pC) at vforce 0.35, 0.6 and 0.85 V and -40, 27 and 125 C; [[fault]]
+       release_kick, today's pump before the fix, fails release_charge_late;
+       model_agreement (pending).
+   * - U2
+     - force_enb came from one inv_1 driving about 1.6 pF of switch gates, so the NMOS
+       switches opened 4 ns before the PMOS ones and the sink dragged fo down.
+     - high
+     - force_en through two inv_1 in series (fea, feo), and each switch type's gate line
+       driven by its own inv_4;
+       fo held at vforce by a transmission gate (note pump-release-switch-drivers).
+     - The same rows and fault.
+   * - U3
+     - Lock at slow read 1.32 ppm: the filter's zero at slow (R2 C2 = 1.10 us) left about
+       0.5 ppm of the step's tail in run A's window.
+     - high
+     - C2 is three plates of 37.5 pF (112 pF at tt); a sampled linear loop of the built
+       values at slow leaves at most 0.07 ppm over gain x0.8 to x1.3, with at least 60
+       degrees of phase margin (note lpf-zero-at-slow).
+     - lock at every corner; phase_margin and bandwidth when the model lands (pending).
+   * - U4
+     - A divider edge within the PFD's reset path after ``rst`` falls sets down first, a
+       pulse of the wrong sign, and nothing checked the release cycle.
+     - high
+     - Run A and run B print release_margin_ns, the first divider edge after the release
+       less the reference edge that opens its cycle, and fail under 0.7 ns or when it leads.
+     - Run A and run B (unit tests of both measurements, each failed on a broken copy);
+       logic bench release cases (pending).
+   * - U5
+     - The force buffer's enable transient leaves vctrl 1.2 mV low 1.2 us after the enable,
+       so a count begun at the enable reads -558 ppm.
+     - medium
+     - The sequencer waits 1 us after force_en rises; it belongs to the control logic.
+     - Pending row review4_u5_force_wait; logic bench and lock_time (pending).
+   * - U6
+     - The idle force buffer's sink leaked into the vforce string, which sagged 9.4 mV at
+       slow and up to 113.6 mV at fast, 125 C; its comment said every branch was off.
+     - medium
+     - A footer in the sink's source, off while idle and driven through 60 kOhm; the sag is
+       at most 1.1 mV at every corner and the comment is true (note pump-force-idle-sag).
+     - force_level_err at three corners.
+   * - U7
+     - Run B found no operating point at fast with the 5 fF wire load on the PFD's ``rst``,
+       so the load had been removed.
+     - high
+     - The load restored; the PFD's nodes start from a node set of its cleared state, found
+       by a power-up deck of the PFD alone at the corner (note loop-runb-pfd-node-set).
+     - lock_count and lock_correction at fast; pending item find_loopb_op_fragile removed.
+   * - U8
+     - The force switches were not charge-balanced (PMOS twice the NMOS width), an
+       estimated 0.24 to 0.42 pC on C2 at 0.85 V.
+     - high
+     - PMOS switches 1.6 times the NMOS width, each type driven by its own line (note
+       pump-release-switch-balance).
+     - release_charge and release_charge_late.
+   * - U9
+     - At fast a channel locking at 0.35 V with gain x1.3 reads about 1.48 MHz of
+       bandwidth, and the Kvco count's quantization can put the calibration there.
+     - medium
+     - The calibration's gain window x0.76 to x1.24 and a Kvco estimate inside its budget;
+       it belongs to the control logic.
+     - Pending row review4_u9_gain_window; bandwidth_max and bandwidth_min (pending).
+   * - U10
+     - The step's tail explained only half of run A's slow figure; the phase wandered about
+       +-0.5 ps from 4 us on.
+     - medium
+     - Run A at slow measured again with U1 and U2 mended and fitted against the linear loop
+       (note lpf-zero-at-slow); the wander's cause is in note loop-run-a-slow-wander.
+     - lock at slow.
+   * - U11
+     - The cold-start sum was not updated for the 1 us wait: about 13.9 us against the
+       10 us target.
+     - low
+     - The sum corrected with the logic's windows and counts; it belongs to the control
+       logic.
+     - Pending row review4_u11_cold_start; lock_time (pending).
+   * - U12
+     - A fixed release cycle can fail the 0.7 ns check in a correct design, since the MASH
+       runs while forcing and its residue spans -3.9 to +3.8 VCO periods.
+     - medium
+     - Run A takes the first of eight falling reference edges whose divider edge clears
+       0.7 ns on its first pass's edges; run B chooses the release with its first measured
+       edge, at 0.8 ns on pass 1's edges.
+     - Run A and run B release_margin_ns (notes loop-runb-release-margin and
+       loop-run-a-settling).

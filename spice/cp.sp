@@ -77,9 +77,12 @@ xpbl  nbd pd   vdd vdd sg13_lv_pmos w=9.6u l=2u m=3      $ Icp / 16 less 4 %: it
 xnbd  nbd nbd  vss vss sg13_lv_nmos w=5u l=6u m=2
 xnbs  nbl nbd  vss vss sg13_lv_nmos w=5u l=6u m=8        $ four times the diode: Icp / 4
 xibl  bleed_enb bleed_en vdd vss sg13g2_inv_1
+* While forcing the bleed is steered into dum, never switched off, so nbl stays at vctrl's
+* level and the release changes only where the current goes (design review U1).
 xmbl  vctrl bleed_en nbl vss sg13_lv_nmos w=10u l=0.13u  $ tens of mV at 200 uA
+xmbd  dum bleed_enb nbl vss sg13_lv_nmos w=10u l=0.13u   $ same as xmbl
 xmpab pab pd vdd vdd sg13_lv_pmos w=10u l=2u m=12        $ quarter copy of the up source into dum
-xmpas dum bleed_enb pab vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xmpas dum vss pab vdd sg13_lv_pmos w=10u l=0.13u ng=2    $ always on: xmpab's drop as before
 
 * ---- steering switches -------------------------------------------------------
 * With the bleed on the up source lands on dum except during its pulse; xmpab returns that
@@ -133,15 +136,26 @@ xts   dum gl  vss vss  sg13_lv_nmos w=5u l=6u m=2        $ 25 uA: the most the t
 * Two stages: a complementary pair folded into one cascode, so a pair conducts anywhere in
 * 0.35 to 0.85 V while its drains stay put, then a PMOS common-source output, Miller
 * compensated through a 1.4 kOhm zero resistor. Both pairs sense vctrl, so vctrl's switch is
-* inside the loop and vc2's is not. Every branch is off with force_en low.
-xife  force_enb force_en vdd vss sg13g2_inv_1
-xfs   gf  force_en  gl   vss sg13_lv_nmos w=2u l=0.13u
-xfz   gf  force_enb vss  vss sg13_lv_nmos w=1u l=0.13u
+* inside the loop and vc2's is not. With force_en low the bias, the pairs, the output stage
+* and the switches are off. Only fo's hold onto vforce conducts. A footer under the sink cuts
+* the leakage the hold would carry out of the DAC string, which then stays within 1.1 mV of
+* its own level at 125 C instead of sagging by up to 114 mV (pump-force-idle-sag.md).
+
+* switch drivers
+* force_en is buffered here, so the logic drives one gate. Each switch type has its own
+* inv_4, so the two open within 0.4 ns of each other at tt, where one inv_1 on force_enb left
+* the PMOS switches on for 4 ns at slow with the sink still drawing (design review U2).
+xfia  fea force_en vdd vss sg13g2_inv_1
+xfib  feo fea      vdd vss sg13g2_inv_1
+xfgn  gn  fea      vdd vss sg13g2_inv_4                    $ 400 um of NMOS switch gates
+xfgp  gp  feo      vdd vss sg13g2_inv_4                    $ 650 um of PMOS switch gates
+xfs   gf  feo  gl   vss sg13_lv_nmos w=2u l=0.13u
+xfz   gf  fea  vss  vss sg13_lv_nmos w=1u l=0.13u
 
 * bias lines
 xfbp  pf  gf       vss vss sg13_lv_nmos w=5u l=6u m=2      $ 25 uA
 xfpd  pf  pf       vdd vdd sg13_lv_pmos w=10u l=1u m=2
-xfpu  pf  force_en vdd vdd sg13_lv_pmos w=1u l=0.13u       $ PMOS line up while idle
+xfpu  pf  feo      vdd vdd sg13_lv_pmos w=1u l=0.13u       $ PMOS line up while idle
 xfbc  pc  gf       vss vss sg13_lv_nmos w=5u l=6u          $ 12.5 uA
 xfcd  pc  pc       vdd vdd sg13_lv_pmos w=5u l=2u          $ top sources at 0.18 to 0.28 V Vsd
 xfbn  nc  pf       vdd vdd sg13_lv_pmos w=10u l=1u         $ 12.5 uA
@@ -169,22 +183,30 @@ xfmb  fnb fd       vss vss sg13_lv_nmos w=8u l=4u m=2
 * The sink ramps in through xfrk over about 0.3 us, so the pairs pull fx down from vdd
 * before it draws its full current; at enable it would otherwise pull the filter down by
 * 0.35 V. While idle, fx is held at vdd and fo at vforce, so both switches see a reverse
-* gate bias and leak under 70 nA into the filter at 125 C.
+* gate bias and leak under 70 nA into the filter at 125 C. fo is held through a
+* transmission gate: an NMOS alone let fo rise 0.38 V above vc2 at 0.85 V after a release,
+* and the PMOS switches then leaked 0.3 pC into C2 (pump-release-output-drift.md).
 xfo   fo  fx       vdd vdd sg13_lv_pmos w=4u l=0.5u m=100  $ Vsg 0.5 to 0.65 V puts fx mid-window
-xfk   fo  gk       vss vss sg13_lv_nmos w=10u l=1u m=14    $ sink, 1.6 to 2.2 mA
+xfk   fo  gk       fs  vss sg13_lv_nmos w=10u l=1u m=14    $ sink, 1.6 to 2.2 mA
+xfkf  fs  gs       vss vss sg13_lv_nmos w=10u l=0.13u m=14 $ footer off while idle, 0.13 um leaked least
+xfrf  feo gs       vss rhigh w=0.5u l=22u                  $ 60 kOhm, straight from feo +1.28 pC at slow
 xfrk  gf  gk       vss rhigh w=0.5u l=22u                  $ 60 kOhm on 5.3 pF
 xfck  gk  vss      cap_cmim w=52u l=52u                    $ 4 pF swamps xfk's Cgd, so output steps leave gk alone
-xfkz  gk  force_enb vss vss sg13_lv_nmos w=1u l=0.13u
-xfxu  fx  force_en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xfkp  fo  force_enb vforce vss sg13_lv_nmos w=1u l=0.13u
+xfkz  gk  fea      vss vss sg13_lv_nmos w=1u l=0.13u
+xfxu  fx  feo      vdd vdd sg13_lv_pmos w=4u l=0.13u       $ 1 um left +0.12 pC at 0.85 V, slow
+xfkp  fo  fea      vforce vss sg13_lv_nmos w=2u l=0.13u
+xfkq  fo  feo      vforce vdd sg13_lv_pmos w=2u l=0.13u
 xfrz  fx  fz       vss rppd w=2u l=11u                     $ zero near 17 MHz
 xfc   fz  fo       cap_cmim w=63u l=63u                    $ 6 pF Miller
 
 * switches
-xfn1  vctrl force_en  fo vss sg13_lv_nmos w=10u l=0.13u m=8
-xfp1  vctrl force_enb fo vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=16
-xfn2  vc2   force_en  fo vss sg13_lv_nmos w=10u l=0.13u m=32    $ outside the loop: four times vctrl's
-xfp2  vc2   force_enb fo vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=64
+* The PMOS switches are 1.6 times the NMOS width, where the charge each type leaves on the
+* filter as it opens cancels best over the window: equal widths left -0.28 pC at fast and
+* twice the width +0.28 pC (design review U8, pump-release-switch-balance.md).
+xfn1  vctrl gn fo vss sg13_lv_nmos w=10u l=0.13u m=8
+xfp1  vctrl gp fo vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=13
+xfn2  vc2   gn fo vss sg13_lv_nmos w=10u l=0.13u m=32    $ outside the loop: four times vctrl's
+xfp2  vc2   gp fo vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=52
 
 * ---- estimated wire loads ----------------------------------------------------
 cw_nr1   nr1   vss 4f
@@ -231,7 +253,10 @@ cw_ef    ef    vss 2f
 cw_cu    cu    vss 2f
 cw_eb    eb    vss 2f
 cw_x     x     vss 3f
-cw_feb   force_enb vss 12f   $ 50 um to both PMOS switches
+cw_gn    gn    vss 12f   $ 50 um to both NMOS switches
+cw_gp    gp    vss 12f   $ 50 um to both PMOS switches
+cw_fea   fea   vss 3f
+cw_feo   feo   vss 3f
 cw_gf    gf    vss 10f
 cw_pf    pf    vss 10f
 cw_pc    pc    vss 5f
@@ -247,6 +272,8 @@ cw_fx    fx    vss 8f
 cw_fo    fo    vss 12f
 cw_fz    fz    vss 3f
 cw_gk    gk    vss 3f
+cw_fs    fs    vss 8f
+cw_gs    gs    vss 4f
 cw_vctrl vctrl vss 10f   $ to the filter
 cw_vc2   vc2   vss 10f   $ to C2
 cw_k0    icp0  vss 5f    $ code and control lines from the logic

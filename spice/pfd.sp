@@ -28,6 +28,7 @@ cw_qd   qd   vss 4f
 cw_qdn  qdn  vss 4f
 cw_nr   nr   vss 3f
 cw_rstb rstb vss 6f    $ to both flip-flops
+cw_rst  rst  vss 5f    $ from the logic
 cw_up   up   vss 8f    $ to the pump
 cw_upb  upb  vss 8f
 cw_dn   dn   vss 8f

@@ -192,3 +192,79 @@ def test_window_mean_refuses_a_garbled_record():
         lm.window_mean([6.1e-9, 6.2e-9, 7e-9], [0.6, 0.6], 6e-9, 7.5e-9)
     with pytest.raises(MeasureError):
         lm.window_mean([6.1e-9, 6.2e-9, 7e-9], [0.6, np.nan, 0.6], 6e-9, 7.5e-9)
+
+
+# -----------------------------------------------------------------------------
+# Release cycle
+# -----------------------------------------------------------------------------
+
+def forced_edges(periods=400, behind=3.05e-9):
+    """Reference rising edges and the divider's edges under force: `behind` the reference on
+    average, moved by the MASH residue in oscillator periods."""
+    ratio = NINT + WORD / 2**24
+    moduli = mash.m_sequence(WORD, NINT, periods)
+    residue = np.concatenate(([0.0], np.cumsum(moduli - ratio)))
+    residue -= residue.mean()
+    ref = 1e-9 + np.arange(periods + 1) * TREF
+    div = ref + behind + residue * TREF / ratio
+    return ref, div
+
+
+def test_release_margin_known_answer():
+    ref = np.arange(40) * TREF
+    div = ref + 3.05e-9
+    assert lm.release_margin(div, ref, 12 * TREF + 4e-9) == pytest.approx(3.05e-9, abs=1e-15)
+    assert lm.release_margin(div, ref, 12 * TREF + 2e-9) == pytest.approx(3.05e-9 - TREF, abs=1e-15)
+
+
+def test_release_margin_reads_a_leading_edge_negative():
+    ref = np.arange(40) * TREF
+    div = ref + 3.05e-9
+    div[12] = ref[12] + 4.3e-9
+    margin = lm.release_margin(div, ref, 12 * TREF + 4e-9)
+    assert margin == pytest.approx(4.3e-9 - TREF, abs=1e-15)
+    assert margin < 0
+
+
+def test_release_margin_is_not_symmetric_in_its_records():
+    ref = np.arange(40) * TREF
+    div = ref + 1.2e-9
+    release = 12 * TREF + 4e-9
+    assert lm.release_margin(div, ref, release) == pytest.approx(1.2e-9, abs=1e-15)
+    assert lm.release_margin(ref, div, release) == pytest.approx(-1.2e-9, abs=1e-15)
+
+
+def test_release_margin_of_a_truncated_record_fails():
+    ref = np.arange(40) * TREF
+    div = ref + 3.05e-9
+    release = 12 * TREF + 4e-9
+    with pytest.raises(MeasureError):
+        lm.release_margin(div[:13], ref, release)
+    with pytest.raises(MeasureError):
+        lm.release_margin(div, ref[:14], release)
+    with pytest.raises(MeasureError):
+        lm.release_margin(np.delete(div, 13), ref, release)
+
+
+def test_release_cycle_skips_a_divider_edge_past_the_release():
+    ref, div = forced_edges()
+    falls = ref[:-3] + TREF / 2
+    late = np.nonzero(div[:-3] > falls)[0]
+    assert late.size > 0
+    k = int(late[0])
+    release, margin = lm.release_cycle(div, ref, falls[k:], 0.7e-9)
+    assert release > falls[k]
+    assert margin >= 0.7e-9
+    assert lm.release_margin(div, ref, falls[k]) < 0
+
+
+def test_release_cycle_takes_the_first_candidate_that_clears():
+    ref, div = forced_edges()
+    falls = ref[:-3] + TREF / 2
+    margins = np.array([lm.release_margin(div, ref, fall) for fall in falls])
+    want = int(np.argmax(margins >= 0.7e-9))
+    assert lm.release_cycle(div, ref, falls, 0.7e-9) == (pytest.approx(falls[want]), pytest.approx(margins[want]))
+    close = ref + 0.5e-9
+    with pytest.raises(MeasureError):
+        lm.release_cycle(close, ref, close[:-3] + 1e-9, 0.7e-9)
+    assert lm.release_cycle(close, ref, close[:-3] + 1e-9, 0.4e-9)[1] == pytest.approx(0.5e-9, abs=1e-15)

@@ -246,10 +246,31 @@ def edges_every_cycle(first_lead, count=4, start=3.0e-9):
 
 def test_reference_starts_one_cycle_before_the_release():
     div = edges_every_cycle(2.0e-9)
-    periodic, measured = loop_b.plan_reference(div, 6, div[0] + 6 * TREF, 2.0e-9)
+    periodic, measured, margin = loop_b.plan_reference(div, 6, div[0] + 6 * TREF, 2.0e-9)
     assert measured == pytest.approx(51e-9)
     assert periodic == pytest.approx(3e-9)
     assert measured - loop_b.RELEASE == pytest.approx(periodic + TREF / 2)
+    assert margin == pytest.approx(2.0e-9)
+
+
+@pytest.mark.parametrize("after, fits", [(0.75e-9, False), (0.85e-9, True), (2.6e-9, True)])
+def test_reference_keeps_the_release_margin(after, fits):
+    """The first divider edge after the release, given past pass 1's end, must lie
+    RELEASE_MIN and RELEASE_GUARD behind the reference edge that opens its cycle."""
+    div = edges_every_cycle(2.0e-9, count=1)
+    opening = 3e-9 + TREF
+    if fits:
+        plan = loop_b.plan_reference(div, 6, div[0] + 6 * TREF, 2.0e-9, opening + after)
+        assert plan[2] == pytest.approx(after)
+    else:
+        with pytest.raises(loop_b.sr.BenchError):
+            loop_b.plan_reference(div, 6, div[0] + 6 * TREF, 2.0e-9, opening + after)
+
+
+def test_reference_refuses_a_plan_without_the_edge_after_the_release():
+    div = edges_every_cycle(2.0e-9, count=1)
+    with pytest.raises(loop_b.sr.BenchError):
+        loop_b.plan_reference(div, 6, div[0] + 6 * TREF, 2.0e-9)
 
 
 def test_reference_refuses_a_divider_edge_after_the_release():
@@ -270,6 +291,91 @@ def test_reference_refuses_a_release_before_the_first_edge():
     div = edges_every_cycle(2.0e-9)
     with pytest.raises(loop_b.sr.BenchError):
         loop_b.plan_reference(div, 5, div[0] + 5 * TREF, 2.0e-9)
+
+
+def locked_pass_one(cycles, offset, count=2, first=6.7e-9):
+    """Pass-1 edges of a divider locked at `offset` behind a periodic reference, the MASH
+    from its start count `cycles`: (divider edges, oscillator edges)."""
+    word, nint = 3172232, 25
+    tvco = TREF / (nint + word / 2**24)
+    lead = offset + loop_b.residue(word, nint, cycles + 1, count, cycles) * tvco
+    div = first - lead[0] + TREF * np.arange(count) + lead
+    return div, tvco * np.arange(int(div[-1] / tvco) + 40)
+
+
+def test_release_cycle_skips_a_divider_edge_too_close_behind():
+    """From start count 1053 the divider edge after the first candidate release lies
+    0.63 ns ahead of the mean lead, the next one 0.90 ns behind it."""
+    start = {"word": 3172232, "nint": 25, "mash_cycles": 1053, "offset_ns": 1.4}
+    div, vco = locked_pass_one(1053, 1.4e-9)
+    tvco = TREF / (25 + 3172232 / 2**24)
+    after = loop_b.residue(3172232, 25, 1053 + 1, 3, 1053) * tvco + 1.4e-9
+    assert after[1] < loop_b.RELEASE_MIN + loop_b.RELEASE_GUARD < after[2]
+    first, _, (periodic, measured, margin) = loop_b.choose_cycles(div, vco, start)
+    assert first == 7
+    assert margin == pytest.approx(after[2], abs=2e-12)
+    assert measured - periodic == pytest.approx(6 * TREF)
+
+
+def test_release_cycle_refused_when_no_candidate_keeps_the_margin():
+    """One pass-1 edge leaves one candidate: taken at a 2 ns lead, refused at 1.4 ns."""
+    start = {"word": 3172232, "nint": 25, "mash_cycles": 1053, "offset_ns": 2.0}
+    div, vco = locked_pass_one(1053, 2.0e-9, count=1)
+    assert loop_b.choose_cycles(div, vco, start)[0] == 6
+    start["offset_ns"] = 1.4
+    div, vco = locked_pass_one(1053, 1.4e-9, count=1)
+    with pytest.raises(loop_b.sr.BenchError):
+        loop_b.choose_cycles(div, vco, start)
+
+
+# ---- the release's margin ------------------------------------------------------------
+
+REF_EDGES = 3e-9 + TREF * np.arange(8)
+RELEASE   = REF_EDGES[1] + TREF / 2
+
+
+def divider_after(first, count=4):
+    """Divider edges one a reference cycle, the first after the release at `first`, and one
+    before the release."""
+    return np.concatenate(([REF_EDGES[1] + 2e-9], first + TREF * np.arange(count)))
+
+
+def test_margin_is_the_time_behind_the_opening_reference_edge():
+    div = divider_after(REF_EDGES[2] + 1.3e-9)
+    assert loop_b.release_margin(REF_EDGES, div, RELEASE) == pytest.approx(1.3e-9, abs=1e-15)
+
+
+def test_margin_reads_each_case_apart():
+    near = loop_b.release_margin(REF_EDGES, divider_after(REF_EDGES[2] + 0.4e-9), RELEASE)
+    far = loop_b.release_margin(REF_EDGES, divider_after(REF_EDGES[2] + 3.1e-9), RELEASE)
+    assert near == pytest.approx(0.4e-9, abs=1e-15)
+    assert far == pytest.approx(3.1e-9, abs=1e-15)
+    assert near < loop_b.RELEASE_MIN <= far
+
+
+def test_margin_takes_the_last_reference_edge_before_a_late_divider_edge():
+    div = divider_after(REF_EDGES[3] + 0.9e-9)
+    assert loop_b.release_margin(REF_EDGES, div, RELEASE) == pytest.approx(0.9e-9, abs=1e-15)
+
+
+def test_leading_divider_edge_is_negative_and_fails():
+    div = divider_after(REF_EDGES[2] - 0.5e-9)
+    margin = loop_b.release_margin(REF_EDGES, div, RELEASE)
+    assert margin == pytest.approx(-0.5e-9, abs=1e-15)
+    assert margin < loop_b.RELEASE_MIN
+
+
+def test_margin_refuses_a_truncated_record():
+    div = divider_after(REF_EDGES[2] + 1.3e-9)
+    with pytest.raises(MeasureError):
+        loop_b.release_margin(REF_EDGES, div[:1], RELEASE)
+    with pytest.raises(MeasureError):
+        loop_b.release_margin(REF_EDGES[:2], div, RELEASE)
+    leading = divider_after(REF_EDGES[2] - 0.5e-9)
+    with pytest.raises(MeasureError):
+        loop_b.release_margin(REF_EDGES[:2], leading, RELEASE)
+    with pytest.raises(MeasureError):
+        loop_b.release_margin(REF_EDGES, np.array([div[0], np.nan, div[2]]), RELEASE)
 
 
 # ---- the operating point's temperature sweep ------------------------------------------

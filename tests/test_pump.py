@@ -364,3 +364,150 @@ def test_gain_agreement_in_either_direction():
         pumpdc.gain_agreement(0.9, 0.0)
     with pytest.raises(sr.BenchError):
         pumpdc.gain_agreement(float("nan"), 0.9)
+
+
+# ---- charge at the release ---------------------------------------------------
+
+T_EDGE, T_FALL = 20e-9, 21.5e-9
+
+
+def release_current(pulses, stop=T_FALL + 0.6e-6):
+    """A current of rectangular (start, end, amps) pulses, each edge 1 fs long, sampled at its
+    edges and on a 5 ns grid, as ngspice's record of the filter's current would be. The edges
+    add amps x 1 fs to each pulse, a millionth of the charges below."""
+    edges = [t for start, end, _ in pulses for t in (start - 1e-15, start, end, end + 1e-15)]
+    t = np.unique(np.concatenate((np.arange(0, stop, 5e-9), edges, [stop])))
+    i = np.zeros_like(t)
+    for start, end, amps in pulses:
+        i[(t >= start) & (t <= end)] += amps
+    return t, i
+
+
+# early kick 1 to 3 ns after the fall, a tail from 50 to 150 ns, and charge outside the window
+PULSES = [(5e-9, 8e-9, 3e-6), (T_FALL + 1e-9, T_FALL + 3e-9, -150e-6), (T_FALL + 50e-9, T_FALL + 150e-9, 0.2e-6),
+          (T_FALL + 0.52e-6, T_FALL + 0.55e-6, 10e-6)]
+
+
+def test_release_charge_of_a_known_record():
+    t, i = release_current(PULSES)
+    total, late = pumpdc.release_charge(t, i, T_EDGE, T_FALL)
+    assert total == pytest.approx(-300e-15 + 20e-15, abs=1e-18)
+    assert late == pytest.approx(20e-15, abs=1e-18)
+
+
+def test_release_charge_scales_and_keeps_its_sign():
+    t, i = release_current(PULSES)
+    total, late = pumpdc.release_charge(t, 2 * i, T_EDGE, T_FALL)
+    assert (total, late) == pytest.approx((-560e-15, 40e-15), abs=1e-18)
+    total, late = pumpdc.release_charge(t, -i, T_EDGE, T_FALL)
+    assert (total, late) == pytest.approx((280e-15, -20e-15), abs=1e-18)
+
+
+def test_release_charge_splits_20_ns_after_force_en_falls():
+    # 1 uA from 15 to 25 ns after the fall: half of it is late
+    t, i = release_current([(T_FALL + 15e-9, T_FALL + 25e-9, 1e-6)])
+    assert pumpdc.release_charge(t, i, T_EDGE, T_FALL) == pytest.approx((10e-15, 5e-15), abs=1e-21)
+    # read from the edge at the drivers' inputs instead, 1.5 ns earlier, the split would move
+    assert pumpdc.release_charge(t, i, T_EDGE, T_EDGE)[1] == pytest.approx(6.5e-15, abs=1e-21)
+    # wholly before the split, and wholly after it
+    t, i = release_current([(T_FALL + 18e-9, T_FALL + 19.9e-9, 1e-6), (T_FALL + 20.1e-9, T_FALL + 21e-9, -1e-6)])
+    assert pumpdc.release_charge(t, i, T_EDGE, T_FALL) == pytest.approx((1e-15, -0.9e-15), abs=1e-21)
+
+
+def test_release_charge_ends_half_a_microsecond_after_the_fall():
+    t, i = release_current([(T_FALL + 0.45e-6, T_FALL + 0.55e-6, 1e-6)])
+    assert pumpdc.release_charge(t, i, T_EDGE, T_FALL) == pytest.approx((50e-15, 50e-15), abs=1e-21)
+
+
+def test_release_charge_refuses_a_truncated_or_garbled_record():
+    t, i = release_current(PULSES)
+    short = t < T_FALL + 0.4e-6
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_charge(t[short], i[short], T_EDGE, T_FALL)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_charge(t[t > T_EDGE + 1e-9], i[t > T_EDGE + 1e-9], T_EDGE, T_FALL)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_charge(t, i, T_FALL + 1e-9, T_FALL)
+    garbled = i.copy()
+    garbled[len(i) // 2] = float("nan")
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_charge(t, garbled, T_EDGE, T_FALL)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_charge(t[::-1], i[::-1], T_EDGE, T_FALL)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_charge(t, i[:-1], T_EDGE, T_FALL)
+
+
+def release_cases(values):
+    """(temp, level, charge, late charge) at every level and temperature, in that order."""
+    points = [(temp, level) for temp in pumpdc.RELEASE_TEMPS for level in pumpdc.LEVELS]
+    return [(temp, level, *value) for (temp, level), value in zip(points, values)]
+
+
+def test_release_worst_takes_the_largest_magnitude_in_either_order():
+    values = [(0.05e-12, 0.01e-12)] * 9
+    values[2] = (-0.21e-12, 0.004e-12)      # 0.85 V, -40 C: largest charge, negative
+    values[4] = (0.18e-12, -0.03e-12)       # 0.6 V, 27 C: largest late charge, negative
+    values[7] = (0.2e-12, 0.02e-12)
+    cases = release_cases(values)
+    for order in (cases, cases[::-1]):
+        total, late = pumpdc.release_worst(order, 9)
+        assert total == pytest.approx((0.21e-12, -0.21e-12, 0.85, -40.0))
+        assert late == pytest.approx((0.03e-12, -0.03e-12, 0.6, 27.0))
+    # the positive one wins when it is larger
+    values[7] = (0.22e-12, 0.02e-12)
+    for order in (release_cases(values), release_cases(values)[::-1]):
+        assert pumpdc.release_worst(order, 9)[0] == pytest.approx((0.22e-12, 0.22e-12, 0.6, 125.0))
+
+
+def test_release_worst_refuses_a_short_repeated_or_garbled_set():
+    cases = release_cases([(0.1e-12, 0.01e-12)] * 9)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_worst(cases[:8], 9)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_worst(cases[:8] + [cases[0]], 9)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_worst(cases[:8] + [(125.0, 0.85, float("nan"), 0.0)], 9)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_worst([], 0)
+
+
+def write_release(path, t, columns):
+    np.savetxt(path / "release0.txt", np.column_stack([x for column in columns for x in (t, column)]))
+    return path / "release0.txt"
+
+
+def test_release_records_add_both_filter_currents_and_find_the_fall(tmp_path):
+    t = np.linspace(0, 1e-6, 10001)
+    columns = []
+    for k in range(3):
+        fe = np.interp(t, [0, 20e-9 + k * 1e-9, 20.2e-9 + k * 1e-9, 1e-6], [1.2, 1.2, 0, 0])
+        columns += [1e-6 * (k + 1) * np.ones_like(t), -0.25e-6 * np.ones_like(t), fe]
+    found = pumpdc.release_records(write_release(tmp_path, t, columns), 1.2)
+    assert sorted(found) == sorted(pumpdc.LEVELS)
+    for k, level in enumerate(pumpdc.LEVELS):
+        t_read, i, fall = found[level]
+        assert i == pytest.approx(1e-6 * (k + 1) - 0.25e-6)
+        assert fall == pytest.approx(20.1e-9 + k * 1e-9, abs=1e-15)
+
+
+def test_release_records_refuse_a_force_en_that_never_falls_or_falls_twice(tmp_path):
+    t = np.linspace(0, 1e-6, 1001)
+    high = 1.2 * np.ones_like(t)
+    twice = np.interp(t, [0, 20e-9, 21e-9, 40e-9, 41e-9, 60e-9, 61e-9, 1e-6], [1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
+    for fe in (high, twice):
+        path = write_release(tmp_path, t, [np.zeros_like(t), np.zeros_like(t), fe] * 3)
+        with pytest.raises(sr.BenchError):
+            pumpdc.release_records(path, 1.2)
+    path = write_release(tmp_path, t, [np.zeros_like(t)] * 8)
+    with pytest.raises(sr.BenchError):
+        pumpdc.release_records(path, 1.2)
+
+
+def test_hold_records_read_the_printed_lines_only():
+    log = ("Note: op\nhold -40 0.35 -4.5e-05 1.5e-10\nhold 27 0.6\n"
+           "hold 125 0.85 -4.7e-05 2.4e-08\n")
+    found = pumpdc.hold_records(log)
+    assert sorted(found) == [(-40.0, 0.35), (125.0, 0.85)]
+    assert found[-40.0, 0.35] == pytest.approx((4.5e-05, -1.5e-10))
+    assert found[125.0, 0.85] == pytest.approx((4.7e-05, -2.4e-08))

@@ -16,17 +16,22 @@ The crossings are run at the following conditions.
 
 ## 2. Rows at the crossings
 
-The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Mon Dec 21 05:39:43 UTC 2026, the last invocation being `python3 benches/crossings.py -j 2 --bench vco --crossing slow_cold --crossing fast_slow_passives`; each log under build/crossings names its own times. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
+The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Tue Dec 22 06:49:42 UTC 2026, the last invocation being `python3 benches/crossings.py -j 2 --bench pumpdc --bench pumpstep --bench pump`; each log under build/crossings names its own times. The rows of lvlshift, cml23, buffer, powerup, divtrans and vco come from runs before the last invocation, whose logs are no longer under build/crossings, and are carried from the table written then. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
 
 | Bench | Row | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
 | lvlshift | lvlshift_mod_delay | at most 300 ps | 125.833 ps (met) | 96.8091 ps (met) | 111.14 ps (met) | 87.3201 ps (met) |
 | cml23 | cml23_count | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
-| pumpdc | cp_window | at most 10 % | 3.81336 % (met) | 5.81035 % (met) | 4.77522 % (met) | 5.65326 % (met) |
-| pumpdc | force_rout_vc2 | at most 100 Ohm | 150.703 Ohm (missed) | 112.693 Ohm (missed) | 108.06 Ohm (missed) | 101.49 Ohm (missed) |
-| pumpdc | force_rout_vctrl | at most 100 Ohm | 93.4373 Ohm (met) | 108.235 Ohm (missed) | 89.0699 Ohm (met) | 96.2179 Ohm (met) |
-| pumpdc | icp_r2_tracking | at most 3 % | 1.84902 % (met) | 1.07464 % (met) | 0.974725 % (met) | 1.49505 % (met) |
-| pump | ref_spur | at most -45 dBc | -57.3797 dBc (met) | -53.2036 dBc (met) | -52.9644 dBc (met) | -58.7047 dBc (met) |
+| pumpdc | cp_window | at most 10 % | 3.71684 % (met) | 4.39556 % (met) | 4.68503 % (met) | 4.1079 % (met) |
+| pumpdc | force_level_err | at most 5 mV | 0.771 mV (met) | 1.494 mV (met) | 0.712 mV (met) | 1.34 mV (met) |
+| pumpdc | force_rout_vc2 | at most 100 Ohm | 84.8456 Ohm (met) | 7.57726 Ohm (met) | 24.0181 Ohm (met) | 7.48219 Ohm (met) |
+| pumpdc | force_rout_vctrl | at most 100 Ohm | 0.0995577 Ohm (met) | 0.137931 Ohm (met) | 0.0971062 Ohm (met) | 0.0875757 Ohm (met) |
+| pumpdc | icp_r2_tracking | at most 3 % | 2.28487 % (met) | 1.36673 % (met) | 1.3838 % (met) | 0.79668 % (met) |
+| pumpstep | icp_gain_sustained | at most 5 % | 0.24332 % (met) | 0.0942175 % (met) | 0.466813 % (met) | 0.101105 % (met) |
+| pumpstep | icp_settle | at most 200 ns | 73.2824 ns (met) | 102.11 ns (met) | 78.2004 ns (met) | 87.1504 ns (met) |
+| pumpstep | release_charge | at most 0.3 pC | 0.0771139 pC (met) | 0.098985 pC (met) | 0.115705 pC (met) | 0.10585 pC (met) |
+| pumpstep | release_charge_late | at most 0.05 pC | 0.0209944 pC (met) | 0.0180514 pC (met) | 0.0122397 pC (met) | 0.0183799 pC (met) |
+| pump | ref_spur | at most -45 dBc | -56.4167 dBc (met) | -52.2545 dBc (met) | -51.8978 dBc (met) | -57.5545 dBc (met) |
 | buffer | buffer_duty | at most 2 % | 0.00033576 % (met) | 0.00119507 % (met) | 0.000944107 % (met) | 0.000277472 % (met) |
 | buffer | buffer_swing | at least 0.5 V | 0.84806 V (met) | 0.846426 V (met) | 0.870579 V (met) | 0.857253 V (met) |
 | powerup | npn_vce_powerup | at most 1.4 V | 1.22025 V (met) | 1.0993 V (met) | 1.23176 V (met) | 1.17657 V (met) |
@@ -40,15 +45,7 @@ The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Mon Dec 21 05:39:43 
 
 ## 3. Failures
 
-The following runs failed or missed a row.
-
-| Crossing | Bench | Result |
-|---|---|---|
-| fast_hot_low | pumpdc | force_rout_vctrl missed: 108.235 Ohm against at most 100 |
-| fast_hot_low | pumpdc | force_rout_vc2 missed: 112.693 Ohm against at most 100 |
-| fast_slow_passives | pumpdc | force_rout_vc2 missed: 101.49 Ohm against at most 100 |
-| slow_cold | pumpdc | force_rout_vc2 missed: 150.703 Ohm against at most 100 |
-| slow_fast_passives | pumpdc | force_rout_vc2 missed: 108.06 Ohm against at most 100 |
+No bench failed and no row was missed in the runs listed above.
 
 ## 4. Other figures
 
@@ -79,28 +76,47 @@ The benches also printed the following figures, which no row judges.
 | powerup | off_current_ua | 473.52 | 484.29 | 521.31 | 536.77 |
 | powerup | osc_start_ns | 478.45 | 470.6 | 447.42 | 477.72 |
 | powerup | osc_swing_vppd | 0.53159 | 0.68814 | 0.79163 | 0.53549 |
-| pump | dummy_err_mv | 30.748 | 38.281 | 29.057 | 24.259 |
+| pump | dummy_err_mv | 10.647 | 27.941 | 13.874 | 17.072 |
 | pump | icp_code_035 | 13 | 13 | 13 | 13 |
 | pump | icp_code_060 | 13 | 13 | 13 | 13 |
 | pump | icp_code_085 | 15 | 15 | 15 | 15 |
-| pump | phase_offset_ns | 2.0534 | 1.8537 | 1.9754 | 1.8702 |
-| pump | pump_idd_ma | 0.48649 | 0.59749 | 0.586 | 0.50638 |
-| pump | ref_spur_035_dbc | -61.633 | -58.011 | -57.484 | -62.588 |
-| pump | ref_spur_060_dbc | -59.889 | -55.763 | -55.244 | -61.225 |
-| pump | ref_spur_085_dbc | -57.38 | -53.204 | -52.964 | -58.705 |
-| pump | vc2_drift_mv | 3.5863 | 4.4419 | 3.3059 | 0.90086 |
-| pump | vctrl_lock_v | 0.5676 | 0.62242 | 0.59044 | 0.60353 |
-| pumpdc | bleed_ratio | 0.28784 | 0.22714 | 0.26223 | 0.24052 |
-| pumpdc | force_settle_ns | 408.49 | 235.69 | 166.22 | 169.14 |
-| pumpdc | icp_r2_unit_125_mv | 74.738 | 75.47 | 75.336 | 76.121 |
-| pumpdc | icp_r2_unit_m40_mv | 73.613 | 74.194 | 74.269 | 74.865 |
-| pumpdc | icp_r2_unit_mv | 73.613 | 75.47 | 74.667 | 74.896 |
-| pumpdc | icp_ua | 169.53 | 206.15 | 207.99 | 170.9 |
-| pumpdc | pump_idd_force_ma | 1.3576 | 1.6381 | 1.6314 | 1.3917 |
+| pump | phase_offset_ns | 2.0178 | 1.9486 | 1.9786 | 1.9655 |
+| pump | pump_idd_ma | 0.59768 | 0.71091 | 0.71501 | 0.61681 |
+| pump | ref_spur_035_dbc | -61.26 | -56.84 | -56.553 | -61.999 |
+| pump | ref_spur_060_dbc | -59.065 | -54.954 | -54.376 | -60.036 |
+| pump | ref_spur_085_dbc | -56.417 | -52.255 | -51.898 | -57.554 |
+| pump | vc2_drift_mv | 1.1376 | 1.0849 | 1.7526 | 1.2705 |
+| pump | vctrl_lock_v | 0.58334 | 0.58757 | 0.59044 | 0.58369 |
+| pumpdc | bleed_ratio | 0.24924 | 0.25124 | 0.24825 | 0.25526 |
+| pumpdc | force_level_worst_temp_c | 125 | 125 | 125 | 125 |
+| pumpdc | force_level_worst_v | 0.85 | 0.85 | 0.85 | 0.85 |
+| pumpdc | force_settle_ns | 218.58 | 175.16 | 163.44 | 210.62 |
+| pumpdc | icp_r2_unit_125_mv | 74.455 | 75.032 | 75.069 | 75.597 |
+| pumpdc | icp_r2_unit_m40_mv | 73.286 | 73.975 | 73.962 | 74.638 |
+| pumpdc | icp_r2_unit_mv | 73.286 | 75.032 | 74.38 | 74.711 |
+| pumpdc | icp_ua | 168.78 | 204.96 | 207.19 | 170.47 |
+| pumpdc | pump_idd_force_ma | 2.0816 | 2.9202 | 2.7093 | 2.4054 |
 | pumpdc | vforce_000_v | 0.29809 | 0.30136 | 0.30279 | 0.29809 |
 | pumpdc | vforce_063_v | 0.9237 | 0.92203 | 0.93366 | 0.92434 |
 | pumpdc | vforce_dnl_mv | 1.528 | 1.639 | 0.636 | 0.461 |
 | pumpdc | vforce_err_mv | 6.297 | 7.966 | 4.767 | 5.664 |
+| pumpstep | icp_bleed_ua | 42.067 | 51.527 | 51.437 | 43.515 |
+| pumpstep | icp_down_ua | 179.33 | 207.33 | 215.08 | 176.94 |
+| pumpstep | icp_gain_alternating | 0.89999 | 1.0831 | 1.097 | 0.90218 |
+| pumpstep | icp_gain_sustained | 0.90218 | 1.0841 | 1.1021 | 0.90309 |
+| pumpstep | icp_settle_14_16_ns | 73.282 | 102.11 | 78.2 | 87.15 |
+| pumpstep | icp_settle_16_14_ns | 54.134 | 53.035 | 36.75 | 51.041 |
+| pumpstep | icp_settle_bleed_ns | 73.282 | 102.11 | 78.2 | 87.15 |
+| pumpstep | icp_settle_down_ns | 25.146 | 33.038 | 24.884 | 27.516 |
+| pumpstep | icp_settle_release_ns | 9.774 | 51.888 | 8.5114 | 25.843 |
+| pumpstep | icp_settle_up_ns | 38.957 | 50.105 | 40.029 | 43.805 |
+| pumpstep | icp_up_ua | 168.78 | 204.91 | 207.2 | 170.47 |
+| pumpstep | release_charge_late_signed_pc | 0.020994 | 0.018051 | -0.01224 | 0.01838 |
+| pumpstep | release_charge_late_worst_temp_c | 125 | 125 | 125 | 125 |
+| pumpstep | release_charge_late_worst_v | 0.85 | 0.6 | 0.35 | 0.35 |
+| pumpstep | release_charge_signed_pc | -0.077114 | -0.098985 | -0.11571 | -0.10585 |
+| pumpstep | release_charge_worst_temp_c | 125 | 125 | 125 | 125 |
+| pumpstep | release_charge_worst_v | 0.35 | 0.35 | 0.35 | 0.35 |
 | vco | bank_step_max_lsb | 1.0339 | 1.0257 | 1.019 | 1.0693 |
 | vco | kvco_mhz_v | 95.18 | 112.18 | 108.98 | 92.601 |
 | vco | power_mw | 13.377 | 13.398 | 14.173 | 14.437 |

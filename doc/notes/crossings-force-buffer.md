@@ -15,5 +15,10 @@ Cause: not examined further at the crossings. The note pump-force-buffer gives t
 one-stage buffer, 1/Gm, which is 93 Ohm at 1 mA and 125 C before a switch adds its
 on-resistance, so the hot crossing misses even with fast devices.
 
-Fix: none yet. The case is reported to the pump's owner and stays listed under the
-two rows already open in signoff/pending; the crossings run keeps it in its table.
+Fix: the two-stage force buffer (pump-force-buffer.md) replaced the one-stage buffer. With
+it, and with the release's switch sizes of 2026-12-22 (pump-release-switch-balance.md),
+pumpdc at the four crossings read force_rout_vctrl at most 0.14 Ohm and force_rout_vc2 at
+most 84.9 Ohm (slow_cold), so both rows are met there (`python3 benches/crossings.py -j 2
+--bench pumpdc --bench pumpstep --bench pump`, runs in build/crossings, doc/crossings.md).
+The slow_cold figure for vc2 keeps only 15 % of margin, since the PMOS switches were
+narrowed from twice to 1.6 times the NMOS width.

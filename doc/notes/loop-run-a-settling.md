@@ -50,6 +50,7 @@ two-edge figure by about 0.35 ppm rms.
 |---|---|---|---|
 | 1 | the bench as it stands, 5 us of settling | 1.320 | build/lead/loop_a-slow |
 | 2 | 6 us of settling, 14 % more run time | 1.230 | build/lead/loop_a6-slow |
+| 3 | bleed steered into dum while forcing, force switches driven and balanced, idle footer, C2 at 112 pF (lpf-zero-at-slow.md); 5 us of settling | 0.235 | build/s22/loopa_slow |
 
 Two copies of attempt 1's deck, run to 3 us, tested the new parts of the pump: with the
 dummy trim's source and sink removed (build/lead/v1), and with the bleed on from the start
@@ -63,6 +64,11 @@ The phase's frequency error over 1 to 2 us fell from -137 to -110 and -86 ppm, a
 follows C2 through R2 and hardly depends on the pump's gain, and the sequencer's pump code is
 not the lever for it.
 
-The bench keeps 5 us, and the row lock stands unmet at slow in
-the pending list with these attempts. The loop model's bandwidth rows will show the
+The bench keeps 5 us. After attempts 1 and 2 the row lock stood unmet at slow in the
+pending list. Attempt 3 met it at 0.235 ppm, inside the 0.5 ppm aim, with release_margin_ns
+2.724 on the release chosen at 104.89 ns (run build/s22/loopa_slow, 782 CPU-seconds of
+ngspice), and the row left the pending list. Run A now releases on the first of eight falling
+reference edges from 100 ns whose next divider edge, on the first pass's edges under force,
+lies at least 0.7 ns behind the reference edge that opens its cycle (design review U4, U12),
+and fails when the edge released on is under 0.7 ns or leads. The loop model's bandwidth rows will show the
 bandwidth at each corner.

@@ -81,3 +81,12 @@ single reference edges that the MASH leaves (0.3 to 0.8 ps rms above), which the
 as it stands. The cost is 1.46 to 1.53 times the transient iterations of reltol 1e-3 at
 the same corner (554 000 against 380 000 at fast, 510 000 against 334 000 at slow), so run A
 takes about 40 minutes a corner.
+
+**Fourth review (U10).** With the release mended and C2 at 112 pF, run A at slow reads 0.235
+ppm (run build/s22/loopa_slow), so the step's tail and the release kick were what the row read
+at slow. The wander of about +-0.5 ps in steps of up to 0.9 ps that the review saw from 4 us
+on was not rerun at a tighter reltol in this work: the copies made for it (reltol 1e-4 over a
+short stretch) were lost with their machine before they were read. Whether those steps are
+the simulator's charge error or a circuit's is therefore not shown, and the question stays
+open as a pending finding (find_runa_wander_cause).
+

@@ -62,3 +62,7 @@ with the oscillator at 0.58 V peak to peak differential), against 2.9 ns at tt w
 earlier start in the CI rehearsal. With the tail references held as well, slow's first edge
 came at 12.0 ns (run runb-s4). Pass 1 therefore runs to 20 ns, so that it holds two divider
 edges at tt and slow, and the measured cycles start after 18 ns.
+
+**Later.** Since the wire load on the PFD's `rst` was restored, the PFD's nodes, which the
+operating point solves, start from a node set of the PFD's cleared state
+(loop-runb-pfd-node-set.md).

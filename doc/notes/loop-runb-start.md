@@ -35,15 +35,18 @@ In both passes the divider's first edges come before any reference edge. Without
 PFD's down flip-flop is then set and stays set, and the PFD pairs each divider edge with the
 next reference edge: the divider leading by about 6 ns, not the reference by 2 ns (the pump
 bench met the same state from its operating point, doc/notes/pump-pfd-initial-state.md). The
-PFD's `rst` is therefore held high with the force path and the bleed held off, as the
-start-up sequencer holds them. In pass 2 all three are released on the reference's falling
-edge 5.5 reference periods before the first measured edge. That falling edge lies between the
+PFD's `rst` is therefore held high with the force path, and the bleed is steered into the
+pump's dummy node, as the start-up sequencer holds them. In pass 2 the force path and `rst` are
+released, and the bleed is steered back to vctrl, on the reference's falling edge 5.5
+reference periods before the first measured edge. That falling edge lies between the
 divider edge the reference leads and the next reference edge, so the first pair after the
 release is that reference edge and the divider edge after it. The periodic reference starts
 one period before the release. The bench checks on pass 1's edges that the divider edge before
-the release comes before it, and that from the release on reference and divider edges
-alternate, and it checks the alternation again on pass 2's edges. The reference sits behind
-the 50 Ohm with 100 ps edges.
+the release comes before it, that from the release on reference and divider edges
+alternate, and that the first divider edge after the release lies at least 0.8 ns behind
+its reference edge (loop-runb-release-margin.md). It checks the alternation again on pass
+2's edges and fails if that first divider edge lies less than 0.7 ns behind. The reference
+sits behind the 50 Ohm with 100 ps edges.
 
 ## 4. Phase
 
@@ -52,7 +55,7 @@ With the loop locked, the divider-minus-reference time at edge n is the predicte
 Tvco x (S[n] - mean S), where S[n] sums m - N_int - x over the moduli counted up to edge n and
 the mean is the MASH's own over the cycles before the fixed count. The ten measured cycles
 start at the first divider edge around whose release (5.5 reference periods before it) the
-reference and the divider alternate.
+reference and the divider alternate with the release's margin.
 
 The first measured cycle is compared with that target after the run: its error includes the
 effect of the PFD pulsing in pass 2 and not in pass 1. In pass 1 the PFD is held cleared and
@@ -68,6 +71,7 @@ the force buffer holds vctrl at vforce; in pass 2 the PFD pulses normally from t
 | npn_vce_max_v, npn_veb_max_v | largest Vce and reverse Veb of every npn13G2 over the whole of pass 2 |
 | first_cycle_error_ns | the first cycle's divider-minus-reference time against its target (limit 0.2 ns) |
 | span_ns | spread of the ten cycles' divider-minus-reference times (at least 1 ns) |
+| release_margin_ns | pass 2's first divider edge after the release less the reference edge that opens its cycle, negative when the divider edge comes before any reference edge after the release (at least 0.7 ns) |
 
 A cycle's net charge is taken between samples 0.3 ns before consecutive reference edges:
 the whole vctrl and vc2 node capacitances times the change of vctrl and vc2, plus the charge

@@ -77,3 +77,15 @@ sequence (Epicycle-Tx architecture, section "Blocks, ports and budgets", Release
 In the last CI run before the change, the same bench on attempt 4, with the bleed on while
 forcing, printed 92.0, 131.6 and 68.1 Ohm at vctrl, 100.9, 144.4 and 73.4 Ohm at vc2, 1.51,
 1.32 and 1.73 mA, and 140.8, 365.8 and 144.7 ns at tt, slow and fast. Its level was not read.
+
+With the release mended (own switch drivers, PMOS switches 1.6 times the NMOS width, fo held
+by a transmission gate, the bleed steered into dum while forcing; pump-release-charge.md),
+the same bench printed the figures below (runs build/pump/pumpdc-tt, pumpdc-slow and
+pumpdc-fast, signoff sim, pumpdc). At the crossings the resistance at vc2 was 7.5 to
+84.8 Ohm, the largest at slow_cold (doc/crossings.md).
+
+| corner | force_level_err_mv | worst at | force_rout_vctrl_ohm | force_rout_vc2_ohm | pump_idd_force_ma | force_settle_ns |
+|---|---|---|---|---|---|---|
+| tt | 1.013 | 0.85 V, 125 C | 0.092 | 12.30 | 2.541 | 188.2 |
+| slow | 0.771 | 0.85 V, 125 C | 0.162 | 20.33 | 2.244 | 254.1 |
+| fast | 1.264 | 0.85 V, 125 C | 0.059 | 6.87 | 2.896 | 141.1 |

@@ -18,3 +18,8 @@ the plain control was kept.
 State: the kick stays. The 29 mV on C1 decays through R2 in about 30 ns and moves the
 oscillator's phase by about 30 ps; C2's final 1.5 mV (150 kHz, 48 ppm at 100 MHz/V) is taken
 up by the loop after release like any preset error.
+
+That kick came from the one-stage buffer of the time. The release of the two-stage buffer
+is bounded by the rows release_charge and release_charge_late, and it now puts at most
+0.142 pC into the filter in all and 0.021 pC after the first 20 ns at tt, slow, fast and the
+four crossings (pump-release-charge.md, doc/crossings.md).
