@@ -27,17 +27,19 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
-412fea6 with an empty HOME, 2026-12-22 from 02:39 UTC on 8 cores, on the schematics of the
+e4c36bb with an empty HOME, 2026-12-22 from 14:17 UTC on 8 cores (1316 s and 158.8
+CPU-minutes of benches, three configurations SIGNOFF OPEN, seven faults caught), on the schematics of the
 leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
 the points the row names. A row not met, or not run, stands in `signoff/pending` with its
 reason.
 
 | row | limit | figure (worst) | where | bench |
 |---|---|---|---|---|
-| lock_tt | at most 1 ppm | 0.172 ppm | tt | loop_a, run A |
-| lock | at most 1 ppm | 1.320 ppm at slow, not met (0.172 at tt, 0.429 at fast) | slow | loop_a, run A |
+| lock_tt | at most 1 ppm | 0.848 ppm (the plan's aim of 0.5 ppm missed at tt) | tt | loop_a, run A |
+| lock | at most 1 ppm | 0.848 ppm at tt (0.235 at slow, 0.266 at fast) | tt | loop_a, run A |
+| release_margin_ns (bench check, at least 0.7 ns) | | 2.724 ns at slow (2.725 at tt, 2.730 at fast) | slow | loop_a, run A |
 | lock_count | 0 | 0 at every corner | | loop_b, run B |
-| lock_correction | 0.75 to 1.33 | 0.966 at fast (0.969 at tt, 0.984 at slow) | fast | loop_b, run B |
+| lock_correction | 0.75 to 1.33 | 0.968 at fast (0.976 at tt, 0.989 at slow) | fast | loop_b, run B |
 | power | at most 90 mW | 58.6 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop_b, run B |
 | npn_vce / npn_veb | 1.4 V / 1.0 V | 1.280 V / 0 V | fast | loop_b, run B |
 | range_low | at most 3.0625 GHz | 2.9555 GHz | fast, -40 C | vco, nine points |
@@ -48,14 +50,16 @@ reason.
 | npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.295 V / 0 V | slow, -40 C | divider, nine points |
 | divider_mod_setup / divider_mod_hold (project rows) | at least 100 ps | 246 ps at slow, 125 C / 260 ps at fast, -40 C | | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
-| ref_spur | at most -45 dBc | -52.78 dBc | fast, lock at 0.85 V | pump, three corners (gain typed in, see below) |
-| ref_spur_mismatch | at most -45 dBc | -54.92 dBc | worst of 20 samples | pump, tt |
-| cp_window (project row) | at most 10 % | 4.48 % at fast | | pumpdc, three corners |
+| ref_spur | at most -45 dBc | -52.62 dBc | fast, lock at 0.85 V | pump, three corners (gain typed in, see below) |
+| ref_spur_mismatch | at most -45 dBc | -54.54 dBc | worst of 20 samples | pump, tt |
+| cp_window (project row) | at most 10 % | 4.46 % at fast | | pumpdc, three corners |
 | icp_r2_tracking (project row) | at most 3 % | 2.28 % at slow | | pumpdc, three corners |
-| force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 0.16 / 18.2 Ohm | slow | pumpdc, three corners |
-| force_level_err (project row) | at most 5 mV | 1.32 mV | fast, 0.85 V, 125 C | pumpdc, three corners |
-| icp_settle (project row) | at most 200 ns | 113 ns | slow, code 14 to 16 | pumpstep, three corners |
-| icp_gain_sustained (project row) | at most 5 % | 1.31 % (0.873 sustained, 0.885 alternating) | slow | pumpstep, three corners |
+| force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 0.17 / 20.3 Ohm | slow | pumpdc, three corners |
+| force_level_err (project row) | at most 5 mV | 1.28 mV | fast, 0.85 V, 125 C | pumpdc, three corners |
+| icp_settle (project row) | at most 200 ns | 112.9 ns | slow, code 14 to 16 | pumpstep, three corners |
+| icp_gain_sustained (project row) | at most 5 % | 1.42 % | slow | pumpstep, three corners |
+| release_charge (project row) | at most 0.3 pC | 0.141 pC (0.110 at tt, 0.079 at slow) | fast | pumpstep, three corners, nine points each |
+| release_charge_late (project row) | at most 0.05 pC | 0.0211 pC (0.0115 at tt, 0.0123 at fast) | slow | pumpstep, three corners, nine points each |
 | buffer_swing | at least 0.5 Vppd | 0.810 Vppd | slow, 125 C | buffer, nine points |
 | buffer_duty | at most 2 % | 0.0025 % | slow, 125 C | buffer, nine points |
 | buffer_duty_mismatch | at most 2 % | 0.679 % | worst of 20 samples | buffer, tt |
@@ -77,17 +81,25 @@ bleed is copied from the up source's diode, so the pump currents settle within 1
 0.1 us after a code step or the end of forcing (`doc/notes/pump-gate-line-settling.md`). A
 slow trim holds the dummy node at vctrl, so pulses widened together give the same charge per
 ns as pulses widened in turn (`doc/notes/pump-dummy-sustained-widening.md`). The PFD has a
-`rst` input. Run A, run B and the pump bench hold it with the force path and the bleed off,
-and release all three on the reference's falling edge, as the start-up sequencer will.
+`rst` input. Run A, run B and the pump bench hold it with the force path, while the bleed runs
+into the pump's dummy node, and at the release on the reference's falling edge they open the
+force path and `rst` and steer the bleed back onto vctrl, as the start-up sequencer will.
 
-The loop benches now count the oscillator at run B's time step with its control through the
-loop filter, which removed the 830 ppm between the counts and the whole loop
-(`doc/notes/loop-counts-offset.md`). Run B starts within about 0.06 ns of its predicted phase
-at every corner. Run A at slow now reads above 1 ppm. The counts chose band 26 with the lock
-at 0.515 V there, where the loop's settling tail is slower, and 6 us of settling read 1.23 ppm
-(run build/lead/loop_a6-slow, outside CI),
-so the row lock stands on the pending list with its attempts
-(`doc/notes/loop-run-a-settling.md`).
+The release no longer kicks the filter. The bleed is never switched off, the force switches
+are driven by one inv_4 for each type and balanced by width, and the idle buffer's sink has a
+footer, so the release puts at most the release_charge figure below into the filter, and at
+most the release_charge_late figure after the 20 ns at which the loop model takes over run A's
+state (`doc/notes/pump-release-charge.md`). The planted fault release_kick, the pump before
+that repair applied to a copy, fails release_charge_late. C2 is three plates of 37.5 pF
+(112 pF at tt), which moves the filter's zero up so that the step's tail clears run A's window
+at slow (`doc/notes/lpf-zero-at-slow.md`). Run A and run B choose the release cycle so that
+the first divider edge after it lies at least 0.7 ns behind its reference edge, print that
+margin as release_margin_ns, and fail under it.
+
+The loop benches count the oscillator at run B's time step with its control through the loop
+filter (`doc/notes/loop-counts-offset.md`). Run B starts within about 0.06 ns of its predicted
+phase at every corner, and its operating point now starts the PFD from a node set of its
+cleared state, with the 5 fF wire load on `rst` in place (`doc/notes/loop-runb-pfd-node-set.md`).
 
 The buffer rows now run at the band nearest 3.125 GHz at each point (band 18 at tt, 10 at
 fast, 24 or 25 at slow), and the oscillator bench reads each band over three settled cycles
@@ -125,7 +137,7 @@ here, failures included.
 | `make spur` | the reference spur with the oscillator's gain counted at the corner in the calibrated band, the preset balanced from two first runs, failing when vc2 drifts over 1 mV | runs of 2026-12-21 from 12:30 UTC (build/spur, not in CI): -55.05 dBc worst at tt and -54.68 to -55.06 dBc over three mismatch samples (r6-mc), -57.87 dBc at slow and -52.97 dBc at fast on the version before the preset's 50 ps rule (r5-slow, r5-fast); a planted half bleed failed it on vc2's drift (5.62 mV) |
 | `make loop-full` | the whole transistor loop's own settling from a 1 ns phase error, freq_err_ppm as in run A | written and started at tt for 60 ns only, which printed a power of 55.8 mW; the full run (hours a corner) has not been made |
 | `make divider-mash` | 4096 moduli of the MASH through the transistor divider at 3.5 GHz, checked cycle by cycle | not run: about 29 us simulated, many hours |
-| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | every bench at all four crossings (`doc/crossings.md`): runs of 2026-12-20 from 16:00 UTC, and on 2026-12-21 from 05:30 UTC the level shifter's, cml23's and the divider's transition bench again (the level shifter had changed) and the oscillator at slow_cold and fast_slow_passives, which had not finished. Every row was met except the pump's one-stage force buffer, whose output resistance exceeded 100 Ohm at all four crossings (rows force_rout_vctrl and force_rout_vc2). The rebuilt pump, the PFD with its rst and the new counts have not been run at the crossings |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | every bench at all four crossings (`doc/crossings.md`): runs of 2026-12-20 from 16:00 UTC, and on 2026-12-21 from 05:30 UTC the level shifter's, cml23's and the divider's transition bench again (the level shifter had changed) and the oscillator at slow_cold and fast_slow_passives, which had not finished. Every row was met except the pump's one-stage force buffer, whose output resistance exceeded 100 Ohm at all four crossings. On 2026-12-22 pumpdc, pumpstep and the pump bench's shortest deck were run again at the four crossings for the rebuilt pump, the PFD with its rst and C2 at 112 pF, before the idle footer (build/crossings): no row missed, release_charge at most 0.116 pC, release_charge_late at most 0.021 pC, ref_spur at worst -51.90 dBc (slow_fast_passives), force_rout_vc2 at most 84.85 Ohm (slow_cold) |
 
 ![Tuning curves of the 32 bands at tt, 27 C; the grey span is the lock window 0.35 to 0.85 V and the dashed lines the output range](doc/vco-tuning.png)
 
@@ -151,39 +163,40 @@ the kit are present, calls `make test`, and then prints the wall time, the CPU m
 each bench (from the `cpu_seconds.txt` that every bench leaves in its run folder) and the
 CPU total of every process it waited for.
 
-The last rehearsal (clean clone of commit 412fea6, empty HOME, 8 cores, 2026-12-22 from
-02:39 UTC) took 3732 s, about 62 minutes, and exited 0: 292 unit tests passed, cml23,
-lvlshift and epicycle ended SIGNOFF OPEN with every failure on the pending list, and the six
-planted faults were caught in 522 s (csa_msb_weight and nint_one_early on mash_bit_exact,
+The last rehearsal (clean clone of commit e4c36bb, empty HOME, 8 cores, 2026-12-22 from
+14:17 UTC) took 1316 s, about 22 minutes, and exited 0: 319 unit tests passed, cml23,
+lvlshift and epicycle ended SIGNOFF OPEN with every failure on the pending list, and the seven
+planted faults were caught in 183 s (csa_msb_weight and nint_one_early on mash_bit_exact,
 modulus_minus_16, clkdiv_from_cell3 and divider_extra_count on divider_transitions,
-pump_from_multiplier_tracking on icp_r2_tracking). The spec runs ended about 53 minutes in. Its
-CPU total was 441 minutes (437 user and 3 system), so a 2-core machine would need about
-three hours and forty minutes, over CI's 120-minute limit.
+pump_from_multiplier_tracking on icp_r2_tracking, release_kick on release_charge_late). The
+spec runs took 1124 s. Its benches' CPU total was 158.8 minutes, so a 2-core machine would
+need about 80 minutes, inside CI's 120-minute limit and over the 60-minute aim.
 
 The table below gives that run's CPU minutes by bench against the plan's column, with the
-rehearsal before it (a199af5, 57 minutes, 400 CPU-minutes) for comparison.
+rehearsal before it (412fea6, 62 minutes, 441 CPU-minutes, on a slower machine of the same
+kind: the same decks have run about 2.3 times apart on two such machines) for comparison.
 
 | bench | points | CPU minutes | worst point | plan a point | CPU minutes before |
 |---|---|---|---|---|---|
-| loop_a | 3 | 113.8 | 39.6 | 30 | 101.9 |
-| loop_b | 3 | 81.1 | 32.3 | 20 | 70.3 |
-| divider | 9 | 56.1 | 7.3 | 6 | 54.9 |
-| vco | 9 | 44.1 | 5.8 | 4 | 44.7 |
-| pump | 23 | 43.3 | 2.2 | 2 | 36.0 |
-| buffer | 29 | 24.1 | 1.0 | 1.5 | 24.8 |
-| powerup | 9 | 25.9 | 3.2 | 3 | 24.6 |
-| divtrans | 3 | 8.0 | 2.9 | | 7.3 |
-| pumpdc | 3 | 2.9 | 1.0 | 3 | 1.9 |
-| pumpstep | 3 | 3.6 | 1.2 | | |
-| logic | 1 | 0.6 | 0.6 | 10 | 0.8 |
-| cml23 and lvlshift configurations | 18 | 6.2 | 0.6 | | 4.9 |
-| planted faults | 14 | 29.4 | 3.5 | | 26.8 |
+| loop_a | 3 | 42.9 | 14.9 | 30 | 113.8 |
+| loop_b | 3 | 26.4 | 9.5 | 20 | 81.1 |
+| divider | 9 | 18.9 | 2.5 | 6 | 56.1 |
+| vco | 9 | 17.2 | 2.3 | 4 | 44.1 |
+| pump | 23 | 14.2 | 0.65 | 2 | 43.3 |
+| buffer | 29 | 9.0 | 0.34 | 1.5 | 24.1 |
+| powerup | 9 | 7.2 | 0.91 | 3 | 25.9 |
+| divtrans | 3 | 2.9 | 1.1 | | 8.0 |
+| pumpdc | 3 | 1.1 | 0.39 | 3 | 2.9 |
+| pumpstep | 3 | 2.8 | 0.96 | | 3.6 |
+| logic | 1 | 0.3 | 0.27 | 10 | 0.6 |
+| cml23 and lvlshift configurations | 18 | 2.2 | 0.20 | | 6.2 |
+| planted faults | 14 | 13.6 | 1.2 | | 29.4 |
 
-The run missed its 60-minute aim by two minutes. The rebuilt pump has 42 more devices, which
+pumpstep now also runs the release's nine points a corner (0.96 CPU-minutes at its worst
+point here). The rehearsal of 412fea6 missed its
+60-minute aim by two minutes on the slower machine. The rebuilt pump has 42 more devices, which
 made run A's device loading about a quarter dearer (run build/lead/loop_a-tt against the
-rehearsal of a199af5), run B's about an eighth and the pump
-bench's about a fifth. The counts at run B's step cost about 40 % less. pumpstep holds the
-pump's new transient rows, so the planted fault on pumpdc stays short. Run B's point at slow
-rose from 22 to 32 CPU-minutes at the same time points and iterations, with 2.6 times the
-load time per iteration, and the rebuilt pump is not its cause (pending finding
+rehearsal of a199af5), run B's about an eighth and the pump bench's about a fifth. Run B's
+point at slow rose from 22 to 32 CPU-minutes at the same time points and iterations, with 2.6
+times the load time per iteration, and the rebuilt pump is not its cause (pending finding
 find_loopb_slow_cost). What is left is in `doc/notes/ci-run-time.md`.
