@@ -7,10 +7,19 @@ CONFIG  := signoff/epicycle.toml
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop test unit signoff lock tuning spur loop-full divider-mash crossings clean
+# one thread a process: the benches' NumPy and SciPy run beside ngspice on every core
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS      = 1
 
-# ---- main job: both loop benches at tt, side by side -------------------------
-all: loop
+.PHONY: all coldstart loop plots model-params test unit signoff lock tuning spur loop-full divider-mash crossings clean
+
+# ---- main job: a cold start at tt, the logic's RTL around the loop model ------
+all: coldstart
+
+coldstart:
+	$(PYTHON) benches/coldstart.py
+
+# ---- both loop benches at tt, side by side ------------------------------------
 
 loop:
 	@rm -rf build/loop; mkdir -p build/loop
@@ -43,6 +52,15 @@ signoff:
 
 lock:
 	signoff lock
+
+# ---- plots and generated files ------------------------------------------------
+plots: coldstart
+	$(PYTHON) benches/plots.py
+
+# the typical corner's model parameters, which the logic bench reads
+model-params:
+	signoff sim $(CONFIG) modelparams --corner tt --out build/model-params
+	cp build/model-params/spec/modelparams/tt/params.json model/params_tt.json
 
 # ---- long runs outside CI -----------------------------------------------------
 tuning:

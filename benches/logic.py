@@ -20,8 +20,19 @@ Figures (Epicycle-Tx architecture, section Rows):
                         Hanning window, least-squares line of dB against log10 f over
                         f/fclk 0.002 to 0.02
   mash_sum_error        |sum of those 2^18 levels - 2^18 x 3172232 / 2^24|, a magnitude
+  reset_unknown_outputs epicycle_ctrl in Icarus (benches/logic_reset_tb.sv): output ports
+                        with an X or Z bit, read after every edge of either clock from the
+                        ninth reset cycle (both clocks running, every input driven) through
+                        256 clk_ref cycles after the release, a cold start among them
+  ctrl_failures         failed checks of the self-checking cases (benches/ctrl/cases.py):
+                        epicycle_ctrl in Icarus through cocotb, closed around the loop
+                        model (model/loop.py) at the typical corner's parameters
+                        (model/params_tt.json)
+  ctrl_cases            cases run
 """
 
+import json
+import re
 import shutil
 import subprocess
 import sys
@@ -33,9 +44,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 from model import mash  # noqa: E402
+from benches.ctrl import cases as ctrl_cases  # noqa: E402
+from benches.ctrl import run as ctrl_run  # noqa: E402
 
 RTL = [sr.ROOT / "rtl/mash211.sv", sr.ROOT / "rtl/modulus.sv"]
 TB = sr.ROOT / "benches/logic_tb.sv"
+CTRL_RTL = [sr.ROOT / f"rtl/{name}.sv" for name in
+            ["mash211", "modulus", "regs", "band_search", "pump_cal", "lock_det", "seq", "epicycle_ctrl"]]
+RESET_TB = sr.ROOT / "benches/logic_reset_tb.sv"
+PARAMS_TT = sr.ROOT / "model/params_tt.json"
 PAPER_WORD = 3172232          # the reference word of the specification
 POINTS = 1 << 18              # FFT length and sum length
 ICARUS_EDGES = 1 << 16        # edges also run in Icarus Verilog
@@ -127,6 +144,45 @@ def compare(got, want, start):
     return len(y), int(bad.sum()), int((nint_out != wn).sum())
 
 
+def reset_unknown(where, rtl=CTRL_RTL):
+    """Output ports of epicycle_ctrl seen as X or Z by the reset test bench."""
+    tool(["iverilog", "-g2012", "-Wall", "-o", "logic_reset_tb.vvp", "-s", "logic_reset_tb", str(RESET_TB)]
+         + [str(p) for p in rtl], where, "iverilog_reset")
+    log = tool(["vvp", "-n", "logic_reset_tb.vvp"], where, "vvp_reset")
+    named = re.findall(r"^logic_reset_tb: unknown (\w+) at", log, re.M)
+    summary = re.findall(r"^logic_reset_tb: (\d+) unknown outputs in (\d+) checks$", log, re.M)
+    if len(summary) != 1:
+        raise sr.BenchError("the reset test bench printed no summary")
+    unknown, checks = int(summary[0][0]), int(summary[0][1])
+    if unknown != len(named) or checks == 0:
+        raise sr.BenchError(f"the reset test bench's summary ({unknown} of {checks} checks) "
+                            f"disagrees with its {len(named)} reports")
+    return unknown
+
+
+def self_check(where):
+    """(failed checks, cases run) of the control logic closed around the loop model."""
+    if not PARAMS_TT.exists():
+        raise sr.BenchError(f"no {PARAMS_TT.name}: the typical corner's model parameters")
+    params = json.loads(PARAMS_TT.read_text())
+    planned = ctrl_cases.logic_cases(params)
+    try:
+        records = ctrl_run.run_cases([case for case, _ in planned], where)
+    except ctrl_run.CaseError as error:
+        raise sr.BenchError(str(error)) from None
+    failures = 0
+    with open(where / "cases.txt", "w") as out:
+        for (case, checks), record in zip(planned, records):
+            failed = ctrl_cases.check(case, checks, record, params)
+            failures += len(failed)
+            out.write(f"{case['name']}: release {record['release_us']} us, locked {record['locked_us']} us, "
+                      f"band {record['final']['band']}, icp {record['final']['icp']}, "
+                      f"vlock code {record['vlock_code']}: {'; '.join(failed) or 'passed'}\n")
+            for line in failed:
+                print(f"{case['name']}: {line}", file=sys.stderr)
+    return failures, len(records)
+
+
 def body():
     where = Path(sr.signoff_env("SIGNOFF_DIR")) / "logic"
     where.mkdir(parents=True, exist_ok=True)
@@ -164,6 +220,10 @@ def body():
     sr.figure("mash_nint_misaligned", misaligned)
     sr.figure("mash_slope_db_dec", slope)
     sr.figure("mash_sum_error", sum_err)
+    sr.figure("reset_unknown_outputs", reset_unknown(where))
+    failures, count = self_check(where / "ctrl")
+    sr.figure("ctrl_failures", failures)
+    sr.figure("ctrl_cases", count)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,9 @@ from benches.loopcounts import bits, calibrate, stdcells, tails  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 from benches.cosim import build as cosim  # noqa: E402
+from benches import modelparams  # noqa: E402
+from model import analysis  # noqa: E402
+from model.loop import Loop  # noqa: E402
 
 FREF        = loopcounts.FREF
 TREF        = 1 / FREF
@@ -39,6 +42,7 @@ PHASE_ERR   = 1e-9          # divider later than its locked place at release
 OFFSET_LOCK = TREF / 4      # bleed's divider-minus-reference offset at lock
 T_MAX       = 0.5e-9        # largest time step of run A
 RELTOL      = 3e-4          # run A's relative tolerance: its phase holds to a fraction of a ps
+RELEASE_GAP_MODEL = 20e-9   # the model takes over run A's state this long after the release
 
 
 # -----------------------------------------------------------------------------
@@ -244,7 +248,91 @@ def run_a(c, where, cal, delay, rise):
     last = t >= t[-1] - TREF
     return {"freq_err_ppm": abs(error), "offset_ns": offset * 1e9, "div_delay_run_ns": arrival * 1e9,
             "mash_cycles": int(np.sum(reset == 1)),
-            **{name: float(np.mean(w[f"v({name})"][last])) for name in ("vctrl", "vc2", "vc3")}}
+            **{name: float(np.mean(w[f"v({name})"][last])) for name in ("vctrl", "vc2", "vc3")},
+            "run": {"wave": w, "vco": vco, "bounds": div, "ref": ref_edges, "pfd": pfd_edges,
+                    "release": release}}
+
+
+# -----------------------------------------------------------------------------
+# Model agreement: the loop model from run A's state after the release
+# -----------------------------------------------------------------------------
+
+def counts_between(vco, bounds):
+    """VCO edges in each count, from one boundary (a VCO edge) to the next."""
+    index = np.searchsorted(vco, bounds, side="left")
+    if np.any(np.abs(vco[np.clip(index, 0, vco.size - 1)] - bounds) > 1e-13):
+        raise sr.BenchError("a divider boundary that is not one of the oscillator's edges")
+    return np.diff(index)
+
+
+def paired_bounds(pfd, bounds, delay):
+    """The boundary behind each fdiv edge at the PFD: the last one before it, within twice
+    the divider's delay."""
+    index = np.searchsorted(bounds, pfd, side="right") - 1
+    if np.any(index < 0) or np.any(pfd - bounds[np.clip(index, 0, None)] > 2 * delay):
+        raise sr.BenchError("an fdiv edge at the PFD without its divider boundary")
+    if np.any(np.diff(index) != 1):
+        raise sr.BenchError("fdiv edges at the PFD and divider boundaries do not pair one to one")
+    return index
+
+
+def model_agreement(c, where, cal, run):
+    """step_error_pct: the model started from run A's filter voltages at the first moment after
+    RELEASE_GAP_MODEL at which the PFD is idle, on the same reference edges and moduli, against
+    run A's response to the same release."""
+    params = modelparams.measure(c, where, vco_table={"levels": cal["levels"], "f": [cal["counts"]]})
+    vco, bounds, ref, pfd, release = (run[k] for k in ("vco", "bounds", "ref", "pfd", "release"))
+    pfd = pfd[pfd > bounds[0]]
+    index = paired_bounds(pfd, bounds, params["div_delay"])
+    lengths = counts_between(vco, bounds)
+    moduli = lengths[index[:-1]]
+    pfd = pfd[:moduli.size + 1]
+    try:
+        run_a = analysis.response(ref, pfd, moduli, RATIO, release)
+    except measure.MeasureError as err:
+        raise sr.BenchError(f"run A's response: {err}") from None
+
+    # the start: the first fdiv edge 20 ns after the release, once its pulses have ended
+    first = int(np.searchsorted(pfd, release + RELEASE_GAP_MODEL))
+    start = pfd[first] + params["pfd_reset"] + 0.2e-9
+    bound = bounds[index[first]]
+    after = vco[(vco > bound) & (vco <= start)]
+    following = vco[vco > start]
+    if following.size == 0:
+        raise sr.BenchError("run A's oscillator record ends at the model's start")
+    last = after[-1] if after.size else bound
+    cycles = after.size + (start - last) / (following[0] - last)
+    wave = run["wave"]
+    nodes = {name: float(np.interp(start, wave["time"], wave[f"v({name})"])) for name in ("vctrl", "vc2", "vc3")}
+    next_ref = ref[ref > start][0]
+
+    loop = Loop(params, t0=start, ref_phase=-(next_ref - start) * FREF)
+    loop.set(band=0, icp=cal["icp_code"], vf=cal["vf_code"], force=False, bleed=True, pfd_rst=False)
+    loop.set_nodes(vtune=nodes["vc3"], **nodes)
+    loop.set_count(cycles, int(lengths[index[first]]))
+    ahead = iter(lengths[index[first] + 1:])
+    stop = release + analysis.STEP_SPAN + (analysis.STEP_CYCLES + 3) * TREF
+    while loop.t < stop:
+        _, kind = loop.edge()
+        if kind == "div":
+            length = next(ahead, None)
+            if length is None:
+                raise sr.BenchError("run A's moduli end before the model's run")
+            loop.set_modulus(int(length))
+    record = loop.record
+
+    # run A's edges up to the model's start, the model's after it
+    ref_model = np.concatenate([ref[ref <= start], record["ref"]])
+    pfd_model = np.concatenate([pfd[pfd <= start], record["div"]])
+    moduli_model = np.concatenate([moduli[:np.count_nonzero(pfd <= start)], record["m"]])
+    try:
+        model = analysis.response(ref_model, pfd_model, moduli_model, RATIO, release)
+        error = analysis.step_error_pct(run_a, model)
+    except measure.MeasureError as err:
+        raise sr.BenchError(f"model agreement: {err}") from None
+    np.savetxt(where / "responses.txt", np.column_stack([run_a[0] * 1e6, run_a[1] * 1e6, model[1] * 1e6]),
+               fmt="%.5f %.4f %.4f", header="time_after_release_us run_a_ppm model_ppm")
+    return error, start - release
 
 
 # -----------------------------------------------------------------------------
@@ -274,6 +362,12 @@ def main():
     sr.figure("vctrl_end_v", end["vctrl"])
     sr.figure("vc3_end_v", end["vc3"])
     sr.figure("mash_cycles", end["mash_cycles"])
+
+    # the model against run A's release
+    if not full:
+        error, handover = model_agreement(c, sr.folder("model"), cal, end["run"])
+        sr.figure("model_start_ns", handover * 1e9)
+        sr.figure("step_error_pct", error)
 
 
     # make loop-full: the whole transistor loop from run A's end state

@@ -85,7 +85,7 @@ def bias(suffix, vf="vf", vforce="vforce"):
 
 # ---- DC sweeps -----------------------------------------------------------------
 
-def dc_deck(temps):
+def dc_deck(temps, span=(0.25, 0.95)):
     lines = ["* pumpdc: up, down and bleed currents over vctrl", sr.includes(), stdcells(),
              *supplies(), *bit_sources("icp", CODE), *bit_sources("vf", vforce_code(MID)),
              "vfe force_en 0 0"]
@@ -100,7 +100,7 @@ def dc_deck(temps):
               "vr2 r2a 0 1", "xr2 r2a 0 r2c 0 lpf",
               ".control"]
     for k, temp in enumerate(temps):
-        lines += [f"option temp={temp:g}", "dc vs 0.25 0.95 0.025",
+        lines += [f"option temp={temp:g}", f"dc vs {span[0]:g} {span[1]:g} 0.025",
                   f"wrdata dc{k}.txt i(vma) i(vmb) i(vmc) i(vr2)", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines)

@@ -55,8 +55,10 @@ fault stands in ``signoff/pending``.
      - MASH in reset and M = 24 while counting, a nearest-band decision, windows of at least
        64 reference cycles, out of range judged at 0.35 V and 0.85 V, release at the
        predicted lock voltage.
-     - band_search logic and the model bench (not built yet); the loop bench makes the same
-       decision on the transistor oscillator's counts before run A.
+     - logic bench: the cold start's band against the nearest band at 0.6 V in five cases
+       (row logic_selfcheck); the planted search without the nearest-band step (fault
+       search_no_nearest) fails it; the loop bench makes the same decision on the transistor
+       oscillator's counts before run A.
    * - R3
      - Icp x R2 of a plain beta multiplier moves by x0.68 to x1.53 over temperature, and a
        coarse 4-bit code adds 14.5 %.
@@ -64,8 +66,9 @@ fault stands in ``signoff/pending``.
      - Pump reference from Vbe plus PTAT dVbe over an rppd of R2's kind, a 6-bit code of
        12.5 uA steps, bleed from the same DAC at a quarter of Icp.
      - pumpdc bench, Icp x R2 a code step at three temperatures of every corner (project row
-       icp_r2_tracking); the planted pump fed from the multiplier must fail that row in CI. Its
-       effect on bandwidth_max waits for the model.
+       icp_r2_tracking); the planted pump fed from the multiplier fails that row in CI. On
+       bandwidth_max at slow the same patch also moved the vforce DAC and gave no figure, and
+       the channels that locked read under 1.5 MHz (pending fault_pump_from_multiplier).
    * - R4
      - clk_div lasts M VCO periods (5.44 ns locked, 4.86 ns open loop at 3.5 GHz), while an
        8 ns constraint would pass accumulators that miss setup.
@@ -102,8 +105,9 @@ fault stands in ``signoff/pending``.
      - high
      - Kvco as the local slope at the predicted lock voltage from counts at 0.35, 0.6 and
        0.85 V, staggered varactor slices.
-     - loop bench (its calibration arithmetic on transistor counts); model bench over
-       channels locking at 0.35, 0.6 and 0.85 V (not built yet).
+     - loop bench (its calibration arithmetic on transistor counts); model bench, bandwidth
+       and phase margin over channels locking at 0.36, about 0.6 and 0.84 V at every corner;
+       the planted 0.2 V bias shift is a run outside CI, not made yet (pending).
    * - R9
      - ECL-style latches hold 2 Vbe across the off device, 1.70 V at tt and 1.86 V at fast.
      - high
@@ -125,7 +129,9 @@ fault stands in ``signoff/pending``.
      - medium
      - Compare the MASH-removed phase error, each from its own pre-step mean, on the same
        MASH sequence, with a step that widens the offset.
-     - model_agreement with the model (not built yet).
+     - model_agreement (loop_a, pending at 21.6 % at tt); the unit tests of step_error_pct
+       read 28 and 29 % for a 30 % pump error; the run with the error planted in the model
+       against run A is not made yet (pending).
    * - R12
      - 4 mA into the tank swings past the 1.4 V Vce window, reverse Veb reaches 0.85 V, and
        with tails off the collectors sit at 3.465 V over grounded emitters.
@@ -144,7 +150,7 @@ fault stands in ``signoff/pending``.
      - Phase margin is 53 to 55 degrees once R3-C3 and 4 ns of loop delay count.
      - high
      - C1 5 pF, R2 6 kOhm, C2 150 pF, R3 8 kOhm, C3 1.2 pF with the varactors, Icp 190 uA.
-     - model bench, phase_margin over channels (not built yet).
+     - model bench, phase_margin over seven cold starts at every corner.
    * - R15
      - vctrl forced through a switch leaves C2 settling for 3.4 us, and "within 1 ppm" has no
        definition under the MASH.
@@ -333,7 +339,8 @@ The table gives the findings against the first landed design and its verificatio
      - medium
      - The tuning path's transfer from an .ac at the corner; run A loads vc3 with the real
        tuning network.
-     - model rows (not built yet); run A.
+     - model bench: the tuning path's equivalent pole is measured at the corner (1.18 to 1.41
+       ns) and carried in the model's rows; run A.
    * - L16
      - The reviewed copy of the requirements left out the paragraphs on CI, the review table,
        style and scope.
@@ -421,7 +428,7 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
        off, and release all three on the reference's falling edge.
      - Run B's check that the divider edge before the release comes before it and that the
        edges alternate from there (unit tests of the reference plan); lock, lock_count and
-       lock_correction; logic bench cases and lock_time (pending).
+       lock_correction; logic bench release cases and the model bench's cold starts.
    * - T7
      - The power-up rows never see the oscillator start during the enable.
      - medium
@@ -470,17 +477,20 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - high
      - Force and ``rst`` released on clk_ref's falling edge, the MASH's reset through a
        synchronizer.
-     - logic bench case (pending).
+     - logic bench: four release cases, each failing when the first up pulse after the
+       release is not 1 to 3.5 ns long (row logic_selfcheck).
    * - T13
      - A phase walk with N_int + 1 stalls near x = 1.
      - high
      - Walk earlier with N_int - 1, then place with N_int + 2 cycles counted from x.
-     - logic bench cases and lock_time with a channel at ratio 24.99 (pending).
+     - logic bench release cases and the model bench's cold starts at ratios 24.99 and 25.01
+       from both halves of the reference period (rows logic_selfcheck, lock_time).
    * - T14
      - step_error_pct as a share of run A's peak phase cannot fail a pump 30 % off.
      - high
      - The four-cycle change of the MASH-removed phase, from run A's release.
-     - model_agreement and its unit tests (pending with the model).
+     - model_agreement (loop_a) and its unit tests on synthetic responses (pending at 21.6 %
+       at tt).
    * - T15
      - Run B's force buffer holds vctrl 10 to 20 mV under vforce, and a release 150 ns ahead
        would cost 15 to 20 minutes a corner.
@@ -503,9 +513,9 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - high
      - A dummy buffer that holds dum near vctrl for any average pulse width. Built: a slow
        complementary amplifier integrates dum - vctrl and trims a 25 uA source into dum.
-     - pumpstep project row icp_gain_sustained (sustained against alternating within 0.43,
-       1.31 and 0.76 % at tt, slow and fast, CI rehearsal of 412fea6); model_agreement
-       (pending).
+     - pumpstep project row icp_gain_sustained; the model takes the settled gain against the
+       measured current (gain_pulsed); its first cycles after a widening are not modelled
+       yet, the likely part of model_agreement's miss (pending).
    * - T18
      - The oscillator in the whole loop runs about 830 ppm below the count deck's curve.
      - high
@@ -573,14 +583,15 @@ bench and the model's rows.
      - high
      - Run A and run B print release_margin_ns, the first divider edge after the release
        less the reference edge that opens its cycle, and fail under 0.7 ns or when it leads.
-     - Run A and run B (unit tests of both measurements, each failed on a broken copy);
-       logic bench release cases (pending).
+     - Run A and run B (unit tests of both measurements, each failed on a broken copy); logic
+       bench release cases, each failing under 0.7 ns.
    * - U5
      - The force buffer's enable transient leaves vctrl 1.2 mV low 1.2 us after the enable,
        so a count begun at the enable reads -558 ppm.
      - medium
      - The sequencer waits 1 us after force_en rises; it belongs to the control logic.
-     - Pending row review4_u5_force_wait; logic bench and lock_time (pending).
+     - The sequence waits 1 us after force_en rises before its first count; logic bench and
+       the model bench's cold starts.
    * - U6
      - The idle force buffer's sink leaked into the vforce string, which sagged 9.4 mV at
        slow and up to 113.6 mV at fast, 125 C; its comment said every branch was off.
@@ -608,7 +619,9 @@ bench and the model's rows.
      - medium
      - The calibration's gain window x0.76 to x1.24 and a Kvco estimate inside its budget;
        it belongs to the control logic.
-     - Pending row review4_u9_gain_window; bandwidth_max and bandwidth_min (pending).
+     - bandwidth_min and bandwidth_max at every corner (1.10 to 1.20 MHz at slow and fast in
+       runs build/lead/model_slow and model_fast); the Kvco counts are read by a line fit
+       over every prescaler sample.
    * - U10
      - The step's tail explained only half of run A's slow figure; the phase wandered about
        +-0.5 ps from 4 us on.
@@ -622,7 +635,8 @@ bench and the model's rows.
      - low
      - The sum corrected with the logic's windows and counts; it belongs to the control
        logic.
-     - Pending row review4_u11_cold_start; lock_time (pending).
+     - The sum is corrected in the plan; lock_time (pending: the loop is released at 6.0 to
+       8.8 us, the worst lock time is set by late excursions of the averaged error).
    * - U12
      - A fixed release cycle can fail the 0.7 ns check in a correct design, since the MASH
        runs while forcing and its residue spans -3.9 to +3.8 VCO periods.

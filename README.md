@@ -16,7 +16,7 @@ reference.
         │                    └──▲────┘          │ force       └────────▲─────────┘     │
         │   ┌───────────────────┴───────────────┴────┐          band[4:0]│              ▼
         │   │ logic, sg13g2_stdcell:                 ├───────────────────┘  ┌──────────────────────────┐
-        │   │ MASH 2-1-1 (built), sequencer, band    │  M[5:0]              │ divider 16..63: CML 2/3  │
+        │   │ MASH 2-1-1, sequencer, band            │  M[5:0]              │ divider 16..63: CML 2/3  │
         │   │ search, pump cal., lock det., regs     ├─────────────────────►│ x2, level shifter, TSPC  │
         │   └───────▲──────────────────▲─────────────┘                      │ 2/3 x3; count prescaler  │
         │           │ clk_div          │ count                              └──────┬───────────┬───────┘
@@ -108,13 +108,63 @@ run. The bench that counts it at the corner (`make spur`) costs 11 to 12 CPU-min
 too much for the rows' 23 points, so that repair stands in the pending list
 (`doc/notes/pump-spur-cost.md`).
 
-## 2. Set-up
+## 2. Cold start and registers
+
+The control logic (`rtl/`, synthesisable SystemVerilog) brings the loop up from reset by
+itself. A rising CONTROL[0] starts the sequence below, in clk_ref cycles of 8 ns. The times
+are those of the main job's cold start at tt (`make`, 2026-12-22 on `model/params_tt.json`).
+
+| step | what the logic does | from |
+|---|---|---|
+| wake | bias and oscillator on, the force path holds vctrl and C2 at 0.6 V, PFD held by `rst`, bleed into the dummy node, MASH in reset with M = 24; a 1 us wait for the force buffer's enable transient | 0 us |
+| search | five binary steps on the prescaler's count at fvco/4 (windows of 32, 32, 32, 64 and 64 cycles), then the nearer of the kept band and the next one up | 1.0 us |
+| kvco | counts at 0.35, 0.85 and 0.6 V in the chosen band, 160 cycles each, each read by a least-squares line through every prescaler sample | 3.8 us |
+| calc | the parabola through the three counts gives the vforce code nearest the lock voltage and the local slope there; the pump code scales with N / Kvco to hold the loop gain; out of range or a code outside 0 to 63 stops here with the loop forced at 0.6 V | 8.3 us |
+| arm, walk, place | pump and vforce codes set; the divider is walked earlier with M = N_int - 1 until a two-stage sampler of fdiv on clk_ref reads 1, then moved later with M = N_int + 2 to about Tref/4 behind the reference | 8.5 us |
+| run | force, `rst` and the bleed's steering released on clk_ref's falling edge, the MASH's reset through a synchronizer in clk_div; lock detection on 256-cycle windows of divider edges | 8.8 us |
+
+The loop was within 1 ppm from 13.06 us in that run, and the lock detector reported lock at
+17.04 us. The figure below shows it.
+
+![Cold start at tt: filter voltages and the 1 us average of the MASH-removed frequency error](doc/lock-transient.png)
+
+The register port is synchronous to clk_ref. A write with bits outside a field, a channel out
+of range or a write to a read-only register is refused, STATUS[5] is set and the old value is
+kept. The channel crosses to clk_div in one handshake of all 25 bits. A channel written while
+locked is checked against the stored counts: when its predicted lock voltage lies within
+0.35 to 0.85 V only the pump code is updated, otherwise the sequence runs again from wake.
+
+| address | register | bits |
+|---|---|---|
+| 0 | CHANNEL | [24:0] c, the ratio r = 24 + c / 2^24 (N_int = 24 + c[24], word = c[23:0]); accepted for 24.5 <= r <= 25.5, reset value r = 25 |
+| 1 | CONTROL | [0] start on a rising edge, [1] restart on loss of lock, [2] band override, [3] pump override |
+| 2 | BAND_OVR | [4:0] band used when CONTROL[2] is set |
+| 3 | PUMP_OVR | [5:0] pump code used when CONTROL[3] is set |
+| 4 | VFORCE | [5:0] vforce code while idle or held, [6] hold the loop forced at it |
+| 5 | STATUS | [0] locked, [1] loss of lock, [2] out of range high, [3] out of range low, [4] calibration failed, [5] write refused (written 1 to clear), [11:8] sequencer state, [16:12] band, [22:17] pump code; read only |
+| 6 | COUNTS | [5:0] lock code of the last calibration, [21:6] its slope (Kvco = 235.6 kHz/V x slope); read only |
+
+The loop model (`model/loop.py`) runs the logic's RTL in Icarus through cocotb, edge by edge.
+Between reference and divider edges it advances the filter, the tuning path and the
+oscillator's phase exactly with a matrix exponential. Its parameters are measured at the
+corner by the model bench (`benches/modelparams.py`): every band's frequency at 0.35, 0.6 and
+0.85 V, the pump's up, down and bleed currents over vctrl from 0 to 1.1 V, the charge per unit
+of pulse width, the pump's settling, the whole vctrl node's capacitance, the vc3 node's at
+three levels, R2, C2 and R3, the tuning path's pole, the forced levels and the force buffer's
+output resistance, the PFD's reset delay and the divider's delay. Bandwidth and phase margin
+are those of the calibrated loop linearised at each cold start's settled lock voltage, with
+the band and pump code the logic chose. The lock time is taken from the start of the
+sequence, with the MASH-removed frequency error averaged over 1 us with a triangular weight,
+because the divider edges carry about 0.4 ps rms of the MASH's own phase jitter
+(`doc/notes/model-mash-edge-jitter.md`).
+
+## 3. Set-up
 
 Two commands do all the set-up, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: both loop benches at the typical corner side by side, loop_a (counts, divider delay, run A) and loop_b (counts, run B), printing the simulated time each has reached about once a minute, then their figures |
+| `make` | the main job: one cold start at the typical corner, the logic's RTL around the loop model on the measured parameters of `model/params_tt.json`, printing each step of the sequence as it goes and then the lock (about 10 s) |
 | `make test` | the unit tests (`pytest`), then `signoff run` on every configuration in `signoff/`; `.ci/run` installs what the project uses and calls it |
 
 The project needs these tools, all present on this kind of machine: `signoff` (the project's
@@ -126,7 +176,14 @@ that everything that failed stands on the pending list, `signoff/pending`, which
 The locked limits are equal copies of the specification's files. `rsync -rl --exclude pending
 ../shared/lock/ .` refreshes them, and `signoff lock` compares.
 
-## 3. Long runs
+Other targets: `make loop` runs both loop benches at the typical corner side by side (loop_a
+with counts, divider delay, run A and the model against it; loop_b with counts and run B),
+printing the simulated time each has reached about once a minute. `make plots` writes
+`doc/lock-transient.png` from the main job's record (`benches/plots.py`). `make model-params`
+measures the model's parameters at tt and writes `model/params_tt.json`, which the logic
+bench reads; that file is generated and committed with its generator.
+
+## 4. Long runs
 
 The runs below are too long for CI. They are make targets, and their last results are given
 here, failures included.
@@ -141,21 +198,21 @@ here, failures included.
 
 ![Tuning curves of the 32 bands at tt, 27 C; the grey span is the lock window 0.35 to 0.85 V and the dashed lines the output range](doc/vco-tuning.png)
 
-## 4. Repository
+## 5. Repository
 
 The repository is laid out as follows.
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file (coil, vco, cml23, lvlshift, tspc23, prescaler, pfd, cp, lpf, bias, buf), each size's reason beside its device; `divider.sp` and `pll.sp` only instantiate |
-| `rtl/` | `mash211.sv` (pipelined MASH 2-1-1) and `modulus.sv` (the one M[5:0] encoder) |
-| `model/` | `mash.py`, the bit-true NumPy reference of both |
-| `benches/` | the command benches of the configurations, their measurement code, the d_cosim tops (`cosim/`), the pump bench's stimulus models (`behavioural/`) and the crossings' configurations |
+| `rtl/` | `mash211.sv` (pipelined MASH 2-1-1), `modulus.sv` (the one M[5:0] encoder), and the control logic: `seq.sv`, `band_search.sv`, `pump_cal.sv`, `lock_det.sv`, `regs.sv` under the top `epicycle_ctrl.sv` |
+| `model/` | `mash.py`, the bit-true NumPy reference of the MASH and modulus; `loop.py`, the edge-by-edge loop model; `analysis.py`, its bandwidth, margin, lock time and step response; `params_tt.json`, the typical corner's measured parameters (generated by `make model-params`) |
+| `benches/` | the command benches of the configurations, their measurement code, the cocotb harness and logic cases (`ctrl/`), the d_cosim tops (`cosim/`), the pump bench's stimulus models (`behavioural/`) and the crossings' configurations |
 | `tests/` | unit tests; `cases/` holds the inputs the project writes (planted faults, each a deliberate test bug applied to a copy), `fixtures/` the files taken from elsewhere (none yet) |
 | `signoff/` | the configurations, the locked limits' copies and the pending list |
 | `doc/` | the review table `design_review.rst`, the crossings' results `crossings.md`, and `notes/` (one note a design failure, with cause and fix) |
 
-## 5. CI
+## 6. CI
 
 `.ci/run` installs what it uses (apt's make, patch and rsync where missing, and the Python
 packages of `requirements.txt`), checks that signoff, ngspice, Icarus Verilog, Verilator and
