@@ -2,6 +2,7 @@
 # loop.py: loop_a bench, counts, divider delay and run A
 # =============================================================================
 
+import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -281,6 +282,7 @@ def model_agreement(c, where, cal, run):
     RELEASE_GAP_MODEL at which the PFD is idle, on the same reference edges and moduli, against
     run A's response to the same release."""
     params = modelparams.measure(c, where, vco_table={"levels": cal["levels"], "f": [cal["counts"]]})
+    (where / "params.json").write_text(json.dumps(params, indent=1))
     vco, bounds, ref, pfd, release = (run[k] for k in ("vco", "bounds", "ref", "pfd", "release"))
     pfd = pfd[pfd > bounds[0]]
     index = paired_bounds(pfd, bounds, params["div_delay"])
@@ -309,7 +311,7 @@ def model_agreement(c, where, cal, run):
     loop = Loop(params, t0=start, ref_phase=-(next_ref - start) * FREF)
     loop.set(band=0, icp=cal["icp_code"], vf=cal["vf_code"], force=False, bleed=True, pfd_rst=False)
     loop.set_nodes(vtune=nodes["vc3"], **nodes)
-    loop.set_count(cycles, int(lengths[index[first]]))
+    loop.set_count(cycles, int(lengths[index[first]]), released=release)
     ahead = iter(lengths[index[first] + 1:])
     stop = release + analysis.STEP_SPAN + (analysis.STEP_CYCLES + 3) * TREF
     while loop.t < stop:

@@ -38,7 +38,7 @@ SLICES      = [f"g{side}{k}" for k in range(1, 7) for side in "pn"]
 TUNE_AT     = MID                    # the level of the model's one tuning pole
 
 KEYS = ("corner", "fref", "vco", "tune_tau", "c_vctrl", "r2", "c2", "r3", "c3", "pump",
-        "gain_sustained", "gain_pulsed", "icp_tau", "force", "force_r", "pfd_reset", "div_delay", "fdiv_high",
+        "gain_sustained", "gain_pulsed", "gain_dip", "icp_tau", "force", "force_r", "pfd_reset", "div_delay", "fdiv_high",
         "iref")
 
 
@@ -271,7 +271,8 @@ def pump_settling(where):
 
 
 def pump_gain(where):
-    """Sustained charge per unit pulse width over the design current (pumpstep's gain decks)."""
+    """Sustained charge per unit pulse width over the design current (pumpstep's gain decks),
+    and the dip of that gain over the widening's first cycles (gain_dip)."""
     means = {}
     for kind in ("sustained", "alternating"):
         here = folder(where, f"gain_{kind}")
@@ -281,7 +282,28 @@ def pump_gain(where):
     sustained, _ = pumpdc.pulse_gains(means["sustained"], means["alternating"])
     if not 0.5 < sustained < 1.5:
         raise sr.BenchError(f"the sustained gain reads {sustained:g}")
-    return sustained
+    return sustained, gain_dip(means["sustained"], means["alternating"], sustained)
+
+
+def gain_dip(sustained, alternating, final, lead=pumpdc.LEAD_CYCLES, widen=pumpdc.WIDEN,
+             icp=pumpdc.ICP_DESIGN, tref=1 / FREF):
+    """Depth and time constant of the sustained gain's dip after the widening starts: the
+    gain of each pair of cycles (the alternating run's pair sums to its baseline) against
+    the settled gain; depth the largest shortfall, tau the shortfall's area over the depth,
+    as an exponential of that depth would give."""
+    sustained, alternating = np.asarray(sustained, float), np.asarray(alternating, float)
+    pairs = (min(sustained.size, alternating.size) - lead) // 2
+    if pairs < 8 or not (final > 0 and widen > 0 and icp > 0):
+        raise sr.BenchError(f"the gain runs hold {pairs} pairs of widened cycles, fewer than 8")
+    step = (sustained - alternating)[lead:lead + 2 * pairs] * tref / (widen * icp)
+    if not np.all(np.isfinite(step)):
+        raise sr.BenchError("the gain runs' cycles hold no number")
+    shortfall = 1 - step.reshape(pairs, 2).mean(axis=1) / final
+    depth = float(np.max(shortfall))
+    if not 0 <= depth < 0.5 or np.any(np.abs(shortfall[-3:]) > 0.02):
+        raise sr.BenchError(f"the sustained gain's dip is not a settling one (largest shortfall {depth:g})")
+    tau = float(np.sum(np.clip(shortfall, 0, None)) * 2 * tref / depth) if depth > 0 else 0.0
+    return {"depth": depth, "tau": tau}
 
 
 def pulsed_gain(sustained, sweep, design=pumpdc.ICP_DESIGN, at=MID):
@@ -376,7 +398,10 @@ def check(params, bands=vco.BANDS):
     missing = [key for key in KEYS if key not in params]
     if missing:
         raise sr.BenchError(f"the parameter file lacks {', '.join(missing)}")
-    scalars = [k for k in KEYS if k not in ("corner", "vco", "c3", "pump", "force")]
+    scalars = [k for k in KEYS if k not in ("corner", "vco", "c3", "pump", "force", "gain_dip")]
+    dip = params["gain_dip"]
+    if not (isinstance(dip, dict) and 0 <= dip.get("depth", -1) < 0.5 and dip.get("tau", -1) >= 0):
+        raise sr.BenchError(f"gain_dip is {dip!r}, not a depth and a time constant")
     for key in scalars:
         if not (isinstance(params[key], (int, float)) and np.isfinite(params[key]) and params[key] > 0):
             raise sr.BenchError(f"{key} is {params[key]!r}, not a positive number")
@@ -423,7 +448,7 @@ def measure(c, where, vco_table=None):
     spent("pump_dc")
     icp_tau = pump_settling(folder(where, "step"))
     spent("pump_step")
-    gain = pump_gain(where)
+    gain, dip = pump_gain(where)
     spent("pump_gain")
     levels, rout = force_path(c, where)
     spent("force")
@@ -451,6 +476,7 @@ def measure(c, where, vco_table=None):
                  "dn": sweep["dn"].tolist(), "bleed": sweep["bleed"].tolist()},
         "gain_sustained": gain,
         "gain_pulsed": pulsed_gain(gain, sweep),
+        "gain_dip": dip,
         "icp_tau": icp_tau,
         "force": {"codes": list(FORCE_CODES), "level": levels},
         "force_r": rout[0],

@@ -129,9 +129,9 @@ fault stands in ``signoff/pending``.
      - medium
      - Compare the MASH-removed phase error, each from its own pre-step mean, on the same
        MASH sequence, with a step that widens the offset.
-     - model_agreement (loop_a, pending at 21.6 % at tt); the unit tests of step_error_pct
-       read 28 and 29 % for a 30 % pump error; the run with the error planted in the model
-       against run A is not made yet (pending).
+     - model_agreement (loop_a, every corner); the unit tests of step_error_pct read 28 and
+       29 % for a 30 % pump error; the run with the error planted in the model against run A
+       is not made yet (pending).
    * - R12
      - 4 mA into the tank swings past the 1.4 V Vce window, reverse Veb reaches 0.85 V, and
        with tails off the collectors sit at 3.465 V over grounded emitters.
@@ -489,8 +489,7 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - step_error_pct as a share of run A's peak phase cannot fail a pump 30 % off.
      - high
      - The four-cycle change of the MASH-removed phase, from run A's release.
-     - model_agreement (loop_a) and its unit tests on synthetic responses (pending at 21.6 %
-       at tt).
+     - model_agreement (loop_a, every corner) and its unit tests on synthetic responses.
    * - T15
      - Run B's force buffer holds vctrl 10 to 20 mV under vforce, and a release 150 ns ahead
        would cost 15 to 20 minutes a corner.
@@ -514,8 +513,9 @@ name rows that are not built yet, and those parts stand in ``signoff/pending``.
      - A dummy buffer that holds dum near vctrl for any average pulse width. Built: a slow
        complementary amplifier integrates dum - vctrl and trims a 25 uA source into dum.
      - pumpstep project row icp_gain_sustained; the model takes the settled gain against the
-       measured current (gain_pulsed); its first cycles after a widening are not modelled
-       yet, the likely part of model_agreement's miss (pending).
+       measured current (gain_pulsed) and the dip of its first cycles, measured at the
+       corner from the same deck, after every release (note model-agreement-first-cycles);
+       model_agreement.
    * - T18
      - The oscillator in the whole loop runs about 830 ppm below the count deck's curve.
      - high
@@ -560,7 +560,7 @@ bench and the model's rows.
      - pumpstep project rows release_charge (at most 0.3 pC) and release_charge_late (at
        most 0.05 pC) at vforce 0.35, 0.6 and 0.85 V and -40, 27 and 125 C; [[fault]]
        release_kick, today's pump before the fix, fails release_charge_late;
-       model_agreement (pending).
+       model_agreement.
    * - U2
      - force_enb came from one inv_1 driving about 1.6 pF of switch gates, so the NMOS
        switches opened 4 ns before the PMOS ones and the sink dragged fo down.

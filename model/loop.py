@@ -78,6 +78,9 @@ class Loop:
         self.pump_dn = np.asarray(pump["dn"], float) / (self.pump_code + 1)
         self.pump_bleed = np.asarray(pump["bleed"], float) / (self.pump_code + 1)
         self.gain = float(params["gain_pulsed"])
+        self.dip_depth = float(params["gain_dip"]["depth"])
+        self.dip_tau = float(params["gain_dip"]["tau"])
+        self.released = None
         self.icp_tau = float(params["icp_tau"])
         codes = np.asarray(params["force"]["codes"], float)
         self.force_codes = codes
@@ -150,6 +153,8 @@ class Loop:
                 raise LoopError(f"vforce code {vf} outside 0 to 63")
             self.vf = int(vf)
         if force is not None:
+            if self.force and not force:
+                self.released = s.t
             self.force = bool(force)
         if bleed is not None:
             self.bleed = bool(bleed)
@@ -173,10 +178,11 @@ class Loop:
                 self._s.z[index] = float(value)
         self._touch()
 
-    def set_count(self, cycles, length):
+    def set_count(self, cycles, length, released=None):
         """The divider's count in progress at loop.t: VCO cycles since its boundary and the
-        count's length; the pump's current taken as settled at its code (a state taken from
-        elsewhere)."""
+        count's length, and the time of the release before it; the pump's current taken as
+        settled at its code (a state taken from elsewhere)."""
+        self.released = released
         if not 0 <= cycles < length:
             raise LoopError(f"{cycles} cycles into a count of {length}")
         self._s.z[PHASE] = float(cycles)
@@ -290,13 +296,17 @@ class Loop:
         g = self.force_g if self.force else 0.0
         level = self.force_level(self.vf) if self.force else 0.0
 
-        # pump into vctrl, per unit of scale
+        # pump into vctrl, per unit of scale; the charge per unit of pulse width dips after
+        # the release as after a sustained widening, while the dummy node settles
         v = z[VCTRL]
+        gain = self.gain
+        if self.released is not None and self.dip_depth > 0:
+            gain *= 1 - self.dip_depth * math.exp(-(s.t - self.released) / self.dip_tau)
         unit = 0.0
         if s.up:
-            unit += self.gain * np.interp(v, self.pump_v, self.pump_up)
+            unit += gain * np.interp(v, self.pump_v, self.pump_up)
         if s.dn:
-            unit -= self.gain * np.interp(v, self.pump_v, self.pump_dn)
+            unit -= gain * np.interp(v, self.pump_v, self.pump_dn)
         if self.bleed:
             unit -= np.interp(v, self.pump_v, self.pump_bleed)
 

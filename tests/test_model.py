@@ -39,7 +39,8 @@ def loop_params(curvature=0.0, **changes):
         "c3": {"v": [0.35, 0.6, 0.85], "c": [1.2e-12] * 3},
         "pump": {"code": CODE, "v": [0.3, 0.6, 0.9], "up": [unit] * 3, "dn": [unit] * 3,
                  "bleed": [unit / 4] * 3},
-        "gain_sustained": 1.0, "gain_pulsed": 1.0, "icp_tau": 50e-9,
+        "gain_sustained": 1.0, "gain_pulsed": 1.0, "gain_dip": {"depth": 0.0, "tau": 0.0},
+        "icp_tau": 50e-9,
         "force": {"codes": [5, 30, 55], "level": [0.35, 0.6, 0.85]}, "force_r": 100.0,
         "pfd_reset": 150e-12, "div_delay": 0.5e-9, "fdiv_high": 2.5e-9, "iref": 50e-6,
     }
@@ -500,3 +501,19 @@ def test_step_error_fails_on_a_short_or_garbled_record():
         analysis.step_error_pct(a, (a[0], np.where(a[0] > 1e-6, np.nan, a[1])))
     with pytest.raises(MeasureError):
         analysis.step_error_pct((a[0], np.zeros_like(a[1])), a)
+
+
+def test_pump_gain_dips_after_the_release():
+    loop = Loop(loop_params(gain_dip={"depth": 0.12, "tau": 80e-9}), t0=100e-9, ref_phase=0.5)
+    loop.set(force=True)
+    loop.set(force=False, pfd_rst=False)
+    assert loop.released == pytest.approx(100e-9)
+    state = loop._s.copy()
+    state.up = True
+    at_release = loop._matrix(state)[0, 5]
+    state.t = 100e-9 + 80e-9
+    one_tau = loop._matrix(state)[0, 5]
+    state.t = 100e-9 + 2e-6
+    settled = loop._matrix(state)[0, 5]
+    assert at_release / settled == pytest.approx(0.88, abs=1e-3)
+    assert one_tau / settled == pytest.approx(1 - 0.12 * math.exp(-1), abs=1e-3)

@@ -261,7 +261,8 @@ def params():
             "c3": {"v": [0.35, 0.6, 0.85], "c": [1.24e-12, 0.93e-12, 0.66e-12]},
             "pump": {"code": 14, "v": [0.3, 0.6, 0.9], "up": [187e-6] * 3, "dn": [194e-6] * 3,
                      "bleed": [47e-6] * 3},
-            "gain_sustained": 0.99, "gain_pulsed": 0.995, "icp_tau": 9e-9,
+            "gain_sustained": 0.99, "gain_pulsed": 0.995,
+            "gain_dip": {"depth": 0.1, "tau": 80e-9}, "icp_tau": 9e-9,
             "force": {"codes": [5, 30, 55], "level": [0.35, 0.6, 0.85]},
             "force_r": 0.1, "pfd_reset": 516e-12, "div_delay": 479e-12, "fdiv_high": 2.09e-9,
             "iref": 49.6e-6}
@@ -287,3 +288,36 @@ def test_check_fails_on_a_missing_key_or_a_bad_value(change):
     change(broken)
     with pytest.raises(BenchError):
         mp.check(broken)
+
+
+def dip_runs(depth, tau, pairs=30, final=0.99):
+    """Cycle means of the gain decks whose pair gain falls short of `final` by
+    depth exp(-t / tau), t the pair's start after the widening."""
+    tref = 8e-9
+    unit = pumpdc.WIDEN * pumpdc.ICP_DESIGN / tref
+    t = 2 * tref * np.arange(pairs)
+    pair_gain = final * (1 - depth * np.exp(-t / tau))
+    alternating = np.full(pumpdc.LEAD_CYCLES + 2 * pairs, 1e-4)
+    sustained = alternating.copy()
+    sustained[pumpdc.LEAD_CYCLES:] += np.repeat(pair_gain, 2) * unit
+    return sustained, alternating
+
+
+def test_gain_dip_reads_a_known_dip():
+    for depth, tau in ((0.12, 60e-9), (0.05, 150e-9)):
+        dip = mp.gain_dip(*dip_runs(depth, tau), 0.99)
+        assert dip["depth"] == pytest.approx(depth, rel=1e-6)
+        # the area of a sampled exponential over its first value: tau within a pair's width
+        assert dip["tau"] == pytest.approx(tau, abs=16e-9)
+
+
+def test_gain_dip_fails_on_a_short_garbled_or_unsettled_run():
+    sustained, alternating = dip_runs(0.1, 60e-9)
+    with pytest.raises(BenchError):
+        mp.gain_dip(sustained[:10], alternating[:10], 0.99)
+    garbled = sustained.copy()
+    garbled[5] = np.nan
+    with pytest.raises(BenchError):
+        mp.gain_dip(garbled, alternating, 0.99)
+    with pytest.raises(BenchError):
+        mp.gain_dip(*dip_runs(0.1, 2e-6), 0.99)

@@ -14,5 +14,11 @@ uses the settled figure (gain_pulsed, 0.995 at tt), so it pumps more than run A 
 pulses widen after the release. The pump's current itself does not dip at the release (under
 0.05 pC of shortfall after force_en falls in the same bench).
 
-**Still to do.** The dummy node's settling as a state of the model, measured at the corner
-from the gain deck, then run A compared again.
+**Fix.** The model bench measures the dip from the same gain deck at the corner, as a depth
+(the largest shortfall of a pair of cycles against the settled gain) and a time constant
+(the shortfall's area over the depth): 0.128 and 101 ns at tt. The model takes the release as
+the start of such a widening, so its pump gain after force_en falls is the settled gain times
+1 - depth x exp(-t / tau). The model was then run again by hand on run A's saved records of
+build/lead/la_tt with those figures, and step_error_pct read 7.8 % against 21.6 %. The unit
+tests read a known dip from synthetic gain runs, fail a short, garbled or unsettled one, and
+check the model's gain at the release and one time constant after it.
