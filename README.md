@@ -27,8 +27,9 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
-e4c36bb with an empty HOME, 2026-12-22 from 14:17 UTC on 8 cores (1316 s and 158.8
-CPU-minutes of benches, three configurations SIGNOFF OPEN, seven faults caught), on the schematics of the
+5794620 with an empty HOME and the shared lock beside it, 2026-12-22 from 20:16 UTC on 8 cores
+(1792 s and 221.7 CPU-minutes of benches, three configurations SIGNOFF OPEN, the lock check
+passed, eight faults caught), on the schematics of the
 leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
 the points the row names. A row not met, or not run, stands in `signoff/pending` with its
 reason.
@@ -70,8 +71,13 @@ reason.
 | mash_mean | at most 8 | 0.875 | word 3172232 | logic |
 | cml23_count (cml23 configuration) | 0 | 0 on the schematic, not drawn yet | every point | cml23, nine points |
 | lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 74 to 134 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
-| bandwidth, phase margin, lock time, jitter, model agreement | | the loop model is not built yet | | |
-| logic_selfcheck, logic_cases, logic_reset, flow rows | | the control logic and its flow are not built yet | | |
+| model_agreement | at most 20 % | 9.46 % at slow (7.81 at tt, 5.57 at fast) | slow | loop_a, the model from run A's state 23 ns after the release |
+| bandwidth_min | at least 0.8 MHz | 1.102 MHz (1.135 at tt, 1.144 at fast) | slow | model, seven cold starts a corner |
+| bandwidth_max | at most 1.5 MHz | 1.201 MHz (1.164 at tt, 1.132 at slow) | fast | model, seven cold starts a corner |
+| phase_margin | at least 50 degrees | 55.9 degrees (57.9 at tt, 59.0 at slow) | fast | model, seven cold starts a corner |
+| lock_time | at most 15 us | 31.4 us, not met (23.2 at slow, 29.7 at fast); the channel through the band search 13.1, 12.4 and 13.2 us | tt | model, worst of seven cold starts |
+| logic_selfcheck / logic_cases / logic_reset | 0 / at least 8 / 0 | 0 failed checks in 14 cases / 0 unknown outputs | | logic, cocotb around the model at tt's parameters; Icarus reset test |
+| jitter, flow rows | | not built yet | | |
 
 The pump was rebuilt for the calibration. The force buffer is now two-stage, a
 complementary folded-cascode input and a PMOS output against a sink that draws 1.6 to 2.2 mA
@@ -146,17 +152,17 @@ locked is checked against the stored counts: when its predicted lock voltage lie
 
 The loop model (`model/loop.py`) runs the logic's RTL in Icarus through cocotb, edge by edge.
 Between reference and divider edges it advances the filter, the tuning path and the
-oscillator's phase exactly with a matrix exponential. Its parameters are measured at the
-corner by the model bench (`benches/modelparams.py`): every band's frequency at 0.35, 0.6 and
-0.85 V, the pump's up, down and bleed currents over vctrl from 0 to 1.1 V, the charge per unit
-of pulse width, the pump's settling, the whole vctrl node's capacitance, the vc3 node's at
-three levels, R2, C2 and R3, the tuning path's pole, the forced levels and the force buffer's
-output resistance, the PFD's reset delay and the divider's delay. Bandwidth and phase margin
-are those of the calibrated loop linearised at each cold start's settled lock voltage, with
-the band and pump code the logic chose. The lock time is taken from the start of the
-sequence, with the MASH-removed frequency error averaged over 1 us with a triangular weight,
-because the divider edges carry about 0.4 ps rms of the MASH's own phase jitter
-(`doc/notes/model-mash-edge-jitter.md`).
+oscillator's phase exactly with a matrix exponential. Its parameters are measured at the corner
+by the model bench (`benches/modelparams.py`): every band's frequency at 0.35, 0.6 and 0.85 V,
+the pump's up, down and bleed currents over vctrl from 0 to 1.1 V, the charge per unit of pulse
+width and its dip over the first cycles after the release, the pump's settling, the whole vctrl
+node's capacitance, the vc3 node's at three levels, R2, C2 and R3, the tuning path's pole, the
+forced levels and the force buffer's output resistance, the PFD's reset delay and the divider's
+delay. Bandwidth and phase margin are those of the calibrated loop linearised at each cold
+start's settled lock voltage, with the band and pump code the logic chose. The lock time is
+taken from the start of the sequence, with the MASH-removed frequency error averaged over 1 us
+with a triangular weight, because the divider edges carry about 0.4 ps rms of the MASH's own
+phase jitter (`doc/notes/model-mash-edge-jitter.md`).
 
 ## 3. Set-up
 
@@ -169,7 +175,7 @@ Two commands do all the set-up, from the repository's root.
 
 The project needs these tools, all present on this kind of machine: `signoff` (the project's
 sign-off command), ngspice 45 with XSPICE d_cosim and d_osc, Icarus Verilog 13, Verilator,
-Python 3 with NumPy, matplotlib and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The last
+Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (which runs the control logic in Icarus), and the IHP SG13G2 kit under `$PDK_ROOT`. The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, `signoff/pending`, which CI prints.
 
@@ -220,37 +226,44 @@ the kit are present, calls `make test`, and then prints the wall time, the CPU m
 each bench (from the `cpu_seconds.txt` that every bench leaves in its run folder) and the
 CPU total of every process it waited for.
 
-The last rehearsal (clean clone of commit e4c36bb, empty HOME, 8 cores, 2026-12-22 from
-14:17 UTC) took 1316 s, about 22 minutes, and exited 0: 319 unit tests passed, cml23,
-lvlshift and epicycle ended SIGNOFF OPEN with every failure on the pending list, and the seven
-planted faults were caught in 183 s (csa_msb_weight and nint_one_early on mash_bit_exact,
-modulus_minus_16, clkdiv_from_cell3 and divider_extra_count on divider_transitions,
-pump_from_multiplier_tracking on icp_r2_tracking, release_kick on release_charge_late). The
-spec runs took 1124 s. Its benches' CPU total was 158.8 minutes, so a 2-core machine would
-need about 80 minutes, inside CI's 120-minute limit and over the 60-minute aim.
+The last rehearsal (clean clone of commit 5794620, empty HOME, the shared lock beside it, 8
+cores, 2026-12-22 from 20:16 UTC) took 1792 s, about 30 minutes, and exited 0: 414 unit
+tests passed, the lock check passed, cml23, lvlshift and epicycle ended SIGNOFF OPEN with
+every failure on the pending list, and the eight planted faults were caught in 229 s
+(csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16, clkdiv_from_cell3 and
+divider_extra_count on divider_transitions, pump_from_multiplier_tracking on
+icp_r2_tracking, release_kick on release_charge_late, search_no_nearest on
+logic_selfcheck). The spec runs took 1550 s. Its benches' CPU total was 221.7 minutes, so a
+2-core machine would need about 111 minutes, inside CI's 120-minute limit and over the
+60-minute aim.
 
 The table below gives that run's CPU minutes by bench against the plan's column, with the
-rehearsal before it (412fea6, 62 minutes, 441 CPU-minutes, on a slower machine of the same
-kind: the same decks have run about 2.3 times apart on two such machines) for comparison.
+rehearsal of e4c36bb (2026-12-22 from 14:17 UTC, 1316 s, 158.8 CPU-minutes, the same
+machine) for comparison.
 
 | bench | points | CPU minutes | worst point | plan a point | CPU minutes before |
 |---|---|---|---|---|---|
-| loop_a | 3 | 42.9 | 14.9 | 30 | 113.8 |
-| loop_b | 3 | 26.4 | 9.5 | 20 | 81.1 |
-| divider | 9 | 18.9 | 2.5 | 6 | 56.1 |
-| vco | 9 | 17.2 | 2.3 | 4 | 44.1 |
-| pump | 23 | 14.2 | 0.65 | 2 | 43.3 |
-| buffer | 29 | 9.0 | 0.34 | 1.5 | 24.1 |
-| powerup | 9 | 7.2 | 0.91 | 3 | 25.9 |
-| divtrans | 3 | 2.9 | 1.1 | | 8.0 |
-| pumpdc | 3 | 1.1 | 0.39 | 3 | 2.9 |
-| pumpstep | 3 | 2.8 | 0.96 | | 3.6 |
-| logic | 1 | 0.3 | 0.27 | 10 | 0.6 |
-| cml23 and lvlshift configurations | 18 | 2.2 | 0.20 | | 6.2 |
-| planted faults | 14 | 13.6 | 1.2 | | 29.4 |
+| loop_a | 3 | 56.1 | 19.8 | 30 | 42.9 |
+| loop_b | 3 | 31.9 | 11.8 | 20 | 26.4 |
+| divider | 9 | 25.7 | 3.5 | 6 | 18.9 |
+| vco | 9 | 19.3 | 2.6 | 4 | 17.2 |
+| pump | 23 | 19.1 | 1.00 | 2 | 14.2 |
+| model | 3 | 17.1 | 6.1 | 15 | |
+| buffer | 29 | 10.8 | 0.43 | 1.5 | 9.0 |
+| powerup | 9 | 9.3 | 1.18 | 3 | 7.2 |
+| divtrans | 3 | 3.4 | 1.3 | | 2.9 |
+| pumpdc | 3 | 1.4 | 0.48 | 3 | 1.1 |
+| pumpstep | 3 | 3.3 | 1.17 | | 2.8 |
+| logic | 1 | 1.4 | 1.42 | 10 | 0.3 |
+| cml23 and lvlshift configurations | 18 | 2.3 | 0.21 | | 2.2 |
+| planted faults | 17 | 20.4 | 1.5 | | 13.6 |
 
-pumpstep now also runs the release's nine points a corner (0.96 CPU-minutes at its worst
-point here). The rehearsal of 412fea6 missed its
+loop_a now also measures the model's parameters at the corner (the oscillator's sweeps left
+out) and runs the model against run A, about 1.5 CPU-minutes of its rise. Most other benches
+ran 10 to 35 % dearer than in the run before with their decks unchanged, the machine
+carrying the model bench's runs beside them.
+
+The rehearsal of 412fea6 missed its
 60-minute aim by two minutes on the slower machine. The rebuilt pump has 42 more devices, which
 made run A's device loading about a quarter dearer (run build/lead/loop_a-tt against the
 rehearsal of a199af5), run B's about an eighth and the pump bench's about a fifth. Run B's
