@@ -175,9 +175,10 @@ Two commands do all the set-up, from the repository's root.
 
 The project needs these tools, all present on this kind of machine: `signoff` (the project's
 sign-off command), ngspice 45 with XSPICE d_cosim and d_osc, Icarus Verilog 13, Verilator,
-Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (which runs the control logic in Icarus), and the IHP SG13G2 kit under `$PDK_ROOT`. The last
-line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands on the pending list, `signoff/pending`, which CI prints.
+Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (which runs the control logic in
+Icarus), and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands on the pending list, `signoff/pending`, which CI prints.
 
 The locked limits are equal copies of the specification's files. `rsync -rl --exclude pending
 ../shared/lock/ .` refreshes them, and `signoff lock` compares.
