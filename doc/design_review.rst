@@ -130,8 +130,9 @@ fault stands in ``signoff/pending``.
      - Compare the MASH-removed phase error, each from its own pre-step mean, on the same
        MASH sequence, with a step that widens the offset.
      - model_agreement (loop_a, every corner); the unit tests of step_error_pct read 28 and
-       29 % for a 30 % pump error; the run with the error planted in the model against run A
-       is not made yet (pending).
+       29 % for a 30 % pump error on the model against itself. Against run A, once outside
+       CI, 30 % less current read 23.9 to 26.8 % and 30 % more read 19.1, 19.9 and 25.1 % at
+       tt, slow and fast: a listed miss at tt and slow (pending).
    * - R12
      - 4 mA into the tank swings past the 1.4 V Vce window, reverse Veb reaches 0.85 V, and
        with tails off the collectors sit at 3.465 V over grounded emitters.

@@ -22,3 +22,17 @@ the start of such a widening, so its pump gain after force_en falls is the settl
 build/lead/la_tt with those figures, and step_error_pct read 7.8 % against 21.6 %. The unit
 tests read a known dip from synthetic gain runs, fail a short, garbled or unsettled one, and
 check the model's gain at the release and one time constant after it.
+
+**Planted pump error (design review R11), a listed miss.** The model was run once more on
+each corner's run A records of the rehearsal of 5794620 with its pump's up, down and bleed
+currents scaled. The following table gives step_error_pct.
+
+| corner | as measured | 30 % more current | 30 % less current |
+|---|---|---|---|
+| tt | 7.81 % | 19.07 % | 26.84 % |
+| slow | 9.46 % | 19.89 % | 23.91 % |
+| fast | 5.57 % | 25.13 % | 25.12 % |
+
+A model with 30 % too much pump current passes the 20 % limit at tt and slow, by less than 1 %.
+The plan's linear calculation gave 25 to 27 % for both signs; the measured model's own
+difference from run A, of the opposite sign in the first 100 ns, takes part of it away.
