@@ -34,5 +34,5 @@ currents scaled. The following table gives step_error_pct.
 | fast | 5.57 % | 25.13 % | 25.12 % |
 
 A model with 30 % too much pump current passes the 20 % limit at tt and slow, by less than 1 %.
-The plan's linear calculation gave 25 to 27 % for both signs; the measured model's own
-difference from run A, of the opposite sign in the first 100 ns, takes part of it away.
+The plan's linear calculation gave 25 to 27 % for both signs. Why the measured model reads
+less for the higher current was not traced.
