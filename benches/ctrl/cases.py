@@ -38,7 +38,6 @@ def scaled(params, shift=1.0, slope=1.0):
     """A copy of the parameters whose oscillator is moved by `shift` and whose gain about
     0.6 V is multiplied by `slope`, for cases the real oscillator cannot give."""
     out = copy.deepcopy(params)
-    levels = np.asarray(out["vco"]["levels"], float)
     table = np.asarray(out["vco"]["f"], float)
     middle = table[:, [1]]
     out["vco"]["f"] = (shift * (middle + slope * (table - middle))).tolist()
