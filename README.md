@@ -29,7 +29,9 @@ reference.
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
 5794620 with an empty HOME and the shared lock beside it, 2026-12-22 from 20:16 UTC on 8 cores
 (1792 s and 221.7 CPU-minutes of benches, three configurations SIGNOFF OPEN, the lock check
-passed, eight faults caught), on the schematics of the
+passed, eight faults caught; a second rehearsal of e1a70cf, whose code differs only by an unused
+import and variable, gave every figure the same from 20:51 UTC in 1739 s and 218.1
+CPU-minutes), on the schematics of the
 leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
 the points the row names. A row not met, or not run, stands in `signoff/pending` with its
 reason.
@@ -236,7 +238,8 @@ divider_extra_count on divider_transitions, pump_from_multiplier_tracking on
 icp_r2_tracking, release_kick on release_charge_late, search_no_nearest on
 logic_selfcheck). The spec runs took 1550 s. Its benches' CPU total was 221.7 minutes, so a
 2-core machine would need about 111 minutes, inside CI's 120-minute limit and over the
-60-minute aim.
+60-minute aim. The rehearsal of e1a70cf after it took 1739 s and 218.1 CPU-minutes and
+exited 0 with the same verdicts, figures and faults.
 
 The table below gives that run's CPU minutes by bench against the plan's column, with the
 rehearsal of e4c36bb (2026-12-22 from 14:17 UTC, 1316 s, 158.8 CPU-minutes, the same
