@@ -71,9 +71,9 @@ def lock_time(params, record):
     edges = dict(record["edges"], t0=record["t_start"])
     try:
         return analysis.lock_time(edges, record["ratio"], params["fref"])
+    except analysis.Undecided:
+        return None
     except measure.MeasureError as error:
-        if "record ends" in str(error) or "at the end of the record" in str(error):
-            return None
         raise sr.BenchError(f"{record['name']}: {error}") from None
 
 

@@ -17,6 +17,10 @@ FREQ_SPREAD    = 0.25         # largest share a divider cycle's VCO frequency ma
 GRID           = np.logspace(3, 9, 1201)
 
 
+class Undecided(MeasureError):
+    """A record that ends before its lock time can be told."""
+
+
 # -----------------------------------------------------------------------------
 # Linear loop at the lock point
 # -----------------------------------------------------------------------------
@@ -169,10 +173,10 @@ def lock_time(record, ratio, fref, start=None):
     outside = np.nonzero(np.abs(error) > LOCK_PPM)[0]
     first = 0 if outside.size == 0 else outside[-1] + 1
     if first >= ends.size:
-        raise MeasureError("the frequency error is outside 1 ppm at the end of the record")
+        raise Undecided("the frequency error is outside 1 ppm at the end of the record")
     locked = ends[first]
     if ends[-1] - locked < LOCK_HOLD - 1e-12:
-        raise MeasureError(f"the record ends {(ends[-1] - locked) * 1e6:.2f} us after the lock, "
+        raise Undecided(f"the record ends {(ends[-1] - locked) * 1e6:.2f} us after the lock, "
                            f"less than {LOCK_HOLD * 1e6:.0f} us")
     return float(locked - start)
 

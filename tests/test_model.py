@@ -517,3 +517,17 @@ def test_pump_gain_dips_after_the_release():
     settled = loop._matrix(state)[0, 5]
     assert at_release / settled == pytest.approx(0.88, abs=1e-3)
     assert one_tau / settled == pytest.approx(1 - 0.12 * math.exp(-1), abs=1e-3)
+
+
+def test_lock_time_tells_a_short_record_from_a_garbled_one():
+    record = settling_record(300e-6, 1e-6, 20e-6)
+    locked = expected_lock(300e-6, 1e-6)
+    short = dict(record, div=record["div"][record["div"] < locked + 9e-6])
+    with pytest.raises(analysis.Undecided):
+        analysis.lock_time(short, RATIO, FREF)
+    with pytest.raises(analysis.Undecided):
+        analysis.lock_time(settling_record(3000e-6, 10e-6, 20e-6), RATIO, FREF)
+    lost = dict(record, div=np.delete(record["div"], 900), m=np.delete(record["m"], 900))
+    with pytest.raises(MeasureError) as caught:
+        analysis.lock_time(lost, RATIO, FREF)
+    assert not isinstance(caught.value, analysis.Undecided)
