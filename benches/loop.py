@@ -148,8 +148,8 @@ vrefs refs 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p {TREF / 2 - 100e-12:.6g} {T
 rref refs ref 50
 cref ref 0 {WIRE}
 xpfd ref fdiv pfd_rst up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
-xlpf vctrl vc2 vc3 0 lpf
+xcp up upb dn dnb ref vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
+xlpf vctrl vg2 vg3 vc2 vc3 0 lpf
 * the varactors' input on vc3, tank at its DC level
 xtune vdd33 vdd33 vc3 vdd33 0 vco_tune
 * behavioural oscillator: the fitted tuning curve of the chosen band

@@ -52,8 +52,8 @@ PLL_PORTS = ("ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4
              "vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en pfd_rst en cnt_en q0 q1 q2 clkp clkn "
              "vdd33 vdd33d vdd vddd 0")
 SUPPLIES = (("vs33", "vdd33"), ("vs33d", "vdd33"), ("vs", "vdd"), ("vsd", "vdd"))
-NODES = ("v(xpll.vcop)", "v(xpll.vcon)", "v(ref)", "v(fdiv)", "v(xpll.vctrl)", "v(xpll.vc2)",
-         "v(xpll.vc3)") + tuple(f"v(m{k})" for k in range(6))
+NODES = ("v(xpll.vcop)", "v(xpll.vcon)", "v(ref)", "v(fdiv)", "v(xpll.vctrl)", "v(xpll.vg3)",
+         "v(xpll.vc2)", "v(xpll.vc3)") + tuple(f"v(m{k})" for k in range(6))
 
 
 # ---- measurements on the records ---------------------------------------------
@@ -81,20 +81,21 @@ def mash_start(word, nint):
                         f"every divider edge {FIRST_EDGES.start} to {FIRST_EDGES.stop - 1}")
 
 
-def cycle_charges(t, vctrl, vc2, vc3, samples, c1, c2, r3):
+def cycle_charges(t, vctrl, vg3, vc2, vc3, samples, c1, c2, r3):
     """Net charge into the filter between consecutive sample times: C1 and C2 from their
-    node voltages, the last node (C3, the oscillator's input, wires) from R3's current."""
+    node voltages, the last node (C3, the oscillator's input, wires) from R3's current, which
+    flows from vg3 only while the transfer switch is closed."""
     t = np.asarray(t, float)
     samples = np.asarray(samples, float)
     if len(t) < 2 or len(samples) < 2 or samples[0] < t[0] or samples[-1] > t[-1]:
         raise measure.MeasureError("the record does not cover the sample times")
     if np.any(np.diff(samples) <= 0):
         raise measure.MeasureError("sample times out of order")
-    for v in (vctrl, vc2, vc3):
+    for v in (vctrl, vg3, vc2, vc3):
         if len(v) != len(t) or not np.all(np.isfinite(v)):
             raise measure.MeasureError("a filter node's record is short or not finite")
     v1, v2 = np.interp(samples, t, vctrl), np.interp(samples, t, vc2)
-    current = (np.asarray(vctrl, float) - np.asarray(vc3, float)) / r3
+    current = (np.asarray(vg3, float) - np.asarray(vc3, float)) / r3
     through = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
     q3 = np.interp(samples, t, through)
     return c1 * np.diff(v1) + c2 * np.diff(v2) + np.diff(q3)
@@ -434,8 +435,8 @@ vfo force_en 0 0
 vct vctrl 0 dc {lock:.6f} ac 1
 vc2 vc2 0 dc {lock:.6f} ac 1
 vc3 vc3 0 dc {lock:.6f} ac 1
-xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
-xlpf vctrl vc2 vc3 0 lpf
+xcp up upb dn dnb 0 vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
+xlpf vctrl vg2 vg3 vc2 vc3 0 lpf
 {chr(10).join(lines)}
 .control
 op
@@ -468,7 +469,7 @@ vbl bleed_en 0 {vdd}
 vfo force_en 0 0
 vct vctrl 0 {lock:.6f}
 vc2 vc2 0 {lock:.6f}
-xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
+xcp up upb dn dnb ref vctrl vctrl vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp
 * the default solver found no operating point at fast, -40 C; KLU gives the same widths at tt
 .option klu
 .control
@@ -506,9 +507,9 @@ def corner_values(c, start, where):
         return float(found[0])
 
     r3 = [1 / abs(printed(f"i(v{name})")) for name, (kind, nodes, _) in parts.items()
-          if kind == "rppd" and {n.lower() for n in nodes[:2]} == {"vctrl", "vc3"}]
+          if kind == "rppd" and {n.lower() for n in nodes[:2]} == {"vg3", "vc3"}]
     if len(r3) != 1:
-        raise sr.BenchError("spice/lpf.sp does not hold one R3 between vctrl and vc3")
+        raise sr.BenchError("spice/lpf.sp does not hold one R3 between vg3 and vc3")
     values = {"iref": abs(printed("i(viref)")), "c_vctrl": printed("c_vctrl"), "c_vc2": printed("c_vc2"),
               "r3": r3[0], "bleed": -printed("i_bleed")}
     values["up"] = printed("i_up") + values["bleed"]
@@ -780,7 +781,7 @@ def _run_b(c, where, start):
     span = np.ptp(phase)
 
     samples = ref[ref_k:ref_k + CYCLES + 1] - SAMPLE
-    charge = cycle_charges(t, w["v(xpll.vctrl)"], w["v(xpll.vc2)"], w["v(xpll.vc3)"], samples,
+    charge = cycle_charges(t, w["v(xpll.vctrl)"], w["v(xpll.vg3)"], w["v(xpll.vc2)"], w["v(xpll.vc3)"], samples,
                            values["c_vctrl"], values["c_vc2"], values["r3"])
     fit = correction_fit(phase, charge, code, values["iref"])
 

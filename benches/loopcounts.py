@@ -61,7 +61,7 @@ ven en 0 {vdd}
 * control through the filter, as in the loop: the varactors put about 11 mV at twice the
 * oscillator's frequency on vc3, which raises the count by 200 ppm against an ideal source
 vc vsource 0 {levels[0]:.4f}
-xlpf vsource vc2 vc3 0 lpf
+xlpf vsource vsource vsource vc2 vc3 0 lpf
 iv vdd33 iv 50u
 ib vdd33 ib 50u
 xvco outp outn vc3 b0 b1 b2 b3 b4 en vbias iv vdd33 0 vco

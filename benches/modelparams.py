@@ -37,7 +37,10 @@ C_FREQ      = 1e6                    # node capacitances read here
 SLICES      = [f"g{side}{k}" for k in range(1, 7) for side in "pn"]
 TUNE_AT     = MID                    # the level of the model's one tuning pole
 
-KEYS = ("corner", "fref", "vco", "tune_tau", "c_vctrl", "r2", "c2", "r3", "c3", "pump",
+SWITCH_DELTA = 10e-3                 # V across a transfer switch to read its resistance
+SWITCH_LEVELS = (0.3, 0.35, 0.45, 0.6, 0.75, 0.85, 0.9)   # its resistance peaks inside the window
+
+KEYS = ("corner", "fref", "vco", "tune_tau", "c_vctrl", "r2", "c2", "r3", "c3", "transfer", "pump",
         "gain_sustained", "gain_pulsed", "gain_dip", "icp_tau", "force", "force_r", "pfd_reset", "div_delay", "fdiv_high",
         "iref")
 
@@ -109,7 +112,7 @@ def tune_deck(c):
         "* modelparams: vc3 node and the varactors' gate response", sr.includes(),
         f"vt33 vdd33 0 {c['vdd33']}",
         f"vct vctrl 0 dc {MID}", f"vc2 vc2 0 dc {MID}", f"vc3 vc3 0 dc {MID} ac 1",
-        "xlpf vctrl vc2 vc3 0 lpf",
+        "xlpf vctrl vctrl vctrl vc2 vc3 0 lpf",
         "xt vdd33 vdd33 vc3 vdd33 0 vco_tune",
         ".control", "set wr_singlescale", *runs, "quit", ".endc", ".end"])
 
@@ -356,7 +359,7 @@ def filter_values(c, where):
     return {**values, "r2": resistance(loop_b.filter_parts(), (where / "corner.log").read_text())}
 
 
-def resistance(parts, text, ends=("vctrl", "vc2")):
+def resistance(parts, text, ends=("vg2", "vc2")):
     """The resistor between `ends` in lpf.sp's parts, from the current the corner deck printed
     for it at 1 V."""
     found = []
@@ -369,6 +372,57 @@ def resistance(parts, text, ends=("vctrl", "vc2")):
     if len(found) != 1:
         raise sr.BenchError(f"spice/lpf.sp does not hold one resistor between {ends[0]} and {ends[1]}")
     return found[0]
+
+
+def transfer_deck():
+    # ref low and no pulse, so both switches conduct; each carries SWITCH_DELTA at every level
+    lines = ["* modelparams: the pump's transfer switches", sr.includes(), pumpdc.stdcells(),
+             *pumpdc.supplies(), pumpdc.bias(""), *pumpdc.tail_loads(), *pumpdc.bit_sources("icp", CODE),
+             *pumpdc.bit_sources("vf", pumpdc.vforce_code(MID)), "vbl bleed_en 0 {vdd}", "vfe force_en 0 0",
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vref ref 0 0",
+             f"vct vctrl 0 {MID}", f"vg2 vg2 0 {MID}", f"vg3 vg3 0 {MID}", f"vc2 vc2 0 {MID}",
+             "xcp up upb dn dnb ref vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce "
+             "iref vdd 0 cp",
+             ".control"]
+    for level in SWITCH_LEVELS:
+        lines += [f"alter vct dc={level:g}", f"alter vc2 dc={level:g}",
+                  f"alter vg2 dc={level - SWITCH_DELTA:g}", f"alter vg3 dc={level - SWITCH_DELTA:g}",
+                  "op", f"echo switch {level:g} $&i(vg2) $&i(vg3)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def switch_rows(text, levels=SWITCH_LEVELS, delta=SWITCH_DELTA):
+    """(R2's switch, R3's switch) resistances at each level from the transfer deck's lines."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "switch":
+            try:
+                level, i2, i3 = (float(w) for w in words[1:])
+            except ValueError:
+                raise sr.BenchError(f"an unreadable switch line: {line.strip()}") from None
+            if level in found:
+                raise sr.BenchError(f"the switches were read twice at {level:g} V")
+            found[level] = (i2, i3)
+    if sorted(found) != sorted(levels):
+        raise sr.BenchError(f"the switches were read at {sorted(found)} V, not at {list(levels)}")
+    ron2, ron3 = [], []
+    for level in levels:
+        i2, i3 = found[level]
+        if not (i2 > 0 and i3 > 0):
+            raise sr.BenchError(f"a switch carries no current from vctrl at {level:g} V")
+        ron2.append(delta / i2)
+        ron3.append(delta / i3)
+    return ron2, ron3
+
+
+def transfer_switches(where):
+    """The transfer switches' resistances over the window, and the reference's high time,
+    during which they are open."""
+    text = sr.run(transfer_deck(), where, "transfer", minutes=5)
+    ron2, ron3 = switch_rows(text)
+    return {"ref_high": 0.5 / FREF, "v": list(SWITCH_LEVELS), "ron2": ron2, "ron3": ron3}
 
 
 def mean_high(t, v, level, count):
@@ -398,7 +452,7 @@ def check(params, bands=vco.BANDS):
     missing = [key for key in KEYS if key not in params]
     if missing:
         raise sr.BenchError(f"the parameter file lacks {', '.join(missing)}")
-    scalars = [k for k in KEYS if k not in ("corner", "vco", "c3", "pump", "force", "gain_dip")]
+    scalars = [k for k in KEYS if k not in ("corner", "vco", "c3", "transfer", "pump", "force", "gain_dip")]
     dip = params["gain_dip"]
     if not (isinstance(dip, dict) and 0 <= dip.get("depth", -1) < 0.5 and dip.get("tau", -1) >= 0):
         raise sr.BenchError(f"gain_dip is {dip!r}, not a depth and a time constant")
@@ -408,8 +462,11 @@ def check(params, bands=vco.BANDS):
     f = np.asarray(params["vco"]["f"], float)
     if f.shape != (bands, len(params["vco"]["levels"])) or not np.all(f > 0):
         raise sr.BenchError("the oscillator table is not every band at every level")
-    for key, axis, values in (("c3", "v", ("c",)), ("pump", "v", ("up", "dn", "bleed")),
-                              ("force", "codes", ("level",))):
+    high = params["transfer"].get("ref_high") if isinstance(params["transfer"], dict) else None
+    if not (isinstance(high, (int, float)) and 0 < high < 1 / params["fref"]):
+        raise sr.BenchError(f"transfer.ref_high is {high!r}, not a time inside the reference period")
+    for key, axis, values in (("c3", "v", ("c",)), ("transfer", "v", ("ron2", "ron3")),
+                              ("pump", "v", ("up", "dn", "bleed")), ("force", "codes", ("level",))):
         length = len(params[key][axis])
         for name in values:
             column = np.asarray(params[key][name], float)
@@ -443,6 +500,7 @@ def measure(c, where, vco_table=None):
     tune = tuning(c, folder(where, "tune"))
     spent("tune")
     node = filter_values(c, folder(where, "corner"))
+    transfer = transfer_switches(folder(where, "transfer"))
     spent("corner")
     sweep = pump_sweep(c, folder(where, "dc"))
     spent("pump_dc")
@@ -472,6 +530,7 @@ def measure(c, where, vco_table=None):
         "c2": node["c_vc2"],
         "r3": node["r3"],
         "c3": {"v": list(LEVELS), "c": tune["c3"]},
+        "transfer": transfer,
         "pump": {"code": CODE, "v": sweep["v"].tolist(), "up": sweep["up"].tolist(),
                  "dn": sweep["dn"].tolist(), "bleed": sweep["bleed"].tolist()},
         "gain_sustained": gain,
@@ -519,6 +578,8 @@ def main():
     sr.figure("r2_kohm", params["r2"] / 1e3)
     sr.figure("c2_pf", params["c2"] * 1e12)
     sr.figure("r3_kohm", params["r3"] / 1e3)
+    sr.figure("ron2_mid_ohm", params["transfer"]["ron2"][SWITCH_LEVELS.index(MID)])
+    sr.figure("ron3_mid_ohm", params["transfer"]["ron3"][SWITCH_LEVELS.index(MID)])
     mid = int(np.argmin(np.abs(np.asarray(params["pump"]["v"]) - MID)))
     sr.figure("icp_up_mid_ua", params["pump"]["up"][mid] * 1e6)
     sr.figure("gain_sustained", params["gain_sustained"])

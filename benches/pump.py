@@ -90,8 +90,8 @@ def loop_core(code, dac, t_release):
         f"{TREF / 2 - T_EDGE:g} {TREF:g})",
         f"rref refs ref {R_SOURCE:g}",
         "xpfd ref div rst up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
-        "xlpf vctrl vc2 vc3 0 lpf"]
+        "xcp up upb dn dnb ref vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
+        "xlpf vctrl vg2 vg3 vc2 vc3 0 lpf"]
 
 
 def lock_deck(code, vlock, kvco):

@@ -15,7 +15,7 @@ from benches import measure  # noqa: E402
 # ---- settings ----------------------------------------------------------------
 CODE = 14                    # 187.5 uA: the code at Kvco 100 MHz/V and N 25
 UNIT = 12.5e-6
-R2_DESIGN = 6.0e3            # Icp x R2 a code step aims at UNIT x R2_DESIGN = 75 mV
+R2_DESIGN = 2.85e3           # Icp x R2 a code step aims at UNIT x R2_DESIGN = 35.6 mV
 WINDOW = (0.35, 0.85)
 MID = 0.6
 VFORCE0, VFORCE_STEP = 0.30, 0.01
@@ -94,10 +94,10 @@ def dc_deck(temps, span=(0.25, 0.95)):
                   f"vu{t} up{t} 0 {{vdd*{up}}}", f"vub{t} upb{t} 0 {{vdd*{1 - up}}}",
                   f"vd{t} dn{t} 0 {{vdd*{dn}}}", f"vdb{t} dnb{t} 0 {{vdd*{1 - dn}}}",
                   f"vbl{t} bl{t} 0 {{vdd*{bleed}}}", f"vm{t} vsw vc{t} 0",
-                  f"xcp{t} up{t} upb{t} dn{t} dnb{t} vc{t} vc{t} icp0 icp1 icp2 icp3 icp4 icp5 "
+                  f"xcp{t} up{t} upb{t} dn{t} dnb{t} 0 vc{t} vc{t} vc{t} vc{t} icp0 icp1 icp2 icp3 icp4 icp5 "
                   f"bl{t} force_en vfo{t} iref{t} vdd 0 cp"]
     lines += ["vs vsw 0 0.6",
-              "vr2 r2a 0 1", "xr2 r2a 0 r2c 0 lpf",
+              "vr2 r2a 0 1", "xr2 r2a r2a r2a 0 r2c 0 lpf",
               ".control"]
     for k, temp in enumerate(temps):
         lines += [f"option temp={temp:g}", f"dc vs {span[0]:g} {span[1]:g} 0.025",
@@ -130,7 +130,7 @@ def force_deck():
         *bit_sources("vf", vforce_code(MID)), "vbl bleed_en 0 0", "vfe force_en 0 {vdd}",
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
         "iv 0 vctrl 0", "iv2 0 vc2 0",
-        "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
+        "xcp up upb dn dnb 0 vctrl vctrl vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
         ".control",
         "dc iv -20u 20u 20u", "wrdata force1.txt v(vctrl) i(vdd)", "destroy all",
         "dc iv2 -20u 20u 20u", "wrdata force2.txt v(vc2)",
@@ -164,8 +164,8 @@ def settle_deck():
         lines += [f"vd{k} vfd{k} 0 pwl(0 {{vdd*{a}}} {t1:g} {{vdd*{a}}} {t1 + 100e-12:g} {{vdd*{b}}} "
                   f"{t2:g} {{vdd*{b}}} {t2 + 100e-12:g} {{vdd*{a}}})",
                   f"xdr{k} vf{k} vfd{k} vdd 0 sg13g2_inv_1"]
-    lines += ["xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
-              "xlpf vctrl vc2 vc3 0 lpf",
+    lines += ["xcp up upb dn dnb 0 vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
+              "xlpf vctrl vg2 vg3 vc2 vc3 0 lpf",
               f"cvco vc3 0 {VC3_LOAD}",
               ".control",
               f"tran 1n {T_STEP + 2 * T_HOLD:g} 0 2n",
@@ -191,8 +191,8 @@ def level_deck(temps):
              *supplies(), bias(""), *tail_loads(), *bit_sources("icp", CODE), *bit_sources("vf", 0),
              "vbl bleed_en 0 0", "vfe force_en 0 {vdd}",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-             "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
-             "xlpf vctrl vc2 vc3 0 lpf",
+             "xcp up upb dn dnb 0 vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
+             "xlpf vctrl vg2 vg3 vc2 vc3 0 lpf",
              f"cvco vc3 0 {VC3_LOAD}",
              ".control"]
     for temp in temps:
@@ -265,7 +265,7 @@ def step_deck(largest=STEP_MAX):
                   f"vu{t} up{t} 0 {{vdd*{up}}}", f"vub{t} upb{t} 0 {{vdd*{1 - up}}}",
                   f"vd{t} dn{t} 0 {{vdd*{dn}}}", f"vdb{t} dnb{t} 0 {{vdd*{1 - dn}}}",
                   f"vs{t} vc{t} 0 {MID:g}", f"vs2{t} vct{t} 0 {MID:g}",
-                  f"xcp{t} up{t} upb{t} dn{t} dnb{t} vc{t} vct{t} "
+                  f"xcp{t} up{t} upb{t} dn{t} dnb{t} 0 vc{t} vc{t} vc{t} vct{t} "
                   + " ".join(f"icp{k}{t}" for k in range(6))
                   + f" bl{t} fe{t} vfo{t} iref{t} vdd 0 cp"]
     # Gear, because the trapezoidal rule left a point-to-point ringing of 30 uA in the held
@@ -342,7 +342,7 @@ def pulsed_deck(title, bleed, ups, dns, stop):
              "xbu up upd vdd 0 sg13g2_buf_2", "xbub upb upbd vdd 0 sg13g2_buf_2",
              "xbd dn dnd vdd 0 sg13g2_buf_2", "xbdb dnb dnbd vdd 0 sg13g2_buf_2",
              "cwu up 0 8f", "cwub upb 0 8f", "cwd dn 0 8f", "cwdb dnb 0 8f",
-             "xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
+             "xcp up upb dn dnb 0 vctrl vctrl vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref vdd 0 cp",
              # the edges set the steps: a 2 ns largest step and reltol 3e-3 moved both gains by
              # 0.1 % at most, in 0.8x the Newton iterations
              ".option klu reltol=3e-3",
@@ -424,7 +424,7 @@ def release_hold_deck(temps):
     for t, level in zip("abc", LEVELS):
         lines += [*bit_sources(f"vf{t}", vforce_code(level)), bias(t, vf=f"vf{t}", vforce=f"vfo{t}"),
                   *tail_loads(t), f"vh{t} vc{t} 0 {level:g}", f"vh2{t} v2{t} 0 {level:g}",
-                  f"xcp{t} up upb dn dnb vc{t} v2{t} icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en "
+                  f"xcp{t} up upb dn dnb 0 vc{t} vc{t} vc{t} v2{t} icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en "
                   f"vfo{t} iref{t} vdd 0 cp"]
     lines.append(".control")
     for temp in temps:
@@ -464,17 +464,17 @@ def release_deck(temps, held):
         lines += [*bit_sources(f"vf{t}", vforce_code(level)), bias(t, vf=f"vf{t}", vforce=f"vfo{t}"),
                   *tail_loads(t),
                   f"xfe{t} fe{t} fed vdd 0 sg13g2_inv_1", f"xbl{t} bl{t} bld vdd 0 sg13g2_inv_1",
-                  f"xcp{t} up upb dn dnb vp{t} vq{t} icp0 icp1 icp2 icp3 icp4 icp5 bl{t} fe{t} "
+                  f"xcp{t} up upb dn dnb 0 vp{t} vgp{t} vgq{t} vq{t} icp0 icp1 icp2 icp3 icp4 icp5 bl{t} fe{t} "
                   f"vfo{t} iref{t} vdd 0 cp",
                   # the settled currents in uA, set for each temperature below
                   f"vk{t} k{t} 0 0", f"vk2{t} k2{t} 0 0",
                   f"bh{t} 0 vp{t} i=1e-6*v(k{t})*v(bl{t})/{vdd:g}",
                   f"bh2{t} 0 vq{t} i=1e-6*v(k2{t})*v(bl{t})/{vdd:g}",
-                  f"vm{t} vp{t} vc{t} 0", f"vm2{t} vq{t} v2{t} 0",
-                  f"xlpf{t} vc{t} v2{t} vc3{t} 0 lpf", f"cvco{t} vc3{t} 0 {VC3_LOAD}",
+                  f"vm{t} vp{t} vc{t} 0", f"vm2{t} vq{t} v2{t} 0", f"vm3{t} vgp{t} vg{t} 0", f"vm4{t} vgq{t} vh{t} 0",
+                  f"xlpf{t} vc{t} vg{t} vh{t} v2{t} vc3{t} 0 lpf", f"cvco{t} vc3{t} 0 {VC3_LOAD}",
                   f".nodeset v(vc{t})={level:g} v(v2{t})={level:g} v(vc3{t})={level:g} "
                   f"v(xcp{t}.fo)={level:g}"]
-        saved += [f"i(vm{t})", f"i(vm2{t})", f"v(fe{t})"]
+        saved += [f"i(vm{t})", f"i(vm2{t})", f"i(vm3{t})", f"i(vm4{t})", f"v(fe{t})"]
     lines.append(".control")
     for k, temp in enumerate(temps):
         lines.append(f"option temp={temp:g}")
@@ -491,15 +491,15 @@ def release_deck(temps, held):
 
 def release_records(path, vdd):
     """{level: (t, current into the filter, time force_en falls)} from a release record."""
-    t, vecs = sr.wrdata(path, 3 * len(LEVELS))
+    t, vecs = sr.wrdata(path, 5 * len(LEVELS))
     keep = np.concatenate(([True], np.diff(t) > 0))
     found = {}
     for k, level in enumerate(LEVELS):
-        i1, i2, fe = (v[keep] for v in vecs[3 * k:3 * k + 3])
+        i1, i2, i3, i4, fe = (v[keep] for v in vecs[5 * k:5 * k + 5])
         falls = measure.crossings(t[keep], fe, vdd / 2, rising=False)
         if len(falls) != 1:
             raise sr.BenchError(f"force_en fell {len(falls)} times at {level:g} V, not once")
-        found[level] = (t[keep], i1 + i2, float(falls[0]))
+        found[level] = (t[keep], i1 + i2 + i3 + i4, float(falls[0]))
     return found
 
 

@@ -66,9 +66,10 @@ fault stands in ``signoff/pending``.
      - Pump reference from Vbe plus PTAT dVbe over an rppd of R2's kind, a 6-bit code of
        12.5 uA steps, bleed from the same DAC at a quarter of Icp.
      - pumpdc bench, Icp x R2 a code step at three temperatures of every corner (project row
-       icp_r2_tracking); the planted pump fed from the multiplier fails that row in CI. On
-       bandwidth_max at slow the same patch also moved the vforce DAC and gave no figure, and
-       the channels that locked read under 1.5 MHz (pending fault_pump_from_multiplier).
+       icp_r2_tracking); the planted pump fed from the multiplier fails that row in CI. That
+       patch also moves the vforce DAC, so a second one (fault pump_beta_multiplier) feeds
+       only the pump from a MOS beta multiplier of its own and fails bandwidth_max at slow
+       (1.756 MHz on a copy of 9d363eb, doc/notes/fault-pump-beta-multiplier.md).
    * - R4
      - clk_div lasts M VCO periods (5.44 ns locked, 4.86 ns open loop at 3.5 GHz), while an
        8 ns constraint would pass accumulators that miss setup.
@@ -151,6 +152,8 @@ fault stands in ``signoff/pending``.
      - Phase margin is 53 to 55 degrees once R3-C3 and 4 ns of loop delay count.
      - high
      - C1 5 pF, R2 6 kOhm, C2 150 pF, R3 8 kOhm, C3 1.2 pF with the varactors, Icp 190 uA.
+       Since the pump's transfer switches, R2 and R3 are 2.85 and 3.4 kOhm with their
+       switches, conducting half the cycle, and C2 is 112 pF.
      - model bench, phase_margin over seven cold starts at every corner.
    * - R15
      - vctrl forced through a switch leaves C2 settling for 3.4 us, and "within 1 ppm" has no
@@ -159,7 +162,10 @@ fault stands in ``signoff/pending``.
      - A force buffer of at most 100 Ohm on vctrl and C2's top plate, release at the
        predicted lock voltage, lock time on the MASH-removed error averaged over 1 us.
      - pumpdc bench, the force path's output resistance and settling onto C2; presets of
-       run A and run B go through it.
+       run A and run B go through it. The 1 us average needed the pump's transfer switches:
+       without them the pulses' charge moment folded the MASH's swing into the band and the
+       averaged error wandered by up to 1.2 ppm (model bench, lock_time;
+       doc/notes/model-lock-time-excursions.md).
    * - R16
      - Breakdown rows taken from one channel of the loop may never see the highest band, and
        the buffer rows never met 3.135 V at -40 C.

@@ -25,6 +25,11 @@ class Undecided(MeasureError):
 # Linear loop at the lock point
 # -----------------------------------------------------------------------------
 
+def share_of_code(pump, icp_code):
+    """The pump's currents at `icp_code` over those of its measured code."""
+    return (icp_code + 1) / (pump["code"] + 1)
+
+
 def open_loop(params, band, icp_code, vlock, ratio, freq):
     """G(j 2 pi f) of the calibrated loop linearised at vlock, and the phase margin's
     angle 180 + arg G, in degrees, continuous over frequency."""
@@ -33,7 +38,7 @@ def open_loop(params, band, icp_code, vlock, ratio, freq):
 
     # phase detector and pump, A per cycle of phase error
     pump = params["pump"]
-    share = (icp_code + 1) / (pump["code"] + 1)
+    share = share_of_code(pump, icp_code)
     up = np.interp(vlock, pump["v"], pump["up"]) * share
     dn = np.interp(vlock, pump["v"], pump["dn"]) * share
     icp = 0.5 * (up + dn) * params["gain_pulsed"]
@@ -41,6 +46,16 @@ def open_loop(params, band, icp_code, vlock, ratio, freq):
     # filter: pump current to vc3
     c1, r2, c2, r3 = params["c_vctrl"], params["r2"], params["c2"], params["r3"]
     c3 = np.interp(vlock, params["c3"]["v"], params["c3"]["c"])
+    hold = 0.0
+    transfer = params.get("transfer")
+    if transfer is not None:
+        # switches closed while ref is low: R2 and R3 conduct that share of the cycle, and the
+        # up pulse's charge, centred half its locked width after the edge, waits for the fall
+        share = 1 - transfer["ref_high"] * params["fref"]
+        r2 = (r2 + np.interp(vlock, transfer["v"], transfer["ron2"])) / share
+        r3 = (r3 + np.interp(vlock, transfer["v"], transfer["ron3"])) / share
+        bleed = np.interp(vlock, pump["v"], pump["bleed"]) * share_of_code(pump, icp_code)
+        hold = transfer["ref_high"] - 0.5 * bleed / up / params["fref"]
     admittance = s * c1 + 1 / (r2 + 1 / (s * c2)) + 1 / (r3 + 1 / (s * c3))
     divider = 1 / (1 + s * r3 * c3)
 
@@ -49,7 +64,7 @@ def open_loop(params, band, icp_code, vlock, ratio, freq):
     a, b, _ = np.polyfit(levels, np.asarray(params["vco"]["f"], float)[band], 2)
     kvco = 2 * a * vlock + b
     tuning = 1 / (1 + s * params["tune_tau"])
-    delay = 0.5 / params["fref"] + params["div_delay"]
+    delay = 0.5 / params["fref"] + params["div_delay"] + hold
 
     # G = Icp Z Kvco / (N s) with Z in V/A and Kvco in Hz/V: 2 pi of Kvco and of Kpd cancel
     shape = s / admittance

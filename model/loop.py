@@ -70,6 +70,17 @@ class Loop:
         self.c3_v = np.asarray(params["c3"]["v"], float)
         self.c3_c = np.asarray(params["c3"]["c"], float)
 
+        # transfer switches: R2 and R3 meet vctrl only while ref is low and no pulse is on
+        transfer = params.get("transfer")
+        self.gated = transfer is not None
+        if self.gated:
+            self.ref_high = float(transfer["ref_high"])
+            self.ron_v = np.asarray(transfer["v"], float)
+            self.ron2 = np.asarray(transfer["ron2"], float)
+            self.ron3 = np.asarray(transfer["ron3"], float)
+            if not 0 < self.ref_high < self.tref:
+                raise LoopError("the reference's high time must lie inside its period")
+
         # pump, bleed and force path
         pump = params["pump"]
         self.pump_code = int(pump["code"])
@@ -287,12 +298,37 @@ class Loop:
     # Exact advance
     # -------------------------------------------------------------------------
 
-    def _matrix(self, s):
-        """d z / dt = M z over an interval whose controls and PFD state are fixed."""
+    def closed(self, s, t):
+        """Whether the transfer switches conduct at t, with the PFD in state s."""
+        if not self.gated:
+            return True
+        if s.up or s.dn:
+            return False
+        return ((t - self.t0) * self.fref + self.ref_phase) % 1.0 * self.tref >= self.ref_high
+
+    def _next_fall(self, t):
+        """The first falling reference edge after t; never with the switches ungated."""
+        if not self.gated:
+            return math.inf
+        k = math.floor((t - self.t0 - self.ref_high) * self.fref + self.ref_phase) + 1
+        fall = self.t0 + (k - self.ref_phase) * self.tref + self.ref_high
+        return fall if fall > t + 1e-15 else fall + self.tref
+
+    def _matrix(self, s, t=None):
+        """d z / dt = M z over an interval whose controls, PFD state and switches are fixed;
+        t is a time inside it."""
         z = s.z
         m = np.zeros((7, 7))
         c1, c2, r2, r3 = self.c1, self.c2, self.r2, self.r3
         c3 = self.c3(z[VC3])
+        if self.gated:
+            if self.closed(s, s.t if t is None else t):
+                g2 = 1 / (r2 + np.interp(z[VCTRL], self.ron_v, self.ron2))
+                g3 = 1 / (r3 + np.interp(z[VCTRL], self.ron_v, self.ron3))
+            else:
+                g2 = g3 = 0.0
+        else:
+            g2, g3 = 1 / r2, 1 / r3
         g = self.force_g if self.force else 0.0
         level = self.force_level(self.vf) if self.force else 0.0
 
@@ -311,16 +347,16 @@ class Loop:
             unit -= np.interp(v, self.pump_v, self.pump_bleed)
 
         # filter nodes
-        m[VCTRL, VCTRL] = -(1 / r2 + 1 / r3 + g) / c1
-        m[VCTRL, VC2] = 1 / (r2 * c1)
-        m[VCTRL, VC3] = 1 / (r3 * c1)
+        m[VCTRL, VCTRL] = -(g2 + g3 + g) / c1
+        m[VCTRL, VC2] = g2 / c1
+        m[VCTRL, VC3] = g3 / c1
         m[VCTRL, SCALE] = unit / c1
         m[VCTRL, ONE] = g * level / c1
-        m[VC2, VCTRL] = 1 / (r2 * c2)
-        m[VC2, VC2] = -(1 / r2 + g) / c2
+        m[VC2, VCTRL] = g2 / c2
+        m[VC2, VC2] = -(g2 + g) / c2
         m[VC2, ONE] = g * level / c2
-        m[VC3, VCTRL] = 1 / (r3 * c3)
-        m[VC3, VC3] = -1 / (r3 * c3)
+        m[VC3, VCTRL] = g3 / c3
+        m[VC3, VC3] = -g3 / c3
 
         # tuning path and oscillator, linear about the interval's start
         m[VTUNE, VC3] = 1 / self.tune_tau
@@ -346,9 +382,12 @@ class Loop:
             stop, reset = until, False
             if s.reset_at is not None and s.reset_at <= stop:
                 stop, reset = s.reset_at, True
+            fall = self._next_fall(s.t)
+            if fall < stop:
+                stop, reset = fall, False
             dt = stop - s.t
             if dt > 0:
-                m = self._matrix(s)
+                m = self._matrix(s, s.t + dt / 2)
                 z = expm(m * dt) @ s.z
                 if s.boundary is None and not self.awaiting_modulus and z[PHASE] >= self.count_end:
                     s.boundary = s.t + self._boundary(m, s.z, dt)

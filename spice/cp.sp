@@ -1,8 +1,8 @@
 * cp.sp: charge pump, 6-bit current, bleed, force buffer
 * ==============================================================================
 
-.subckt cp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref
-+ vdd vss
+.subckt cp up upb dn dnb ref vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce
++ iref vdd vss
 
 * ---- reference and gate lines ------------------------------------------------
 * Icp = 12.5 uA x (code + 1). The code switches gate lines, never drains, so nothing sits in
@@ -208,6 +208,23 @@ xfp1  vctrl gp fo vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=13
 xfn2  vc2   gn fo vss sg13_lv_nmos w=10u l=0.13u m=32    $ outside the loop: four times vctrl's
 xfp2  vc2   gp fo vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=52
 
+* ---- transfer switch ---------------------------------------------------------
+* R2 and R3 meet vctrl only while ref is low and no pulse is on. A pulse's charge then waits
+* on C1 and reaches the oscillator at a fixed time in the cycle whatever its width, which
+* removes the MASH's swing folded by the charge's moment. Each resistor has its own switch,
+* so the open pair does not join vc3 to vc2; closed half the cycle, both are half the
+* values of an ungated filter.
+xxn   xfer  ref up dn vdd vss sg13g2_nor3_2
+xxi   xferb xfer vdd vss sg13g2_inv_2
+* Equal NMOS and PMOS widths, so their channel and overlap charges cancel near mid-window.
+* What R3's switch injects lands on vc3, so it is the small one: 20 um pairs put 17 mV of
+* ripple on vc3 at tt and 5 um pairs 3 mV. Both switches' resistance is measured with the
+* filter and taken off R2 and R3.
+xxn2  vctrl xfer  vg2 vss sg13_lv_nmos w=10u l=0.13u m=2 $ 50 to 400 Ohm over the window and corners
+xxp2  vctrl xferb vg2 vdd sg13_lv_pmos w=10u l=0.13u m=2
+xxn3  vctrl xfer  vg3 vss sg13_lv_nmos w=5u l=0.13u      $ 0.2 to 1.8 kOhm
+xxp3  vctrl xferb vg3 vdd sg13_lv_pmos w=5u l=0.13u
+
 * ---- estimated wire loads ----------------------------------------------------
 cw_nr1   nr1   vss 4f
 cw_vc    vc    vss 12f   $ 50 um, seven cascode gates
@@ -275,6 +292,10 @@ cw_gk    gk    vss 3f
 cw_fs    fs    vss 8f
 cw_gs    gs    vss 4f
 cw_vctrl vctrl vss 10f   $ to the filter
+cw_vg2   vg2   vss 10f   $ to R2
+cw_vg3   vg3   vss 10f   $ to R3
+cw_xfer  xfer  vss 4f
+cw_xferb xferb vss 4f
 cw_vc2   vc2   vss 10f   $ to C2
 cw_k0    icp0  vss 5f    $ code and control lines from the logic
 cw_k1    icp1  vss 5f

@@ -24,8 +24,8 @@ xbuf vcop vcon clkp clkn itail_buf vdd33 vss buf
 
 * phase detector, pump, filter
 xpfd ref fdiv pfd_rst up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce iref_cp
-+ vdd vss cp
-xlpf vctrl vc2 vc3 vss lpf
+xcp up upb dn dnb ref vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce
++ iref_cp vdd vss cp
+xlpf vctrl vg2 vg3 vc2 vc3 vss lpf
 
 .ends pll

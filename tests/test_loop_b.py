@@ -129,18 +129,20 @@ def test_lock_offset_refuses_a_pump_without_bleed_balance():
 # ---- charge from the filter's nodes ---------------------------------------------
 
 def filter_record():
-    """vc2 ramps, vctrl rides above it with a ripple, vc3 draws a steady 2 uA through R3."""
+    """vc2 ramps, vctrl rides above it with a ripple, vc3 draws a steady 2 uA through R3 from
+    vg, which sits 5 mV under vctrl."""
     t = np.linspace(0, 80e-9, 80001)
     vc2 = 0.6 + 1e-3 * t / 80e-9
     vctrl = vc2 + 0.02 * np.sin(2 * np.pi * t / TREF) ** 2
-    vc3 = vctrl - 2e-6 * R3
-    return t, vctrl, vc2, vc3
+    vg = vctrl - 5e-3
+    vc3 = vg - 2e-6 * R3
+    return t, vctrl, vg, vc2, vc3
 
 
 def test_charges_add_each_capacitor_and_r3():
-    t, vctrl, vc2, vc3 = filter_record()
+    t, vctrl, vg, vc2, vc3 = filter_record()
     samples = np.array([4e-9, 12e-9, 20e-9, 28e-9])
-    got = loop_b.cycle_charges(t, vctrl, vc2, vc3, samples, C1, C2, R3)
+    got = loop_b.cycle_charges(t, vctrl, vg, vc2, vc3, samples, C1, C2, R3)
     v1, v2 = np.interp(samples, t, vctrl), np.interp(samples, t, vc2)
     want = C1 * np.diff(v1) + C2 * np.diff(v2) + 2e-6 * np.diff(samples)
     assert got == pytest.approx(want, rel=1e-6)
@@ -148,15 +150,15 @@ def test_charges_add_each_capacitor_and_r3():
 
 
 def test_charges_refuse_a_truncated_record():
-    t, vctrl, vc2, vc3 = filter_record()
+    t, vctrl, vg, vc2, vc3 = filter_record()
     with pytest.raises(MeasureError):
-        loop_b.cycle_charges(t, vctrl, vc2, vc3, np.array([4e-9, 90e-9]), C1, C2, R3)
+        loop_b.cycle_charges(t, vctrl, vg, vc2, vc3, np.array([4e-9, 90e-9]), C1, C2, R3)
     with pytest.raises(MeasureError):
-        loop_b.cycle_charges(t, vctrl[:-10], vc2, vc3, np.array([4e-9, 12e-9]), C1, C2, R3)
+        loop_b.cycle_charges(t, vctrl, vg[:-10], vc2, vc3, np.array([4e-9, 12e-9]), C1, C2, R3)
     with pytest.raises(MeasureError):
         bad = vc3.copy()
         bad[100] = np.inf
-        loop_b.cycle_charges(t, vctrl, vc2, bad, np.array([4e-9, 12e-9]), C1, C2, R3)
+        loop_b.cycle_charges(t, vctrl, vg, vc2, bad, np.array([4e-9, 12e-9]), C1, C2, R3)
 
 
 # ---- VCO cycles against the commanded moduli ----------------------------------------

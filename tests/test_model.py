@@ -280,6 +280,55 @@ def test_bandwidth_moves_with_gain():
     assert 0.86e6 < bw < 1.42e6 and 54 < pm < 61
 
 
+def gated(**changes):
+    """The synthetic loop with transfer switches of no resistance, closed while the
+    reference is low, and R2 and R3 halved."""
+    transfer = {"ref_high": TREF / 2, "v": [0.35, 0.6, 0.85], "ron2": [0.0] * 3, "ron3": [0.0] * 3}
+    return loop_params(r2=3e3, r3=4e3, transfer=transfer, **changes)
+
+
+def step_to(loop, stop):
+    while loop.peek()[0] < stop:
+        if loop.edge()[1] == "div":
+            loop.set_modulus(25)
+    loop.advance(stop)
+
+
+def kicked(params, when, stop, charge=50e-15):
+    loop = Loop(params, 0.0, 0.5)
+    loop.set(band=6, force=False, pfd_rst=True, bleed=False)
+    step_to(loop, when)
+    loop.kick(charge)
+    step_to(loop, stop)
+    return loop.x
+
+
+def test_gated_filter_holds_the_charge_while_the_reference_is_high():
+    # the reference rises at 4 ns and falls at 8 ns; a kick at 4.5 ns waits on C1
+    held = kicked(gated(), 4.5e-9, 7.9e-9)
+    assert held[0] == pytest.approx(0.6 + 50e-15 / 5e-12, abs=1e-9)
+    assert held[1] == pytest.approx(0.6, abs=1e-12) and held[2] == pytest.approx(0.6, abs=1e-12)
+    shared = kicked(gated(), 4.5e-9, 11.9e-9)
+    assert shared[1] > 0.6 + 1e-6 and shared[2] > 0.6 + 1e-6
+
+
+def test_gated_charge_arrives_whatever_its_time_in_the_hold():
+    early, late = kicked(gated(), 4.2e-9, 30e-9), kicked(gated(), 7.5e-9, 30e-9)
+    assert early == pytest.approx(late, abs=1e-12)
+    # without the switches the later charge leaves a different state
+    plain_early, plain_late = kicked(loop_params(), 4.2e-9, 30e-9), kicked(loop_params(), 7.5e-9, 30e-9)
+    assert abs(plain_early[4] - plain_late[4]) > 1e-6
+
+
+def test_gated_filter_reads_as_the_plain_one_averaged():
+    # R2 and R3 conduct half the time: bandwidth near the plain filter's, margin less the hold
+    plain_bw, plain_pm = analysis.bandwidth(loop_params(), 6, CODE, 0.6, 25.0)
+    bw, pm = analysis.bandwidth(gated(), 6, CODE, 0.6, 25.0)
+    assert bw == pytest.approx(plain_bw, rel=0.03)
+    hold = TREF / 2 - TREF / 8
+    assert pm == pytest.approx(plain_pm - math.degrees(2 * math.pi * plain_bw * hold), abs=1.0)
+
+
 # -----------------------------------------------------------------------------
 # Lock time
 # -----------------------------------------------------------------------------

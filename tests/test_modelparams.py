@@ -213,18 +213,18 @@ def test_forced_levels_fail_on_a_missing_repeated_or_empty_reading(rows):
         mp.forced_levels(rows, (5, 30, 55))
 
 
-PARTS = {"c1": ("cap_cmim", ["vctrl", "vss"], ""), "r2": ("rppd", ["vctrl", "vc2", "vss"], ""),
-         "r3": ("rppd", ["vctrl", "vc3", "vss"], "")}
+PARTS = {"c1": ("cap_cmim", ["vctrl", "vss"], ""), "r2": ("rppd", ["vg2", "vc2", "vss"], ""),
+         "r3": ("rppd", ["vg3", "vc3", "vss"], "")}
 LOG = "i(viref) = -4.96e-05\ni(vr2) = -1.6724e-04\ni(vr3) = -1.2528e-04\n"
 
 
 def test_resistance_picks_the_part_between_its_ends():
     assert mp.resistance(PARTS, LOG) == pytest.approx(1 / 1.6724e-04)
-    assert mp.resistance(PARTS, LOG, ("vc3", "vctrl")) == pytest.approx(1 / 1.2528e-04)
+    assert mp.resistance(PARTS, LOG, ("vc3", "vg3")) == pytest.approx(1 / 1.2528e-04)
 
 
 @pytest.mark.parametrize("parts, text", [(PARTS, "i(vr3) = -1.2528e-04\n"), (PARTS, LOG + "i(vr2) = -1e-4\n"),
-                                         ({**PARTS, "r2b": ("rppd", ["vc2", "vctrl", "vss"], "")}, LOG),
+                                         ({**PARTS, "r2b": ("rppd", ["vc2", "vg2", "vss"], "")}, LOG),
                                          (PARTS, "i(vr2) = 0\n")])
 def test_resistance_fails_on_a_missing_repeated_or_zero_current(parts, text):
     with pytest.raises(BenchError):
@@ -259,6 +259,8 @@ def params():
                     "f": [[3.0e9 + b * 20e6 + d * 25e6 for d in range(3)] for b in range(32)]},
             "tune_tau": 1.3e-9, "c_vctrl": 5.6e-12, "r2": 6e3, "c2": 112e-12, "r3": 8e3,
             "c3": {"v": [0.35, 0.6, 0.85], "c": [1.24e-12, 0.93e-12, 0.66e-12]},
+            "transfer": {"ref_high": 4e-9, "v": [0.35, 0.6, 0.85], "ron2": [80.0, 100.0, 80.0],
+                         "ron3": [160.0, 200.0, 160.0]},
             "pump": {"code": 14, "v": [0.3, 0.6, 0.9], "up": [187e-6] * 3, "dn": [194e-6] * 3,
                      "bleed": [47e-6] * 3},
             "gain_sustained": 0.99, "gain_pulsed": 0.995,
@@ -282,6 +284,9 @@ def test_check_passes_a_whole_file_and_dumps_round_trips():
     lambda p: p["pump"].update(dn=[194e-6] * 2),
     lambda p: p["c3"].update(c=[1e-12, 0.0, 1e-12]),
     lambda p: p["force"].update(level=[0.35, float("nan"), 0.85]),
+    lambda p: p.pop("transfer"),
+    lambda p: p["transfer"].update(ref_high=8e-9),
+    lambda p: p["transfer"].update(ron3=[160.0, 0.0, 160.0]),
 ])
 def test_check_fails_on_a_missing_key_or_a_bad_value(change):
     broken = params()
@@ -321,3 +326,24 @@ def test_gain_dip_fails_on_a_short_garbled_or_unsettled_run():
         mp.gain_dip(garbled, alternating, 0.99)
     with pytest.raises(BenchError):
         mp.gain_dip(*dip_runs(0.1, 2e-6), 0.99)
+
+
+SWITCH_LOG = ("Note: op\nswitch 0.35 1.25e-04 6.25e-05\nswitch 0.6 1.0e-04 5.0e-05\n"
+              "switch 0.85 1.25e-04 6.25e-05\n")
+
+
+def test_switch_rows_read_each_resistance():
+    ron2, ron3 = mp.switch_rows(SWITCH_LOG, (0.35, 0.6, 0.85))
+    assert ron2 == pytest.approx([80.0, 100.0, 80.0])
+    assert ron3 == pytest.approx([160.0, 200.0, 160.0])
+
+
+@pytest.mark.parametrize("text", [SWITCH_LOG.replace("switch 0.6 1.0e-04 5.0e-05\n", ""),
+                                  SWITCH_LOG + "switch 0.6 1.0e-04 5.0e-05\n",
+                                  SWITCH_LOG.replace("1.0e-04 5.0e-05", "0 5.0e-05"),
+                                  SWITCH_LOG.replace("1.0e-04 5.0e-05", "-1.0e-04 5.0e-05"),
+                                  SWITCH_LOG.replace("1.0e-04 5.0e-05", "nan 5.0e-05"),
+                                  SWITCH_LOG.replace("1.0e-04 5.0e-05", "1.0e-04 x")])
+def test_switch_rows_fail_on_a_missing_repeated_or_bad_reading(text):
+    with pytest.raises(BenchError):
+        mp.switch_rows(text, (0.35, 0.6, 0.85))

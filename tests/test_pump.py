@@ -477,17 +477,18 @@ def write_release(path, t, columns):
     return path / "release0.txt"
 
 
-def test_release_records_add_both_filter_currents_and_find_the_fall(tmp_path):
+def test_release_records_add_the_filter_currents_and_find_the_fall(tmp_path):
     t = np.linspace(0, 1e-6, 10001)
     columns = []
     for k in range(3):
         fe = np.interp(t, [0, 20e-9 + k * 1e-9, 20.2e-9 + k * 1e-9, 1e-6], [1.2, 1.2, 0, 0])
-        columns += [1e-6 * (k + 1) * np.ones_like(t), -0.25e-6 * np.ones_like(t), fe]
+        columns += [1e-6 * (k + 1) * np.ones_like(t), -0.25e-6 * np.ones_like(t),
+                    0.05e-6 * np.ones_like(t), 0.02e-6 * np.ones_like(t), fe]
     found = pumpdc.release_records(write_release(tmp_path, t, columns), 1.2)
     assert sorted(found) == sorted(pumpdc.LEVELS)
     for k, level in enumerate(pumpdc.LEVELS):
         t_read, i, fall = found[level]
-        assert i == pytest.approx(1e-6 * (k + 1) - 0.25e-6)
+        assert i == pytest.approx(1e-6 * (k + 1) - 0.25e-6 + 0.05e-6 + 0.02e-6)
         assert fall == pytest.approx(20.1e-9 + k * 1e-9, abs=1e-15)
 
 
@@ -496,10 +497,10 @@ def test_release_records_refuse_a_force_en_that_never_falls_or_falls_twice(tmp_p
     high = 1.2 * np.ones_like(t)
     twice = np.interp(t, [0, 20e-9, 21e-9, 40e-9, 41e-9, 60e-9, 61e-9, 1e-6], [1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
     for fe in (high, twice):
-        path = write_release(tmp_path, t, [np.zeros_like(t), np.zeros_like(t), fe] * 3)
+        path = write_release(tmp_path, t, ([np.zeros_like(t)] * 4 + [fe]) * 3)
         with pytest.raises(sr.BenchError):
             pumpdc.release_records(path, 1.2)
-    path = write_release(tmp_path, t, [np.zeros_like(t)] * 8)
+    path = write_release(tmp_path, t, [np.zeros_like(t)] * 14)
     with pytest.raises(sr.BenchError):
         pumpdc.release_records(path, 1.2)
 

@@ -93,6 +93,16 @@ ns as pulses widened in turn (`doc/notes/pump-dummy-sustained-widening.md`). The
 into the pump's dummy node, and at the release on the reference's falling edge they open the
 force path and `rst` and steer the bleed back onto vctrl, as the start-up sequencer will.
 
+The filter's R2 and R3 meet C1 through the pump's two transfer switches, which conduct only
+while the reference is low and no pulse is on, so each cycle's charge waits on C1 and reaches
+the oscillator at the same time whatever the pulse's width. Without them the charge's moment,
+its centre half a pulse width after the reference edge, folded the MASH's swing into the band:
+the frequency error averaged over 1 us wandered by up to 1.2 ppm and set the lock time
+(`doc/notes/model-lock-time-excursions.md`). R2 and R3 are about half their former values,
+since they conduct half the cycle, and the switches' resistance is measured and counted with
+them. The switches have equal NMOS and PMOS widths, and R3's is a 5 um pair, because the charge
+it injects lands on the oscillator's input.
+
 The release no longer kicks the filter. The bleed is never switched off, the force switches
 are driven by one inv_4 for each type and balanced by width, and the idle buffer's sink has a
 footer, so the release puts at most the release_charge figure below into the filter, and at
@@ -158,10 +168,12 @@ oscillator's phase exactly with a matrix exponential. Its parameters are measure
 by the model bench (`benches/modelparams.py`): every band's frequency at 0.35, 0.6 and 0.85 V,
 the pump's up, down and bleed currents over vctrl from 0 to 1.1 V, the charge per unit of pulse
 width and its dip over the first cycles after the release, the pump's settling, the whole vctrl
-node's capacitance, the vc3 node's at three levels, R2, C2 and R3, the tuning path's pole, the
-forced levels and the force buffer's output resistance, the PFD's reset delay and the divider's
-delay. Bandwidth and phase margin are those of the calibrated loop linearised at each cold
-start's settled lock voltage, with the band and pump code the logic chose. The lock time is
+node's capacitance, the vc3 node's at three levels, R2, C2 and R3, the transfer switches'
+resistance, the tuning path's pole, the forced levels and the force buffer's output resistance,
+the PFD's reset delay and the divider's delay. Bandwidth and phase margin are those of the
+calibrated loop linearised at each cold start's settled lock voltage, with the band and pump
+code the logic chose, R2 and R3 averaged over the half cycle their switches conduct and the
+hold counted as delay. The lock time is
 taken from the start of the sequence, with the MASH-removed frequency error averaged over 1 us
 with a triangular weight, because the divider edges carry about 0.4 ps rms of the MASH's own
 phase jitter (`doc/notes/model-mash-edge-jitter.md`).

@@ -45,13 +45,32 @@ with the MASH sequence of the NumPy reference and the triangular average from 15
 | each pulse's charge delivered on its reference edge | 0.077 | 0.273   |
 | pump into a 2 pF hold, shared with a 3.6 pF C1 at Tref / 2 + 1 ns | 0.029 | 0.093 |
 
-**Next attempt.** A sampled transfer: the pump charges a hold capacitor, and a switch
-shares it with the filter once a cycle at a fixed time after the pulses have ended. In the
-model the last row cut the largest 1 us error to under 0.17 ppm at 0.36 and 0.6 V at tt and
-at 0.36 V on the slow and fast parameters of build/lead/model_slow and model_fast (0.45 ppm
-at 0.84 V at tt), and from a start with the divider's phase not aligned the error stayed
-within 1 ppm after 3.6 to 4.8 us. It needs a circuit: the hold node swings Icp w / Cs (0.21 V at code
-13 with 2 pF, more at the codes slow and fast choose), which the pump's 1.2 V supply and the
-0.85 V top of the window do not leave room for, so the hold, the filter's C1 and the pump's
-compliance are to be designed together, then run A, run B and the model's pump parameters
-measured again.
+**Attempt 2, the fix.** The pump now joins C1 to R2 and to R3 through two transmission gates
+(spice/cp.sp, "transfer switch"), driven by a NOR of ref, up and dn, so they conduct only while
+the reference is low and no pulse is on. A pulse's charge waits on C1, where the pump already
+worked, so the pump's swing is unchanged, and it leaves for C2 and C3 at the reference's fall
+whatever the pulse's width. Each resistor has its own switch: with one switch for both, the
+open pair joined vc3 to vc2 through R2 + R3, and in the model that loop settled with more than
+twice the overshoot once R2 and R3 were halved. R2 and R3 conduct half the cycle, so they are
+about half their former values (2.85 and 3.4 kOhm), the switches' own resistance making up the
+rest. The model carries the switches as conductances present only in the reference's low half
+with no pulse on, each with its measured resistance over the window, and the linearised loop
+averages R2 and R3 over that half and counts the hold as delay.
+
+The first switches were 40 and 20 um pairs with the PMOS twice the NMOS. Their channel and
+overlap charge, dumped onto vg3 at every edge, put 17 mV of ripple on vc3 (scratch deck of the
+pump and filter at tt with fixed pulses), so ref_spur read -47.3 to -48.0 dBc at the three
+corners (build/gate/pump_*), and run A, whose state the model cannot carry those kicks in, read
+model_agreement 15.2 % at tt. Equal widths and a 5 um pair for R3's switch, whose charge lands
+on vc3, cut the ripple to 3 mV. R2's switch reads 53 to 294 Ohm over 0.3 to 0.9 V at tt and
+R3's 229 to 1200 Ohm (model bench parameters, build/gate2/modelparams_tt).
+
+The model bench then met lock_time at every corner (signoff sim, model, build/gate2/model_tt,
+model_slow and model_fast, 2026-12-22), and the pump bench read ref_spur -61.5 dBc at tt
+(build/gate2/pump_tt), better than before the switches:
+
+| corner | worst lock time, us | channels, us | bandwidth, MHz | margin, deg |
+|---|---|---|---|---|
+| tt | 12.53 (search_ref) | 8.74 to 12.53 | 1.125 to 1.218 | 56.9 |
+| slow | 13.29 (ratio 24.99, late release) | 10.07 to 13.29 | 1.099 to 1.242 | 58.2 |
+| fast | 12.89 (search_ref) | 9.76 to 12.89 | 1.145 to 1.218 | 54.6 |
