@@ -27,22 +27,20 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
-5794620 with an empty HOME and the shared lock beside it, 2026-12-22 from 20:16 UTC on 8 cores
-(1792 s and 221.7 CPU-minutes of benches, three configurations SIGNOFF OPEN, the lock check
-passed, eight faults caught; a second rehearsal of e1a70cf, whose code differs only by an unused
-import and variable, gave every figure the same from 20:51 UTC in 1739 s and 218.1
-CPU-minutes), on the schematics of the
+65f102f with an empty HOME and the shared lock beside it, 2026-12-22 from 23:40 UTC on 8 cores
+(2365 s and 216.5 CPU-minutes of benches, three configurations SIGNOFF OPEN, the lock check
+passed, nine faults caught), on the schematics of the
 leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
 the points the row names. A row not met, or not run, stands in `signoff/pending` with its
 reason.
 
 | row | limit | figure (worst) | where | bench |
 |---|---|---|---|---|
-| lock_tt | at most 1 ppm | 0.848 ppm (the plan's aim of 0.5 ppm missed at tt) | tt | loop_a, run A |
-| lock | at most 1 ppm | 0.848 ppm at tt (0.235 at slow, 0.266 at fast) | tt | loop_a, run A |
-| release_margin_ns (bench check, at least 0.7 ns) | | 2.724 ns at slow (2.725 at tt, 2.730 at fast) | slow | loop_a, run A |
+| lock_tt | at most 1 ppm | 0.624 ppm (the plan's aim of 0.5 ppm missed at tt) | tt | loop_a, run A |
+| lock | at most 1 ppm | 0.850 ppm at slow (0.624 at tt, 0.279 at fast) | slow | loop_a, run A |
+| release_margin_ns (bench check, at least 0.7 ns) | | 2.723 ns at slow (2.734 at tt, 2.728 at fast) | slow | loop_a, run A |
 | lock_count | 0 | 0 at every corner | | loop_b, run B |
-| lock_correction | 0.75 to 1.33 | 0.968 at fast (0.976 at tt, 0.989 at slow) | fast | loop_b, run B |
+| lock_correction | 0.75 to 1.33 | 0.961 at fast (0.970 at tt, 0.986 at slow) | fast | loop_b, run B |
 | power | at most 90 mW | 58.6 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop_b, run B |
 | npn_vce / npn_veb | 1.4 V / 1.0 V | 1.280 V / 0 V | fast | loop_b, run B |
 | range_low | at most 3.0625 GHz | 2.9555 GHz | fast, -40 C | vco, nine points |
@@ -53,16 +51,16 @@ reason.
 | npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.295 V / 0 V | slow, -40 C | divider, nine points |
 | divider_mod_setup / divider_mod_hold (project rows) | at least 100 ps | 246 ps at slow, 125 C / 260 ps at fast, -40 C | | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
-| ref_spur | at most -45 dBc | -52.62 dBc | fast, lock at 0.85 V | pump, three corners (gain typed in, see below) |
-| ref_spur_mismatch | at most -45 dBc | -54.54 dBc | worst of 20 samples | pump, tt |
+| ref_spur | at most -45 dBc | -59.05 dBc (-61.54 at tt, -64.01 at slow) | fast, lock at 0.35 V | pump, three corners (gain typed in, see below) |
+| ref_spur_mismatch | at most -45 dBc | -61.39 dBc | worst of 20 samples | pump, tt |
 | cp_window (project row) | at most 10 % | 4.46 % at fast | | pumpdc, three corners |
-| icp_r2_tracking (project row) | at most 3 % | 2.28 % at slow | | pumpdc, three corners |
+| icp_r2_tracking (project row) | at most 3 % | 1.89 % at slow | | pumpdc, three corners |
 | force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 0.17 / 20.3 Ohm | slow | pumpdc, three corners |
 | force_level_err (project row) | at most 5 mV | 1.28 mV | fast, 0.85 V, 125 C | pumpdc, three corners |
 | icp_settle (project row) | at most 200 ns | 112.9 ns | slow, code 14 to 16 | pumpstep, three corners |
-| icp_gain_sustained (project row) | at most 5 % | 1.42 % | slow | pumpstep, three corners |
+| icp_gain_sustained (project row) | at most 5 % | 1.54 % | slow | pumpstep, three corners |
 | release_charge (project row) | at most 0.3 pC | 0.141 pC (0.110 at tt, 0.079 at slow) | fast | pumpstep, three corners, nine points each |
-| release_charge_late (project row) | at most 0.05 pC | 0.0211 pC (0.0115 at tt, 0.0123 at fast) | slow | pumpstep, three corners, nine points each |
+| release_charge_late (project row) | at most 0.05 pC | 0.0214 pC (0.0118 at tt, 0.0126 at fast) | slow | pumpstep, three corners, nine points each |
 | buffer_swing | at least 0.5 Vppd | 0.810 Vppd | slow, 125 C | buffer, nine points |
 | buffer_duty | at most 2 % | 0.0025 % | slow, 125 C | buffer, nine points |
 | buffer_duty_mismatch | at most 2 % | 0.679 % | worst of 20 samples | buffer, tt |
@@ -73,11 +71,11 @@ reason.
 | mash_mean | at most 8 | 0.875 | word 3172232 | logic |
 | cml23_count (cml23 configuration) | 0 | 0 on the schematic, not drawn yet | every point | cml23, nine points |
 | lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 74 to 134 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
-| model_agreement | at most 20 % | 9.46 % at slow (7.81 at tt, 5.57 at fast) | slow | loop_a, the model from run A's state 23 ns after the release |
-| bandwidth_min | at least 0.8 MHz | 1.102 MHz (1.135 at tt, 1.144 at fast) | slow | model, seven cold starts a corner |
-| bandwidth_max | at most 1.5 MHz | 1.201 MHz (1.164 at tt, 1.132 at slow) | fast | model, seven cold starts a corner |
-| phase_margin | at least 50 degrees | 55.9 degrees (57.9 at tt, 59.0 at slow) | fast | model, seven cold starts a corner |
-| lock_time | at most 15 us | 31.4 us, not met (23.2 at slow, 29.7 at fast); the channel through the band search 13.1, 12.4 and 13.2 us | tt | model, worst of seven cold starts |
+| model_agreement | at most 20 % | 14.99 % at slow (11.21 at tt, 7.48 at fast) | slow | loop_a, the model from run A's state 23 ns after the release |
+| bandwidth_min | at least 0.8 MHz | 1.099 MHz (1.125 at tt, 1.145 at fast) | slow | model, seven cold starts a corner |
+| bandwidth_max | at most 1.5 MHz | 1.242 MHz (1.218 at tt, 1.218 at fast) | slow | model, seven cold starts a corner |
+| phase_margin | at least 50 degrees | 54.6 degrees (56.9 at tt, 58.2 at slow) | fast | model, seven cold starts a corner |
+| lock_time | at most 15 us | 13.29 us (12.53 at tt, 12.89 at fast) | slow, ratio 24.99 released late in the period | model, worst of seven cold starts |
 | logic_selfcheck / logic_cases / logic_reset | 0 / at least 8 / 0 | 0 failed checks in 14 cases / 0 unknown outputs | | logic, cocotb around the model at tt's parameters; Icarus reset test |
 | jitter, flow rows | | not built yet | | |
 
@@ -241,43 +239,43 @@ the kit are present, calls `make test`, and then prints the wall time, the CPU m
 each bench (from the `cpu_seconds.txt` that every bench leaves in its run folder) and the
 CPU total of every process it waited for.
 
-The last rehearsal (clean clone of commit 5794620, empty HOME, the shared lock beside it, 8
-cores, 2026-12-22 from 20:16 UTC) took 1792 s, about 30 minutes, and exited 0: 414 unit
+The last rehearsal (clean clone of commit 65f102f, empty HOME, the shared lock beside it, 8
+cores, 2026-12-22 from 23:40 UTC) took 2365 s, about 39 minutes, and exited 0: 428 unit
 tests passed, the lock check passed, cml23, lvlshift and epicycle ended SIGNOFF OPEN with
-every failure on the pending list, and the eight planted faults were caught in 229 s
+every failure on the pending list, and the nine planted faults were caught in 950 s
 (csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16, clkdiv_from_cell3 and
 divider_extra_count on divider_transitions, pump_from_multiplier_tracking on
-icp_r2_tracking, release_kick on release_charge_late, search_no_nearest on
-logic_selfcheck). The spec runs took 1550 s. Its benches' CPU total was 221.7 minutes, so a
-2-core machine would need about 111 minutes, inside CI's 120-minute limit and over the
-60-minute aim. The rehearsal of e1a70cf after it took 1739 s and 218.1 CPU-minutes and
-exited 0 with the same verdicts, figures and faults.
+icp_r2_tracking, pump_beta_multiplier on bandwidth_max, release_kick on
+release_charge_late, search_no_nearest on logic_selfcheck). The spec runs took 1398 s. Its
+benches' CPU total was 216.5 minutes, so a 2-core machine would need about 108 minutes,
+inside CI's 120-minute limit and over the 60-minute aim. pump_beta_multiplier is the dearest
+fault: bandwidth_max is read only by the model bench, which the fault reruns at every corner
+(15.8 CPU-minutes), and it added about 10 minutes of wall time, since the faults run after
+the spec runs.
 
 The table below gives that run's CPU minutes by bench against the plan's column, with the
-rehearsal of e4c36bb (2026-12-22 from 14:17 UTC, 1316 s, 158.8 CPU-minutes, the same
-machine) for comparison.
+rehearsal of 5794620 (2026-12-22 from 20:16 UTC, 1792 s, 221.7 CPU-minutes, the same
+machine, before the pump's transfer switches) for comparison.
 
 | bench | points | CPU minutes | worst point | plan a point | CPU minutes before |
 |---|---|---|---|---|---|
-| loop_a | 3 | 56.1 | 19.8 | 30 | 42.9 |
-| loop_b | 3 | 31.9 | 11.8 | 20 | 26.4 |
-| divider | 9 | 25.7 | 3.5 | 6 | 18.9 |
-| vco | 9 | 19.3 | 2.6 | 4 | 17.2 |
-| pump | 23 | 19.1 | 1.00 | 2 | 14.2 |
-| model | 3 | 17.1 | 6.1 | 15 | |
-| buffer | 29 | 10.8 | 0.43 | 1.5 | 9.0 |
-| powerup | 9 | 9.3 | 1.18 | 3 | 7.2 |
-| divtrans | 3 | 3.4 | 1.3 | | 2.9 |
-| pumpdc | 3 | 1.4 | 0.48 | 3 | 1.1 |
-| pumpstep | 3 | 3.3 | 1.17 | | 2.8 |
-| logic | 1 | 1.4 | 1.42 | 10 | 0.3 |
-| cml23 and lvlshift configurations | 18 | 2.3 | 0.21 | | 2.2 |
-| planted faults | 17 | 20.4 | 1.5 | | 13.6 |
+| loop_a | 3 | 54.1 | 18.9 | 30 | 56.1 |
+| loop_b | 3 | 27.9 | 10.1 | 20 | 31.9 |
+| divider | 9 | 19.6 | 2.6 | 6 | 25.7 |
+| vco | 9 | 17.2 | 2.3 | 4 | 19.3 |
+| pump | 23 | 18.0 | 0.88 | 2 | 19.1 |
+| model | 3 | 16.0 | 5.7 | 15 | 17.1 |
+| buffer | 29 | 8.9 | 0.35 | 1.5 | 10.8 |
+| powerup | 9 | 8.2 | 1.02 | 3 | 9.3 |
+| divtrans | 3 | 3.2 | 1.2 | | 3.4 |
+| pumpdc | 3 | 1.3 | 0.45 | 3 | 1.4 |
+| pumpstep | 3 | 3.4 | 1.18 | | 3.3 |
+| logic | 1 | 1.3 | 1.33 | 10 | 1.4 |
+| cml23 and lvlshift configurations | 18 | 2.5 | 0.21 | | 2.3 |
+| planted faults | 21 | 34.9 | 5.7 | | 20.4 |
 
-loop_a now also measures the model's parameters at the corner (the oscillator's sweeps left
-out) and runs the model against run A, about 1.5 CPU-minutes of its rise. Most other benches
-ran 10 to 35 % dearer than in the run before with their decks unchanged, the machine
-carrying the model bench's runs beside them.
+The divider, vco and buffer decks did not change between the two runs and ran 10 to 25 %
+cheaper, so the machine's load moves a bench's CPU by that much from run to run.
 
 The rehearsal of 412fea6 missed its
 60-minute aim by two minutes on the slower machine. The rebuilt pump has 42 more devices, which
