@@ -30,48 +30,57 @@ def share_of_code(pump, icp_code):
     return (icp_code + 1) / (pump["code"] + 1)
 
 
-def open_loop(params, band, icp_code, vlock, ratio, freq):
-    """G(j 2 pi f) of the calibrated loop linearised at vlock, and the phase margin's
-    angle 180 + arg G, in degrees, continuous over frequency."""
-    freq = np.asarray(freq, float)
-    s = 2j * np.pi * freq
-
-    # phase detector and pump, A per cycle of phase error
+def loop_parts(params, band, icp_code, vlock, ratio):
+    """The calibrated loop linearised at vlock: pump current (A a cycle of phase error), the
+    oscillator's gain (Hz/V), R2, R3 and C3 as the loop sees them, C1, C2 and the loop delay."""
     pump = params["pump"]
     share = share_of_code(pump, icp_code)
     up = np.interp(vlock, pump["v"], pump["up"]) * share
     dn = np.interp(vlock, pump["v"], pump["dn"]) * share
-    icp = 0.5 * (up + dn) * params["gain_pulsed"]
-
-    # filter: pump current to vc3
-    c1, r2, c2, r3 = params["c_vctrl"], params["r2"], params["c2"], params["r3"]
-    c3 = np.interp(vlock, params["c3"]["v"], params["c3"]["c"])
+    parts = {"icp": 0.5 * (up + dn) * params["gain_pulsed"], "c1": params["c_vctrl"],
+             "r2": params["r2"], "c2": params["c2"], "r3": params["r3"],
+             "c3": np.interp(vlock, params["c3"]["v"], params["c3"]["c"]), "ratio": ratio,
+             "tune_tau": params["tune_tau"]}
     hold = 0.0
     transfer = params.get("transfer")
     if transfer is not None:
         # switches closed while ref is low: R2 and R3 conduct that share of the cycle, and the
         # up pulse's charge, centred half its locked width after the edge, waits for the fall
-        share = 1 - transfer["ref_high"] * params["fref"]
-        r2 = (r2 + np.interp(vlock, transfer["v"], transfer["ron2"])) / share
-        r3 = (r3 + np.interp(vlock, transfer["v"], transfer["ron3"])) / share
-        bleed = np.interp(vlock, pump["v"], pump["bleed"]) * share_of_code(pump, icp_code)
+        closed = 1 - transfer["ref_high"] * params["fref"]
+        parts["r2"] = (parts["r2"] + np.interp(vlock, transfer["v"], transfer["ron2"])) / closed
+        parts["r3"] = (parts["r3"] + np.interp(vlock, transfer["v"], transfer["ron3"])) / closed
+        bleed = np.interp(vlock, pump["v"], pump["bleed"]) * share
         hold = transfer["ref_high"] - 0.5 * bleed / up / params["fref"]
-    admittance = s * c1 + 1 / (r2 + 1 / (s * c2)) + 1 / (r3 + 1 / (s * c3))
-    divider = 1 / (1 + s * r3 * c3)
-
-    # oscillator, tuning path and delay
     levels = np.asarray(params["vco"]["levels"], float)
     a, b, _ = np.polyfit(levels, np.asarray(params["vco"]["f"], float)[band], 2)
-    kvco = 2 * a * vlock + b
-    tuning = 1 / (1 + s * params["tune_tau"])
-    delay = 0.5 / params["fref"] + params["div_delay"] + hold
+    parts["kvco"] = 2 * a * vlock + b
+    parts["delay"] = 0.5 / params["fref"] + params["div_delay"] + hold
+    return parts
+
+
+def filter_paths(parts, freq):
+    """(Z, R3-C3 division, tuning pole) at freq: pump current to vctrl, vctrl to vc3, vc3 to the
+    varactors."""
+    s = 2j * np.pi * np.asarray(freq, float)
+    admittance = (s * parts["c1"] + 1 / (parts["r2"] + 1 / (s * parts["c2"]))
+                  + 1 / (parts["r3"] + 1 / (s * parts["c3"])))
+    return 1 / admittance, 1 / (1 + s * parts["r3"] * parts["c3"]), 1 / (1 + s * parts["tune_tau"])
+
+
+def open_loop(params, band, icp_code, vlock, ratio, freq):
+    """G(j 2 pi f) of the calibrated loop linearised at vlock, and the phase margin's
+    angle 180 + arg G, in degrees, continuous over frequency."""
+    freq = np.asarray(freq, float)
+    s = 2j * np.pi * freq
+    parts = loop_parts(params, band, icp_code, vlock, ratio)
+    impedance, divider, tuning = filter_paths(parts, freq)
 
     # G = Icp Z Kvco / (N s) with Z in V/A and Kvco in Hz/V: 2 pi of Kvco and of Kpd cancel
-    shape = s / admittance
-    gain = icp * kvco / ratio
-    g = gain * shape * divider * tuning * np.exp(-s * delay) / s**2
+    shape = s * impedance
+    gain = parts["icp"] * parts["kvco"] / ratio
+    g = gain * shape * divider * tuning * np.exp(-s * parts["delay"]) / s**2
     margin = np.degrees(np.angle(shape) + np.angle(divider) + np.angle(tuning)
-                        - 2 * np.pi * freq * delay)
+                        - 2 * np.pi * freq * parts["delay"])
     return g, margin
 
 

@@ -44,7 +44,7 @@ def test_ratio_is_one_under_a_drift_that_follows_the_lead_times():
     assert np.corrcoef(phase, np.arange(phase.size))[0, 1] > 0.5
     assert loop_b.correction_ratio(phase, charge, CODE, IREF) == pytest.approx(1.0, abs=0.01)
     fit = loop_b.correction_fit(phase, charge, CODE, IREF)
-    assert fit["drift"] == pytest.approx(-12e-15, rel=1e-6)
+    assert fit["drift"] == pytest.approx(-12e-15, rel=1e-6, abs=0)
 
 
 def test_ratio_fails_the_window_for_a_wrong_sign():
@@ -146,7 +146,7 @@ def test_charges_add_each_capacitor_and_r3():
     v1, v2 = np.interp(samples, t, vctrl), np.interp(samples, t, vc2)
     want = C1 * np.diff(v1) + C2 * np.diff(v2) + 2e-6 * np.diff(samples)
     assert got == pytest.approx(want, rel=1e-6)
-    assert C2 * np.diff(v2)[0] == pytest.approx(15e-15, rel=1e-6)
+    assert C2 * np.diff(v2)[0] == pytest.approx(15e-15, rel=1e-6, abs=0)
 
 
 def test_charges_refuse_a_truncated_record():

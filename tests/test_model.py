@@ -127,7 +127,7 @@ def test_bleed_removes_its_charge():
     run_edges(loop, 400e-9)
     charge = 5e-12 * loop.x[0] + 112e-12 * loop.x[1] + 1.2e-12 * loop.x[2]
     start = (5e-12 + 112e-12 + 1.2e-12) * 0.6
-    assert start - charge == pytest.approx((CODE + 1) * 12.5e-6 / 4 * 400e-9, rel=1e-6)
+    assert start - charge == pytest.approx((CODE + 1) * 12.5e-6 / 4 * 400e-9, rel=1e-6, abs=0)
 
 
 def test_pump_code_settles_with_its_time_constant():
@@ -206,7 +206,7 @@ def test_pfd_pairs_edges_and_resets():
     loop, release = cold_start(loop_params(), WORD, NINT, 7, 1e-6, 3e-6)
     rec = loop.record
     assert rec["dn"].size > 200
-    assert np.all(rec["dn"] == pytest.approx(150e-12))
+    assert np.all(rec["dn"] == pytest.approx(150e-12, rel=1e-6, abs=0))
     assert np.all(rec["up"] > 150e-12)
     # the first pair after the release: its up pulse starts on the reference edge after it
     assert rec["up_t"][0] == pytest.approx(release + TREF / 2)

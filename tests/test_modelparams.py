@@ -59,7 +59,7 @@ def test_complex_record_fails_on_no_file(tmp_path):
 
 def test_node_capacitance_of_a_capacitor():
     current = -1j * 2 * np.pi * FREQ * 0.93e-12
-    assert mp.node_capacitance(FREQ, current) == pytest.approx(0.93e-12)
+    assert mp.node_capacitance(FREQ, current) == pytest.approx(0.93e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("freq, sign", [(FREQ[1:], -1), (FREQ, 1)])

@@ -452,12 +452,12 @@ def test_release_worst_takes_the_largest_magnitude_in_either_order():
     cases = release_cases(values)
     for order in (cases, cases[::-1]):
         total, late = pumpdc.release_worst(order, 9)
-        assert total == pytest.approx((0.21e-12, -0.21e-12, 0.85, -40.0))
-        assert late == pytest.approx((0.03e-12, -0.03e-12, 0.6, 27.0))
+        assert total == pytest.approx((0.21e-12, -0.21e-12, 0.85, -40.0), rel=1e-9, abs=0)
+        assert late == pytest.approx((0.03e-12, -0.03e-12, 0.6, 27.0), rel=1e-9, abs=0)
     # the positive one wins when it is larger
     values[7] = (0.22e-12, 0.02e-12)
     for order in (release_cases(values), release_cases(values)[::-1]):
-        assert pumpdc.release_worst(order, 9)[0] == pytest.approx((0.22e-12, 0.22e-12, 0.6, 125.0))
+        assert pumpdc.release_worst(order, 9)[0] == pytest.approx((0.22e-12, 0.22e-12, 0.6, 125.0), rel=1e-9, abs=0)
 
 
 def test_release_worst_refuses_a_short_repeated_or_garbled_set():
