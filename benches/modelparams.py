@@ -392,6 +392,42 @@ def transfer_deck():
     return "\n".join(lines)
 
 
+def timing_deck():
+    # the reference toggling with no pulse: R2's switch closes after each falling edge, once
+    # the NOR and the inverter have moved its gates. Two pumps hold R2's side SWITCH_DELTA
+    # below and above vctrl, so half their difference is the conduction alone, free of the
+    # charge the gates inject.
+    edge = 50e-12
+    lines = ["* modelparams: the transfer switch's closing", sr.includes(), pumpdc.stdcells(),
+             *pumpdc.supplies(), *pumpdc.bit_sources("icp", CODE),
+             *pumpdc.bit_sources("vf", pumpdc.vforce_code(MID)), "vbl bleed_en 0 {vdd}", "vfe force_en 0 0",
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             f"vref ref 0 pulse(0 {{vdd}} {1 / FREF - edge / 2:g} {edge:g} {edge:g} {0.5 / FREF - edge:g} {1 / FREF:g})"]
+    for t, sign in (("a", -1), ("b", 1)):
+        lines += [pumpdc.bias(t, vforce=f"vfo{t}"), *pumpdc.tail_loads(t),
+                  f"vct{t} vc{t} 0 {MID}", f"vg2{t} g2{t} 0 {MID + sign * SWITCH_DELTA:g}",
+                  f"vg3{t} g3{t} 0 {MID}", f"vc2{t} v2{t} 0 {MID}",
+                  f"xcp{t} up upb dn dnb ref vc{t} g2{t} g3{t} v2{t} icp0 icp1 icp2 icp3 icp4 icp5 bleed_en "
+                  f"force_en vfo{t} iref{t} vdd 0 cp"]
+    lines += [".control", f"tran 2p {4 / FREF:g} 0 5p", "wrdata timing.txt i(vg2a) i(vg2b)", "quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def closed_time(t, current, start, period):
+    """The time a switch conducts in the period from `start`, as the charge it passed over its
+    full current (the median of the samples above half the 90th percentile)."""
+    t, current = np.asarray(t, float), np.asarray(current, float)
+    if t.size < 10 or t[0] > start or t[-1] < start + period or not np.all(np.isfinite(current)):
+        raise sr.BenchError("the switch's current record does not cover the period")
+    grid = np.linspace(start, start + period, 4001)
+    sampled = np.interp(grid, t, current)
+    high = np.percentile(sampled, 90)
+    if not high > 0:
+        raise sr.BenchError("the switch passed no current in the period")
+    full = float(np.median(sampled[sampled > 0.5 * high]))
+    return float(np.trapezoid(sampled, grid) / full)
+
+
 def switch_rows(text, levels=SWITCH_LEVELS, delta=SWITCH_DELTA):
     """(R2's switch, R3's switch) resistances at each level from the transfer deck's lines."""
     found = {}
@@ -422,7 +458,15 @@ def transfer_switches(where):
     during which they are open."""
     text = sr.run(transfer_deck(), where, "transfer", minutes=5)
     ron2, ron3 = switch_rows(text)
-    return {"ref_high": 0.5 / FREF, "v": list(SWITCH_LEVELS), "ron2": ron2, "ron3": ron3}
+    sr.run(timing_deck(), where, "timing", minutes=5)
+    t, (below, above) = sr.wrdata(Path(where) / "timing.txt", 2)
+    closed = closed_time(t, (below - above) / 2, 2 / FREF, 1 / FREF)
+    high = 0.5 / FREF
+    if not 0 < closed <= 1 / FREF - high:
+        raise sr.BenchError(f"the switch conducts {closed * 1e9:.3f} ns a cycle, outside the reference's low half")
+    # it opens on the rising edge with the NOR's delay, tens of ps, which the model leaves out
+    return {"ref_high": high, "close_delay": 1 / FREF - high - closed, "v": list(SWITCH_LEVELS),
+            "ron2": ron2, "ron3": ron3}
 
 
 def mean_high(t, v, level, count):
@@ -462,9 +506,12 @@ def check(params, bands=vco.BANDS):
     f = np.asarray(params["vco"]["f"], float)
     if f.shape != (bands, len(params["vco"]["levels"])) or not np.all(f > 0):
         raise sr.BenchError("the oscillator table is not every band at every level")
-    high = params["transfer"].get("ref_high") if isinstance(params["transfer"], dict) else None
+    transfer = params["transfer"] if isinstance(params["transfer"], dict) else {}
+    high, delay = transfer.get("ref_high"), transfer.get("close_delay")
     if not (isinstance(high, (int, float)) and 0 < high < 1 / params["fref"]):
         raise sr.BenchError(f"transfer.ref_high is {high!r}, not a time inside the reference period")
+    if not (isinstance(delay, (int, float)) and 0 <= delay < 1 / params["fref"] - high):
+        raise sr.BenchError(f"transfer.close_delay is {delay!r}, not a time inside the reference's low half")
     for key, axis, values in (("c3", "v", ("c",)), ("transfer", "v", ("ron2", "ron3")),
                               ("pump", "v", ("up", "dn", "bleed")), ("force", "codes", ("level",))):
         length = len(params[key][axis])
@@ -580,6 +627,7 @@ def main():
     sr.figure("r3_kohm", params["r3"] / 1e3)
     sr.figure("ron2_mid_ohm", params["transfer"]["ron2"][SWITCH_LEVELS.index(MID)])
     sr.figure("ron3_mid_ohm", params["transfer"]["ron3"][SWITCH_LEVELS.index(MID)])
+    sr.figure("close_delay_ps", params["transfer"]["close_delay"] * 1e12)
     mid = int(np.argmin(np.abs(np.asarray(params["pump"]["v"]) - MID)))
     sr.figure("icp_up_mid_ua", params["pump"]["up"][mid] * 1e6)
     sr.figure("gain_sustained", params["gain_sustained"])

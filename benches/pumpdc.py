@@ -15,7 +15,7 @@ from benches import measure  # noqa: E402
 # ---- settings ----------------------------------------------------------------
 CODE = 14                    # 187.5 uA: the code at Kvco 100 MHz/V and N 25
 UNIT = 12.5e-6
-R2_DESIGN = 2.85e3           # Icp x R2 a code step aims at UNIT x R2_DESIGN = 35.6 mV
+R2_DESIGN = 2.4e3            # Icp x R2 a code step aims at UNIT x R2_DESIGN = 30 mV
 WINDOW = (0.35, 0.85)
 MID = 0.6
 VFORCE0, VFORCE_STEP = 0.30, 0.01

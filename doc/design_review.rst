@@ -107,8 +107,11 @@ fault stands in ``signoff/pending``.
      - Kvco as the local slope at the predicted lock voltage from counts at 0.35, 0.6 and
        0.85 V, staggered varactor slices.
      - loop bench (its calibration arithmetic on transistor counts); model bench, bandwidth
-       and phase margin over channels locking at 0.36, about 0.6 and 0.84 V at every corner;
-       the planted 0.2 V bias shift is a run outside CI, not made yet (pending).
+       and phase margin over channels locking at 0.36, about 0.6 and 0.84 V at every corner.
+       The planted 0.2 V bias shift, run once outside CI on a copy of 47ed0e6, moved
+       bandwidth_max by 4 % at tt and bandwidth_min by 3 % at fast and failed no row, since
+       the staggered slices keep the window's slope; at slow the bench stopped at its
+       oscillator settling guard (doc/notes/fault-varactor-bias-shift.md), a listed miss.
    * - R9
      - ECL-style latches hold 2 Vbe across the off device, 1.70 V at tt and 1.86 V at fast.
      - high
@@ -152,8 +155,8 @@ fault stands in ``signoff/pending``.
      - Phase margin is 53 to 55 degrees once R3-C3 and 4 ns of loop delay count.
      - high
      - C1 5 pF, R2 6 kOhm, C2 150 pF, R3 8 kOhm, C3 1.2 pF with the varactors, Icp 190 uA.
-       Since the pump's transfer switches, R2 and R3 are 2.85 and 3.4 kOhm with their
-       switches, conducting half the cycle, and C2 is 112 pF.
+       Since the pump's transfer switches, R2 and R3 are 2.4 and 2.75 kOhm with their
+       switches, conducting 43 % of the cycle at tt, and C2 is 112 pF.
      - model bench, phase_margin over seven cold starts at every corner.
    * - R15
      - vctrl forced through a switch leaves C2 settling for 3.4 us, and "within 1 ppm" has no

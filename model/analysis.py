@@ -44,13 +44,15 @@ def loop_parts(params, band, icp_code, vlock, ratio):
     hold = 0.0
     transfer = params.get("transfer")
     if transfer is not None:
-        # switches closed while ref is low: R2 and R3 conduct that share of the cycle, and the
-        # up pulse's charge, centred half its locked width after the edge, waits for the fall
-        closed = 1 - transfer["ref_high"] * params["fref"]
+        # switches closed while ref is low, from close_delay after its fall: R2 and R3 conduct
+        # that share of the cycle, and the up pulse's charge, centred half its locked width
+        # after the edge, waits for them
+        opened = transfer["ref_high"] + transfer["close_delay"]
+        closed = 1 - opened * params["fref"]
         parts["r2"] = (parts["r2"] + np.interp(vlock, transfer["v"], transfer["ron2"])) / closed
         parts["r3"] = (parts["r3"] + np.interp(vlock, transfer["v"], transfer["ron3"])) / closed
         bleed = np.interp(vlock, pump["v"], pump["bleed"]) * share
-        hold = transfer["ref_high"] - 0.5 * bleed / up / params["fref"]
+        hold = opened - 0.5 * bleed / up / params["fref"]
     levels = np.asarray(params["vco"]["levels"], float)
     a, b, _ = np.polyfit(levels, np.asarray(params["vco"]["f"], float)[band], 2)
     parts["kvco"] = 2 * a * vlock + b

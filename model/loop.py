@@ -75,11 +75,12 @@ class Loop:
         self.gated = transfer is not None
         if self.gated:
             self.ref_high = float(transfer["ref_high"])
+            self.open_until = self.ref_high + float(transfer["close_delay"])
             self.ron_v = np.asarray(transfer["v"], float)
             self.ron2 = np.asarray(transfer["ron2"], float)
             self.ron3 = np.asarray(transfer["ron3"], float)
-            if not 0 < self.ref_high < self.tref:
-                raise LoopError("the reference's high time must lie inside its period")
+            if not 0 < self.ref_high <= self.open_until < self.tref:
+                raise LoopError("the switches must close inside the reference's low half")
 
         # pump, bleed and force path
         pump = params["pump"]
@@ -304,14 +305,15 @@ class Loop:
             return True
         if s.up or s.dn:
             return False
-        return ((t - self.t0) * self.fref + self.ref_phase) % 1.0 * self.tref >= self.ref_high
+        return ((t - self.t0) * self.fref + self.ref_phase) % 1.0 * self.tref >= self.open_until
 
     def _next_fall(self, t):
-        """The first falling reference edge after t; never with the switches ungated."""
+        """The first time after t at which the switches close after a falling reference edge;
+        never with the switches ungated."""
         if not self.gated:
             return math.inf
-        k = math.floor((t - self.t0 - self.ref_high) * self.fref + self.ref_phase) + 1
-        fall = self.t0 + (k - self.ref_phase) * self.tref + self.ref_high
+        k = math.floor((t - self.t0 - self.open_until) * self.fref + self.ref_phase) + 1
+        fall = self.t0 + (k - self.ref_phase) * self.tref + self.open_until
         return fall if fall > t + 1e-15 else fall + self.tref
 
     def _matrix(self, s, t=None):

@@ -283,7 +283,8 @@ def test_bandwidth_moves_with_gain():
 def gated(**changes):
     """The synthetic loop with transfer switches of no resistance, closed while the
     reference is low, and R2 and R3 halved."""
-    transfer = {"ref_high": TREF / 2, "v": [0.35, 0.6, 0.85], "ron2": [0.0] * 3, "ron3": [0.0] * 3}
+    transfer = {"ref_high": TREF / 2, "close_delay": 0.0, "v": [0.35, 0.6, 0.85], "ron2": [0.0] * 3,
+                "ron3": [0.0] * 3}
     return loop_params(r2=3e3, r3=4e3, transfer=transfer, **changes)
 
 
@@ -310,6 +311,14 @@ def test_gated_filter_holds_the_charge_while_the_reference_is_high():
     assert held[1] == pytest.approx(0.6, abs=1e-12) and held[2] == pytest.approx(0.6, abs=1e-12)
     shared = kicked(gated(), 4.5e-9, 11.9e-9)
     assert shared[1] > 0.6 + 1e-6 and shared[2] > 0.6 + 1e-6
+
+
+def test_gated_filter_closes_after_its_delay():
+    params = gated()
+    params["transfer"]["close_delay"] = 0.5e-9
+    held = kicked(params, 4.5e-9, 8.4e-9)
+    assert held[1] == pytest.approx(0.6, abs=1e-12) and held[2] == pytest.approx(0.6, abs=1e-12)
+    assert kicked(params, 4.5e-9, 8.6e-9)[2] > 0.6 + 1e-6
 
 
 def test_gated_charge_arrives_whatever_its_time_in_the_hold():

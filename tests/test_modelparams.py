@@ -259,7 +259,7 @@ def params():
                     "f": [[3.0e9 + b * 20e6 + d * 25e6 for d in range(3)] for b in range(32)]},
             "tune_tau": 1.3e-9, "c_vctrl": 5.6e-12, "r2": 6e3, "c2": 112e-12, "r3": 8e3,
             "c3": {"v": [0.35, 0.6, 0.85], "c": [1.24e-12, 0.93e-12, 0.66e-12]},
-            "transfer": {"ref_high": 4e-9, "v": [0.35, 0.6, 0.85], "ron2": [80.0, 100.0, 80.0],
+            "transfer": {"ref_high": 4e-9, "close_delay": 0.3e-9, "v": [0.35, 0.6, 0.85], "ron2": [80.0, 100.0, 80.0],
                          "ron3": [160.0, 200.0, 160.0]},
             "pump": {"code": 14, "v": [0.3, 0.6, 0.9], "up": [187e-6] * 3, "dn": [194e-6] * 3,
                      "bleed": [47e-6] * 3},
@@ -286,6 +286,9 @@ def test_check_passes_a_whole_file_and_dumps_round_trips():
     lambda p: p["force"].update(level=[0.35, float("nan"), 0.85]),
     lambda p: p.pop("transfer"),
     lambda p: p["transfer"].update(ref_high=8e-9),
+    lambda p: p["transfer"].update(close_delay=-1e-12),
+    lambda p: p["transfer"].update(close_delay=4e-9),
+    lambda p: p["transfer"].pop("close_delay"),
     lambda p: p["transfer"].update(ron3=[160.0, 0.0, 160.0]),
 ])
 def test_check_fails_on_a_missing_key_or_a_bad_value(change):
@@ -347,3 +350,37 @@ def test_switch_rows_read_each_resistance():
 def test_switch_rows_fail_on_a_missing_repeated_or_bad_reading(text):
     with pytest.raises(BenchError):
         mp.switch_rows(text, (0.35, 0.6, 0.85))
+
+
+def switch_current(close_at, period=8e-9, full=2e-5, rise=0.2e-9):
+    """A switch's current over two periods: off while the reference is high, ramping on from
+    close_at after its fall over `rise`, off at the next rising edge."""
+    t = np.arange(0.0, 3 * period, 1e-12)
+    phase = t % period
+    on = np.clip((phase - period / 2 - close_at) / rise, 0.0, 1.0)
+    return t, full * on
+
+
+def test_closed_time_counts_the_charge_at_full_current():
+    t, i = switch_current(0.4e-9)
+    assert mp.closed_time(t, i, 8e-9, 8e-9) == pytest.approx(4e-9 - 0.4e-9 - 0.1e-9, rel=1e-3)
+    t, i = switch_current(0.1e-9)
+    assert mp.closed_time(t, i, 8e-9, 8e-9) == pytest.approx(4e-9 - 0.1e-9 - 0.1e-9, rel=1e-3)
+    # a spike of five times the full current for 0.1 ns adds its charge but leaves the full
+    # current's estimate alone
+    spiked = np.where((t > 12.0e-9) & (t < 12.1e-9), 1e-4, i)
+    assert mp.closed_time(t, spiked, 8e-9, 8e-9) == pytest.approx(3.8e-9 + 0.1e-9 * 5, rel=2e-3)
+
+
+@pytest.mark.parametrize("cut", ["short", "dead", "nan"])
+def test_closed_time_fails_on_a_short_dead_or_garbled_record(cut):
+    t, i = switch_current(0.4e-9)
+    if cut == "short":
+        t, i = t[t < 12e-9], i[t < 12e-9]
+    elif cut == "dead":
+        i = np.zeros_like(i)
+    else:
+        i = i.copy()
+        i[9000] = np.nan
+    with pytest.raises(BenchError):
+        mp.closed_time(t, i, 8e-9, 8e-9)

@@ -96,9 +96,10 @@ while the reference is low and no pulse is on, so each cycle's charge waits on C
 the oscillator at the same time whatever the pulse's width. Without them the charge's moment,
 its centre half a pulse width after the reference edge, folded the MASH's swing into the band:
 the frequency error averaged over 1 us wandered by up to 1.2 ppm and set the lock time
-(`doc/notes/model-lock-time-excursions.md`). R2 and R3 are about half their former values,
-since they conduct half the cycle, and the switches' resistance is measured and counted with
-them. The switches have equal NMOS and PMOS widths, and R3's is a 5 um pair, because the charge
+(`doc/notes/model-lock-time-excursions.md`). The switches close about 0.6 ns after the
+reference's fall at tt, when the NOR's slow rise has moved their gates, so R2 and R3 conduct
+43 % of the cycle and are 2.4 and 2.75 kOhm, the switches' own resistance measured and counted
+with them. The switches have equal NMOS and PMOS widths, and R3's is a 5 um pair, because the charge
 it injects lands on the oscillator's input.
 
 The release no longer kicks the filter. The bleed is never switched off, the force switches

@@ -51,11 +51,10 @@ the reference is low and no pulse is on. A pulse's charge waits on C1, where the
 worked, so the pump's swing is unchanged, and it leaves for C2 and C3 at the reference's fall
 whatever the pulse's width. Each resistor has its own switch: with one switch for both, the
 open pair joined vc3 to vc2 through R2 + R3, and in the model that loop settled with more than
-twice the overshoot once R2 and R3 were halved. R2 and R3 conduct half the cycle, so they are
-about half their former values (2.85 and 3.4 kOhm), the switches' own resistance making up the
-rest. The model carries the switches as conductances present only in the reference's low half
-with no pulse on, each with its measured resistance over the window, and the linearised loop
-averages R2 and R3 over that half and counts the hold as delay.
+twice the overshoot once R2 and R3 were halved. The model carries the switches as
+conductances present from the reference's fall, less a closing delay, to its rise, and only
+while no pulse is on, each with its resistance measured over the window. The linearised loop
+averages R2 and R3 over that share and counts the hold as delay.
 
 The first switches were 40 and 20 um pairs with the PMOS twice the NMOS. Their channel and
 overlap charge, dumped onto vg3 at every edge, put 17 mV of ripple on vc3 (scratch deck of the
@@ -65,12 +64,22 @@ model_agreement 15.2 % at tt. Equal widths and a 5 um pair for R3's switch, whos
 on vc3, cut the ripple to 3 mV. R2's switch reads 53 to 294 Ohm over 0.3 to 0.9 V at tt and
 R3's 229 to 1200 Ohm (model bench parameters, build/gate2/modelparams_tt).
 
-The model bench then met lock_time at every corner (signoff sim, model, build/gate2/model_tt,
-model_slow and model_fast, 2026-12-22), and the pump bench read ref_spur -61.5 dBc at tt
-(build/gate2/pump_tt), better than before the switches:
+With those switches, R2 at 2.85 and R3 at 3.4 kOhm and the switches taken to close on the
+reference's fall, run A read model_agreement 11.2, 15.0 and 7.5 % at tt, slow and fast (CI
+rehearsal of 65f102f), the model's recovery from the release slower than run A's. The NOR's
+output rises through three series PMOS, so the switches close about 0.6 ns after the fall:
+the model bench now reads that delay from the conduction of R2's switch over a cycle (half
+the difference of two copies driven 10 mV either side, so the gates' own charge cancels),
+583 ps at tt. With it the same run A records read 8.8 % at tt and 9.6 % at slow (scratch
+runs on build/gate2/la_tt and la_slow), and the linearised loop read 1.33 to 1.44 MHz at tt,
+since R2 and R3 conduct 43 % of the cycle rather than half. R2 and R3 were cut to 2.4 and 2.75
+kOhm to bring the bandwidth back.
+
+The model bench then met lock_time at every corner (signoff sim, model, build/gate4/model_tt,
+model_slow and model_fast, 2026-12-23):
 
 | corner | worst lock time, us | channels, us | bandwidth, MHz | margin, deg |
 |---|---|---|---|---|
-| tt | 12.53 (search_ref) | 8.74 to 12.53 | 1.125 to 1.218 | 56.9 |
-| slow | 13.29 (ratio 24.99, late release) | 10.07 to 13.29 | 1.099 to 1.242 | 58.2 |
-| fast | 12.89 (search_ref) | 9.76 to 12.89 | 1.145 to 1.218 | 54.6 |
+| tt | 12.54 (search_ref) | 8.72 to 12.54 | 1.121 to 1.227 | 56.8 |
+| slow | 13.52 (ratio 24.99, late release) | 10.21 to 13.52 | 1.152 to 1.328 | 58.1 |
+| fast | 12.99 (search_ref) | 9.95 to 12.99 | 1.095 to 1.170 | 53.6 |
