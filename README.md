@@ -27,8 +27,8 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
-65f102f with an empty HOME and the shared lock beside it, 2026-12-22 from 23:40 UTC on 8 cores
-(2365 s and 216.5 CPU-minutes of benches, three configurations SIGNOFF OPEN, the lock check
+dca0180 with an empty HOME and the shared lock beside it, 2026-12-23 from 00:55 UTC on 8 cores
+(2586 s and 232.5 CPU-minutes of benches, three configurations SIGNOFF OPEN, the lock check
 passed, nine faults caught), on the schematics of the
 leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
 the points the row names. A row not met, or not run, stands in `signoff/pending` with its
@@ -36,13 +36,13 @@ reason.
 
 | row | limit | figure (worst) | where | bench |
 |---|---|---|---|---|
-| lock_tt | at most 1 ppm | 0.624 ppm (the plan's aim of 0.5 ppm missed at tt) | tt | loop_a, run A |
-| lock | at most 1 ppm | 0.850 ppm at slow (0.624 at tt, 0.279 at fast) | slow | loop_a, run A |
-| release_margin_ns (bench check, at least 0.7 ns) | | 2.723 ns at slow (2.734 at tt, 2.728 at fast) | slow | loop_a, run A |
+| lock_tt | at most 1 ppm | 0.367 ppm | tt | loop_a, run A |
+| lock | at most 1 ppm | 0.740 ppm at slow (0.367 at tt, 0.451 at fast) | slow | loop_a, run A |
+| release_margin_ns (bench check, at least 0.7 ns) | | 2.724 ns at slow (2.735 at tt, 2.729 at fast) | slow | loop_a, run A |
 | lock_count | 0 | 0 at every corner | | loop_b, run B |
-| lock_correction | 0.75 to 1.33 | 0.961 at fast (0.970 at tt, 0.986 at slow) | fast | loop_b, run B |
+| lock_correction | 0.75 to 1.33 | 0.959 at fast (0.969 at tt, 0.985 at slow) | fast | loop_b, run B |
 | power | at most 90 mW | 58.6 mW (the logic draws nothing in d_cosim; its share comes with the flow) | tt | loop_b, run B |
-| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.280 V / 0 V | fast | loop_b, run B |
+| npn_vce / npn_veb | 1.4 V / 1.0 V | 1.279 V / 0 V | fast | loop_b, run B |
 | range_low | at most 3.0625 GHz | 2.9555 GHz | fast, -40 C | vco, nine points |
 | range_high | at least 3.1875 GHz | 3.2988 GHz | slow, 125 C | vco, nine points |
 | band_overlap | at least 0.3334 | 0.581 | slow, 125 C | vco, nine points |
@@ -51,16 +51,16 @@ reason.
 | npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.295 V / 0 V | slow, -40 C | divider, nine points |
 | divider_mod_setup / divider_mod_hold (project rows) | at least 100 ps | 246 ps at slow, 125 C / 260 ps at fast, -40 C | | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
-| ref_spur | at most -45 dBc | -59.05 dBc (-61.54 at tt, -64.01 at slow) | fast, lock at 0.35 V | pump, three corners (gain typed in, see below) |
-| ref_spur_mismatch | at most -45 dBc | -61.39 dBc | worst of 20 samples | pump, tt |
+| ref_spur | at most -45 dBc | -57.95 dBc (-60.48 at tt, -63.08 at slow) | fast, lock at 0.35 V | pump, three corners (gain typed in, see below) |
+| ref_spur_mismatch | at most -45 dBc | -60.33 dBc | worst of 20 samples | pump, tt |
 | cp_window (project row) | at most 10 % | 4.46 % at fast | | pumpdc, three corners |
-| icp_r2_tracking (project row) | at most 3 % | 1.89 % at slow | | pumpdc, three corners |
+| icp_r2_tracking (project row) | at most 3 % | 2.30 % at fast | | pumpdc, three corners |
 | force_rout_vctrl / force_rout_vc2 (project rows) | at most 100 Ohm | 0.17 / 20.3 Ohm | slow | pumpdc, three corners |
 | force_level_err (project row) | at most 5 mV | 1.28 mV | fast, 0.85 V, 125 C | pumpdc, three corners |
 | icp_settle (project row) | at most 200 ns | 112.9 ns | slow, code 14 to 16 | pumpstep, three corners |
 | icp_gain_sustained (project row) | at most 5 % | 1.54 % | slow | pumpstep, three corners |
-| release_charge (project row) | at most 0.3 pC | 0.141 pC (0.110 at tt, 0.079 at slow) | fast | pumpstep, three corners, nine points each |
-| release_charge_late (project row) | at most 0.05 pC | 0.0214 pC (0.0118 at tt, 0.0126 at fast) | slow | pumpstep, three corners, nine points each |
+| release_charge (project row) | at most 0.3 pC | 0.141 pC (0.111 at tt, 0.079 at slow) | fast | pumpstep, three corners, nine points each |
+| release_charge_late (project row) | at most 0.05 pC | 0.0214 pC (0.0117 at tt, 0.0125 at fast) | slow | pumpstep, three corners, nine points each |
 | buffer_swing | at least 0.5 Vppd | 0.810 Vppd | slow, 125 C | buffer, nine points |
 | buffer_duty | at most 2 % | 0.0025 % | slow, 125 C | buffer, nine points |
 | buffer_duty_mismatch | at most 2 % | 0.679 % | worst of 20 samples | buffer, tt |
@@ -71,11 +71,11 @@ reason.
 | mash_mean | at most 8 | 0.875 | word 3172232 | logic |
 | cml23_count (cml23 configuration) | 0 | 0 on the schematic, not drawn yet | every point | cml23, nine points |
 | lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 74 to 134 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
-| model_agreement | at most 20 % | 14.99 % at slow (11.21 at tt, 7.48 at fast) | slow | loop_a, the model from run A's state 23 ns after the release |
-| bandwidth_min | at least 0.8 MHz | 1.099 MHz (1.125 at tt, 1.145 at fast) | slow | model, seven cold starts a corner |
-| bandwidth_max | at most 1.5 MHz | 1.242 MHz (1.218 at tt, 1.218 at fast) | slow | model, seven cold starts a corner |
-| phase_margin | at least 50 degrees | 54.6 degrees (56.9 at tt, 58.2 at slow) | fast | model, seven cold starts a corner |
-| lock_time | at most 15 us | 13.29 us (12.53 at tt, 12.89 at fast) | slow, ratio 24.99 released late in the period | model, worst of seven cold starts |
+| model_agreement | at most 20 % | 12.13 % at fast (8.28 at tt, 7.24 at slow) | fast | loop_a, the model from run A's state 23 ns after the release |
+| bandwidth_min | at least 0.8 MHz | 1.095 MHz (1.121 at tt, 1.152 at slow) | fast | model, seven cold starts a corner |
+| bandwidth_max | at most 1.5 MHz | 1.328 MHz (1.227 at tt, 1.170 at fast) | slow | model, seven cold starts a corner |
+| phase_margin | at least 50 degrees | 53.6 degrees (56.8 at tt, 58.1 at slow) | fast | model, seven cold starts a corner |
+| lock_time | at most 15 us | 13.52 us (12.54 at tt, 12.99 at fast) | slow, ratio 24.99 released late in the period | model, worst of seven cold starts |
 | logic_selfcheck / logic_cases / logic_reset | 0 / at least 8 / 0 | 0 failed checks in 14 cases / 0 unknown outputs | | logic, cocotb around the model at tt's parameters; Icarus reset test |
 | jitter, flow rows | | not built yet | | |
 
@@ -240,19 +240,20 @@ the kit are present, calls `make test`, and then prints the wall time, the CPU m
 each bench (from the `cpu_seconds.txt` that every bench leaves in its run folder) and the
 CPU total of every process it waited for.
 
-The last rehearsal (clean clone of commit 65f102f, empty HOME, the shared lock beside it, 8
-cores, 2026-12-22 from 23:40 UTC) took 2365 s, about 39 minutes, and exited 0: 428 unit
+The last rehearsal (clean clone of commit dca0180, empty HOME, the shared lock beside it, 8
+cores, 2026-12-23 from 00:55 UTC) took 2586 s, about 43 minutes, and exited 0: 475 unit
 tests passed, the lock check passed, cml23, lvlshift and epicycle ended SIGNOFF OPEN with
-every failure on the pending list, and the nine planted faults were caught in 950 s
+every failure on the pending list, and the nine planted faults were caught in 1048 s
 (csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16, clkdiv_from_cell3 and
 divider_extra_count on divider_transitions, pump_from_multiplier_tracking on
 icp_r2_tracking, pump_beta_multiplier on bandwidth_max, release_kick on
-release_charge_late, search_no_nearest on logic_selfcheck). The spec runs took 1398 s. Its
-benches' CPU total was 216.5 minutes, so a 2-core machine would need about 108 minutes,
+release_charge_late, search_no_nearest on logic_selfcheck). The spec runs took 1522 s. Its
+benches' CPU total was 232.5 minutes, so a 2-core machine would need about 116 minutes,
 inside CI's 120-minute limit and over the 60-minute aim. pump_beta_multiplier is the dearest
 fault: bandwidth_max is read only by the model bench, which the fault reruns at every corner
-(15.8 CPU-minutes), and it added about 10 minutes of wall time, since the faults run after
-the spec runs.
+(17.4 CPU-minutes), and it added about 10 minutes of wall time, since the faults run after
+the spec runs. For its first 7 minutes the rehearsal shared the machine with one loop_a run
+outside it.
 
 The table below gives that run's CPU minutes by bench against the plan's column, with the
 rehearsal of 5794620 (2026-12-22 from 20:16 UTC, 1792 s, 221.7 CPU-minutes, the same
@@ -260,23 +261,23 @@ machine, before the pump's transfer switches) for comparison.
 
 | bench | points | CPU minutes | worst point | plan a point | CPU minutes before |
 |---|---|---|---|---|---|
-| loop_a | 3 | 54.1 | 18.9 | 30 | 56.1 |
-| loop_b | 3 | 27.9 | 10.1 | 20 | 31.9 |
+| loop_a | 3 | 60.7 | 21.1 | 30 | 56.1 |
+| loop_b | 3 | 32.4 | 11.6 | 20 | 31.9 |
 | divider | 9 | 19.6 | 2.6 | 6 | 25.7 |
-| vco | 9 | 17.2 | 2.3 | 4 | 19.3 |
-| pump | 23 | 18.0 | 0.88 | 2 | 19.1 |
-| model | 3 | 16.0 | 5.7 | 15 | 17.1 |
-| buffer | 29 | 8.9 | 0.35 | 1.5 | 10.8 |
-| powerup | 9 | 8.2 | 1.02 | 3 | 9.3 |
-| divtrans | 3 | 3.2 | 1.2 | | 3.4 |
-| pumpdc | 3 | 1.3 | 0.45 | 3 | 1.4 |
-| pumpstep | 3 | 3.4 | 1.18 | | 3.3 |
-| logic | 1 | 1.3 | 1.33 | 10 | 1.4 |
-| cml23 and lvlshift configurations | 18 | 2.5 | 0.21 | | 2.3 |
-| planted faults | 21 | 34.9 | 5.7 | | 20.4 |
+| vco | 9 | 17.7 | 2.6 | 4 | 19.3 |
+| pump | 23 | 17.3 | 0.80 | 2 | 19.1 |
+| model | 3 | 19.3 | 6.6 | 15 | 17.1 |
+| buffer | 29 | 9.8 | 0.48 | 1.5 | 10.8 |
+| powerup | 9 | 8.5 | 1.11 | 3 | 9.3 |
+| divtrans | 3 | 2.8 | 1.1 | | 3.4 |
+| pumpdc | 3 | 1.2 | 0.41 | 3 | 1.4 |
+| pumpstep | 3 | 3.0 | 1.00 | | 3.3 |
+| logic | 1 | 1.2 | 1.23 | 10 | 1.4 |
+| cml23 and lvlshift configurations | 18 | 2.7 | 0.27 | | 2.3 |
+| planted faults | 21 | 36.5 | 6.2 | | 20.4 |
 
-The divider, vco and buffer decks did not change between the two runs and ran 10 to 25 %
-cheaper, so the machine's load moves a bench's CPU by that much from run to run.
+The divider and vco decks did not change between the two runs and ran 8 to 24 % cheaper,
+so the machine's load moves a bench's CPU by that much from run to run.
 
 The rehearsal of 412fea6 missed its
 60-minute aim by two minutes on the slower machine. The rebuilt pump has 42 more devices, which

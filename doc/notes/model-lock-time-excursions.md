@@ -83,3 +83,6 @@ model_slow and model_fast, 2026-12-23):
 | tt | 12.54 (search_ref) | 8.72 to 12.54 | 1.121 to 1.227 | 56.8 |
 | slow | 13.52 (ratio 24.99, late release) | 10.21 to 13.52 | 1.152 to 1.328 | 58.1 |
 | fast | 12.99 (search_ref) | 9.95 to 12.99 | 1.095 to 1.170 | 53.6 |
+
+The CI rehearsal of dca0180 gave the same model rows and read model_agreement 8.3, 7.2 and
+12.1 % at tt, slow and fast, and ref_spur -57.95 dBc at worst (fast).
