@@ -374,12 +374,17 @@ def resistance(parts, text, ends=("vg2", "vc2")):
     return found[0]
 
 
+def switch_controls(title, ref):
+    """The head of a transfer switch deck: codes, bleed on, force off, no pulse, ref as given."""
+    return [f"* modelparams: {title}", sr.includes(), pumpdc.stdcells(), *pumpdc.supplies(),
+            *pumpdc.bit_sources("icp", CODE), *pumpdc.bit_sources("vf", pumpdc.vforce_code(MID)),
+            "vbl bleed_en 0 {vdd}", "vfe force_en 0 0", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0",
+            "vdnb dnb 0 {vdd}", f"vref ref 0 {ref}"]
+
+
 def transfer_deck():
     # ref low and no pulse, so both switches conduct; each carries SWITCH_DELTA at every level
-    lines = ["* modelparams: the pump's transfer switches", sr.includes(), pumpdc.stdcells(),
-             *pumpdc.supplies(), pumpdc.bias(""), *pumpdc.tail_loads(), *pumpdc.bit_sources("icp", CODE),
-             *pumpdc.bit_sources("vf", pumpdc.vforce_code(MID)), "vbl bleed_en 0 {vdd}", "vfe force_en 0 0",
-             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vref ref 0 0",
+    lines = [*switch_controls("the pump's transfer switches", "0"), pumpdc.bias(""), *pumpdc.tail_loads(),
              f"vct vctrl 0 {MID}", f"vg2 vg2 0 {MID}", f"vg3 vg3 0 {MID}", f"vc2 vc2 0 {MID}",
              "xcp up upb dn dnb ref vctrl vg2 vg3 vc2 icp0 icp1 icp2 icp3 icp4 icp5 bleed_en force_en vforce "
              "iref vdd 0 cp",
@@ -398,11 +403,8 @@ def timing_deck():
     # below and above vctrl, so half their difference is the conduction alone, free of the
     # charge the gates inject.
     edge = 50e-12
-    lines = ["* modelparams: the transfer switch's closing", sr.includes(), pumpdc.stdcells(),
-             *pumpdc.supplies(), *pumpdc.bit_sources("icp", CODE),
-             *pumpdc.bit_sources("vf", pumpdc.vforce_code(MID)), "vbl bleed_en 0 {vdd}", "vfe force_en 0 0",
-             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-             f"vref ref 0 pulse(0 {{vdd}} {1 / FREF - edge / 2:g} {edge:g} {edge:g} {0.5 / FREF - edge:g} {1 / FREF:g})"]
+    pulse = f"pulse(0 {{vdd}} {1 / FREF - edge / 2:g} {edge:g} {edge:g} {0.5 / FREF - edge:g} {1 / FREF:g})"
+    lines = switch_controls("the transfer switch's closing", pulse)
     for t, sign in (("a", -1), ("b", 1)):
         lines += [pumpdc.bias(t, vforce=f"vfo{t}"), *pumpdc.tail_loads(t),
                   f"vct{t} vc{t} 0 {MID}", f"vg2{t} g2{t} 0 {MID + sign * SWITCH_DELTA:g}",

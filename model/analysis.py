@@ -30,7 +30,7 @@ def share_of_code(pump, icp_code):
     return (icp_code + 1) / (pump["code"] + 1)
 
 
-def loop_parts(params, band, icp_code, vlock, ratio):
+def loop_parts(params, band, icp_code, vlock):
     """The calibrated loop linearised at vlock: pump current (A a cycle of phase error), the
     oscillator's gain (Hz/V), R2, R3 and C3 as the loop sees them, C1, C2 and the loop delay."""
     pump = params["pump"]
@@ -39,8 +39,7 @@ def loop_parts(params, band, icp_code, vlock, ratio):
     dn = np.interp(vlock, pump["v"], pump["dn"]) * share
     parts = {"icp": 0.5 * (up + dn) * params["gain_pulsed"], "c1": params["c_vctrl"],
              "r2": params["r2"], "c2": params["c2"], "r3": params["r3"],
-             "c3": np.interp(vlock, params["c3"]["v"], params["c3"]["c"]), "ratio": ratio,
-             "tune_tau": params["tune_tau"]}
+             "c3": np.interp(vlock, params["c3"]["v"], params["c3"]["c"]), "tune_tau": params["tune_tau"]}
     hold = 0.0
     transfer = params.get("transfer")
     if transfer is not None:
@@ -74,7 +73,7 @@ def open_loop(params, band, icp_code, vlock, ratio, freq):
     angle 180 + arg G, in degrees, continuous over frequency."""
     freq = np.asarray(freq, float)
     s = 2j * np.pi * freq
-    parts = loop_parts(params, band, icp_code, vlock, ratio)
+    parts = loop_parts(params, band, icp_code, vlock)
     impedance, divider, tuning = filter_paths(parts, freq)
 
     # G = Icp Z Kvco / (N s) with Z in V/A and Kvco in Hz/V: 2 pi of Kvco and of Kpd cancel

@@ -108,7 +108,7 @@ def transfers(params, band, icp_code, vlock, ratio, freq):
     (rad/V). The resistors are those the loop sees, switches and their duty counted."""
     freq = np.asarray(freq, float)
     s = 2j * np.pi * freq
-    parts = loop_parts(params, band, icp_code, vlock, ratio)
+    parts = loop_parts(params, band, icp_code, vlock)
     impedance, divider, tuning = filter_paths(parts, freq)
     g, _ = open_loop(params, band, icp_code, vlock, ratio, freq)
     closed = 1 / (1 + g)
@@ -120,8 +120,8 @@ def transfers(params, band, icp_code, vlock, ratio, freq):
             "r3": steer}
 
 
-def resistor_noise(params, band, icp_code, vlock, ratio, temp):
+def resistor_noise(params, band, icp_code, vlock, temp):
     """Thermal noise voltages of R2 and R3 as the loop sees them, V^2/Hz."""
-    parts = loop_parts(params, band, icp_code, vlock, ratio)
+    parts = loop_parts(params, band, icp_code, vlock)
     kelvin = temp + 273.15
     return {"r2": 4 * BOLTZMANN * kelvin * parts["r2"], "r3": 4 * BOLTZMANN * kelvin * parts["r3"]}

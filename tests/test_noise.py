@@ -173,7 +173,7 @@ def test_resistor_noise_enters_through_its_branch():
     h = noise.transfers(params, band, code, vlock, ratio, freq)
     s = 2j * np.pi * freq
     assert h["r2"] == pytest.approx(h["current"] / (6e3 + 1 / (s * 112e-12)), rel=1e-9, abs=0)
-    volts = noise.resistor_noise(params, band, code, vlock, ratio, 27.0)
+    volts = noise.resistor_noise(params, band, code, vlock, 27.0)
     assert volts["r2"] == pytest.approx(4 * 1.380649e-23 * 300.15 * 6e3, rel=1e-9, abs=0)
     assert volts["r3"] == pytest.approx(4 * 1.380649e-23 * 300.15 * 8e3, rel=1e-9, abs=0)
 
