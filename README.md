@@ -253,7 +253,9 @@ inside CI's 120-minute limit and over the 60-minute aim. pump_beta_multiplier is
 fault: bandwidth_max is read only by the model bench, which the fault reruns at every corner
 (17.4 CPU-minutes), and it added about 10 minutes of wall time, since the faults run after
 the spec runs. For its first 7 minutes the rehearsal shared the machine with one loop_a run
-outside it.
+outside it. A rehearsal of 3b6512f, which only tidies the loop's linearisation and the switch
+decks' text, gave every figure the same from 01:45 UTC in 2443 s and 221.6 CPU-minutes, with
+the same verdicts and faults.
 
 The table below gives that run's CPU minutes by bench against the plan's column, with the
 rehearsal of 5794620 (2026-12-22 from 20:16 UTC, 1792 s, 221.7 CPU-minutes, the same
