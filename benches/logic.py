@@ -22,8 +22,9 @@ Figures (Epicycle-Tx architecture, section Rows):
   mash_sum_error        |sum of those 2^18 levels - 2^18 x 3172232 / 2^24|, a magnitude
   reset_unknown_outputs epicycle_ctrl in Icarus (benches/logic_reset_tb.sv): output ports
                         with an X or Z bit, read after every edge of either clock from the
-                        ninth reset cycle (both clocks running, every input driven) through
-                        256 clk_ref cycles after the release, a cold start among them
+                        ninth reset cycle through 256 clk_ref cycles after the release, a
+                        cold start among them; clk_div and the prescaler's count stand
+                        still until 400 ns after en rises, as the divider does on the chip
   ctrl_failures         failed checks of the self-checking cases (benches/ctrl/cases.py):
                         epicycle_ctrl in Icarus through cocotb, closed around the loop
                         model (model/loop.py) at the typical corner's parameters

@@ -8,6 +8,7 @@ module logic_reset_tb;
     localparam int CHECK_FROM   = 8;    // first checked cycle of the reset
     localparam int AFTER_CYCLES = 256;  // clk_ref cycles checked after the release
     localparam int START_AT     = 8;    // cold start written this many cycles after release
+    localparam realtime OSC_START = 400.0;  // ns from en to the divider's first edge
 
     logic        clk_ref = 1'b0, clk_div = 1'b0, rst_n = 1'b0;
     logic        reg_we = 1'b0;
@@ -21,10 +22,21 @@ module logic_reset_tb;
 
     epicycle_ctrl dut (.*);
 
-    // unrelated clocks: 125 MHz and a divider near 129 MHz; prescaler at about fvco/4
-    always #4.0   clk_ref = !clk_ref;
-    always #3.871 clk_div = !clk_div;
-    always #0.65  pre_q = pre_q + 3'd1;
+    // Reference clock
+    always #4.0 clk_ref = !clk_ref;
+
+    // Divider and prescaler stay still through reset and until the oscillator has started
+    // after en, as on the chip: clk_div is the divider's output.
+    logic osc_running = 1'b0;
+    always @(posedge en) if (!osc_running) osc_running <= #(OSC_START) 1'b1;
+    always begin
+        wait (osc_running);
+        #3.871 clk_div = !clk_div;
+    end
+    always begin
+        wait (osc_running);
+        #0.65 pre_q = pre_q + 3'd1;
+    end
 
     // one report a port
     localparam int PORTS = 15;
