@@ -10,7 +10,7 @@ module logic_reset_tb;
     localparam int START_AT     = 8;    // cold start written this many cycles after release
     localparam realtime OSC_START = 400.0;  // ns from en to the divider's first edge
 
-    logic        clk_ref = 1'b0, clk_div = 1'b0, rst_n = 1'b0;
+    logic        clk_ref = 1'b0, clk_div = 1'b0, rst_n;
     logic        reg_we = 1'b0;
     logic [3:0]  reg_addr = 4'd0;
     logic [31:0] reg_wdata = 32'd0;
@@ -64,6 +64,9 @@ module logic_reset_tb;
 
     always @(clk_ref) if (checking) #0.001 check();
     always @(clk_div) if (checking) #0.001 check();
+
+    // power-on reset: unknown, then asserted, so that the asynchronous resets see an edge
+    initial #0.5 rst_n = 1'b0;
 
     initial begin
         repeat (CHECK_FROM) @(posedge clk_ref);

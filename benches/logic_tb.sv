@@ -14,7 +14,7 @@ module logic_tb;
 
     mash211 dut (.clk(clk), .rst_n(rst_n), .word(word), .nint_in(nint),
                  .y(y), .nint_out(nint_out));
-    modulus enc (.clk(clk), .rst_n(rst_n), .nint(nint_out), .y(y), .m(m));
+    modulus enc (.clk(clk), .arst_n(1'b1), .rst_n(rst_n), .nint(nint_out), .y(y), .m(m));
 
     integer fin, fout, got, edges;
     logic [30:0] line;

@@ -656,3 +656,25 @@ bench and the model's rows.
        edge, at 0.8 ns on pass 1's edges.
      - Run A and run B release_margin_ns (notes loop-runb-release-margin and
        loop-run-a-settling).
+
+7. Findings of later work
+=========================
+
+The table gives faults found after the fourth round, each with its fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - L1
+     - M was registered on clk_div with a synchronous reset only, and clk_div stands still
+       until the oscillator runs, so M stayed unknown after reset.
+     - low
+     - M is also reset asynchronously to 24 by clk_div's reset synchronizer.
+     - logic_reset, clk_div held still until 400 ns after en.

@@ -113,7 +113,8 @@ def mash211(word, nint_in, rst_n):
 def modulus(nint, y, rst_n):
     """Cycle-true m of rtl/modulus.sv: nint and y are its inputs as they stand before each
     edge, rst_n as sampled at each edge; m after edge k is nint + decoded y (mod 64), or
-    nint on a reset edge."""
+    nint on a reset edge. Its asynchronous reset (m = 24 before the divider's first edges)
+    is held released here."""
     nint = np.asarray(nint, dtype=np.int64)
     rst_n = np.asarray(rst_n, dtype=np.int64)
     return np.where(rst_n == 0, nint, (nint + decode(y)) % 64)

@@ -223,7 +223,7 @@ module epicycle_ctrl (
         .y, .nint_out
     );
     modulus u_modulus (
-        .clk(clk_div), .rst_n(mash_run), .nint(nint_out), .y, .m
+        .clk(clk_div), .arst_n(div_rst_n), .rst_n(mash_run), .nint(nint_out), .y, .m
     );
 
     // divider edge count back to clk_ref, Gray-coded

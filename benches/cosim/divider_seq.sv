@@ -38,5 +38,5 @@ module divider_seq (
     logic [3:0] y;
     assign {nint, y} = seq[k];
 
-    modulus enc (.clk(clk), .rst_n(rst_n), .nint(nint), .y(y), .m(m));
+    modulus enc (.clk(clk), .arst_n(1'b1), .rst_n(rst_n), .nint(nint), .y(y), .m(m));
 endmodule

@@ -60,7 +60,7 @@ module loop_b_mash (
 
     mash211 mash (.clk(mash_clk), .rst_n(rst_n), .word(WORD), .nint_in(NINT),
                   .y(y), .nint_out(nint_out));
-    modulus enc (.clk(mash_clk), .rst_n(rst_n), .nint(nint_out), .y(y), .m(m_enc));
+    modulus enc (.clk(mash_clk), .arst_n(1'b1), .rst_n(rst_n), .nint(nint_out), .y(y), .m(m_enc));
 
     // output held during the replay: each change would cut a SPICE time step
     assign m = replayed ? m_enc : NINT;

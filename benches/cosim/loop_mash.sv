@@ -37,7 +37,7 @@ module loop_mash (
     logic [5:0] m_enc;
     logic [1:0] edges = 2'd0;
 
-    modulus enc (.clk(clk), .rst_n(rst_n), .nint(nint_out), .y(y), .m(m_enc));
+    modulus enc (.clk(clk), .arst_n(1'b1), .rst_n(rst_n), .nint(nint_out), .y(y), .m(m_enc));
 
     always @(posedge clk) if (edges != 2'd2) edges <= edges + 2'd1;
     assign m = (edges == 2'd2) ? m_enc : NINT;

@@ -36,7 +36,7 @@ module loop_settle (
 
     mash211 mash (.clk(clk_div), .rst_n(rst_n), .word(WORD), .nint_in(NINT),
                   .y(y), .nint_out(nint_out));
-    modulus enc (.clk(clk_div), .rst_n(rst_n), .nint(nint_out), .y(y), .m(m));
+    modulus enc (.clk(clk_div), .arst_n(1'b1), .rst_n(rst_n), .nint(nint_out), .y(y), .m(m));
 
     // counter: the cycle that starts at a clk_div edge counts the M held before that edge
     int left = NINT;
