@@ -51,7 +51,8 @@ from benches.ctrl import run as ctrl_run  # noqa: E402
 RTL = [sr.ROOT / "rtl/mash211.sv", sr.ROOT / "rtl/modulus.sv"]
 TB = sr.ROOT / "benches/logic_tb.sv"
 CTRL_RTL = [sr.ROOT / f"rtl/{name}.sv" for name in
-            ["mash211", "modulus", "regs", "band_search", "pump_cal", "lock_det", "seq", "epicycle_ctrl"]]
+            ["mash211", "modulus", "regs", "band_search", "pump_cal", "lock_det", "prescaler_read", "seq",
+             "epicycle_ctrl"]]
 RESET_TB = sr.ROOT / "benches/logic_reset_tb.sv"
 PARAMS_TT = sr.ROOT / "model/params_tt.json"
 PAPER_WORD = 3172232          # the reference word of the specification

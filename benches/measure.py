@@ -345,3 +345,58 @@ def start_time(t, v, t_on, t0, t1, share=0.9):
     peak = np.maximum.accumulate(np.where(t >= t_on, v, 0.0))
     reached = t[(t >= t_on) & (peak >= share * final)]
     return float(reached[0] - t_on)
+
+
+def count_states(t, clock, outputs, level, skip):
+    """A counter's behaviour from its record. Returns (states, delays, latest): one period of
+    the code its outputs hold after successive rising clock edges, from edge `skip` on (each
+    read just before the next edge), and for each output the mean and the latest time from
+    a rising clock edge to that output's crossings of `level` after it. Raises when the codes
+    do not repeat over two periods, an output is mid-swing when read, or an output never
+    changes."""
+    t = np.asarray(t, float)
+    edges = crossings(t, clock, level)
+    if len(edges) < skip + 3:
+        raise MeasureError(f"{len(edges)} rising clock edges, too few after skipping {skip}")
+    period = np.median(np.diff(edges))
+    reads = edges[skip + 1:] - 0.02 * period
+    swing = max(float(np.ptp(np.asarray(v, float))) for v in outputs)
+    if swing <= 0:
+        raise MeasureError("the outputs never move")
+    codes = []
+    for when in reads:
+        code = 0
+        for bit, v in enumerate(outputs):
+            value = float(np.interp(when, t, v))
+            if abs(value - level) < 0.25 * swing:
+                raise MeasureError(f"output {bit} is mid-swing {when:.4g} s, just before an edge")
+            code |= int(value > level) << bit
+        codes.append(code)
+    length = next((p for p in range(1, len(codes) // 2 + 1)
+                   if all(codes[k] == codes[k + p] for k in range(len(codes) - p))), None)
+    if length is None:
+        raise MeasureError(f"the codes {codes} do not repeat over two periods")
+    delays, latest = [], []
+    for bit, v in enumerate(outputs):
+        changes = np.sort(np.concatenate([crossings(t, v, level, rising=True),
+                                          crossings(t, v, level, rising=False)]))
+        changes = changes[changes > edges[skip]]
+        if len(changes) == 0:
+            raise MeasureError(f"output {bit} never changes after edge {skip}")
+        before = edges[np.searchsorted(edges, changes, side="right") - 1]
+        delays.append(float(np.mean(changes - before)))
+        latest.append(float(np.max(changes - before)))
+    return codes[:length], delays, latest
+
+
+def running_count_errors(steps, edges, lag):
+    """Samples at which a sampled count, summed from its steps, has drifted by more than one
+    from the clock edges counted: steps[j] is the count's step read after sample j, covering
+    samples j - lag - 1 to j - lag; edges[k] is the clock edges before sample k."""
+    steps = np.asarray(steps, np.int64)
+    edges = np.asarray(edges, np.int64)
+    if lag < 0 or len(steps) != len(edges) or len(edges) < lag + 3:
+        raise MeasureError(f"{len(steps)} steps and {len(edges)} edge counts at lag {lag}")
+    counted = np.cumsum(steps[lag + 1:])
+    wanted = edges[1:len(counted) + 1] - edges[0]
+    return int(np.sum(np.abs(counted - wanted) > 1))

@@ -14,11 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop  # noqa: E402
 from benches import loop_b  # noqa: E402
+from benches import prescaler as prescaler_bench  # noqa: E402
 from benches import pumpdc  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 from benches import vco  # noqa: E402
 from benches.loopcounts import FREF  # noqa: E402
 from benches.measure import MeasureError, high_times  # noqa: E402
+from model.prescaler import Prescaler, PrescalerError  # noqa: E402
 
 # ---- settings ----------------------------------------------------------------
 LEVELS      = (0.35, 0.6, 0.85)      # oscillator, vc3 node and tuning path
@@ -514,6 +516,11 @@ def check(params, bands=vco.BANDS):
         raise sr.BenchError(f"transfer.ref_high is {high!r}, not a time inside the reference period")
     if not (isinstance(delay, (int, float)) and 0 <= delay < 1 / params["fref"] - high):
         raise sr.BenchError(f"transfer.close_delay is {delay!r}, not a time inside the reference's low half")
+    if "prescaler" in params:
+        try:
+            Prescaler(params["prescaler"])
+        except PrescalerError as error:
+            raise sr.BenchError(str(error)) from None
     for key, axis, values in (("c3", "v", ("c",)), ("transfer", "v", ("ron2", "ron3")),
                               ("pump", "v", ("up", "dn", "bleed")), ("force", "codes", ("level",))):
         length = len(params[key][axis])
@@ -530,7 +537,7 @@ def measure(c, where, vco_table=None):
     """The loop model's parameters at corner `c`, every deck run in `where` (the oscillator's
     sweeps in the bench's own folder, where the oscillator bench puts them). A bench that
     has counted its own band gives it as vco_table ({levels, f: one row}), and the
-    oscillator's sweeps are left out."""
+    oscillator's sweeps and the prescaler, which only a cold start reads, are left out."""
     where = Path(where).resolve()
     cpu = {}
     mark = cpu_seconds()
@@ -564,6 +571,9 @@ def measure(c, where, vco_table=None):
     spent("pfd")
     delay, fdiv_high = divider_timing(c, folder(where, "delay"))
     spent("divider")
+    if vco_table is None:
+        prescaler = prescaler_bench.characterise(c, folder(where, "prescaler"))
+        spent("prescaler")
 
     params = {
         "corner": c["name"],
@@ -596,6 +606,8 @@ def measure(c, where, vco_table=None):
         "iref": node["iref"],
         "cpu_seconds": cpu,
     }
+    if vco_table is None:
+        params["prescaler"] = prescaler
     return check(params, vco.BANDS if vco_table is None else len(table))
 
 
@@ -639,6 +651,8 @@ def main():
     sr.figure("div_delay_ns", params["div_delay"] * 1e9)
     sr.figure("fdiv_high_ns", params["fdiv_high"] * 1e9)
     sr.figure("iref_ua", params["iref"] * 1e6)
+    for bit, delay in enumerate(params["prescaler"]["delays_latest"]):
+        sr.figure(f"prescaler_q{bit}_delay_ns", delay * 1e9)
     for name, seconds in params["cpu_seconds"].items():
         sr.figure(f"cpu_{name}_s", seconds)
     sr.figure("cpu_total_s", sum(params["cpu_seconds"].values()))

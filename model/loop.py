@@ -7,7 +7,10 @@ import math
 import numpy as np
 from scipy.linalg import expm
 
+from model.prescaler import Prescaler, PrescalerError
+
 FIRST_COUNT  = 24          # divider's count from t0
+PRESCALE     = 4           # VCO cycles a prescaler clock edge, M[1:0] = 00
 NEWTON_STEPS = 40
 PHASE_TOL    = 1e-9        # VCO cycles, 0.3 fs at 3.1 GHz
 
@@ -120,6 +123,12 @@ class Loop:
         self.ref_index = math.ceil(self.ref_phase - 1e-12)
         self.prescaler_cycles = 0.0
         self.prescaler_from = 0.0
+        self.prescaler_model = None
+        if "prescaler" in params:
+            try:
+                self.prescaler_model = Prescaler(params["prescaler"])
+            except PrescalerError as error:
+                raise LoopError(str(error)) from None
 
         self._record = {name: [] for name in
                         ("ref", "div", "m", "vctrl", "vc2", "vc3", "up", "up_t", "dn", "dn_t")}
@@ -224,10 +233,16 @@ class Loop:
         self._touch()
 
     def prescaler(self):
-        cycles = self.prescaler_cycles
-        if self.pre_en:
-            cycles += self._s.z[PHASE] - self.prescaler_from
-        return int(math.floor(cycles / 4))
+        """The prescaler's output code at loop.t: for each output, the clock edges counted
+        while enabled up to that output's delay before now."""
+        if self.prescaler_model is None:
+            raise LoopError("the parameters describe no prescaler")
+        s = self._s
+        f, _ = self.frequency(self.band, s.z[VTUNE])
+        enabled = s.z[PHASE] - self.prescaler_from if self.pre_en else 0.0
+        counts = [math.floor((self.prescaler_cycles + max(0.0, enabled - f * delay)) / PRESCALE)
+                  for delay in self.prescaler_model.delays]
+        return self.prescaler_model.code(counts)
 
     def peek(self):
         if self._lookahead is not None and self._lookahead[0] == self._version:

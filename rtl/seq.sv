@@ -103,14 +103,12 @@ module seq (
     // -------------------------------------------------------------------------
     // prescaler counts
     // -------------------------------------------------------------------------
-    // pre_q is a ripple count of fvco/4, sampled twice before use. Each window keeps its
-    // count q and two running sums, T of q and U of T, so that the least-squares slope of
-    // q against the cycle index is read without a multiplier: over N cycles its count is
-    // 6 (N T - 2 U) / ((N + 1)(N + 2)). The fit averages the count's quantization over the
-    // window, which a plain count leaves at one part in 1,700 (U9).
-    logic [2:0]  pre_meta, pre_sync, pre_last;
+    // Each window keeps its count q and two running sums, T of q and U of T, so that the
+    // least-squares slope of q against the cycle index is read without a multiplier: over
+    // N cycles its count is 6 (N T - 2 U) / ((N + 1)(N + 2)). The fit averages the count's
+    // quantization over the window, which a plain count leaves at one part in 1,700 (U9).
     logic [2:0]  pre_step;
-    assign pre_step = pre_sync - pre_last;
+    prescaler_read u_read (.clk, .rst_n, .pre_q, .step(pre_step));
 
     logic        meas_busy, meas_settling;
     logic [8:0]  meas_left;
@@ -135,9 +133,6 @@ module seq (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pre_meta      <= '0;
-            pre_sync      <= '0;
-            pre_last      <= '0;
             meas_busy     <= 1'b0;
             meas_settling <= 1'b0;
             meas_left     <= '0;
@@ -150,9 +145,6 @@ module seq (
             fit_ready     <= 1'b0;
             fit_value     <= '0;
         end else begin
-            pre_meta  <= pre_q;
-            pre_sync  <= pre_meta;
-            pre_last  <= pre_sync;
             meas_done <= 1'b0;
             fit_ready <= 1'b0;
             if (any_go) begin

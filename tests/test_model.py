@@ -11,7 +11,7 @@ from scipy.special import erf
 
 from benches.measure import MeasureError
 from model import analysis, mash
-from model.loop import Loop
+from model.loop import Loop, LoopError
 
 FREF  = 125e6
 TREF  = 1 / FREF
@@ -180,7 +180,8 @@ def test_oscillator_phase_matches_integral():
 
 
 def test_divider_counts_its_moduli():
-    loop = Loop(loop_params(), ref_phase=0.25)
+    binary = {"states": list(range(8)), "delays": [0.0] * 3}
+    loop = Loop(loop_params(prescaler=binary), ref_phase=0.25)
     loop.set(band=6, vf=30, force=True)
     run_edges(loop, 300e-9, modulus=31)
     div = loop.record["div"]
@@ -193,13 +194,36 @@ def test_divider_counts_its_moduli():
 
 
 def test_prescaler_counts_while_enabled():
-    loop = Loop(loop_params())
+    binary = {"states": list(range(2048)), "delays": [0.0] * 11}
+    loop = Loop(loop_params(prescaler=binary))
     loop.set(band=6, vf=30, force=True, pre_en=True)
     run_edges(loop, 2.2013e-6, modulus=24)
     assert loop.prescaler() == 1717
     loop.set(pre_en=False)
     run_edges(loop, 3e-6, modulus=24)
     assert loop.prescaler() == 1717
+
+
+def test_prescaler_bits_lag_by_their_delays():
+    # 3.12 GHz: a clock edge every 1.282 ns; bit 1 lags 0.5 ns behind bit 0
+    gray = {"states": [0, 1, 3, 2], "delays": [0.0, 0.5e-9]}
+    loop = Loop(loop_params(prescaler=gray))
+    loop.set(band=6, vf=30, force=True, pre_en=True)
+    edge = 4 / 3.12e9
+    run_edges(loop, 1.2 * edge, modulus=24)
+    assert loop.prescaler() == 0b01                 # one edge for bit 0, none yet for bit 1
+    run_edges(loop, 1.2 * edge + 0.45e-9, modulus=24)
+    assert loop.prescaler() == 0b01
+    run_edges(loop, 2.05 * edge, modulus=24)
+    assert loop.prescaler() == 0b01                 # bit 0 of state 3, bit 1 of state 1
+    run_edges(loop, 2 * edge + 0.6e-9, modulus=24)
+    assert loop.prescaler() == 0b11                 # both bits of state 3
+
+
+def test_prescaler_missing_is_refused():
+    loop = Loop(loop_params())
+    with pytest.raises(LoopError):
+        loop.prescaler()
 
 
 def test_pfd_pairs_edges_and_resets():

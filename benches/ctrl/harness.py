@@ -172,7 +172,7 @@ class Bench:
         else:
             if kind == "ref":
                 self.plant.advance(tp)
-                self.dut.pre_q.value = self.plant.prescaler() & 7
+                self.dut.pre_q.value = self.plant.prescaler()
             t, kind = self.plant.edge()
             await self.until(t)
             if kind == "ref":

@@ -13,7 +13,8 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-RTL = ["mash211", "modulus", "regs", "band_search", "pump_cal", "lock_det", "seq", "epicycle_ctrl"]
+RTL = ["mash211", "modulus", "regs", "band_search", "pump_cal", "lock_det", "prescaler_read", "seq",
+       "epicycle_ctrl"]
 TOP = "epicycle_ctrl"
 
 # cocotb's runner hands its own sys.path to the simulator's Python as PYTHONPATH
