@@ -82,7 +82,7 @@ def tail_cycles(moduli):
 # Netlist helpers
 # ==============================================================================
 
-DIVIDER_NETS = "inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ib1 ib2 vdd33 vdd 0"
+DIVIDER_NETS = "inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 q3 q4 ib1 ib2 vdd33 vdd 0"
 
 
 def subckt(text, name):

@@ -14,7 +14,7 @@ module logic_reset_tb;
     logic        reg_we = 1'b0;
     logic [3:0]  reg_addr = 4'd0;
     logic [31:0] reg_wdata = 32'd0;
-    logic [2:0]  pre_q = 3'd0;
+    logic [4:0]  pre_q = 5'd0;
     logic [31:0] reg_rdata;
     logic        pre_en, en, force_en, bleed_en, pfd_rst, locked, lol, oor_hi, oor_lo, cal_fail;
     logic [4:0]  band;
@@ -35,7 +35,7 @@ module logic_reset_tb;
     end
     always begin
         wait (osc_running);
-        #0.65 pre_q = pre_q + 3'd1;
+        #0.65 pre_q = {pre_q[3:0], !pre_q[4]};
     end
 
     // one report a port

@@ -49,7 +49,7 @@ SLOPE_ERROR_MAX      = 0.08
 TEMP_STEP   = 7                  # C a point of the operating point's temperature sweep
 LEVELS = ("spice/divider.sp", "spice/pll.sp")
 PLL_PORTS = ("ref m0 m1 m2 m3 m4 m5 fdiv b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 icp4 icp5 "
-             "vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en pfd_rst en cnt_en q0 q1 q2 clkp clkn "
+             "vf0 vf1 vf2 vf3 vf4 vf5 bleed_en force_en pfd_rst en cnt_en q0 q1 q2 q3 q4 clkp clkn "
              "vdd33 vdd33d vdd vddd 0")
 SUPPLIES = (("vs33", "vdd33"), ("vs33d", "vdd33"), ("vs", "vdd"), ("vsd", "vdd"))
 NODES = ("v(xpll.vcop)", "v(xpll.vcon)", "v(ref)", "v(fdiv)", "v(xpll.vctrl)", "v(xpll.vg3)",
@@ -269,8 +269,8 @@ def divider_guess(c, where):
     vdd, vdd33 = c["vdd"], c["vdd33"]
     deck = f"""* loop_b: the divider powered up from 0 V, clock held
 {sr.includes(LEVELS[0])}
-.subckt guess m0 m1 m2 m3 m4 m5 fdiv cnt_en q0 q1 q2 vdd33d vddd vss
-xdiv vcop vcon m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 itail_c1 itail_c2 vdd33d vddd vss divider
+.subckt guess m0 m1 m2 m3 m4 m5 fdiv cnt_en q0 q1 q2 q3 q4 vdd33d vddd vss
+xdiv vcop vcon m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 q3 q4 itail_c1 itail_c2 vdd33d vddd vss divider
 vcp  vcop     vss pwl(0 0 0.5n {vdd33 - 0.15})
 vcn  vcon     vss pwl(0 0 0.5n {vdd33 - 0.15})
 iic1 vdd33d itail_c1 pwl(0 0 0.5n 50u)
@@ -280,7 +280,7 @@ vs33d vdd33d 0 pwl(0 0 0.5n {vdd33})
 vsd   vddd   0 pwl(0 0 0.5n {vdd})
 vce   cnt_en 0 0
 {chr(10).join(f"vm{k} m{k} 0 0" for k in range(6))}
-xpll m0 m1 m2 m3 m4 m5 fdiv cnt_en q0 q1 q2 vdd33d vddd 0 guess
+xpll m0 m1 m2 m3 m4 m5 fdiv cnt_en q0 q1 q2 q3 q4 vdd33d vddd 0 guess
 .control
 set filetype=binary
 tran 5p 3n 0 5p uic
@@ -295,7 +295,7 @@ write guess.raw all
     for name, values in found.items():
         if name.startswith("v(") and "#" not in name:
             node = name[2:-1]
-            if node not in held and (node.startswith("xpll.") or node in ("fdiv", "q0", "q1", "q2")):
+            if node not in held and (node.startswith("xpll.") or node in ("fdiv", "q0", "q1", "q2", "q3", "q4")):
                 nodes[node] = float(values[-1])
     if not any(n.startswith("xpll.xdiv.") for n in nodes):
         raise sr.BenchError("the divider's power-up deck gave no node of the divider")
@@ -352,7 +352,7 @@ def swept(c, deck, where, name):
         raise sr.BenchError(f"the {name} deck's temperature sweep did not reach {c['temp']:g} C")
     nodes = {vector[2:-1]: values for vector, values in found.items()
              if vector.startswith("v(") and "#" not in vector
-             and (vector.startswith("v(xpll.") or vector[2:-1] in ("fdiv", "q0", "q1", "q2", "clkp", "clkn"))}
+             and (vector.startswith("v(xpll.") or vector[2:-1] in ("fdiv", "q0", "q1", "q2", "q3", "q4", "clkp", "clkn"))}
     if not nodes or not all(np.all(np.isfinite(v)) for v in nodes.values()):
         raise sr.BenchError(f"the {name} deck's operating point is not finite")
     return {n: float(v[-1]) for n, v in nodes.items()}
@@ -367,7 +367,7 @@ def operating_point(c, start, where, ff):
     the corner by a DC sweep in temperature. The transient's operating point then holds every
     node but the divider's two tail references and the PFD's, and solves those, with the PFD
     held cleared by its rst, and the devices' internal nodes."""
-    stub = ".subckt divider inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ibias1 ibias2 vdd33 vdd vss\n.ends divider\n"
+    stub = ".subckt divider inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 q3 q4 ibias1 ibias2 vdd33 vdd vss\n.ends divider\n"
     deck = pll_deck(c, start, "none.vvp", "", 1e-9, None, None, ff)
     nodes = swept(c, deck.replace(sr.includes(*LEVELS), stub + sr.includes(*LEVELS)), where, "rest")
     nodes = {n: v for n, v in nodes.items() if not n.startswith("xpll.xdiv.")}

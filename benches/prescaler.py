@@ -32,11 +32,12 @@ READ_TB  = sr.ROOT / "benches/prescaler_read_tb.sv"
 # ---- the netlist ---------------------------------------------------------------
 
 def outputs():
-    """The prescaler's count outputs, q0 first, from its subcircuit line."""
-    text = (sr.ROOT / "spice/prescaler.sp").read_text()
-    found = re.search(r"^\.subckt\s+prescaler\s+(.*)$", text, re.M)
+    """The prescaler's count outputs, q0 first, from its subcircuit line in the netlist that
+    signoff hands the bench."""
+    text = Path(sr.signoff_env("SIGNOFF_NETLIST")).read_text()
+    found = re.search(r"^\.subckt\s+prescaler\s+(.*)$", text, re.M | re.I)
     if not found:
-        raise sr.BenchError("spice/prescaler.sp holds no prescaler subcircuit")
+        raise sr.BenchError("the bench's netlist holds no prescaler subcircuit")
     names = [p for p in found.group(1).split() if re.fullmatch(r"q\d+", p)]
     if not names or names != [f"q{k}" for k in range(len(names))]:
         raise sr.BenchError(f"the prescaler's outputs {names} are not q0, q1, ...")

@@ -672,9 +672,15 @@ that covers it.
      - severity
      - fix or reason for none
      - test or run
-   * - L1
-     - M was registered on clk_div with a synchronous reset only, and clk_div stands still
-       until the oscillator runs, so M stayed unknown after reset.
+   * - W1
+     - M had only a synchronous reset on clk_div, which stands still until the oscillator
+       runs, so M was unknown after reset.
      - low
-     - M is also reset asynchronously to 24 by clk_div's reset synchronizer.
-     - logic_reset, clk_div held still until 400 ns after en.
+     - M is also reset asynchronously to 24.
+     - logic_reset, with clk_div held still.
+   * - W2
+     - The prescaler counted down and rippled while the logic read a settled up-count, so no
+       cold start locked.
+     - high
+     - A five-stage twisted ring, one output moving an edge, read modulo 10.
+     - prescaler_count; lock_time at every corner.

@@ -13,7 +13,7 @@ module epicycle_ctrl (
     input  logic [31:0] reg_wdata,
     output logic [31:0] reg_rdata,
 
-    input  logic [2:0]  pre_q,
+    input  logic [4:0]  pre_q,
     output logic        pre_en,
     output logic        en,
     output logic [4:0]  band,

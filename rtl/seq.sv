@@ -18,7 +18,7 @@ module seq (
     input  logic [24:0] channel,
 
     // oscillator, pump and force path
-    input  logic [2:0]  pre_q,
+    input  logic [4:0]  pre_q,
     input  logic        fdiv,
     output logic        en,
     output logic        pre_en,
@@ -107,7 +107,7 @@ module seq (
     // least-squares slope of q against the cycle index is read without a multiplier: over
     // N cycles its count is 6 (N T - 2 U) / ((N + 1)(N + 2)). The fit averages the count's
     // quantization over the window, which a plain count leaves at one part in 1,700 (U9).
-    logic [2:0]  pre_step;
+    logic [3:0]  pre_step;
     prescaler_read u_read (.clk, .rst_n, .pre_q, .step(pre_step));
 
     logic        meas_busy, meas_settling;

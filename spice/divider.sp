@@ -1,6 +1,6 @@
 * divider.sp: programmable divider 16 to 63, cells, level shifter, prescaler
 *-------------------------------------------------------------------------------
-.subckt divider inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 ibias1 ibias2 vdd33 vdd vss
+.subckt divider inp inn m0 m1 m2 m3 m4 m5 fdiv ck4 cnt_en q0 q1 q2 q3 q4 ibias1 ibias2 vdd33 vdd vss
 
 * Cell i takes p = M[i-1] and cell 5's extension is M[5]. fdiv is cell 1's mod out through
 * the level shifter: it clocks the M register, so a modulus loaded at one fdiv edge sets
@@ -22,5 +22,5 @@ xc4  o3    mo5   m3   vdd  o4  mo4  vdd vss tspc23
 xc5  o4    vdd   m4   m5   o5  mo5  vdd vss tspc23
 
 *---- count prescaler ---------------------------------------------------------
-xpre ck4   cnt_en q0  q1   q2  vdd  vss prescaler
+xpre ck4   cnt_en q0  q1   q2  q3  q4  vdd  vss prescaler
 .ends divider
