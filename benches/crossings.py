@@ -20,6 +20,7 @@ DOC     = Path("doc/crossings.md")
 
 # bench, configuration, extra arguments; cheapest first within each crossing
 BENCHES = [
+    ("prescaler", BLOCKS, []),
     ("lvlshift", CELLS,  []),
     ("cml23",    CELLS,  []),
     ("pumpdc",   BLOCKS, []),

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 from benches import modelparams  # noqa: E402
-from benches import prescaler as prescaler_bench  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 from benches.ctrl import cases as ctrl_cases  # noqa: E402
 from benches.ctrl import run as ctrl_run  # noqa: E402
@@ -87,8 +86,6 @@ def body():
     where = sr.folder("params")
     params = modelparams.measure(c, where)
     (where / "params.json").write_text(json.dumps(params, indent=1))
-    sr.figure("prescaler_count_errors",
-              prescaler_bench.count_errors(params["prescaler"], params, sr.folder("prescaler_read")))
 
     planned = cold_starts(params)
     try:

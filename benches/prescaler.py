@@ -18,7 +18,9 @@ from benches import pump  # noqa: E402
 from benches import spicerun as sr  # noqa: E402
 from model.prescaler import Prescaler  # noqa: E402
 
+FREF    = 125e6
 CLOCK   = 3.125e9 / 4        # ck4 at the channel's centre
+OSCILLATOR = (2.8e9, 3.125e9, 3.5e9)   # beyond the bands' lowest and highest at every corner
 EDGES   = 40                 # clock periods of the deck
 SKIP    = 8                  # edges left for a start-up state to clear
 T_EDGE  = 40e-12             # the source's edges, into a kit buffer
@@ -96,28 +98,24 @@ def _scaled(spec, tref):
     return dict(spec, delays=[d / tref for d in spec["delays"]])
 
 
-def rates(params):
-    """Clock edges a reference period at the oscillator's lowest and highest frequencies and
-    at the channel's centre, each moved off a simple fraction so the phase visits every
-    point of the clock period."""
-    table = np.asarray(params["vco"]["f"], float)
-    fref = float(params["fref"])
+def rates(fref=FREF):
+    """Clock edges a reference period at the oscillator's frequencies OSCILLATOR, each moved
+    off a simple fraction so the samples fall at every phase of the clock."""
     nudge = 1 / 997
-    return [table.min() / 4 / fref + nudge, CLOCK / fref + nudge, table.max() / 4 / fref - nudge]
+    return [f / 4 / fref + (nudge if k < 2 else -nudge) for k, f in enumerate(OSCILLATOR)]
 
 
-def count_errors(spec, params, where):
+def count_errors(spec, where, fref=FREF):
     """Samples at which the logic's prescaler read, summed since its first sample, differs
     by more than one from the clock edges counted, over every rate of rates(); the read in
     Icarus, fed the codes of the prescaler described by `spec`."""
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    fref = float(params["fref"])
     scaled = _scaled(spec, 1 / fref)
     _tool(["iverilog", "-g2012", "-o", "read_tb.vvp", "-s", "prescaler_read_tb", str(READ_TB),
            str(READ_RTL)], where, "iverilog")
     errors = 0
-    for k, rate in enumerate(rates(params)):
+    for k, rate in enumerate(rates(fref)):
         codes, edges = samples(scaled, rate, 0.37)
         (where / f"codes_{k}.hex").write_text("".join(f"{c:x}\n" for c in codes))
         _tool(["vvp", "-n", "read_tb.vvp", f"+stim=codes_{k}.hex", f"+log=steps_{k}.hex"], where, f"vvp_{k}")
@@ -145,3 +143,17 @@ def _tool(args, where, what):
     (Path(where) / f"{what}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise sr.BenchError(f"{what} failed (exit {done.returncode}), see {Path(where) / (what + '.log')}")
+
+
+# ---- bench ---------------------------------------------------------------------------
+
+def body():
+    c = sr.corner()
+    spec = characterise(c, sr.folder("deck"))
+    sr.figure("period_edges", len(spec["states"]))
+    sr.figure("delay_max_ns", max(spec["delays_latest"]) * 1e9)
+    sr.figure("count_errors", count_errors(spec, sr.folder("read")))
+
+
+if __name__ == "__main__":
+    sr.main(body)

@@ -129,18 +129,18 @@ too much for the rows' 23 points, so that repair stands in the pending list
 
 The control logic (`rtl/`, synthesisable SystemVerilog) brings the loop up from reset by
 itself. A rising CONTROL[0] starts the sequence below, in clk_ref cycles of 8 ns. The times
-are those of the main job's cold start at tt (`make`, 2026-12-22 on `model/params_tt.json`).
+are those of the main job's cold start at tt (`make`, 2026-12-23 on `model/params_tt.json`).
 
 | step | what the logic does | from |
 |---|---|---|
 | wake | bias and oscillator on, the force path holds vctrl and C2 at 0.6 V, PFD held by `rst`, bleed into the dummy node, MASH in reset with M = 24; a 1 us wait for the force buffer's enable transient | 0 us |
-| search | five binary steps on the prescaler's count at fvco/4 (windows of 32, 32, 32, 64 and 64 cycles), then the nearer of the kept band and the next one up | 1.0 us |
+| search | five binary steps on the prescaler's count of fvco/4 (windows of 32, 32, 32, 64 and 64 cycles), then the nearer of the kept band and the next one up; the prescaler is a five-stage twisted ring that moves one output an edge, so each clk_ref sample reads a whole count, and the logic steps it modulo 10 | 1.0 us |
 | kvco | counts at 0.35, 0.85 and 0.6 V in the chosen band, 160 cycles each, each read by a least-squares line through every prescaler sample | 3.8 us |
 | calc | the parabola through the three counts gives the vforce code nearest the lock voltage and the local slope there; the pump code scales with N / Kvco to hold the loop gain; out of range or a code outside 0 to 63 stops here with the loop forced at 0.6 V | 8.3 us |
 | arm, walk, place | pump and vforce codes set; the divider is walked earlier with M = N_int - 1 until a two-stage sampler of fdiv on clk_ref reads 1, then moved later with M = N_int + 2 to about Tref/4 behind the reference | 8.5 us |
 | run | force, `rst` and the bleed's steering released on clk_ref's falling edge, the MASH's reset through a synchronizer in clk_div; lock detection on 256-cycle windows of divider edges | 8.8 us |
 
-The loop was within 1 ppm from 13.06 us in that run, and the lock detector reported lock at
+The loop was within 1 ppm from 12.54 us in that run, and the lock detector reported lock at
 17.04 us. The figure below shows it.
 
 ![Cold start at tt: filter voltages and the 1 us average of the MASH-removed frequency error](doc/lock-transient.png)
@@ -169,7 +169,9 @@ the pump's up, down and bleed currents over vctrl from 0 to 1.1 V, the charge pe
 width and its dip over the first cycles after the release, the pump's settling, the whole vctrl
 node's capacitance, the vc3 node's at three levels, R2, C2 and R3, the transfer switches'
 resistance, the tuning path's pole, the forced levels and the force buffer's output resistance,
-the PFD's reset delay and the divider's delay. Bandwidth and phase margin are those of the
+the PFD's reset delay, the divider's delay, and the prescaler's states and each output's
+delay after its clock edge, from which the model gives pre_q at each reference edge as the
+netlist would show it. Bandwidth and phase margin are those of the
 calibrated loop linearised at each cold start's settled lock voltage, with the band and pump
 code the logic chose, R2 and R3 averaged over the half cycle their switches conduct and the
 hold counted as delay. The lock time is

@@ -16,10 +16,11 @@ The crossings are run at the following conditions.
 
 ## 2. Rows at the crossings
 
-The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Tue Dec 22 06:49:42 UTC 2026, the last invocation being `python3 benches/crossings.py -j 2 --bench pumpdc --bench pumpstep --bench pump`; each log under build/crossings names its own times. The rows of lvlshift, cml23, buffer, powerup, divtrans and vco come from runs before the last invocation, whose logs are no longer under build/crossings, and are carried from the table written then. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
+The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Wed Dec 23 15:52:21 UTC 2026, the last invocation being `python3 benches/crossings.py -j 4 --bench divtrans`; each log under build/crossings names its own times. The rows of lvlshift, cml23, pumpdc, pumpstep, pump, buffer, powerup and vco come from runs before the last invocation, whose logs are no longer under build/crossings, and are carried from the table written then. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
 
 | Bench | Row | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
+| prescaler | prescaler_count | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
 | lvlshift | lvlshift_mod_delay | at most 300 ps | 125.833 ps (met) | 96.8091 ps (met) | 111.14 ps (met) | 87.3201 ps (met) |
 | cml23 | cml23_count | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
 | pumpdc | cp_window | at most 10 % | 3.71684 % (met) | 4.39556 % (met) | 4.68503 % (met) | 4.1079 % (met) |
@@ -36,7 +37,7 @@ The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Tue Dec 22 06:49:42 
 | buffer | buffer_swing | at least 0.5 V | 0.84806 V (met) | 0.846426 V (met) | 0.870579 V (met) | 0.857253 V (met) |
 | powerup | npn_vce_powerup | at most 1.4 V | 1.22025 V (met) | 1.0993 V (met) | 1.23176 V (met) | 1.17657 V (met) |
 | powerup | npn_veb_powerup | at most 1 V | 0.0360721 V (met) | 0.0631609 V (met) | 0.0468029 V (met) | 0.0578051 V (met) |
-| divtrans | divider_transitions | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| divtrans | divider_transitions | at most 0 | 0 (met) | failed | 0 (met) | failed |
 | vco | band_overlap | at least 0.3334 | 0.613818 (met) | 0.668816 (met) | 0.664608 (met) | 0.592157 (met) |
 | vco | npn_vce_vco | at most 1.4 V | 1.20185 V (met) | 1.04208 V (met) | 1.19367 V (met) | 1.1119 V (met) |
 | vco | npn_veb_vco | at most 1 V | 0 V (met) | 0 V (met) | 0 V (met) | 0 V (met) |
@@ -45,7 +46,12 @@ The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Tue Dec 22 06:49:42 
 
 ## 3. Failures
 
-No bench failed and no row was missed in the runs listed above.
+The following runs failed or missed a row.
+
+| Crossing | Bench | Result |
+|---|---|---|
+| fast_hot_low | divtrans | the command of bench divtrans exited with 1: bench failed: ngspice failed on /work/main/build/crossings/fast_hot_low-divtrans/spec/divtrans/fast_hot_low_temp_125.0/divider/divider.sp: doAnalyses: TRAN:  Timestep too small; time = 7.0914e-08, timestep = 1.78625e-23: trouble with xd.xls.xqfd2:npn13g2_nx_vbic-instance q.xd.xls.xqfd2.qnpn13g2; see build/crossings/fast_hot_low-divtrans/spec/divtrans/fast_hot_low_temp_125.0/command.log |
+| fast_slow_passives | divtrans | the command of bench divtrans exited with 1: bench failed: ngspice failed on /work/main/build/crossings/fast_slow_passives-divtrans/spec/divtrans/fast_slow_passives_temp_27.0/divider/divider.sp: doAnalyses: TRAN:  Timestep too small; time = 9.32051e-08, timestep = 1.78625e-23: trouble with xd.xls.xqfd2:npn13g2_nx_vbic-instance q.xd.xls.xqfd2.q; see build/crossings/fast_slow_passives-divtrans/spec/divtrans/fast_slow_passives_temp_27.0/command.log |
 
 ## 4. Other figures
 
@@ -61,21 +67,23 @@ The benches also printed the following figures, which no row judges.
 | buffer | in_swing_vppd | 0.60923 | 0.75921 | 0.78216 | 0.62163 |
 | cml23 | cycles_counted | 24 | 24 | 24 | 24 |
 | cml23 | input_peak_v | 0.21012 | 0.20666 | 0.20074 | 0.21569 |
-| divtrans | fdiv_high_ns | 2.3925 | 2.1974 | 2.1972 | 1.944 |
-| divtrans | input_peak_v | 0.26178 | 0.26082 | 0.26157 | 0.26098 |
-| divtrans | mod_delay_ps | 123.96 | 97.583 | 112.12 | 87.124 |
-| divtrans | mod_hold_ps | 610.56 | 448.57 | 525.69 | 369.99 |
-| divtrans | mod_setup_ps | 429.45 | 625.48 | 535.4 | 708.15 |
-| divtrans | moduli_checked | 4 | 4 | 4 | 4 |
-| divtrans | npn_vce_max_v | 1.2951 | 1.1081 | 1.2109 | 1.2702 |
-| divtrans | npn_veb_max_v | 0 | 0 | 0 | 0 |
-| divtrans | power_mw | 19.919 | 22.772 | 23.346 | 22.923 |
+| divtrans | fdiv_high_ns | 2.3924 | - | 2.1971 | - |
+| divtrans | input_peak_v | 0.26105 | - | 0.26137 | - |
+| divtrans | mod_delay_ps | 123.66 | - | 112.35 | - |
+| divtrans | mod_hold_ps | 609.66 | - | 525.09 | - |
+| divtrans | mod_setup_ps | 428.86 | - | 534.79 | - |
+| divtrans | moduli_checked | 4 | - | 4 | - |
+| divtrans | npn_vce_max_v | 1.289 | - | 1.2087 | - |
+| divtrans | npn_veb_max_v | 0 | - | 0 | - |
+| divtrans | power_mw | 19.911 | - | 23.325 | - |
 | lvlshift | mod_swing_v | 0.27333 | 0.23225 | 0.26109 | 0.29103 |
 | powerup | bias_start_ns | 187.05 | 380.8 | 259.82 | 256.52 |
 | powerup | fall_gear | - | - | 0 | - |
 | powerup | off_current_ua | 473.52 | 484.29 | 521.31 | 536.77 |
 | powerup | osc_start_ns | 478.45 | 470.6 | 447.42 | 477.72 |
 | powerup | osc_swing_vppd | 0.53159 | 0.68814 | 0.79163 | 0.53549 |
+| prescaler | delay_max_ns | 0.42012 | 0.29699 | 0.37639 | 0.25618 |
+| prescaler | period_edges | 10 | 10 | 10 | 10 |
 | pump | dummy_err_mv | 10.647 | 27.941 | 13.874 | 17.072 |
 | pump | icp_code_035 | 13 | 13 | 13 | 13 |
 | pump | icp_code_060 | 13 | 13 | 13 | 13 |

@@ -4,11 +4,11 @@ Block: `spice/prescaler.sp` and the logic's read of it, `rtl/prescaler_read.sv`.
 
 **Failure.** No cold start locked once the logic was fed the count that the prescaler's
 netlist makes. With the states and output delays of a 40-edge transient of the prescaler at
-the corner, sampled at each reference edge, the logic bench's 14 cases at tt gave 46 failed
-checks. The band search ended in band 31 with oor_hi set on channels in range, and the
-out-of-range and cal_fail cases set the wrong flag. The project row prescaler_count, the
-read summed against the ck4 edges at every phase, gave 2994 of 3000 samples off by more
-than one count at tt.
+the corner, sampled at each reference edge, all 21 cold starts of the model bench at tt, slow
+and fast ended forced, with oor_hi set and the loop never released, so lock_time, bandwidth
+and phase margin got no value. The logic bench's 14 cases at tt gave 46 failed checks. The
+project row prescaler_count, the read summed against the ck4 edges at every phase, gave 2994
+of 3000 samples off by more than one count at each corner (runs of 6e48606).
 
 **Cause.** Two faults. Each falling-edge stage was clocked from the previous stage's
 third-stage node t, with q = NOT t, so a stage toggled when the previous q rose and q[2:0]
