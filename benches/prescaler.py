@@ -20,7 +20,7 @@ from model.prescaler import Prescaler  # noqa: E402
 
 FREF    = 125e6
 CLOCK   = 3.125e9 / 4        # ck4 at the channel's centre
-OSCILLATOR = (2.8e9, 3.125e9, 3.5e9)   # beyond the bands' lowest and highest at every corner
+OSCILLATOR = (2.65e9, 3.125e9, 3.6e9)  # beyond the bands' lowest and highest at every crossing
 EDGES   = 40                 # clock periods of the deck
 SKIP    = 8                  # edges left for a start-up state to clear
 T_EDGE  = 40e-12             # the source's edges, into a kit buffer
@@ -46,9 +46,9 @@ def outputs():
     return names
 
 
-def deck(c, names):
+def deck(c, names, clock):
     vdd = c["vdd"]
-    period = 1 / CLOCK
+    period = 1 / clock
     return "\n".join([
         "* prescaler: ck4 and en through kit buffers, the logic's pins as loads",
         sr.includes(),
@@ -66,10 +66,11 @@ def deck(c, names):
         "quit", ".endc", ".end"])
 
 
-def characterise(c, where):
-    """{states, delays, delays_latest} of the prescaler's netlist at corner c."""
+def characterise(c, where, clock=CLOCK):
+    """{states, delays, delays_latest} of the prescaler's netlist at corner c, clocked at
+    `clock`."""
     names = outputs()
-    sr.run(deck(c, names), where, "prescaler")
+    sr.run(deck(c, names, clock), where, "prescaler")
     t, columns = sr.wrdata(Path(where) / "prescaler.txt", 1 + len(names))
     try:
         states, delays, latest = measure.count_states(t, columns[0], columns[1:], c["vdd"] / 2, SKIP)
@@ -105,18 +106,19 @@ def rates(fref=FREF):
     return [f / 4 / fref + (nudge if k < 2 else -nudge) for k, f in enumerate(OSCILLATOR)]
 
 
-def count_errors(spec, where, fref=FREF):
+def count_errors(specs, where, fref=FREF):
     """Samples at which the logic's prescaler read, summed since its first sample, differs
-    by more than one from the clock edges counted, over every rate of rates(); the read in
-    Icarus, fed the codes of the prescaler described by `spec`."""
+    by more than one from the clock edges counted; the read in Icarus, fed at each rate of
+    rates() the codes of the prescaler that specs gives for that rate."""
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    scaled = _scaled(spec, 1 / fref)
+    if len(specs) != len(OSCILLATOR):
+        raise sr.BenchError(f"{len(specs)} prescaler descriptions for {len(OSCILLATOR)} rates")
     _tool(["iverilog", "-g2012", "-o", "read_tb.vvp", "-s", "prescaler_read_tb", str(READ_TB),
            str(READ_RTL)], where, "iverilog")
     errors = 0
-    for k, rate in enumerate(rates(fref)):
-        codes, edges = samples(scaled, rate, 0.37)
+    for k, (spec, rate) in enumerate(zip(specs, rates(fref))):
+        codes, edges = samples(_scaled(spec, 1 / fref), rate, 0.37)
         (where / f"codes_{k}.hex").write_text("".join(f"{c:x}\n" for c in codes))
         _tool(["vvp", "-n", "read_tb.vvp", f"+stim=codes_{k}.hex", f"+log=steps_{k}.hex"], where, f"vvp_{k}")
         steps = _read_steps(where / f"steps_{k}.hex", len(codes))
@@ -149,10 +151,10 @@ def _tool(args, where, what):
 
 def body():
     c = sr.corner()
-    spec = characterise(c, sr.folder("deck"))
-    sr.figure("period_edges", len(spec["states"]))
-    sr.figure("delay_max_ns", max(spec["delays_latest"]) * 1e9)
-    sr.figure("count_errors", count_errors(spec, sr.folder("read")))
+    specs = [characterise(c, sr.folder(f"deck_{k}"), f / 4) for k, f in enumerate(OSCILLATOR)]
+    sr.figure("period_edges", max(len(spec["states"]) for spec in specs))
+    sr.figure("delay_max_ns", max(max(spec["delays_latest"]) for spec in specs) * 1e9)
+    sr.figure("count_errors", count_errors(specs, sr.folder("read")))
 
 
 if __name__ == "__main__":

@@ -174,7 +174,7 @@ def test_samples_of_a_settled_up_count_are_the_edges():
 
 def test_rates_span_the_oscillator():
     low, middle, high = bench.rates(125e6)
-    assert low == pytest.approx(2.8e9 / 4 / 125e6, abs=2e-3)
+    assert low == pytest.approx(2.65e9 / 4 / 125e6, abs=2e-3)
     assert middle == pytest.approx(6.25, abs=2e-3)
-    assert high == pytest.approx(3.5e9 / 4 / 125e6, abs=2e-3)
+    assert high == pytest.approx(3.6e9 / 4 / 125e6, abs=2e-3)
     assert all(abs(r * 4 - round(r * 4)) > 1e-4 for r in (low, middle, high))
