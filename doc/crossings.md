@@ -16,7 +16,7 @@ The crossings are run at the following conditions.
 
 ## 2. Rows at the crossings
 
-The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Wed Dec 23 15:52:21 UTC 2026, the last invocation being `python3 benches/crossings.py -j 4 --bench divtrans`; each log under build/crossings names its own times. The rows of lvlshift, cml23, pumpdc, pumpstep, pump, buffer, powerup and vco come from runs before the last invocation, whose logs are no longer under build/crossings, and are carried from the table written then. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
+The runs were made between Sun Dec 20 16:00:23 UTC 2026 and Wed Dec 23 16:13:15 UTC 2026, the last invocation being `python3 benches/crossings.py -j 4 --bench prescaler`; each log under build/crossings names its own times. The rows of lvlshift, cml23, pumpdc, pumpstep, pump, buffer, powerup and vco come from runs before the last invocation, whose logs are no longer under build/crossings, and are carried from the table written then. The table gives each row's figure against its limit. A bench that ended without its figures reads failed, and one that was not run reads so.
 
 | Bench | Row | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The benches also printed the following figures, which no row judges.
 | powerup | off_current_ua | 473.52 | 484.29 | 521.31 | 536.77 |
 | powerup | osc_start_ns | 478.45 | 470.6 | 447.42 | 477.72 |
 | powerup | osc_swing_vppd | 0.53159 | 0.68814 | 0.79163 | 0.53549 |
-| prescaler | delay_max_ns | 0.42012 | 0.29699 | 0.37639 | 0.25618 |
+| prescaler | delay_max_ns | 0.42024 | 0.29707 | 0.37649 | 0.25624 |
 | prescaler | period_edges | 10 | 10 | 10 | 10 |
 | pump | dummy_err_mv | 10.647 | 27.941 | 13.874 | 17.072 |
 | pump | icp_code_035 | 13 | 13 | 13 | 13 |

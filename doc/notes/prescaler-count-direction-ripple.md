@@ -31,3 +31,10 @@ inside the 0 to 9 that modulo 10 tells apart. A four-stage ring, modulo 8, would
 of 8 as 0.
 The ring has 66 devices, against 37 for the ripple count, and its clock gate presents the
 same NAND to ck4.
+
+**Check.** The prescaler bench clocks the netlist at the ck4 rates of an oscillator at 2.65,
+3.125 and 3.6 GHz and feeds each rate's own states and delays to the read. A copy with 65 fF
+added on stage 2's data node counted every edge at 781 MHz but lost 3 counts in 39 edges at
+875 MHz at slow (a review deck), and the bench read 997 errors on it at slow (a run outside
+CI). prescaler_count reads
+0 at tt, slow and fast and at the four crossings (doc/crossings.md).
