@@ -27,8 +27,8 @@ reference.
 ## 1. Results
 
 Every figure below comes from the local CI rehearsal: `.ci/run` on a clean clone of commit
-dca0180 with an empty HOME and the shared lock beside it, 2026-12-23 from 00:55 UTC on 8 cores
-(2586 s and 232.5 CPU-minutes of benches, three configurations SIGNOFF OPEN, the lock check
+0633200 with an empty HOME and the shared lock beside it, 2026-12-23 from 16:13 UTC on 8 cores
+(2650 s and 240.4 CPU-minutes of benches, three configurations SIGNOFF OPEN, the lock check
 passed, nine faults caught), on the schematics of the
 leaf blocks (none is drawn yet), unless the row says otherwise. The figure is the worst over
 the points the row names. A row not met, or not run, stands in `signoff/pending` with its
@@ -51,6 +51,7 @@ reason.
 | npn_vce_divider / npn_veb_divider | 1.4 V / 1.0 V | 1.295 V / 0 V | slow, -40 C | divider, nine points |
 | divider_mod_setup / divider_mod_hold (project rows) | at least 100 ps | 246 ps at slow, 125 C / 260 ps at fast, -40 C | | divider, nine points |
 | divider_transitions (project row) | 0 failed | 0 at every corner | three corners | divtrans |
+| prescaler_count (project row) | 0 | 0 at every corner | three corners | prescaler, the netlist clocked at three rates and read by the logic's RTL |
 | ref_spur | at most -45 dBc | -57.95 dBc (-60.48 at tt, -63.08 at slow) | fast, lock at 0.35 V | pump, three corners (gain typed in, see below) |
 | ref_spur_mismatch | at most -45 dBc | -60.33 dBc | worst of 20 samples | pump, tt |
 | cp_window (project row) | at most 10 % | 4.46 % at fast | | pumpdc, three corners |
@@ -73,10 +74,10 @@ reason.
 | lvlshift_mod_delay (lvlshift configuration) | at most 300 ps | 74 to 134 ps on the schematic, not drawn yet | slow, 125 C | lvlshift, nine points |
 | model_agreement | at most 20 % | 12.13 % at fast (8.28 at tt, 7.24 at slow) | fast | loop_a, the model from run A's state 23 ns after the release |
 | bandwidth_min | at least 0.8 MHz | 1.095 MHz (1.121 at tt, 1.152 at slow) | fast | model, seven cold starts a corner |
-| bandwidth_max | at most 1.5 MHz | 1.328 MHz (1.227 at tt, 1.170 at fast) | slow | model, seven cold starts a corner |
+| bandwidth_max | at most 1.5 MHz | 1.259 MHz (1.227 at tt, 1.170 at fast) | slow | model, seven cold starts a corner |
 | phase_margin | at least 50 degrees | 53.6 degrees (56.8 at tt, 58.1 at slow) | fast | model, seven cold starts a corner |
 | lock_time | at most 15 us | 13.52 us (12.54 at tt, 12.99 at fast) | slow, ratio 24.99 released late in the period | model, worst of seven cold starts |
-| logic_selfcheck / logic_cases / logic_reset | 0 / at least 8 / 0 | 0 failed checks in 14 cases / 0 unknown outputs | | logic, cocotb around the model at tt's parameters; Icarus reset test |
+| logic_selfcheck / logic_cases / logic_reset | 0 / at least 8 / 0 | 0 failed checks in 14 cases / 0 unknown outputs in 947 checks | | logic, cocotb around the model at tt's parameters; Icarus reset test with clk_div still until 400 ns after en |
 | jitter, flow rows | | not built yet | | |
 
 The pump was rebuilt for the calibration. The force buffer is now two-stage, a
@@ -216,7 +217,7 @@ here, failures included.
 | `make spur` | the reference spur with the oscillator's gain counted at the corner in the calibrated band, the preset balanced from two first runs, failing when vc2 drifts over 1 mV | runs of 2026-12-21 from 12:30 UTC (build/spur, not in CI): -55.05 dBc worst at tt and -54.68 to -55.06 dBc over three mismatch samples (r6-mc), -57.87 dBc at slow and -52.97 dBc at fast on the version before the preset's 50 ps rule (r5-slow, r5-fast); a planted half bleed failed it on vc2's drift (5.62 mV) |
 | `make loop-full` | the whole transistor loop's own settling from a 1 ns phase error, freq_err_ppm as in run A | written and started at tt for 60 ns only, which printed a power of 55.8 mW; the full run (hours a corner) has not been made |
 | `make divider-mash` | 4096 moduli of the MASH through the transistor divider at 3.5 GHz, checked cycle by cycle | not run: about 29 us simulated, many hours |
-| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | every bench at all four crossings (`doc/crossings.md`): runs of 2026-12-20 from 16:00 UTC, and on 2026-12-21 from 05:30 UTC the level shifter's, cml23's and the divider's transition bench again (the level shifter had changed) and the oscillator at slow_cold and fast_slow_passives, which had not finished. Every row was met except the pump's one-stage force buffer, whose output resistance exceeded 100 Ohm at all four crossings. On 2026-12-22 pumpdc, pumpstep and the pump bench's shortest deck were run again at the four crossings for the rebuilt pump, the PFD with its rst and C2 at 112 pF, before the idle footer (build/crossings): no row missed, release_charge at most 0.116 pC, release_charge_late at most 0.021 pC, ref_spur at worst -51.90 dBc (slow_fast_passives), force_rout_vc2 at most 84.85 Ohm (slow_cold) |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors | every bench at all four crossings (`doc/crossings.md`): runs of 2026-12-20 from 16:00 UTC, and on 2026-12-21 from 05:30 UTC the level shifter's, cml23's and the divider's transition bench again (the level shifter had changed) and the oscillator at slow_cold and fast_slow_passives, which had not finished. Every row was met except the pump's one-stage force buffer, whose output resistance exceeded 100 Ohm at all four crossings. On 2026-12-22 pumpdc, pumpstep and the pump bench's shortest deck were run again at the four crossings for the rebuilt pump, the PFD with its rst and C2 at 112 pF, before the idle footer (build/crossings): no row missed, release_charge at most 0.116 pC, release_charge_late at most 0.021 pC, ref_spur at worst -51.90 dBc (slow_fast_passives), force_rout_vc2 at most 84.85 Ohm (slow_cold). On 2026-12-23 the prescaler bench ran at the four crossings (prescaler_count 0 at each), and divtrans again: it stopped with "Timestep too small" in the level shifter at fast_hot_low and fast_slow_passives, at the same time point with the previous prescaler, which stands in the pending list |
 
 ![Tuning curves of the 32 bands at tt, 27 C; the grey span is the lock window 0.35 to 0.85 V and the dashed lines the output range](doc/vco-tuning.png)
 
@@ -227,8 +228,8 @@ The repository is laid out as follows.
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file (coil, vco, cml23, lvlshift, tspc23, prescaler, pfd, cp, lpf, bias, buf), each size's reason beside its device; `divider.sp` and `pll.sp` only instantiate |
-| `rtl/` | `mash211.sv` (pipelined MASH 2-1-1), `modulus.sv` (the one M[5:0] encoder), and the control logic: `seq.sv`, `band_search.sv`, `pump_cal.sv`, `lock_det.sv`, `regs.sv` under the top `epicycle_ctrl.sv` |
-| `model/` | `mash.py`, the bit-true NumPy reference of the MASH and modulus; `loop.py`, the edge-by-edge loop model; `analysis.py`, its bandwidth, margin, lock time and step response; `params_tt.json`, the typical corner's measured parameters (generated by `make model-params`) |
+| `rtl/` | `mash211.sv` (pipelined MASH 2-1-1), `modulus.sv` (the one M[5:0] encoder), and the control logic: `seq.sv`, `prescaler_read.sv`, `band_search.sv`, `pump_cal.sv`, `lock_det.sv`, `regs.sv` under the top `epicycle_ctrl.sv` |
+| `model/` | `mash.py`, the bit-true NumPy reference of the MASH and modulus; `loop.py`, the edge-by-edge loop model; `prescaler.py`, the prescaler's outputs from its clock edges; `analysis.py`, its bandwidth, margin, lock time and step response; `params_tt.json`, the typical corner's measured parameters (generated by `make model-params`) |
 | `benches/` | the command benches of the configurations, their measurement code, the cocotb harness and logic cases (`ctrl/`), the d_cosim tops (`cosim/`), the pump bench's stimulus models (`behavioural/`) and the crossings' configurations |
 | `tests/` | unit tests; `cases/` holds the inputs the project writes (planted faults, each a deliberate test bug applied to a copy), `fixtures/` the files taken from elsewhere (none yet) |
 | `signoff/` | the configurations, the locked limits' copies and the pending list |
@@ -242,46 +243,44 @@ the kit are present, calls `make test`, and then prints the wall time, the CPU m
 each bench (from the `cpu_seconds.txt` that every bench leaves in its run folder) and the
 CPU total of every process it waited for.
 
-The last rehearsal (clean clone of commit dca0180, empty HOME, the shared lock beside it, 8
-cores, 2026-12-23 from 00:55 UTC) took 2586 s, about 43 minutes, and exited 0: 475 unit
+The last rehearsal (clean clone of commit 0633200, empty HOME, the shared lock beside it, 8
+cores, 2026-12-23 from 16:13 UTC) took 2650 s, about 44 minutes, and exited 0: 498 unit
 tests passed, the lock check passed, cml23, lvlshift and epicycle ended SIGNOFF OPEN with
-every failure on the pending list, and the nine planted faults were caught in 1048 s
+every failure on the pending list, and the nine planted faults were caught in 1097 s
 (csa_msb_weight and nint_one_early on mash_bit_exact, modulus_minus_16, clkdiv_from_cell3 and
 divider_extra_count on divider_transitions, pump_from_multiplier_tracking on
-icp_r2_tracking, pump_beta_multiplier on bandwidth_max, release_kick on
-release_charge_late, search_no_nearest on logic_selfcheck). The spec runs took 1522 s. Its
-benches' CPU total was 232.5 minutes, so a 2-core machine would need about 116 minutes,
-inside CI's 120-minute limit and over the 60-minute aim. pump_beta_multiplier is the dearest
-fault: bandwidth_max is read only by the model bench, which the fault reruns at every corner
-(17.4 CPU-minutes), and it added about 10 minutes of wall time, since the faults run after
-the spec runs. For its first 7 minutes the rehearsal shared the machine with one loop_a run
-outside it. A rehearsal of 3b6512f, which only tidies the loop's linearisation and the switch
-decks' text, gave every figure the same from 01:45 UTC in 2443 s and 221.6 CPU-minutes, with
-the same verdicts and faults.
+icp_r2_tracking, pump_beta_multiplier on bandwidth_max at 2.044 MHz, release_kick on
+release_charge_late, search_no_nearest on logic_selfcheck). The spec runs took 1540 s. Its
+benches' CPU total was 240.4 minutes, so a 2-core machine would need about 120 minutes, at
+CI's 120-minute limit and over the 60-minute aim. The prescaler bench took 1.5 of them.
+pump_beta_multiplier is the dearest fault: bandwidth_max is read only by the model bench,
+which the fault reruns at every corner (18.2 CPU-minutes), and it adds about 10 minutes of
+wall time, since the faults run after the spec runs.
 
-The table below gives that run's CPU minutes by bench against the plan's column, with the
-rehearsal of 5794620 (2026-12-22 from 20:16 UTC, 1792 s, 221.7 CPU-minutes, the same
-machine, before the pump's transfer switches) for comparison.
+The table below gives that run's CPU minutes by bench against the plan's column.
 
-| bench | points | CPU minutes | worst point | plan a point | CPU minutes before |
-|---|---|---|---|---|---|
-| loop_a | 3 | 60.7 | 21.1 | 30 | 56.1 |
-| loop_b | 3 | 32.4 | 11.6 | 20 | 31.9 |
-| divider | 9 | 19.6 | 2.6 | 6 | 25.7 |
-| vco | 9 | 17.7 | 2.6 | 4 | 19.3 |
-| pump | 23 | 17.3 | 0.80 | 2 | 19.1 |
-| model | 3 | 19.3 | 6.6 | 15 | 17.1 |
-| buffer | 29 | 9.8 | 0.48 | 1.5 | 10.8 |
-| powerup | 9 | 8.5 | 1.11 | 3 | 9.3 |
-| divtrans | 3 | 2.8 | 1.1 | | 3.4 |
-| pumpdc | 3 | 1.2 | 0.41 | 3 | 1.4 |
-| pumpstep | 3 | 3.0 | 1.00 | | 3.3 |
-| logic | 1 | 1.2 | 1.23 | 10 | 1.4 |
-| cml23 and lvlshift configurations | 18 | 2.7 | 0.27 | | 2.3 |
-| planted faults | 21 | 36.5 | 6.2 | | 20.4 |
+| bench | points | CPU minutes | worst point | plan a point |
+|---|---|---|---|---|
+| loop_a | 3 | 58.5 | 20.6 | 30 |
+| loop_b | 3 | 30.0 | 10.8 | 20 |
+| divider | 9 | 25.0 | 3.3 | 6 |
+| pump | 23 | 19.7 | 0.96 | 2 |
+| model | 3 | 17.7 | 6.2 | 15 |
+| vco | 9 | 17.6 | 2.3 | 4 |
+| buffer | 29 | 10.7 | 0.47 | 1.5 |
+| powerup | 9 | 8.8 | 1.13 | 3 |
+| divtrans | 3 | 3.5 | 1.32 | |
+| pumpstep | 3 | 3.5 | 1.18 | |
+| prescaler | 3 | 1.5 | 0.55 | |
+| logic | 1 | 1.4 | 1.44 | 10 |
+| pumpdc | 3 | 1.3 | 0.47 | 3 |
+| cml23 and lvlshift configurations | 18 | 2.6 | 0.27 | |
+| planted faults | 21 | 38.3 | 6.2 | |
 
-The divider and vco decks did not change between the two runs and ran 8 to 24 % cheaper,
-so the machine's load moves a bench's CPU by that much from run to run.
+The machine's load moves a bench's CPU by 8 to 24 % from run to run (the divider and vco
+decks, unchanged, between two earlier rehearsals). The ring prescaler adds 29 devices to the
+divider benches and run B, about 6 % of the divider's instances; its own share of this run's
+total was not measured apart from that spread.
 
 The rehearsal of 412fea6 missed its
 60-minute aim by two minutes on the slower machine. The rebuilt pump has 42 more devices, which
