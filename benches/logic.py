@@ -34,8 +34,6 @@ Figures (Epicycle-Tx architecture, section Rows):
 
 import json
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -125,19 +123,6 @@ def read_log(path, edges):
     return out[:, 0], out[:, 1], out[:, 2]
 
 
-def tool(args, where, what):
-    if "/" in args[0]:
-        if not (where / args[0]).exists():
-            raise sr.BenchError(f"{args[0]} was not built")
-    elif shutil.which(args[0]) is None:
-        raise sr.BenchError(f"{args[0]} is not installed")
-    done = subprocess.run(args, cwd=where, capture_output=True, text=True)
-    (where / f"{what}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise sr.BenchError(f"{what} failed (exit {done.returncode}), see {where / (what + '.log')}")
-    return done.stdout
-
-
 def compare(got, want, start):
     """Edge counts (compared, mismatched, nint misaligned) from `start` on."""
     y, nint_out, m = (a[start:] for a in got)
@@ -148,9 +133,9 @@ def compare(got, want, start):
 
 def reset_unknown(where, rtl=CTRL_RTL):
     """Output ports of epicycle_ctrl seen as X or Z by the reset test bench."""
-    tool(["iverilog", "-g2012", "-Wall", "-o", "logic_reset_tb.vvp", "-s", "logic_reset_tb", str(RESET_TB)]
+    sr.tool(["iverilog", "-g2012", "-Wall", "-o", "logic_reset_tb.vvp", "-s", "logic_reset_tb", str(RESET_TB)]
          + [str(p) for p in rtl], where, "iverilog_reset")
-    log = tool(["vvp", "-n", "logic_reset_tb.vvp"], where, "vvp_reset")
+    log = sr.tool(["vvp", "-n", "logic_reset_tb.vvp"], where, "vvp_reset")
     named = re.findall(r"^logic_reset_tb: unknown (\w+) at", log, re.M)
     summary = re.findall(r"^logic_reset_tb: (\d+) unknown outputs in (\d+) checks$", log, re.M)
     if len(summary) != 1:
@@ -194,17 +179,17 @@ def body():
 
     # Verilator: the whole stimulus
     write_stimulus(where / "stim.hex", word, nint, rst)
-    tool(["verilator", "--binary", "--timing", "-Wall", "-Wno-fatal", "--top-module", "logic_tb",
+    sr.tool(["verilator", "--binary", "--timing", "-Wall", "-Wno-fatal", "--top-module", "logic_tb",
           "-Mdir", "vl", "-O2", str(TB)] + [str(p) for p in RTL], where, "verilator")
-    tool(["./vl/Vlogic_tb", "+stim=stim.hex", "+log=vl_out.hex"], where, "vl_run")
+    sr.tool(["./vl/Vlogic_tb", "+stim=stim.hex", "+log=vl_out.hex"], where, "vl_run")
     got = read_log(where / "vl_out.hex", edges)
     compared, mismatched, misaligned = compare(got, want, SKIP)
 
     # Icarus Verilog, four-state, on the first edges
     write_stimulus(where / "stim_iv.hex", word[:ICARUS_EDGES], nint[:ICARUS_EDGES], rst[:ICARUS_EDGES])
-    tool(["iverilog", "-g2012", "-Wall", "-o", "logic_tb.vvp", "-s", "logic_tb", str(TB)]
+    sr.tool(["iverilog", "-g2012", "-Wall", "-o", "logic_tb.vvp", "-s", "logic_tb", str(TB)]
          + [str(p) for p in RTL], where, "iverilog")
-    tool(["vvp", "-n", "logic_tb.vvp", "+stim=stim_iv.hex", "+log=iv_out.hex"], where, "vvp")
+    sr.tool(["vvp", "-n", "logic_tb.vvp", "+stim=stim_iv.hex", "+log=iv_out.hex"], where, "vvp")
     got_iv = read_log(where / "iv_out.hex", ICARUS_EDGES)
     c2, m2, a2 = compare(got_iv, tuple(a[:ICARUS_EDGES] for a in want), SKIP)
     compared, mismatched, misaligned = compared + c2, mismatched + m2, misaligned + a2

@@ -4,8 +4,6 @@
 
 import math
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,8 +17,8 @@ from benches import spicerun as sr  # noqa: E402
 from model.prescaler import Prescaler  # noqa: E402
 
 FREF    = 125e6
-CLOCK   = 3.125e9 / 4        # ck4 at the channel's centre
 OSCILLATOR = (2.65e9, 3.125e9, 3.6e9)  # beyond the bands' lowest and highest at every crossing
+CLOCK   = OSCILLATOR[1] / 4  # ck4 at the channel's centre
 EDGES   = 40                 # clock periods of the deck
 SKIP    = 8                  # edges left for a start-up state to clear
 T_EDGE  = 40e-12             # the source's edges, into a kit buffer
@@ -114,13 +112,13 @@ def count_errors(specs, where, fref=FREF):
     where.mkdir(parents=True, exist_ok=True)
     if len(specs) != len(OSCILLATOR):
         raise sr.BenchError(f"{len(specs)} prescaler descriptions for {len(OSCILLATOR)} rates")
-    _tool(["iverilog", "-g2012", "-o", "read_tb.vvp", "-s", "prescaler_read_tb", str(READ_TB),
+    sr.tool(["iverilog", "-g2012", "-o", "read_tb.vvp", "-s", "prescaler_read_tb", str(READ_TB),
            str(READ_RTL)], where, "iverilog")
     errors = 0
     for k, (spec, rate) in enumerate(zip(specs, rates(fref))):
         codes, edges = samples(_scaled(spec, 1 / fref), rate, 0.37)
         (where / f"codes_{k}.hex").write_text("".join(f"{c:x}\n" for c in codes))
-        _tool(["vvp", "-n", "read_tb.vvp", f"+stim=codes_{k}.hex", f"+log=steps_{k}.hex"], where, f"vvp_{k}")
+        sr.tool(["vvp", "-n", "read_tb.vvp", f"+stim=codes_{k}.hex", f"+log=steps_{k}.hex"], where, f"vvp_{k}")
         steps = _read_steps(where / f"steps_{k}.hex", len(codes))
         try:
             errors += measure.running_count_errors(steps, edges, LAG)
@@ -136,15 +134,6 @@ def _read_steps(path, count):
     if len(rows) != count or not all(re.fullmatch(r"[0-9a-f]+", r) for r in rows):
         raise sr.BenchError(f"{path.name} holds {len(rows)} lines, not {count} steps in hex")
     return [int(r, 16) for r in rows]
-
-
-def _tool(args, where, what):
-    if shutil.which(args[0]) is None:
-        raise sr.BenchError(f"{args[0]} is not installed")
-    done = subprocess.run(args, cwd=where, capture_output=True, text=True)
-    (Path(where) / f"{what}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise sr.BenchError(f"{what} failed (exit {done.returncode}), see {Path(where) / (what + '.log')}")
 
 
 # ---- bench ---------------------------------------------------------------------------

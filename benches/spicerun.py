@@ -5,6 +5,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import threading
@@ -93,6 +94,21 @@ def run(deck, where, name="run", minutes=30):
         line = next((ln.strip() for ln in text.splitlines() if _FATAL.search(ln)), f"exit {process.returncode}")
         raise BenchError(f"ngspice failed on {path}: {line}")
     return text
+
+
+def tool(args, where, what):
+    """Run one command-line tool in `where`, its output kept in WHAT.log; a tool or a built
+    program that is missing, or a non-zero exit, raises BenchError. Returns its stdout."""
+    if "/" in args[0]:
+        if not (where / args[0]).exists():
+            raise BenchError(f"{args[0]} was not built")
+    elif shutil.which(args[0]) is None:
+        raise BenchError(f"{args[0]} is not installed")
+    done = subprocess.run(args, cwd=where, capture_output=True, text=True)
+    (where / f"{what}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{what} failed (exit {done.returncode}), see {where / (what + '.log')}")
+    return done.stdout
 
 
 _PROGRESS = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")

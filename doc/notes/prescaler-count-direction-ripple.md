@@ -22,8 +22,8 @@ floor(cycles / 4), an ideal up-count that changes at once, so none saw either fa
 **Fix.** The prescaler is a twisted ring of five rising-edge TSPC flip-flops on one buffered
 clock. It counts modulo 10 and moves exactly one output an edge, so a sample on an edge reads
 the count before it or after it, never a mixture. All five outputs change 0.27 to 0.28 ns
-after the edge at tt, 0.39 to 0.40 at slow and 0.20 to 0.21 at fast (means, from the model
-bench's transient). Stage 2 computes t1 AND (t0 OR t2), so a state outside the ring, as at
+after the edge at tt, 0.39 to 0.40 at slow and 0.20 to 0.21 at fast (means, from the
+prescaler deck at 781 MHz). Stage 2 computes t1 AND (t0 OR t2), so a state outside the ring, as at
 power-up, joins it. Decks started from t = 01010, 10110 and 00100 entered the ring within
 six edges at tt, slow and fast (scratch decks, not in a bench). The read decodes the ring to
 0 to 9 and takes the step modulo 10. Over the oscillator's range that step is 4 to 8, well
