@@ -20,3 +20,12 @@ architecture, section "Blocks, ports and budgets", cold start), so the reset tak
 effect; a deck must give at least two rising clk edges with rst_n low
 (benches/cosim/build.py). The decoder is now a continuous assignment, without the
 Icarus warning.
+
+**Second failure.** clk_div is the divider's output, which stands still until the cold start
+has started the oscillator, so the synchronous reset never acted and M stayed unknown from
+reset until the first divider edges. The reset test showed it once it held clk_div still
+through reset, as the chip does.
+
+**Fix.** The M register also has an asynchronous reset, arst_n from clk_div's reset
+synchronizer, to the constant 24, which the library's resettable flip-flops take directly.
+The synchronous load of nint while the MASH is held is unchanged.
